@@ -1,0 +1,30 @@
+# kopath build and test
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+LIBRARY := build/lib/kopath__tt_025C_1v80.lib
+
+.PHONY: run test models venv clean
+
+run: models
+	$(BIN)/kopath summary
+
+test: models
+	$(BIN)/python -m pytest -q
+	signoff run signoff/kopath.toml
+
+models: venv
+	$(BIN)/kopath characterize
+	$(BIN)/kopath liberty
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,248 @@
+Design review
+=============
+
+The plan was reviewed before any design work by three reviewers who had only
+the requirements and the plan. Each one looked for one kind of failure
+(ordinary operation, limits and errors, budgets) and worked concrete cases
+through the plan with the ngspice, OpenSTA and OpenROAD on this machine. Only
+faults shown by a failing case were reported, and the figures below come from
+those runs. Every case was accepted and the plan was changed as the fix column
+says. The last column gives the test or run that covers the case. Where that
+part is not built yet, it names the part and its key in the pending list, so
+you can follow the open item there.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``write_path_spice`` in OpenSTA 3.1.0 takes each sky130 device line for
+       a missing subcircuit and writes an empty deck
+     - high
+     - OpenSTA gets a stub file with only each cell's ``.subckt`` and
+       ``.ends`` lines, the deck's include is pointed at the real cells, and
+       every Liberty cell has ``pg_pin`` groups for VPWR, VGND, VPB and VNB
+     - Path study, ``todo:paths``
+   * - The path deck is not the path OpenSTA timed (no port load, an ideal
+       ramp, no ``.meas``, 27 °C), so the path was 27% off
+     - high
+     - Port loads, ``.temp`` from the header and ``.meas`` on every stage are
+       added. Paths start at the first cell input pin in both tools with
+       OpenSTA's slew there, and each stage load must match ``report_checks``
+       within 1%
+     - Path study, ``todo:paths``
+   * - ebufn_2 three-state arcs never cross 50% into a lumped load, so the
+       cell drops out
+     - high
+     - Enable solves start Z at the opposite rail. The disable delay is taken
+       at a 10% move of Z against a 10 kOhm pull to the opposite rail, its
+       transitions are written as zero, and the ngspice runs use the same rule
+     - ebufn_2 stage tests, ``todo:ebufn2``
+   * - The dfrtp_1 stored state is left to a bistable operating point and can
+       come out opposite to D
+     - high
+     - Moving nodes come from a short transient with ``.ic`` on a_543 and
+       a_1108, and held storage nodes are forced to their stored value in the
+       sweeps
+     - dfrtp_1 chain and stored-state test for D = 0 and D = 1,
+       ``todo:dfrtp1``
+   * - mux2_4 a_27 swings past the input axis of the next stage, and a cell
+       left out is still mapped by Yosys
+     - high
+     - Every node has one range, -0.5 V to 2.3 V. Synthesis maps only onto
+       cells present in the written Liberty
+     - ``tests/test_characterize.py::test_axes_span_every_node_range``. The
+       mapping test with a cell left out belongs to the path study,
+       ``todo:paths``
+   * - The mux2_4 Miller fault drives a_27 out of the table and crashes the
+       solve, which is no catch
+     - high
+     - A range exit is a failed stage result with node, time and excursion,
+       and the fault entry names that stage item
+     - ``tests/test_solve.py::test_range_exit_is_a_failed_result``. The
+       mux2_4 Miller fault entry is ``todo:fault-mux2-miller``
+   * - Three-axis tables take about 18 CPU minutes of characterisation against
+       the 2 minutes budgeted
+     - high
+     - Capacitance grids on three axes use 200 mV steps if the unseen-waveform
+       check passes, every AC plot is destroyed after use, and each cell is
+       budgeted from its measured cost per point
+     - The characterisation log printed by ``kopath characterize`` in CI,
+       with the points and cost per point of each cell
+   * - The inv_2 NMOS length fault moves the model and the truth together
+     - medium
+     - The fault has no build step. Models from the clean netlist are compared
+       with fresh runs of the patched netlist
+     - inv_2 length fault entry, ``todo:fault-inv2-length``
+   * - ``report_dcalc`` rounds to two decimals in ns, and the JSON path has no
+       edges and reports seconds
+     - medium
+     - ``report_dcalc -digits 5``, edges from the text ``report_checks`` of
+       the same path, and each report converted by its own unit
+     - Parser test on captured reports in the path study, ``todo:paths``
+   * - Mismatch MC costs two to four times the estimate a sample, and the
+       path truth moves with the step limit
+     - medium
+     - CI runs the worst path of each design and ``make run`` runs every path.
+       The cost per sample is measured and written, and the step limit is set
+       so that halving it moves no result by more than 0.1 ps
+     - Step-halving test in the path study, ``todo:paths``
+   * - The 30% sigma agreement fails a clean path about 1% of the time and
+       misses an error shared by both seed sets
+     - medium
+     - Both sigmas must be above zero, the false-miss rate is written, a miss
+       stays listed with its seeds, and one stage is compared with a Pelgrom
+       hand figure within a factor of 1.5
+     - MC hand-figure test, ``todo:mismatch-mc``
+   * - The 5% bound is not shared out, so a model 4.5% off on ramps passes at
+       the grid points and fails between them
+     - medium
+     - The model on ramps must be within 3.5% or 1.5 ps at every grid point
+       and midpoint, with 1% left for interpolation and 0.5% for solver
+       truncation
+     - ``kopath check ramps`` in the stage checks, ``todo:stage-checks``
+
+Review of the stage-extraction change
+-------------------------------------
+
+After the first review the plan was changed so that every stage is measured on
+its own devices. That change was reviewed the same way, and the plan was fixed
+for each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The held feedback node a_1283 on dfrtp_1 CLK→Q loses the gate charge of
+       X0 and X6, and CLK→Q comes out up to 11% fast
+     - high
+     - A held gate input gets its own row and column of the capacitance matrix
+       at its held value, and that charge is added to the node
+     - dfrtp_1 ramp and stage checks, ``todo:dfrtp1``
+   * - dfrtp_1 D and RESET_B start no modelled arc and would get no
+       capacitance, so the stage driving D runs about 17% fast
+     - high
+     - Such a pin gets a capacitance-only stage, swept with the clock low and
+       high, and the larger charge is written
+     - dfrtp_1 pin-capacitance test against charge over swing,
+       ``todo:dfrtp1``
+   * - Sourcing each stage deck reads the tt models again, about 4 minutes
+       more on two cores
+     - medium
+     - All stages of a cell are instances in one circuit, swept one at a time
+       while the others sit at a fixed bias
+     - ``kopath/characterize.py`` builds one circuit per cell, and the
+       characterisation log shows its time
+
+Review of the branch split
+--------------------------
+
+The first models of nand3_1 showed that a stage with a series stack cannot be
+one current source. With the stack's inner nodes left out of the state, B->Y
+and C->Y at 0.5 fF were up to 29% off in delay and 16% in slew, and a 10 ps
+edge drove Y past 2.3 V. Each stage was therefore split into branches, and
+every channel node became a state of the model. One reviewer, given only the
+requirements, the plan and the change with these figures, worked cases
+through it and ran short ngspice decks of the kit-sized cells. Every case was
+accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - A branch grouped only by channel nodes and polarity merges the two
+       halves of a dfrtp_1 transmission gate, which gives four axes (both
+       clock phases and two channel nodes), so CLK->Q would be refused
+     - high
+     - A branch is the devices with one gate net that join the same two
+       channel nodes, so every branch has at most one gate and one polarity
+     - ``tests/test_netlist.py`` (the nand3_1 and inv_2 branches);
+       ``tests/test_characterize.py::test_a_four_axis_branch_is_refused``
+   * - A held gate that is itself a state (dfrtp_1's a_1283 on CLK->Q) loses
+       the charge of the devices it drives, which made CLK->Q up to 11% fast
+     - high
+     - A held gate that is a solver state keeps its own row and column of
+       the charge matrix at its held value
+     - dfrtp_1, ``todo:dfrtp1``
+   * - Summing the Z rows of the ebufn_2 branches puts the driver-off Z
+       capacitance about 52% low (1.64 fF against 3.39 fF), because an inner
+       node follows Z through the conducting input pair
+     - medium
+     - The driver-off capacitance is taken from the assembled model with every
+       state solved, for both A values, and compared once with a transistor AC
+       run
+     - ebufn_2, ``todo:ebufn2``
+   * - The pseudo-transient start settles a floating Z where ngspice's
+       operating point does (1.344 V with A high), already past 50% for the
+       enable arc
+     - medium
+     - On enable arcs Z is held at the opposite rail while the other states
+       settle, and the direct runs get the same ``.ic``
+     - ebufn_2, ``todo:ebufn2``
+   * - The o21ai_2 swap fault has no pair of tables to exchange, because the
+       rise and fall currents at Y come from branches of different shapes
+     - low
+     - The fault swaps the node sums of the PMOS and NMOS branches at Y
+     - ``todo:fault-o21ai2-swap``
+   * - (found in the project's own runs after the change) 50 mV on the inner
+       stack node put the nand3_1 A->Y trip point 2.2 mV off, and 50 mV on
+       the gate left A->Y 2 ps fast on a 1.5 ns ramp into 0.5 fF
+     - high
+     - Three-axis current tables sweep both channel nodes at 25 mV and the
+       gate at 25 mV from 0.2 V to 1.6 V
+     - ``tests/test_characterize.py::test_three_axis_gate_is_fine_only_where_devices_turn_on``;
+       signoff ``arcs`` on nand3_1
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised the cases below in the project's issue
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Case
+     - Severity
+     - Fix
+     - Status
+   * - Leaving out one arc or side state makes the rest of the cell optimistic
+       or untimed (the o21ai_2 B1→Y default arc about 25% short, nand3_1 paths
+       through A lost)
+     - high
+     - The whole cell is left out when any arc or sensitisation misses, and
+       every failing arc is listed with its error
+     - fixed: a cell with any arc or side state that misses is left out of the
+       Liberty whole, and every missing arc is listed
+       (``kopath/liberty/write.py``)
+   * - OpenSTA, the CSM and the ngspice deck can each take a different side
+       state, up to 25% fast on a stage and with the edge reversed on mux2_4
+       S→X
+     - high
+     - The side state comes from the arc OpenSTA timed. The deck's side inputs
+       are tied to it, the CSM uses the same sensitisation, and the record
+       stores it
+     - not built yet: paths, ``todo:paths``; the rule is written into the
+       pending row
+   * - The ebufn_2 disable delay passes its 10% point before TE_B moves,
+       because Z settles 14% to 22% from the rail against a 2 to 3 kOhm driver
+     - high
+     - The 10% move is measured from the level Z settles at with the pull
+       attached, and only a crossing after the TE_B edge counts
+     - not built yet: ebufn_2, ``todo:ebufn2``; the rule is written into the
+       pending row

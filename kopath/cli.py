@@ -1,0 +1,100 @@
+# kopath command line
+
+import argparse
+import sys
+from pathlib import Path
+
+from kopath import cells as cellfile
+from kopath import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = "kopath__tt_025C_1v80"
+
+
+def built_cells(cells_path):
+    """Cells of cells.toml that have a netlist, in file order."""
+    cells = cellfile.load_cells(cells_path)
+    return [name for name in cells if (cells_path.parent / f"{name}.spice").is_file()]
+
+
+def command_characterize(arguments):
+    from kopath.characterize import characterize_cells
+
+    cells_path = ROOT / "cells" / "cells.toml"
+    names = arguments.cells or built_cells(cells_path)
+    characterize_cells(names, Path(arguments.build))
+    return 0
+
+
+def command_liberty(arguments):
+    from kopath.csm.model import load_models
+    from kopath.liberty.write import build_cell, write_library
+
+    paths = kit.kit_paths()
+    header = kit.read_header(paths.liberty)
+    cells_path = ROOT / "cells" / "cells.toml"
+    cells = cellfile.load_cells(cells_path)
+    names = arguments.cells or built_cells(cells_path)
+    build = Path(arguments.build)
+
+    results = []
+    for name in names:
+        model_path = build / "csm" / f"{name}.npz"
+        if not model_path.is_file():
+            print(f"{name}: no model at {model_path}; run kopath characterize first", file=sys.stderr)
+            return 1
+        slews, loads = kit.kit_cell_index(paths.liberty, name)
+        results.append(build_cell(header, cells[name], load_models(model_path), slews, loads))
+
+    output = build / "lib" / f"{LIBRARY}.lib"
+    left_out = write_library(header, cells, results, output, LIBRARY)
+    print(f"liberty: {len(results) - len(left_out)} cells written to {output}")
+    report = build / "lib" / "left_out.txt"
+    with open(report, "w") as handle:
+        for result in left_out:
+            for arc, reason in result.misses:
+                line = f"{result.name} {arc}: {reason}"
+                print(f"liberty: left out {line}")
+                handle.write(line + "\n")
+    return 0
+
+
+def command_summary(arguments):
+    from kopath.pending import read_pending
+
+    build = Path(arguments.build)
+    library = build / "lib" / f"{LIBRARY}.lib"
+    if not library.is_file():
+        print(f"summary: no library at {library}; run make run", file=sys.stderr)
+        return 1
+    text = library.read_text()
+    cells = [line.split('"')[1] for line in text.splitlines() if line.strip().startswith("cell (")]
+    print(f"summary: {library} holds {len(cells)} cells: {', '.join(cells) or 'none'}")
+    left_out = build / "lib" / "left_out.txt"
+    for line in left_out.read_text().splitlines() if left_out.is_file() else []:
+        print(f"summary: left out {line}")
+    rows = read_pending(ROOT / "signoff" / "pending")
+    print(f"summary: signoff/pending holds {len(rows)} rows")
+    for row in rows:
+        print(f"  {row.key}  {row.reason}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kopath")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    commands = parser.add_subparsers(dest="command", required=True)
+    characterize = commands.add_parser("characterize", help="DC and AC sweeps of cells")
+    characterize.add_argument("cells", nargs="*")
+    characterize.set_defaults(run=command_characterize)
+    liberty = commands.add_parser("liberty", help="NLDM Liberty from the models")
+    liberty.add_argument("cells", nargs="*")
+    liberty.set_defaults(run=command_liberty)
+    summary = commands.add_parser("summary", help="what the last build wrote and what stays open")
+    summary.set_defaults(run=command_summary)
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

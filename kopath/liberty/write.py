@@ -1,0 +1,474 @@
+# NLDM Liberty from the current-source models
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kopath import cells as cellfile
+from kopath import kit
+from kopath.crossings import CrossingError, last_crossing, transition
+from kopath.csm.solve import Waveform, solve
+
+INTERPOLATION_PCT = 1.0
+INTERPOLATION_PS = 0.4
+REFINE_ROUNDS = 6
+MAX_INDEX_POINTS = 48
+TABLE_NAMES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class ArcTables:
+    """Delay and transition of one arc, side state and output edge over slew and load."""
+
+    arc: object
+    side: tuple
+    input_edge: str
+    output_edge: str
+    slews: np.ndarray
+    loads: np.ndarray
+    delay: np.ndarray
+    transition: np.ndarray
+
+
+@dataclass
+class CellResult:
+    name: str
+    tables: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+
+def input_wave(header, slew, edge, start):
+    """The header's driver waveform for one slew, in volts and seconds."""
+    scale = header.time_scale
+    times = np.asarray(header.driver_times(slew)) * scale
+    shares = np.asarray(header.driver_waveform.voltages)
+    vdd = header.nom_voltage
+    volts = vdd * shares if edge == "rise" else vdd * (1.0 - shares)
+    times = np.concatenate([[0.0], start + times])
+    volts = np.concatenate([[volts[0]], volts])
+    return Waveform(times, volts)
+
+
+def measure(header, model, results, waves, input_edge, output_edge):
+    """Delay and transition in library time units, by the header's thresholds."""
+    vdd = header.nom_voltage
+    scale = header.time_scale
+    input_level = vdd * getattr(header, f"input_threshold_pct_{input_edge}") / 100
+    output_level = vdd * getattr(header, f"output_threshold_pct_{output_edge}") / 100
+    lower = vdd * getattr(header, f"slew_lower_threshold_pct_{output_edge}") / 100
+    upper = vdd * getattr(header, f"slew_upper_threshold_pct_{output_edge}") / 100
+    delays, slews, failures = [], [], []
+    for result, wave in zip(results, waves):
+        if not result.ok:
+            failures.append(result.failure)
+            delays.append(np.nan)
+            slews.append(np.nan)
+            continue
+        try:
+            start = last_crossing(wave.times, wave.volts, input_level, input_edge)
+            output = result.nodes[model.pin]
+            end = last_crossing(result.times, output, output_level, output_edge)
+            width, _, _ = transition(result.times, output, lower, upper, output_edge)
+        except CrossingError as error:
+            failures.append({"reason": str(error)})
+            delays.append(np.nan)
+            slews.append(np.nan)
+            continue
+        delays.append((end - start) / scale)
+        slews.append(width / header.slew_derate_from_library / scale)
+    return np.array(delays), np.array(slews), failures
+
+
+def play(header, model, input_edge, output_edge, slews, loads):
+    """Solve every slew and load pair of a grid in one call."""
+    waves, caps, stops = [], [], []
+    start = 10e-12
+    for slew in slews:
+        for load in loads:
+            wave = input_wave(header, slew, input_edge, start)
+            waves.append(wave)
+            caps.append(load * header.capacitive_load_scale)
+            stops.append(wave.times[-1])
+    results = solve(model, waves, caps, stops)
+    delay, width, failures = measure(header, model, results, waves, input_edge, output_edge)
+    shape = (len(slews), len(loads))
+    return delay.reshape(shape), width.reshape(shape), failures, results
+
+
+def bilinear(slews, loads, table, slew, load):
+    i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
+    j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def interpolation_misses(header, slews, loads, tables, check, worst=None):
+    """Intervals of each axis where the table's interpolation strays from the model."""
+    bad_slew, bad_load = set(), set()
+    limit_ps = INTERPOLATION_PS * 1e-12 / header.time_scale
+    for (slew, load, i, j), values in check.items():
+        for name, table in tables.items():
+            expected = values[name]
+            got = bilinear(slews, loads, table, slew, load)
+            allowed = max(INTERPOLATION_PCT / 100 * abs(expected), limit_ps)
+            if abs(got - expected) > allowed:
+                if i is not None:
+                    bad_slew.add(i)
+                if j is not None:
+                    bad_load.add(j)
+                if worst is not None:
+                    worst.append((abs(got - expected) / allowed, name, slew, load, got, expected))
+    return bad_slew, bad_load
+
+
+def midpoints(axis):
+    return [0.5 * (axis[i] + axis[i + 1]) for i in range(len(axis) - 1)]
+
+
+def _play_points(header, model, input_edge, output_edge, pairs):
+    waves, caps, stops = [], [], []
+    for slew, load in pairs:
+        wave = input_wave(header, slew, input_edge, 10e-12)
+        waves.append(wave)
+        caps.append(load * header.capacitive_load_scale)
+        stops.append(wave.times[-1])
+    results = solve(model, waves, caps, stops)
+    return measure(header, model, results, waves, input_edge, output_edge)
+
+
+def pin_charge(header, model, input_edge, slew, load):
+    """Charge drawn at the input pin over one full swing, in farads per volt."""
+    wave = input_wave(header, slew, input_edge, 10e-12)
+    result = solve(model, [wave], [load * header.capacitive_load_scale], [wave.times[-1]])[0]
+    if not result.ok:
+        raise LibertyError(f"{model.key}: pin charge solve failed ({result.failure})")
+    charge = 0.0
+    states = np.stack([result.nodes[name] for name in model.nodes], axis=-1)
+    for branch in model.branches:
+        if model.related_pin not in branch.inputs:
+            continue
+        row = branch.nodes.index(model.related_pin)
+        columns = [result.input if name == model.related_pin else states[:, model.nodes.index(name)]
+                   for name in branch.nodes]
+        points = np.stack(columns, axis=-1)
+        middle = 0.5 * (points[1:] + points[:-1])
+        caps = branch.cap(middle)
+        steps = np.diff(points, axis=0)
+        charge += float(np.sum(caps[:, row, :] * steps))
+    return abs(charge) / header.nom_voltage
+
+
+def build_cell(header, cell, models, slews, loads, log=print):
+    """Every arc, side state and edge of a cell on one index, grown until interpolation holds."""
+    result = CellResult(cell.name)
+    by_key = {(model.related_pin, model.pin, model.timing_type, tuple(model.side)): model
+              for model in models}
+    jobs = []
+    for arc in cellfile.derive_arcs(cell):
+        for sensitisation in arc.sensitisations:
+            key = (arc.related_pin, arc.pin, arc.timing_type, tuple(sensitisation.side))
+            name = f"{arc.related_pin}->{arc.pin} {sensitisation.when() or 'any'} {sensitisation.output_edge}"
+            if key not in by_key:
+                result.misses.append((name, "no model was characterised"))
+                continue
+            jobs.append((name, arc, sensitisation, by_key[key]))
+    if result.misses:
+        return result
+
+    # every model point is solved once; a split interval's midpoint becomes a grid point
+    solved = [dict() for _ in jobs]
+    slews, loads = list(slews), list(loads)
+    for round_number in range(REFINE_ROUNDS + 1):
+        log(f"{cell.name}: {len(jobs)} tables on {len(slews)} slews x {len(loads)} loads")
+        slew_mid, load_mid = midpoints(slews), midpoints(loads)
+        checks = ([(s, loads[j], i, None) for i, s in enumerate(slew_mid) for j in range(len(loads))]
+                  + [(slews[i], c, None, j) for j, c in enumerate(load_mid) for i in range(len(slews))]
+                  + [(s, c, i, j) for i, s in enumerate(slew_mid) for j, c in enumerate(load_mid)])
+        grid_pairs = [(s, c) for s in slews for c in loads]
+        wanted = grid_pairs + [(s, c) for s, c, _, _ in checks]
+        bad_slew, bad_load = set(), set()
+        tables = []
+        for (name, arc, sensitisation, model), cache in zip(jobs, solved):
+            missing = [pair for pair in dict.fromkeys(wanted) if pair not in cache]
+            if missing:
+                delay, width, failures = _play_points(header, model, sensitisation.input_edge,
+                                                      sensitisation.output_edge, missing)
+                if failures:
+                    result.misses.append((name, _failure_text(failures[0])))
+                    continue
+                cache.update({pair: (d, w) for pair, d, w in zip(missing, delay, width)})
+            shape = (len(slews), len(loads))
+            grid_delay = np.array([cache[pair][0] for pair in grid_pairs]).reshape(shape)
+            grid_width = np.array([cache[pair][1] for pair in grid_pairs]).reshape(shape)
+            check = {key: {"delay": cache[key[:2]][0], "transition": cache[key[:2]][1]} for key in checks}
+            worst = []
+            misses = interpolation_misses(header, np.array(slews), np.array(loads),
+                                          {"delay": grid_delay, "transition": grid_width}, check, worst)
+            for ratio, kind, slew, load, got, expected in sorted(worst, reverse=True)[:3]:
+                log(f"  {name} {kind} at {slew:.4g} ns, {load:.4g} pF: table {got:.5g}, "
+                    f"model {expected:.5g} ({ratio:.1f} times the share)")
+            bad_slew |= misses[0]
+            bad_load |= misses[1]
+            tables.append(ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
+                                    sensitisation.output_edge, np.array(slews), np.array(loads),
+                                    grid_delay, grid_width))
+        if result.misses:
+            return result
+        if not bad_slew and not bad_load:
+            result.tables = tables
+            break
+        grown_slews = sorted(slews + [slew_mid[i] for i in bad_slew])
+        grown_loads = sorted(loads + [load_mid[j] for j in bad_load])
+        if round_number == REFINE_ROUNDS or max(len(grown_slews), len(grown_loads)) > MAX_INDEX_POINTS:
+            result.misses.append(("index", f"interpolation stays over {INTERPOLATION_PCT}% or "
+                                           f"{INTERPOLATION_PS} ps between index points on "
+                                           f"{len(slews)} slews x {len(loads)} loads"))
+            return result
+        slews, loads = grown_slews, grown_loads
+
+    # pin capacitance from charge over a full swing, the larger over side states
+    middle = (slews[len(slews) // 2], loads[len(loads) // 2])
+    for name, arc, sensitisation, model in jobs:
+        charge = pin_charge(header, model, sensitisation.input_edge, *middle)
+        key = (arc.related_pin, sensitisation.input_edge)
+        result.capacitance[key] = max(result.capacitance.get(key, 0.0), charge)
+    return result
+
+
+def _failure_text(failure):
+    if failure.get("node"):
+        return (f"{failure['reason']} at node {failure['node']}, {failure['volts']:.3f} V, "
+                f"t = {failure['time'] * 1e12:.1f} ps")
+    return failure["reason"]
+
+
+def default_tables(entries):
+    """At each index point, the slowest side state's delay and its transition."""
+    reference = entries[0]
+    for entry in entries[1:]:
+        if not (np.array_equal(entry.slews, reference.slews) and np.array_equal(entry.loads, reference.loads)):
+            raise LibertyError(f"{reference.arc.related_pin}->{reference.arc.pin}: side states "
+                               "have different indices")
+    delays = np.stack([entry.delay for entry in entries])
+    slowest = np.argmax(delays, axis=0)
+    delay = np.take_along_axis(delays, slowest[None], axis=0)[0]
+    widths = np.stack([entry.transition for entry in entries])
+    width = np.take_along_axis(widths, slowest[None], axis=0)[0]
+    return delay, width
+
+
+def _numbers(values):
+    return ", ".join(f"{value:.7g}" for value in values)
+
+
+def _table(indent, name, template, slews, loads, values):
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}    "{_numbers(row)}"' for row in values)
+    return (f'{pad}{name} ("{template}") {{\n'
+            f'{pad}  index_1 ("{_numbers(slews)}");\n'
+            f'{pad}  index_2 ("{_numbers(loads)}");\n'
+            f'{pad}  values ( \\\n{rows});\n'
+            f'{pad}}}\n')
+
+
+def _template_name(slews, loads):
+    return f"kopath_delay_{len(slews)}x{len(loads)}"
+
+
+def library_header(header, name, templates):
+    conditions = header.operating_conditions
+    unit, scale_name = header.capacitive_load_unit
+    lines = [
+        f'library ("{name}") {{',
+        '  technology ("cmos");',
+        f'  delay_model : "{header.delay_model}";',
+        f'  time_unit : "{header.time_unit}";',
+        f'  voltage_unit : "{header.voltage_unit}";',
+        f'  current_unit : "{header.current_unit}";',
+        f'  leakage_power_unit : "{header.leakage_power_unit}";',
+        f'  pulling_resistance_unit : "{header.pulling_resistance_unit}";',
+        f'  capacitive_load_unit ({unit:g}, "{scale_name}");',
+        f"  nom_process : {header.nom_process:g};",
+        f"  nom_temperature : {header.nom_temperature:g};",
+        f"  nom_voltage : {header.nom_voltage:g};",
+        f'  operating_conditions ("{conditions.name}") {{',
+        f"    process : {conditions.process:g};",
+        f"    temperature : {conditions.temperature:g};",
+        f"    voltage : {conditions.voltage:g};",
+        f'    tree_type : "{conditions.tree_type}";',
+        "  }",
+        f'  default_operating_conditions : "{header.default_operating_conditions}";',
+    ]
+    for edge in ("rise", "fall"):
+        for kind in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                     "slew_upper_threshold_pct"):
+            lines.append(f"  {kind}_{edge} : {getattr(header, f'{kind}_{edge}'):g};")
+    lines.append(f"  slew_derate_from_library : {header.slew_derate_from_library:g};")
+    lines.append(f"  default_max_transition : {header.default_max_transition:g};")
+    for supply, volts in header.voltage_map.items():
+        lines.append(f'  voltage_map ("{supply}", {volts:g});')
+
+    # driver waveform as the header gives it, the shape every table was played on
+    waveform = header.driver_waveform
+    lines += [
+        f'  lu_table_template ("{waveform.template}") {{',
+        '    variable_1 : input_net_transition;',
+        '    variable_2 : normalized_voltage;',
+        f'    index_1 ("{_numbers(range(1, len(waveform.slews) + 1))}");',
+        f'    index_2 ("{_numbers(range(1, len(waveform.voltages) + 1))}");',
+        "  }",
+        f'  normalized_driver_waveform ("{waveform.template}") {{',
+        f'    driver_waveform_name : "{waveform.name}";',
+        f'    index_1 ("{_numbers(waveform.slews)}");',
+        f'    index_2 ("{_numbers(waveform.voltages)}");',
+        "    values ( \\\n" + ", \\\n".join(f'      "{_numbers(row)}"' for row in waveform.times) + ");",
+        "  }",
+    ]
+    for slews, loads in templates:
+        lines += [
+            f'  lu_table_template ("{_template_name(slews, loads)}") {{',
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_numbers(range(1, len(slews) + 1))}");',
+            f'    index_2 ("{_numbers(range(1, len(loads) + 1))}");',
+            "  }",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_text(header, cell, result, area):
+    supplies = cell.supplies
+    lines = [f'  cell ("{cell.name}") {{', f"    area : {area:.4f};"]
+    bias = {"primary_power": "VPB", "primary_ground": "VNB"}
+    for supply, kind in supplies.items():
+        lines.append(f'    pg_pin ("{supply}") {{')
+        lines.append(f'      pg_type : "{kind}";')
+        lines.append(f'      voltage_name : "{supply}";')
+        if kind in bias:
+            lines.append(f'      related_bias_pin : "{bias[kind]}";')
+        else:
+            lines.append('      physical_connection : "device_layer";')
+        lines.append("    }")
+    power = next(name for name, kind in supplies.items() if kind == "primary_power")
+    ground = next(name for name, kind in supplies.items() if kind == "primary_ground")
+
+    for pin_name, pin in cell.pins.items():
+        if pin.direction != "input":
+            continue
+        rise = result.capacitance.get((pin_name, "rise"))
+        fall = result.capacitance.get((pin_name, "fall"))
+        if rise is None or fall is None:
+            raise LibertyError(f"{cell.name}: input {pin_name} has no measured capacitance")
+        scale = header.capacitive_load_scale
+        lines += [
+            f'    pin ("{pin_name}") {{',
+            '      direction : "input";',
+            f"      capacitance : {max(rise, fall) / scale:.7g};",
+            f"      rise_capacitance : {rise / scale:.7g};",
+            f"      fall_capacitance : {fall / scale:.7g};",
+            f'      related_power_pin : "{power}";',
+            f'      related_ground_pin : "{ground}";',
+            "    }",
+        ]
+
+    for pin_name, pin in cell.pins.items():
+        if pin.direction != "output":
+            continue
+        entries = [entry for entry in result.tables if entry.arc.pin == pin_name]
+        slews, loads = entries[0].slews, entries[0].loads
+        lines += [
+            f'    pin ("{pin_name}") {{',
+            '      direction : "output";',
+            f'      function : "{_function_text(pin.function)}";',
+            f"      max_capacitance : {loads[-1]:.7g};",
+            f"      max_transition : {slews[-1]:.7g};",
+            f'      related_power_pin : "{power}";',
+            f'      related_ground_pin : "{ground}";',
+        ]
+        for group in _timing_groups(entries):
+            lines += _timing_text(group)
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def _function_text(function):
+    return getattr(function, "text", None) or str(function)
+
+
+def _timing_groups(entries):
+    """One group per side state with its when, and a default group of the slowest state."""
+    arcs = []
+    for entry in entries:
+        key = (entry.arc.related_pin, entry.arc.timing_type)
+        if key not in arcs:
+            arcs.append(key)
+    groups = []
+    for related_pin, timing_type in arcs:
+        mine = [entry for entry in entries
+                if (entry.arc.related_pin, entry.arc.timing_type) == (related_pin, timing_type)]
+        arc = mine[0].arc
+        sides = []
+        for entry in mine:
+            if entry.side not in sides:
+                sides.append(entry.side)
+        by_edge = {}
+        for entry in mine:
+            by_edge.setdefault(entry.output_edge, []).append(entry)
+        default = {}
+        for edge, edge_entries in by_edge.items():
+            default[edge] = default_tables(edge_entries)
+        groups.append((arc, None, default, mine[0].slews, mine[0].loads))
+        if len(sides) > 1:
+            for side in sides:
+                tables = {entry.output_edge: (entry.delay, entry.transition)
+                          for entry in mine if entry.side == side}
+                sensitisation = next(s for s in arc.sensitisations if tuple(s.side) == side)
+                groups.append((arc, sensitisation, tables, mine[0].slews, mine[0].loads))
+    return groups
+
+
+def _timing_text(group):
+    arc, sensitisation, tables, slews, loads = group
+    template = _template_name(slews, loads)
+    lines = ["      timing () {", f'        related_pin : "{arc.related_pin}";',
+             f'        timing_sense : "{arc.timing_sense}";', f'        timing_type : "{arc.timing_type}";']
+    if sensitisation is not None:
+        lines.append(f'        when : "{sensitisation.when()}";')
+        lines.append(f'        sdf_cond : "{sensitisation.sdf_cond()}";')
+    text = "\n".join(lines) + "\n"
+    for edge in ("rise", "fall"):
+        if edge not in tables:
+            continue
+        delay, width = tables[edge]
+        delay_name = TABLE_NAMES["delay"][0 if edge == "rise" else 1]
+        width_name = TABLE_NAMES["transition"][0 if edge == "rise" else 1]
+        text += _table(8, delay_name, template, slews, loads, delay)
+        text += _table(8, width_name, template, slews, loads, width)
+    return [text.rstrip("\n"), "      }"]
+
+
+def write_library(header, cells, results, path, name):
+    """The library text for every cell that was built whole; the rest are returned as misses."""
+    paths = kit.kit_paths()
+    kept = [(cells[result.name], result) for result in results if not result.misses and result.tables]
+    templates = []
+    for _, result in kept:
+        key = (tuple(result.tables[0].slews), tuple(result.tables[0].loads))
+        if key not in templates:
+            templates.append(key)
+    text = library_header(header, name, templates)
+    for cell, result in kept:
+        text += "\n" + cell_text(header, cell, result, kit.cell_area(paths.lef, cell.name))
+    text += "}\n"
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return [result for result in results if result.misses or not result.tables]

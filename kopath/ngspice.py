@@ -1,0 +1,70 @@
+# ngspice batch runner
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """\
+* kopath run folder settings
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set noaskquit
+"""
+
+# Lines that void a run even when ngspice exits 0
+ERROR_PATTERNS = [
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"\bfailed\b", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+]
+
+
+class NgspiceError(Exception):
+    def __init__(self, message, log=None):
+        super().__init__(message if log is None else f"{message} (log: {log})")
+        self.log = log
+
+
+def ngspice_binary():
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise NgspiceError("ngspice is not on PATH")
+    return binary
+
+
+def run_deck(deck, run_dir, name, outputs=()):
+    """Run one deck in batch mode in its own folder; every output file must appear."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    deck_path = run_dir / f"{name}.sp"
+    log_path = run_dir / f"{name}.log"
+    deck_path.write_text(deck)
+    for output in outputs:
+        (run_dir / output).unlink(missing_ok=True)
+
+    # one thread a run, and no user settings from HOME
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(run_dir))
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            [ngspice_binary(), "-b", deck_path.name],
+            cwd=run_dir, stdout=log, stderr=subprocess.STDOUT, env=env,
+        )
+
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited {result.returncode} on {deck_path}", log_path)
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            raise NgspiceError(f"ngspice reported '{line.strip()}' on {deck_path}", log_path)
+    for output in outputs:
+        if not (run_dir / output).is_file():
+            raise NgspiceError(f"ngspice left no {output} for {deck_path}", log_path)
+    return log_path

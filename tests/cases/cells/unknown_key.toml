@@ -1,0 +1,11 @@
+# Pin with a misspelt key
+
+[supplies]
+VPWR = "primary_power"
+VGND = "primary_ground"
+
+[[cell]]
+name = "bad_buf"
+[cell.pins]
+A = { direction = "input" }
+X = { direction = "output", funtion = "A" }

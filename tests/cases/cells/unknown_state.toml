@@ -1,0 +1,13 @@
+# Register output naming a state the ff lacks
+
+[supplies]
+VPWR = "primary_power"
+VGND = "primary_ground"
+
+[[cell]]
+name = "bad_dff"
+ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
+[cell.pins]
+CLK = { direction = "input", clock = true }
+D = { direction = "input" }
+Q = { direction = "output", function = "IQS" }

@@ -1,0 +1,117 @@
+# Liberty writer checks
+
+import numpy as np
+import pytest
+
+from kopath import cells as cellfile
+from kopath import kit
+from kopath.crossings import last_crossing, transition
+from kopath.liberty import write
+
+HEADER = kit.read_header(kit.kit_paths().liberty)
+SLEWS = np.array([0.01, 0.05, 0.2])
+LOADS = np.array([0.001, 0.004, 0.02, 0.1])
+
+# corners that all differ and no bilinear shape
+TABLE = np.array([[1.0, 2.5, 4.0, 9.0],
+                  [1.5, 3.5, 6.5, 11.0],
+                  [3.0, 4.0, 7.5, 15.0]])
+
+
+def entry(side, delay, width, arc=None):
+    return write.ArcTables(arc, side, "rise", "fall", SLEWS, LOADS, np.array(delay), np.array(width))
+
+
+def test_bilinear_off_grid_in_both_axes():
+    slew, load = 0.03, 0.0025
+    u = (slew - 0.01) / 0.04
+    v = (load - 0.001) / 0.003
+    hand = (1 - u) * (1 - v) * 1.0 + u * (1 - v) * 1.5 + (1 - u) * v * 2.5 + u * v * 3.5
+    assert write.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(hand, rel=1e-12)
+
+
+def test_bilinear_in_the_last_interval():
+    slew, load = 0.17, 0.08
+    u = (slew - 0.05) / 0.15
+    v = (load - 0.02) / 0.08
+    hand = (1 - u) * (1 - v) * 6.5 + u * (1 - v) * 7.5 + (1 - u) * v * 11.0 + u * v * 15.0
+    assert write.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_takes_the_slowest_state_at_each_point(order):
+    shape = TABLE.shape
+    slow_first = np.full(shape, 1.0)
+    slow_second = np.full(shape, 1.0)
+    slow_first[0, 0] = 5.0
+    slow_second[2, 3] = 7.0
+    first = entry((("A1", 1), ("A2", 0)), slow_first, np.full(shape, 0.1))
+    second = entry((("A1", 0), ("A2", 1)), slow_second, np.full(shape, 0.2))
+    entries = [first, second] if order == 0 else [second, first]
+    delay, width = write.default_tables(entries)
+    assert delay[0, 0] == 5.0 and width[0, 0] == 0.1
+    assert delay[2, 3] == 7.0 and width[2, 3] == 0.2
+
+
+def test_default_refuses_states_on_different_indices():
+    first = entry((("A1", 1),), TABLE, TABLE)
+    second = write.ArcTables(None, (("A1", 0),), "rise", "fall", SLEWS * 2, LOADS, TABLE, TABLE)
+    second.arc = type("Arc", (), {"related_pin": "B1", "pin": "Y"})()
+    first.arc = second.arc
+    with pytest.raises(write.LibertyError):
+        write.default_tables([first, second])
+
+
+def interpolation_case(model_value):
+    slew, load = 0.03, 0.0025
+    tables = {"delay": TABLE}
+    check = {(slew, load, 0, 0): {"delay": model_value}}
+    return write.interpolation_misses(HEADER, SLEWS, LOADS, tables, check)
+
+
+def test_interpolation_share_just_inside_and_just_past():
+    table_value = write.bilinear(SLEWS, LOADS, TABLE, 0.03, 0.0025)
+    assert interpolation_case(table_value / 1.0099) == (set(), set())
+    assert interpolation_case(table_value / 1.0101) == ({0}, {0})
+
+
+def test_interpolation_floor_in_picoseconds():
+    small = TABLE * 0.001
+    slew, load = 0.03, 0.0025
+    table_value = write.bilinear(SLEWS, LOADS, small, slew, load)
+    check_inside = {(slew, load, 0, None): {"delay": table_value + 0.39e-3}}
+    check_past = {(slew, load, 0, None): {"delay": table_value + 0.41e-3}}
+    assert write.interpolation_misses(HEADER, SLEWS, LOADS, {"delay": small}, check_inside) == (set(), set())
+    assert write.interpolation_misses(HEADER, SLEWS, LOADS, {"delay": small}, check_past) == ({0}, set())
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_wave_has_the_header_slew(edge):
+    slew = 0.1
+    wave = write.input_wave(HEADER, slew, edge, 10e-12)
+    vdd = HEADER.nom_voltage
+    width, _, _ = transition(wave.times, wave.volts, 0.2 * vdd, 0.8 * vdd, edge)
+    assert width == pytest.approx(slew * HEADER.time_scale * HEADER.slew_derate_from_library, rel=1e-3)
+    assert wave.volts[0] == (0.0 if edge == "rise" else vdd)
+    assert last_crossing(wave.times, wave.volts, 0.5 * vdd, edge) > 10e-12
+
+
+def test_a_cell_with_a_miss_is_left_out_whole(tmp_path):
+    cells = cellfile.load_cells("cells/cells.toml")
+    kept = write.CellResult("sky130_fd_sc_hd__inv_2")
+    arc = cellfile.derive_arcs(cells["sky130_fd_sc_hd__inv_2"])[0]
+    for sensitisation in arc.sensitisations:
+        kept.tables.append(write.ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
+                                           sensitisation.output_edge, SLEWS, LOADS, TABLE, TABLE))
+    kept.capacitance = {("A", "rise"): 4e-15, ("A", "fall"): 4e-15}
+    missed = write.CellResult("sky130_fd_sc_hd__nand3_1")
+    missed.misses.append(("C->Y A&B fall", "range at node Y"))
+    path = tmp_path / "test.lib"
+    left_out = write.write_library(HEADER, cells, [kept, missed], path, "test")
+    text = path.read_text()
+    assert [result.name for result in left_out] == ["sky130_fd_sc_hd__nand3_1"]
+    assert 'cell ("sky130_fd_sc_hd__inv_2")' in text
+    assert "nand3_1" not in text
+    assert text.count("cell_rise") == 1 and text.count("cell_fall") == 1
+    assert 'pg_pin ("VPWR")' in text and 'pg_pin ("VNB")' in text
+    assert "capacitance : 0.004;" in text

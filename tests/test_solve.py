@@ -1,0 +1,114 @@
+# Stage-chain solver tests on synthetic models
+
+import math
+
+import numpy as np
+import pytest
+
+from kopath.crossings import last_crossing, transition
+from kopath.csm.model import ArcModel, BranchModel, Table
+from kopath.csm.solve import Options, Waveform, ramp, solve
+
+GRID = np.linspace(-0.5, 2.3, 57)
+VDD = 1.8
+
+
+def one_node_model(current, miller=0.0):
+    """Arc A to Y with one branch; current(a, y) is the current into Y."""
+    a, y = np.meshgrid(GRID, GRID, indexing="ij")
+    currents = np.broadcast_to(current(a, y), a.shape)[..., None]
+
+    # charge of Y is miller * (Y - A), so C_YY = miller and C_YA = -miller
+    caps = np.zeros(a.shape + (2, 2))
+    caps[..., 1, 1] = miller
+    caps[..., 1, 0] = -miller
+    branch = BranchModel("branch0", "stage0", "n", ["A"], ["Y"],
+                         Table([GRID, GRID], currents), Table([GRID, GRID], caps))
+    return ArcModel("synthetic", "A", "Y", "combinational", (), [branch], VDD)
+
+
+def ramp_response(fraction, tau, rise):
+    """Time after the ramp start at which a first-order lag reaches fraction of the swing.
+
+    With C dY/dt = G (A - Y) and A = VDD t / rise up to t = rise, the lag at the
+    end of the ramp is Y = VDD - VDD tau / rise (1 - exp(-rise / tau)).  After it,
+    Y = VDD - VDD tau / rise (exp(rise / tau) - 1) exp(-t / tau), which is solved for t.
+    """
+    assert 1 - tau / rise * (1 - math.exp(-rise / tau)) < fraction
+    return tau * math.log(tau * (math.exp(rise / tau) - 1) / (rise * (1 - fraction)))
+
+
+def rc_delay_and_slew(conductance, load, start=1e-11, rise=5e-12):
+    model = one_node_model(lambda a, y: conductance * (a - y))
+    result = solve(model, [ramp(start, rise, 0.0, VDD)], [load], [start + 1e-9])[0]
+    assert result.ok, result.failure
+    output = result.nodes["Y"]
+    delay = last_crossing(result.times, output, 0.5 * VDD, "rise") - (start + 0.5 * rise)
+    slew = transition(result.times, output, 0.2 * VDD, 0.8 * VDD, "rise")[0]
+    return delay, slew
+
+
+# First-order response
+
+def test_rc_ramp_response_matches_the_analytic_lag():
+    conductance, load, rise = 1e-3, 100e-15, 5e-12
+    tau = load / conductance
+    delay, slew = rc_delay_and_slew(conductance, load, rise=rise)
+
+    expected_delay = ramp_response(0.5, tau, rise) - 0.5 * rise
+    expected_slew = ramp_response(0.8, tau, rise) - ramp_response(0.2, tau, rise)
+    assert expected_slew == pytest.approx(tau * math.log(4))
+    assert delay == pytest.approx(expected_delay, rel=5e-3)
+    assert slew == pytest.approx(expected_slew, rel=5e-3)
+
+
+def test_doubled_conductance_halves_the_delay():
+    slow_delay, slow_slew = rc_delay_and_slew(1e-3, 100e-15)
+    fast_delay, fast_slew = rc_delay_and_slew(2e-3, 100e-15)
+    assert fast_delay / slow_delay == pytest.approx(0.5, rel=5e-3)
+    assert fast_slew / slow_slew == pytest.approx(0.5, rel=5e-3)
+
+
+# Failures as results
+
+def test_range_exit_is_a_failed_result():
+    # 1 mA into 10 fF while A is high, with a weak pull to 0 V once A falls again
+    model = one_node_model(lambda a, y: 1e-3 * a / VDD - 1e-4 * y)
+    long_pulse = Waveform([0.0, 1e-11, 1.1e-11, 1e-9, 1.001e-9], [0.0, 0.0, VDD, VDD, 0.0])
+    short_pulse = Waveform([0.0, 1e-11, 1.1e-11, 1.5e-11, 1.6e-11], [0.0, 0.0, VDD, VDD, 0.0])
+    failed, passed = solve(model, [long_pulse, short_pulse], [10e-15, 10e-15], [1.2e-9, 1e-10])
+
+    assert not failed.ok
+    assert failed.failure["reason"] == "range"
+    assert failed.failure["node"] == "Y"
+    assert 1.1e-11 < failed.failure["time"] < 1e-9
+    assert 2.3 < failed.failure["volts"] < 2.32
+
+    assert passed.ok, passed.failure
+    assert 0.4 < np.max(passed.nodes["Y"]) < 2.3
+    assert abs(passed.nodes["Y"][-1]) < 0.002 * VDD
+
+
+def test_step_limit_is_a_failed_result():
+    model = one_node_model(lambda a, y: 1e-3 * (a - y))
+    result = solve(model, [ramp(1e-11, 5e-12, 0.0, VDD)], [100e-15], [1e-9],
+                   Options(step_limit=5))[0]
+    assert not result.ok
+    assert result.failure["reason"] == "step limit"
+    assert result.steps == 5
+
+
+# Input coupling
+
+def test_miller_feedthrough_bumps_the_output_with_the_input():
+    miller, load = 2e-15, 8e-15
+    model = one_node_model(lambda a, y: 1e-4 * (VDD - a - y), miller=miller)
+    result = solve(model, [ramp(1e-11, 1e-13, 0.0, VDD)], [load], [2e-9])[0]
+    assert result.ok, result.failure
+
+    # the rising input lifts Y above the rail before the pull-down takes over
+    output = result.nodes["Y"]
+    assert output[0] == pytest.approx(VDD, abs=1e-6)
+    bump = np.max(output) - VDD
+    assert bump == pytest.approx(miller * VDD / (miller + load), rel=0.1)
+    assert output[-1] == pytest.approx(0.0, abs=0.002 * VDD)
