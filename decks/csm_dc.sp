@@ -2,7 +2,7 @@
 .lib "{models}" {section}
 .temp {temperature}
 
-* every stage on its own rails, gates and forced nodes
+* every branch on its own rails, gates and forced nodes
 {stages}
 
 .control

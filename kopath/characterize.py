@@ -148,10 +148,10 @@ def side_label(side):
     return "".join(f"{name}{value}" for name, value in side) or "none"
 
 
-def circuit_text(plan):
+def circuit_text(plan, branches=None):
     """Every branch instanced once, each port on a source of its own."""
     lines = []
-    for branch in plan.branches:
+    for branch in branches or plan.branches:
         text, ports = branch_subckt(branch, SUPPLIES)
         lines.append(text)
         nodes = [f"{branch.name}_{port}" for port in ports]
@@ -216,11 +216,11 @@ def sweep_file(sweep):
     return f"m{sweep.model_index}{sweep.branch.name}"
 
 
-def render(template_name, plan, sweeps_text):
+def render(template_name, plan, sweeps_text, branches=None):
     paths = kit.kit_paths()
     template = (ROOT / "decks" / template_name).read_text()
     return template.format(cell=plan.cell, models=paths.models, section=paths.model_section,
-                           temperature=f"{plan.temperature:g}", stages=circuit_text(plan),
+                           temperature=f"{plan.temperature:g}", stages=circuit_text(plan, branches),
                            sweeps=sweeps_text)
 
 
@@ -273,9 +273,6 @@ def session_seconds(run_dir):
     return float(stamps[1]) - float(stamps[0])
 
 
-SESSION_POINTS = 250000
-
-
 @dataclass
 class Session:
     """One ngspice session: a share of a cell's sweeps of one kind."""
@@ -295,7 +292,9 @@ class Session:
             deck = render("csm_dc.sp", self.plan, "\n\n".join(dc_block(sweep) for sweep in self.sweeps))
             outputs = [f"dc_{sweep_file(sweep)}.txt" for sweep in self.sweeps]
         else:
-            deck = render("csm_ac.sp", self.plan, "\n\n".join(ac_block(sweep) for sweep in self.sweeps))
+            # a three-axis charge sweep runs with only its own branch in the circuit
+            alone = [self.sweeps[0].branch] if len(self.sweeps[0].axes) == 3 else None
+            deck = render("csm_ac.sp", self.plan, "\n\n".join(ac_block(sweep) for sweep in self.sweeps), alone)
             outputs = [f"ac_{sweep_file(sweep)}_{number}.txt"
                        for sweep in self.sweeps for number in range(len(sweep.axes))]
         run_deck(deck, self.folder, f"csm_{self.kind}", outputs + ["stamps.txt"])
@@ -303,26 +302,25 @@ class Session:
 
 
 def sessions_for(plan, build_dir):
-    """Split a cell's sweeps into sessions of about SESSION_POINTS points each."""
-    sessions = []
-    for kind in ("dc", "ac"):
-        share = []
-        for sweep in plan.sweeps:
-            share.append(sweep)
-            probe = Session(plan, kind, share, None)
-            if probe.points() >= SESSION_POINTS:
-                sessions.append(share)
-                share = []
-        if share:
-            sessions.append(share)
-        sessions = [item if isinstance(item, Session) else
-                    Session(plan, kind, item, build_dir / "runs" / f"{plan.cell}-{kind}{number}")
-                    for number, item in enumerate(sessions)]
+    """One session sweeps the cell's whole current grid; charges go beside it.
+
+    The one- and two-axis charge sweeps share a session, and each three-axis one
+    gets a session of its own, because every ac solves the operating point of
+    every instance in the circuit.
+    """
+    runs = build_dir / "runs"
+    sessions = [Session(plan, "dc", list(plan.sweeps), runs / f"{plan.cell}-dc")]
+    small = [sweep for sweep in plan.sweeps if len(sweep.axes) < 3]
+    large = [sweep for sweep in plan.sweeps if len(sweep.axes) == 3]
+    if small:
+        sessions.append(Session(plan, "ac", small, runs / f"{plan.cell}-ac"))
+    for number, sweep in enumerate(large):
+        sessions.append(Session(plan, "ac", [sweep], runs / f"{plan.cell}-ac{number + 1}"))
     return sessions
 
 
 def characterize_cells(names, build_dir=None, workers=None, log=print):
-    """Characterise cells with every session of every cell in one pool, one thread a run."""
+    """Characterise cells with the sessions of every cell in one pool, one thread a run."""
     build_dir = Path(build_dir or ROOT / "build")
     workers = workers or os.cpu_count() or 2
     plans = [plan_cell(name) for name in names]

@@ -1,7 +1,9 @@
 # kopath command line
 
 import argparse
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kopath import cells as cellfile
@@ -37,14 +39,17 @@ def command_liberty(arguments):
     names = arguments.cells or built_cells(cells_path)
     build = Path(arguments.build)
 
+    # solves go to one process a core, a cell's models read once in each
     results = []
-    for name in names:
-        model_path = build / "csm" / f"{name}.npz"
-        if not model_path.is_file():
-            print(f"{name}: no model at {model_path}; run kopath characterize first", file=sys.stderr)
-            return 1
-        slews, loads = kit.kit_cell_index(paths.liberty, name)
-        results.append(build_cell(header, cells[name], load_models(model_path), slews, loads))
+    with ProcessPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        for name in names:
+            model_path = build / "csm" / f"{name}.npz"
+            if not model_path.is_file():
+                print(f"{name}: no model at {model_path}; run kopath characterize first", file=sys.stderr)
+                return 1
+            slews, loads = kit.kit_cell_index(paths.liberty, name)
+            results.append(build_cell(header, cells[name], load_models(model_path), slews, loads,
+                                      pool=pool, model_path=model_path))
 
     output = build / "lib" / f"{LIBRARY}.lib"
     left_out = write_library(header, cells, results, output, LIBRARY)

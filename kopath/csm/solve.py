@@ -187,7 +187,7 @@ def dc_state(model, layout, pin_volts, step_limit=400):
 def solve(model, waveforms, loads, stop_times, options=None):
     """Integrate every waveform into its lumped load at the arc's output pin.
 
-    Each waveform runs until it is past its stop time and every node has
+    Each waveform runs until it is past its stop time and the output pin has
     settled at its final DC value, or until the step limit, which is a failure.
     """
     options = options or Options()
@@ -305,8 +305,9 @@ def solve(model, waveforms, loads, stop_times, options=None):
         grow = np.where(converged, grow, 0.25)
         step[live] = np.clip(trial * grow, options.min_step, options.max_step)
 
+        # a node between two off devices creeps on leakage for microseconds, so only the pin counts
         done = ((moments[live] >= stop_times[live])
-                & np.all(np.abs(voltages[live] - final_state[live]) < settle, axis=1))
+                & (np.abs(voltages[live, output_slot] - final_state[live, output_slot]) < settle))
         limit = steps[live] >= options.step_limit
         for index in np.flatnonzero(limit & ~done & ~exited):
             number = live[index]

@@ -8,12 +8,14 @@ import numpy as np
 from kopath import cells as cellfile
 from kopath import kit
 from kopath.crossings import CrossingError, last_crossing, transition
+from kopath.csm.model import load_models
 from kopath.csm.solve import Waveform, solve
 
 INTERPOLATION_PCT = 1.0
 INTERPOLATION_PS = 0.4
 REFINE_ROUNDS = 6
 MAX_INDEX_POINTS = 48
+CHUNK = 64
 TABLE_NAMES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
 
 
@@ -166,7 +168,43 @@ def pin_charge(header, model, input_edge, slew, load):
     return abs(charge) / header.nom_voltage
 
 
-def build_cell(header, cell, models, slews, loads, log=print):
+_MODELS = {}
+
+
+def _solve_chunk(model_path, model_index, header, input_edge, output_edge, pairs):
+    """A worker's share of one table; each process reads a cell's models once."""
+    if model_path not in _MODELS:
+        _MODELS[model_path] = load_models(model_path)
+    model = _MODELS[model_path][model_index]
+    return _play_points(header, model, input_edge, output_edge, pairs)
+
+
+def _solve_missing(header, jobs, missing, pool, model_path, models):
+    """Solve each job's missing points, in chunks over the pool when there is one."""
+    answers = []
+    if pool is None:
+        for (name, arc, sensitisation, model), pairs in zip(jobs, missing):
+            answers.append(_play_points(header, model, sensitisation.input_edge,
+                                        sensitisation.output_edge, pairs) if pairs else None)
+        return answers
+    futures = []
+    for (name, arc, sensitisation, model), pairs in zip(jobs, missing):
+        chunks = [pairs[start:start + CHUNK] for start in range(0, len(pairs), CHUNK)]
+        futures.append([pool.submit(_solve_chunk, str(model_path), models.index(model), header,
+                                    sensitisation.input_edge, sensitisation.output_edge, chunk)
+                        for chunk in chunks])
+    for parts in futures:
+        if not parts:
+            answers.append(None)
+            continue
+        done = [part.result() for part in parts]
+        answers.append((np.concatenate([item[0] for item in done]),
+                        np.concatenate([item[1] for item in done]),
+                        [failure for item in done for failure in item[2]]))
+    return answers
+
+
+def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_path=None):
     """Every arc, side state and edge of a cell on one index, grown until interpolation holds."""
     result = CellResult(cell.name)
     by_key = {(model.related_pin, model.pin, model.timing_type, tuple(model.side)): model
@@ -196,15 +234,15 @@ def build_cell(header, cell, models, slews, loads, log=print):
         wanted = grid_pairs + [(s, c) for s, c, _, _ in checks]
         bad_slew, bad_load = set(), set()
         tables = []
-        for (name, arc, sensitisation, model), cache in zip(jobs, solved):
-            missing = [pair for pair in dict.fromkeys(wanted) if pair not in cache]
-            if missing:
-                delay, width, failures = _play_points(header, model, sensitisation.input_edge,
-                                                      sensitisation.output_edge, missing)
+        missing = [[pair for pair in dict.fromkeys(wanted) if pair not in cache] for cache in solved]
+        answers = _solve_missing(header, jobs, missing, pool, model_path, models)
+        for (name, arc, sensitisation, model), cache, pairs, answer in zip(jobs, solved, missing, answers):
+            if pairs:
+                delay, width, failures = answer
                 if failures:
                     result.misses.append((name, _failure_text(failures[0])))
                     continue
-                cache.update({pair: (d, w) for pair, d, w in zip(missing, delay, width)})
+                cache.update({pair: (d, w) for pair, d, w in zip(pairs, delay, width)})
             shape = (len(slews), len(loads))
             grid_delay = np.array([cache[pair][0] for pair in grid_pairs]).reshape(shape)
             grid_width = np.array([cache[pair][1] for pair in grid_pairs]).reshape(shape)

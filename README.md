@@ -17,11 +17,11 @@ Sign-off is the installed command `signoff`, which the project needs and does no
 
 Each cell is one SPICE file, `cells/NAME.spice`, with the kit's cell name and port order. `cells/cells.toml` gives every cell's pins and Liberty function, and the arcs and their side states are derived from the function by Boolean difference.
 
-The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model. For each arc and side state, one ngspice session per cell sweeps every branch on its own rails with all of its nodes forced:
+The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model. Every branch of a cell is instanced once in one circuit, on its own rails and with all of its nodes forced by sources of its own. For each arc and side state, one ngspice session per cell sweeps the current tables of every branch, and the charge tables run in a session beside it (a three-axis charge table in a session of its own, with only its branch in the circuit):
 
 | table | axes | step |
 |---|---|---|
-| current into each channel node (DC) | moving gates, then channel nodes | 25 mV on one or two axes; on three, 50 mV on the gate and 25 mV on both channel nodes |
+| current into each channel node (DC) | moving gates, then channel nodes | 25 mV on one or two axes; on three, 25 mV on both channel nodes and on the gate from 0.2 V to 1.6 V, 50 mV elsewhere on the gate |
 | charge matrix dQ_i/dV_j (AC at 1 MHz) | the same | 100 mV on one or two axes, 200 mV on three |
 
 Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges. The characterisation log gives, for each cell, the points swept and the cost per point.
