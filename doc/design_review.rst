@@ -106,7 +106,7 @@ Review of the plan
      - The model on ramps must be within 3.5% or 1.5 ps at every grid point
        and midpoint, with 1% left for interpolation and 0.5% for solver
        truncation
-     - ``kopath check ramps`` in the stage checks, ``todo:stage-checks``
+     - ``kopath check ramps``, ``todo:ramp-checks``
 
 Review of the stage-extraction change
 -------------------------------------
@@ -229,7 +229,8 @@ list.
        every failing arc is listed with its error
      - fixed: a cell with any arc or side state that misses is left out of the
        Liberty whole, and every missing arc is listed
-       (``kopath/liberty/write.py``)
+       (``kopath/liberty/write.py``,
+       ``tests/test_liberty.py::test_a_cell_with_a_miss_is_left_out_whole``)
    * - OpenSTA, the CSM and the ngspice deck can each take a different side
        state, up to 25% fast on a stage and with the edge reversed on mux2_4
        S→X

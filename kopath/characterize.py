@@ -1,7 +1,6 @@
 # Cell characterisation: forced-node DC and AC sweeps in ngspice
 
 import math
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ from kopath import cells as cellfile
 from kopath import kit
 from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, Table, save_models
 from kopath.netlist import branch_subckt, find_branches, find_stages, read_subckt
-from kopath.ngspice import NgspiceError, run_deck
+from kopath.ngspice import core_count, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
@@ -322,7 +321,7 @@ def sessions_for(plan, build_dir):
 def characterize_cells(names, build_dir=None, workers=None, log=print):
     """Characterise cells with the sessions of every cell in one pool, one thread a run."""
     build_dir = Path(build_dir or ROOT / "build")
-    workers = workers or os.cpu_count() or 2
+    workers = workers or core_count()
     plans = [plan_cell(name) for name in names]
     sessions = []
     for plan in plans:

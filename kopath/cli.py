@@ -1,13 +1,13 @@
 # kopath command line
 
 import argparse
-import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kopath import cells as cellfile
 from kopath import kit
+from kopath.ngspice import core_count
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "kopath__tt_025C_1v80"
@@ -41,7 +41,7 @@ def command_liberty(arguments):
 
     # solves go to one process a core, a cell's models read once in each
     results = []
-    with ProcessPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ProcessPoolExecutor(max_workers=core_count()) as pool:
         for name in names:
             model_path = build / "csm" / f"{name}.npz"
             if not model_path.is_file():

@@ -32,6 +32,14 @@ class NgspiceError(Exception):
         self.log = log
 
 
+def core_count():
+    """Cores this process may run on, which CI may limit below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 2
+
+
 def ngspice_binary():
     binary = shutil.which("ngspice")
     if binary is None:

@@ -10,6 +10,7 @@ from kopath.characterize import characterize
 from kopath.crossings import last_crossing, transition
 from kopath.csm.model import load_models
 from kopath.csm.solve import ramp, solve
+from kopath.liberty.write import pin_charge
 from kopath.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,7 @@ va a 0 pwl(0 {low} {start} {low} {end} {high})
 cl y 0 {load}
 .control
 tran 0.05p 1.5n
-wrdata wave.txt v(y)
+wrdata wave.txt v(y) i(va)
 quit
 .endc
 .end
@@ -72,3 +73,25 @@ def test_inv2_delay_and_slew_match_a_direct_transient(model, tmp_path, input_edg
           f"slew {slew * 1e12:.2f} ps against {truth_slew * 1e12:.2f} ps")
     assert delay == pytest.approx(truth_delay, rel=0.01)
     assert slew == pytest.approx(truth_slew, rel=0.01)
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_inv2_pin_charge_matches_the_source_current(model, tmp_path, input_edge):
+    header = kit.read_header(kit.kit_paths().liberty)
+    paths = kit.kit_paths()
+    vdd = header.nom_voltage
+    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    deck = DECK.format(models=paths.models, section=paths.model_section,
+                       netlist=ROOT / "cells" / f"{CELL}.spice", temperature=header.nom_temperature,
+                       cell=CELL, vdd=vdd, low=low, high=high, start=START, end=START + SLEW / 0.6,
+                       load=LOAD)
+    run_deck(deck, tmp_path, "direct", ["wave.txt"])
+    data = np.loadtxt(tmp_path / "wave.txt")
+
+    # the source's branch current flows into its + node, so the pin draws -i
+    drawn = -np.trapezoid(data[:, 3], data[:, 0])
+    truth = abs(drawn) / vdd
+    charge = pin_charge(header, model, input_edge, SLEW / header.time_scale, LOAD / header.capacitive_load_scale)
+    print(f"test: inv_2 pin charge over swing, input {input_edge}: {charge * 1e15:.3f} fF "
+          f"against {truth * 1e15:.3f} fF")
+    assert charge == pytest.approx(truth, rel=0.02)

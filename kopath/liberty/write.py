@@ -87,22 +87,6 @@ def measure(header, model, results, waves, input_edge, output_edge):
     return np.array(delays), np.array(slews), failures
 
 
-def play(header, model, input_edge, output_edge, slews, loads):
-    """Solve every slew and load pair of a grid in one call."""
-    waves, caps, stops = [], [], []
-    start = 10e-12
-    for slew in slews:
-        for load in loads:
-            wave = input_wave(header, slew, input_edge, start)
-            waves.append(wave)
-            caps.append(load * header.capacitive_load_scale)
-            stops.append(wave.times[-1])
-    results = solve(model, waves, caps, stops)
-    delay, width, failures = measure(header, model, results, waves, input_edge, output_edge)
-    shape = (len(slews), len(loads))
-    return delay.reshape(shape), width.reshape(shape), failures, results
-
-
 def bilinear(slews, loads, table, slew, load):
     i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
     j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
