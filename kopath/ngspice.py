@@ -23,6 +23,8 @@ ERROR_PATTERNS = [
     re.compile(r"\bfailed\b", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+    re.compile(r"not a valid .* line", re.IGNORECASE),
+    re.compile(r"\bignored\b", re.IGNORECASE),
 ]
 
 
