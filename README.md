@@ -24,7 +24,7 @@ The netlist is split into stages (channel-connected components) and each stage i
 | current into each channel node (DC) | moving gates, then channel nodes | 25 mV on one or two axes; on three, 25 mV on both channel nodes and on the gate from 0.2 V to 1.6 V, 50 mV elsewhere on the gate |
 | charge matrix dQ_i/dV_j (AC at 1 MHz) | the same | 100 mV on one or two axes, 200 mV on three |
 
-Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges. The characterisation log gives, for each cell, the points swept and the cost per point.
+A branch's current is read from the source that forces each of its channel nodes, so drain, source and junction currents are all included. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges. The characterisation log gives, for each cell, the points swept and the cost per point.
 
 The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, with step control on the local truncation error and a step-count limit. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
