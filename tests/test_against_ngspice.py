@@ -45,21 +45,30 @@ def model(tmp_path_factory):
     return characterize(CELL, tmp_path_factory.mktemp("build"))[0]
 
 
-@pytest.mark.parametrize("input_edge", ["rise", "fall"])
-def test_inv2_delay_and_slew_match_a_direct_transient(model, tmp_path, input_edge):
-    header = kit.read_header(kit.kit_paths().liberty)
+@pytest.fixture(scope="module", params=["rise", "fall"])
+def direct(request, tmp_path_factory):
+    """One transistor-level transient for each input edge, shared by the tests below."""
+    input_edge = request.param
     paths = kit.kit_paths()
+    header = kit.read_header(paths.liberty)
+    vdd = header.nom_voltage
+    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    deck = DECK.format(models=paths.models, section=paths.model_section,
+                       netlist=ROOT / "cells" / f"{CELL}.spice", temperature=header.nom_temperature,
+                       cell=CELL, vdd=vdd, low=low, high=high, start=START, end=START + SLEW / 0.6,
+                       load=LOAD)
+    folder = tmp_path_factory.mktemp(f"direct_{input_edge}")
+    run_deck(deck, folder, "direct", ["wave.txt"])
+    return header, input_edge, (low, high), np.loadtxt(folder / "wave.txt")
+
+
+def test_inv2_delay_and_slew_match_a_direct_transient(model, direct):
+    header, input_edge, (low, high), data = direct
     vdd = header.nom_voltage
     full = SLEW / 0.6
-    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
     output_edge = "fall" if input_edge == "rise" else "rise"
 
     # transistor netlist in ngspice
-    deck = DECK.format(models=paths.models, section=paths.model_section,
-                       netlist=ROOT / "cells" / f"{CELL}.spice", temperature=header.nom_temperature,
-                       cell=CELL, vdd=vdd, low=low, high=high, start=START, end=START + full, load=LOAD)
-    run_deck(deck, tmp_path, "direct", ["wave.txt"])
-    data = np.loadtxt(tmp_path / "wave.txt")
     truth_delay = last_crossing(data[:, 0], data[:, 1], vdd / 2, output_edge) - (START + full / 2)
     truth_slew = transition(data[:, 0], data[:, 1], 0.2 * vdd, 0.8 * vdd, output_edge)[0]
 
@@ -75,22 +84,12 @@ def test_inv2_delay_and_slew_match_a_direct_transient(model, tmp_path, input_edg
     assert slew == pytest.approx(truth_slew, rel=0.01)
 
 
-@pytest.mark.parametrize("input_edge", ["rise", "fall"])
-def test_inv2_pin_charge_matches_the_source_current(model, tmp_path, input_edge):
-    header = kit.read_header(kit.kit_paths().liberty)
-    paths = kit.kit_paths()
-    vdd = header.nom_voltage
-    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    deck = DECK.format(models=paths.models, section=paths.model_section,
-                       netlist=ROOT / "cells" / f"{CELL}.spice", temperature=header.nom_temperature,
-                       cell=CELL, vdd=vdd, low=low, high=high, start=START, end=START + SLEW / 0.6,
-                       load=LOAD)
-    run_deck(deck, tmp_path, "direct", ["wave.txt"])
-    data = np.loadtxt(tmp_path / "wave.txt")
+def test_inv2_pin_charge_matches_the_source_current(model, direct):
+    header, input_edge, _, data = direct
 
     # the source's branch current flows into its + node, so the pin draws -i
     drawn = -np.trapezoid(data[:, 3], data[:, 0])
-    truth = abs(drawn) / vdd
+    truth = abs(drawn) / header.nom_voltage
     charge = pin_charge(header, model, input_edge, SLEW / header.time_scale, LOAD / header.capacitive_load_scale)
     print(f"test: inv_2 pin charge over swing, input {input_edge}: {charge * 1e15:.3f} fF "
           f"against {truth * 1e15:.3f} fF")
