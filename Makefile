@@ -4,6 +4,11 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 LIBRARY := build/lib/kopath__tt_025C_1v80.lib
+MODELS := build/csm/.built
+
+# Models and Liberty are rebuilt only when one of their inputs is newer
+INPUTS := $(wildcard cells/*.spice) cells/cells.toml $(wildcard decks/*.sp) \
+          $(shell find kopath -name '*.py') pyproject.toml
 
 .PHONY: run test models venv clean
 
@@ -14,8 +19,13 @@ test: models
 	$(BIN)/python -m pytest -q
 	signoff run signoff/kopath.toml
 
-models: venv
+models: $(LIBRARY)
+
+$(MODELS): $(INPUTS) | venv
 	$(BIN)/kopath characterize
+	touch $@
+
+$(LIBRARY): $(MODELS)
 	$(BIN)/kopath liberty
 
 venv: $(VENV)/.installed

@@ -1,9 +1,9 @@
-* kopath forced-node current tables: {cell}
+* kopath device current tables: {cell}
 .lib "{models}" {section}
 .temp {temperature}
 
-* every branch on its own rails, gates and forced nodes
-{stages}
+* every distinct device as a fan of gate values, drains and sources on buses
+{fans}
 
 .control
 set wr_singlescale

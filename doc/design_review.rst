@@ -204,7 +204,7 @@ accepted.
      - high
      - Three-axis current tables sweep both channel nodes at 25 mV and the
        gate at 25 mV from 0.2 V to 1.6 V
-     - ``tests/test_characterize.py::test_three_axis_gate_is_fine_only_where_devices_turn_on``;
+     - ``tests/test_characterize.py::test_gate_is_fine_only_where_devices_turn_on``;
        signoff ``arcs`` on nand3_1
 
 Second review of the plan
@@ -247,3 +247,65 @@ list.
        attached, and only a crossing after the TE_B edge counts
      - not built yet: ebufn_2, ``todo:ebufn2``; the rule is written into the
        pending row
+
+Review of the device-table change
+---------------------------------
+
+The per-branch sweeps swept every branch of every arc on its own, and each
+point solved every branch instance in the circuit, so nand3_1 took 2.27 million
+points at 0.182 ms each. The plan was changed to one table a distinct device,
+swept as a fan of gate values, with branch and arc tables taken as slices and
+sums of it. One reviewer, given only the requirements and the plan, reviewed
+that change with about twenty single-threaded ngspice runs. Both cases were
+checked with runs of the project's own before the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Fans that share one circuit cost more a device-point than a fan alone
+       (eight fans at 0.0275 ms against 0.0113 ms for one), and a full cube
+       for every device would sweep points that no arc reads
+     - high
+     - Only a device that some branch uses with both channel ends off the
+       rails gets a cube, every other device a one-axis slice. The gate axis
+       has 25 mV steps from 0.2 V to 1.6 V and 50 mV elsewhere. Each cell's
+       log prints its distinct devices, which are cubes, the points, the cost
+       a point and the wall time of each session
+     - ``tests/test_characterize.py::test_stacked_device_is_a_cube_and_rail_device_a_slice``;
+       the characterisation log of ``kopath characterize`` in CI
+   * - Every ``ac`` command solves every instance in the circuit (42 ms with
+       one 113-instance fan, 1.12 s with eight), so AC runs on the current
+       grid would take many minutes a cell
+     - high
+     - Charge fans hold only the gate values of the 100 mV charge grid, a
+       cube's channel axes use 200 mV and a slice's drain 100 mV, and each AC
+       plot is destroyed after it is read. A coarser grid is accepted only
+       when the ramp and unseen-waveform checks pass on it
+     - The characterisation log in CI; signoff ``arcs`` on inv_2 and
+       nand3_1; ``kopath check ramps`` and ``check stages``, ``todo:ramp-checks``
+       and ``todo:stage-checks``
+   * - (found in the project's own runs after the change) A lone fan ran at
+       0.031 ms a device-point on this machine, not 0.013 ms, and the
+       pfet slice fan in the same circuit brought nand3_1's full cube to
+       95 s of sweeps, so inv_2 and nand3_1 took 106 s wall on two cores
+     - medium
+     - A cube is swept with the drain at or above the source only, one
+       ``.dc`` a source value, and the other half is filled by exchanging
+       drain and source (the kit's devices have equal drain and source
+       geometry). The diagonal keeps its own run, because BSIM4 splits the
+       channel charge differently on either side of V_ds = 0
+     - ``tests/test_characterize.py::test_cube_mirror_swaps_drain_and_source``;
+       ``tests/test_against_ngspice.py::test_branch_from_device_tables_matches_the_branch_alone``
+       on the mirrored half of nand3_1's stack
+   * - (found in the project's own runs after the change) A 200 mV charge
+       grid counted from -0.5 V has no line at either rail, so a stacked
+       device with one end on a rail would read its charge between -0.1 V
+       and 0.1 V
+     - medium
+     - Charge grids are counted from 0 V, with the range ends added
+     - ``tests/test_characterize.py::test_every_axis_holds_both_rails``

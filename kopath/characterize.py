@@ -1,8 +1,9 @@
-# Cell characterisation: forced-node DC and AC sweeps in ngspice
+# Cell characterisation: device fans swept in ngspice
 
+import json
 import math
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,14 +12,16 @@ import numpy as np
 from kopath import cells as cellfile
 from kopath import kit
 from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, Table, save_models
-from kopath.netlist import branch_subckt, find_branches, find_stages, read_subckt
+from kopath.netlist import find_branches, find_stages, read_subckt
 from kopath.ngspice import core_count, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
-DC_STEP = {2: 0.025, 3: 0.05}
+CHANNEL_STEP = 0.025
+GATE_STEP = 0.05
 GATE_ZONE = (0.2, 1.6)
-AC_STEP = {1: 0.1, 2: 0.1, 3: 0.2}
+CHARGE_GATE_STEP = 0.1
+CHARGE_STEP = {"slice": 0.1, "cube": 0.2}
 AC_FREQUENCY = 1e6
 
 
@@ -32,37 +35,80 @@ def grid(step):
     return np.round(low + step * np.arange(count), 6)
 
 
-def dc_axes(count):
-    """Voltage points of each axis of a current table with this many axes.
+def anchored_axis(step):
+    """Steps counted from 0 V, so both rails are grid lines, with the range ends added."""
+    low, high = VOLTAGE_RANGE
+    inner = np.arange(math.ceil(low / step - 1e-9), math.floor(high / step + 1e-9) + 1) * step
+    return np.unique(np.round(np.concatenate([[low], inner, [high]]), 6))
 
-    A three-axis table loops over its first axis (a gate) and sweeps its two channel
-    nodes at 25 mV, because a node inside a conducting stack sits within tens of
-    millivolts of a rail (50 mV there put the nand3_1 A->Y trip point 2.2 mV off).
-    The gate gets 25 mV only where the devices turn on, since 50 mV across that
-    range left nand3_1 A->Y 2 ps fast on a 1.5 ns ramp into 0.5 fF.
-    """
-    if count > 3:
-        raise CharacterizeError(f"a table of {count} axes is refused, at most three are supported")
-    fine = grid(DC_STEP[2])
-    if count < 3:
-        return [fine] * count
-    zone = np.arange(GATE_ZONE[0], GATE_ZONE[1] + 1e-9, DC_STEP[2])
-    gate = np.unique(np.round(np.concatenate([grid(DC_STEP[3]), zone]), 6))
-    return [gate, fine, fine]
+
+def gate_axis():
+    """25 mV where the devices turn on, 50 mV elsewhere."""
+    zone = np.arange(GATE_ZONE[0], GATE_ZONE[1] + 1e-9, CHANNEL_STEP)
+    return np.unique(np.round(np.concatenate([grid(GATE_STEP), zone]), 6))
+
+
+def channel_axis():
+    return grid(CHANNEL_STEP)
+
+
+def charge_axes(kind):
+    """Gate, then drain (and source for a cube) of a device's charge table."""
+    channel = anchored_axis(CHARGE_STEP[kind])
+    gate = anchored_axis(CHARGE_GATE_STEP)
+    return [gate, channel, channel] if kind == "cube" else [gate, channel]
+
+
+def current_axes(kind):
+    return [gate_axis(), channel_axis(), channel_axis()] if kind == "cube" else [gate_axis(), channel_axis()]
+
+
+def rail_volts(node, vdd):
+    if node in ("VPWR", "VPB"):
+        return vdd
+    if node in ("VGND", "VNB"):
+        return 0.0
+    return None
 
 
 @dataclass
-class Sweep:
-    """One branch of one arc and side state, with its sources."""
+class DeviceTable:
+    """One distinct device of a cell (model, parameters, body rail) and how it is swept.
+
+    A cube covers gate, drain and source; a slice has its source on one rail and
+    covers gate and drain only.
+    """
+
+    name: str
+    model: str
+    params: tuple
+    body: float
+    rail: float = None
+    users: list = field(default_factory=list)
+
+    @property
+    def kind(self):
+        return "slice" if self.rail is not None else "cube"
+
+    @property
+    def terminals(self):
+        return ["g", "d", "s"] if self.kind == "cube" else ["g", "d"]
+
+    def instance(self, number, gate_node, ports_prefix):
+        params = " ".join(f"{key}={value:g}" for key, value in self.params)
+        return (f"x{self.name}_{number} {ports_prefix}_d{number} {gate_node} {ports_prefix}_s{number} "
+                f"{self.name}_b {self.model} {params}")
+
+
+@dataclass
+class BranchUse:
+    """One branch on one arc and side state: its moving gates and held gates."""
 
     label: str
     branch: object
     moving: list
     held: dict
     model_index: int
-
-    def source(self, node):
-        return f"v{self.branch.name}_{node}".lower()
 
     @property
     def axes(self):
@@ -78,7 +124,9 @@ class CellPlan:
     stages: list
     branches: list
     arcs: list = field(default_factory=list)
-    sweeps: list = field(default_factory=list)
+    uses: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    device_of: dict = field(default_factory=dict)
 
 
 def stage_chain(stages, related_pin, pin):
@@ -96,6 +144,39 @@ def stage_chain(stages, related_pin, pin):
                         seen.add(output)
                         frontier.append((output, path + [(stage, output)]))
     raise CharacterizeError(f"no stage path from {related_pin} to {pin}")
+
+
+def plan_devices(plan):
+    """One table a distinct device; a cube only where some use has both channel ends off the rails."""
+    used = []
+    for use in plan.uses:
+        for device in use.branch.devices:
+            if device not in used:
+                used.append(device)
+
+    groups = {}
+    for device in used:
+        body = rail_volts(device.bulk, plan.vdd)
+        if body is None:
+            raise CharacterizeError(f"{plan.netlist}:{device.line}: body of {device.name} is not a supply")
+        groups.setdefault((device.model, device.params, body), []).append(device)
+
+    for (model, params, body), devices in groups.items():
+        stacked = [device for device in devices
+                   if rail_volts(device.drain, plan.vdd) is None and rail_volts(device.source, plan.vdd) is None]
+        if stacked:
+            table = DeviceTable(f"dev{len(plan.devices)}", model, params, body, None, list(devices))
+            plan.devices.append(table)
+            plan.device_of.update({device.name: table for device in devices})
+            continue
+        by_rail = {}
+        for device in devices:
+            ends = [rail_volts(node, plan.vdd) for node in (device.drain, device.source)]
+            by_rail.setdefault(next(value for value in ends if value is not None), []).append(device)
+        for rail, members in by_rail.items():
+            table = DeviceTable(f"dev{len(plan.devices)}", model, params, body, rail, list(members))
+            plan.devices.append(table)
+            plan.device_of.update({device.name: table for device in members})
 
 
 def plan_cell(name, cells_path=None, netlist_dir=None, header=None):
@@ -133,13 +214,10 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None):
                             raise CharacterizeError(
                                 f"{name}: gate {gate} of {branch.name} is neither moving nor a side input")
                         held[gate] = plan.vdd * side_values[gate]
-                    sweep = Sweep(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}",
-                                  branch, moving, held, model_index)
-                    if len(sweep.axes) > 3:
-                        raise CharacterizeError(f"{name}: {branch.name} has {len(sweep.axes)} axes, "
-                                                "at most three are supported")
-                    plan.sweeps.append(sweep)
+                    plan.uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}",
+                                               branch, moving, held, model_index))
                 moving_nodes += stage.outputs + stage.internal
+    plan_devices(plan)
     return plan
 
 
@@ -147,81 +225,97 @@ def side_label(side):
     return "".join(f"{name}{value}" for name, value in side) or "none"
 
 
-def circuit_text(plan, branches=None):
-    """Every branch instanced once, each port on a source of its own."""
-    lines = []
-    for branch in branches or plan.branches:
-        text, ports = branch_subckt(branch, SUPPLIES)
-        lines.append(text)
-        nodes = [f"{branch.name}_{port}" for port in ports]
-        lines.append(f"x{branch.name} " + " ".join(nodes) + f" {branch.name}")
-        for port in ports:
-            value = plan.vdd if port in ("VPWR", "VPB") else 0.0
-            lines.append(f"v{branch.name}_{port} {branch.name}_{port} 0 dc {value:g}")
-        lines.append("")
+# Decks
+
+def _values(axis):
+    return " ".join(f"{value:.4f}" for value in axis)
+
+
+def dc_fan(device):
+    """A fan of the device over the gate axis, drains and sources on shared buses."""
+    lines = [f"* {device.name}: {device.model} {device.kind}, used by "
+             + " ".join(item.name for item in device.users)]
+    for number, value in enumerate(gate_axis()):
+        lines.append(device.instance(number, f"{device.name}_g{number}", device.name))
+        lines.append(f"v{device.name}_g{number} {device.name}_g{number} 0 dc {value:.4f}")
+        lines.append(f"v{device.name}_d{number} {device.name}_d{number} {device.name}_dbus 0")
+        lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
+    source = 0.0 if device.rail is None else device.rail
+    lines += [f"v{device.name}_dbus {device.name}_dbus 0 dc 0",
+              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g}",
+              f"v{device.name}_b {device.name}_b 0 dc {device.body:g}"]
     return "\n".join(lines)
 
 
-def dc_block(sweep):
-    axes = sweep.axes
-    points = dc_axes(len(axes))
+def ac_fan(device):
+    """The charge fan: gate values of the charge grid, each gate in series with one AC source."""
+    gates = charge_axes(device.kind)[0]
+    lines = [f"* {device.name}: {device.model} {device.kind}"]
+    for number, value in enumerate(gates):
+        lines.append(device.instance(number, f"{device.name}_g{number}", device.name))
+        lines.append(f"v{device.name}_g{number} {device.name}_g{number} {device.name}_gac dc {value:.4f}")
+        lines.append(f"v{device.name}_d{number} {device.name}_d{number} {device.name}_dbus 0")
+        lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
+    source = 0.0 if device.rail is None else device.rail
+    lines += [f"v{device.name}_gac {device.name}_gac 0 dc 0 ac 0",
+              f"v{device.name}_dbus {device.name}_dbus 0 dc 0 ac 0",
+              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g} ac 0",
+              f"v{device.name}_b {device.name}_b 0 dc {device.body:g}"]
+    return "\n".join(lines)
+
+
+def dc_block(device):
+    """Drain currents of a slice over one .dc; a cube's drain and source currents over half its plane.
+
+    The devices are symmetric in drain and source, so a cube is swept only with
+    the drain at or above the source, one .dc a source value, and the other half
+    is the mirror image.
+    """
     low, high = VOLTAGE_RANGE
-    step = DC_STEP[2]
-    currents = " ".join(f"i({sweep.source(node)})" for node in sweep.branch.channel)
-    record = f"wrdata dc_{sweep_file(sweep)}.txt {currents}"
-    lines = [f"* {sweep.label}"]
-    lines += [f"alter {sweep.source(node)} dc = {value:.6g}" for node, value in sweep.held.items()]
-    inner = f"dc {sweep.source(axes[-1])} {low} {high} {step}"
-    if len(axes) <= 2:
-        if len(axes) == 2:
-            inner += f" {sweep.source(axes[-2])} {low} {high} {step}"
-        lines += [inner, record, "destroy all"]
-        return "\n".join(lines)
+    count = len(gate_axis())
+    if device.kind == "slice":
+        currents = " ".join(f"i(v{device.name}_d{number})" for number in range(count))
+        return "\n".join([f"* {device.name}", f"dc v{device.name}_dbus {low} {high} {CHANNEL_STEP}",
+                          f"wrdata dc_{device.name}.txt {currents}", "destroy all"])
+    currents = " ".join(f"i(v{device.name}_d{number}) i(v{device.name}_s{number})" for number in range(count))
+    return "\n".join([f"* {device.name}", f"foreach source {_values(channel_axis())}",
+                      f"  alter v{device.name}_sbus dc = $source",
+                      f"  dc v{device.name}_dbus $source {high} {CHANNEL_STEP}",
+                      f"  wrdata dc_{device.name}.txt {currents}", "  destroy all", "end"])
 
-    # the gate by loop, both channel nodes in one nested run
-    first = " ".join(f"{value:.4f}" for value in points[0])
-    inner += f" {sweep.source(axes[-2])} {low} {high} {step}"
-    lines += [f"foreach first {first}", f"  alter {sweep.source(axes[0])} dc = $first",
-              f"  {inner}", f"  {record}", "  destroy all", "end"]
+
+def ac_block(device):
+    """Each terminal excited in turn at every channel point, every instance read from its own sources."""
+    axes = charge_axes(device.kind)
+    count = len(axes[0])
+    buses = [f"v{device.name}_gac", f"v{device.name}_dbus", f"v{device.name}_sbus"][:len(device.terminals)]
+    read = [f"v{device.name}_{terminal}" for terminal in device.terminals]
+    currents = " ".join(f"i({source}{number})" for number in range(count) for source in read)
+    lines = [f"* {device.name}", f"foreach drain {_values(axes[1])}", f"  alter v{device.name}_dbus dc = $drain"]
+    indent = "  "
+    if device.kind == "cube":
+        lines += [f"  foreach source {_values(axes[2])}", f"    alter v{device.name}_sbus dc = $source"]
+        indent = "    "
+    for excited, bus in enumerate(buses):
+        lines += [f"{indent}alter {other} ac = {1 if other == bus else 0}" for other in buses]
+        lines += [f"{indent}ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                  f"{indent}wrdata ac_{device.name}_{excited}.txt {currents}",
+                  f"{indent}destroy all"]
+    if device.kind == "cube":
+        lines.append("  end")
+    lines.append("end")
+    lines += [f"alter {bus} ac = 0" for bus in buses]
     return "\n".join(lines)
 
 
-def ac_block(sweep):
-    step = AC_STEP[len(sweep.axes)]
-    values = " ".join(f"{value:.4f}" for value in grid(step))
-    sources = [sweep.source(node) for node in sweep.axes]
-    currents = " ".join(f"i({source})" for source in sources)
-    lines = [f"* {sweep.label}"]
-    lines += [f"alter {sweep.source(node)} dc = {value:.6g}" for node, value in sweep.held.items()]
-    indent = ""
-    for number, source in enumerate(sources):
-        lines.append(f"{indent}foreach axis{number} {values}")
-        lines.append(f"{indent}  alter {source} dc = $axis{number}")
-        indent += "  "
-    for excited, source in enumerate(sources):
-        for other in sources:
-            lines.append(f"{indent}alter {other} ac = {1 if other == source else 0}")
-        lines.append(f"{indent}ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-        lines.append(f"{indent}wrdata ac_{sweep_file(sweep)}_{excited}.txt {currents}")
-        lines.append(f"{indent}destroy all")
-    for number in reversed(range(len(sources))):
-        indent = "  " * number
-        lines.append(f"{indent}end")
-    lines += [f"alter {source} ac = 0" for source in sources]
-    return "\n".join(lines)
-
-
-def sweep_file(sweep):
-    return f"m{sweep.model_index}{sweep.branch.name}"
-
-
-def render(template_name, plan, sweeps_text, branches=None):
+def render(template_name, plan, fans, sweeps):
     paths = kit.kit_paths()
     template = (ROOT / "decks" / template_name).read_text()
     return template.format(cell=plan.cell, models=paths.models, section=paths.model_section,
-                           temperature=f"{plan.temperature:g}", stages=circuit_text(plan, branches),
-                           sweeps=sweeps_text)
+                           temperature=f"{plan.temperature:g}", fans=fans, sweeps=sweeps)
 
+
+# Sweep output
 
 def read_rows(path, columns, rows):
     try:
@@ -234,39 +328,163 @@ def read_rows(path, columns, rows):
     return data
 
 
-def dc_table(sweep, run_dir):
-    """Current the branch delivers into each channel node, over the branch's axes."""
-    axes = dc_axes(len(sweep.axes))
+def half_plane(axis):
+    """Drain and source indices of the swept half of a cube, in sweep order."""
+    pairs = [(drain, source) for source in range(len(axis)) for drain in range(source, len(axis))]
+    return np.array(pairs).T
+
+
+def dc_table(device, run_dir):
+    """Current each instance delivers into the node at its drain (and source, for a cube)."""
+    gates, drains = gate_axis(), channel_axis()
+    path = Path(run_dir) / f"dc_{device.name}.txt"
+    if device.kind == "slice":
+        data = read_rows(path, 1 + len(gates), len(drains))
+        if not np.allclose(data[:, 0], drains, atol=1e-6):
+            raise CharacterizeError(f"{path}: the drain sweep is not the expected grid")
+
+        # a series source's current flows into its + node, which is the device terminal
+        return data[:, 1:].T[..., None].copy()
+
+    drain, source = half_plane(drains)
+    data = read_rows(path, 1 + 2 * len(gates), len(drain))
+    if not np.allclose(data[:, 0], drains[drain], atol=1e-6):
+        raise CharacterizeError(f"{path}: the drain sweep is not the expected half plane")
+    swept = data[:, 1:].reshape(len(drain), len(gates), 2)
+    values = np.zeros((len(gates), len(drains), len(drains), 2))
+
+    # mirror first, drain and source changing places, so the diagonal keeps its own run
+    values[:, source, drain, :] = swept.transpose(1, 0, 2)[..., ::-1]
+    values[:, drain, source, :] = swept.transpose(1, 0, 2)
+    return values
+
+
+def ac_table(device, run_dir):
+    """Charge matrix dQ_i/dV_j over (gate, drain[, source]) on the charge grid."""
+    axes = charge_axes(device.kind)
+    count = len(device.terminals)
     shape = tuple(len(axis) for axis in axes)
-    channel = len(sweep.branch.channel)
-    rows = int(np.prod(shape))
-    data = read_rows(run_dir / f"dc_{sweep_file(sweep)}.txt", 1 + channel, rows)
-    if not np.allclose(data[:, 0], np.tile(axes[-1], rows // shape[-1]), atol=1e-6):
-        raise CharacterizeError(f"{run_dir}: inner sweep of {sweep.label} is not the expected grid")
-
-    # a source's branch current flows into its + node, which is what the branch delivers
-    values = data[:, 1:].reshape(shape + (channel,))
-    return Table(axes, values)
-
-
-def ac_table(sweep, run_dir):
-    """Charge matrix dQ_i/dV_j over the coarser grid, used as measured."""
-    axis = grid(AC_STEP[len(sweep.axes)])
-    count = len(sweep.axes)
-    rows = len(axis) ** count
+    rows = int(np.prod(shape[1:]))
     omega = 2 * math.pi * AC_FREQUENCY
-    matrix = np.zeros((rows, count, count))
+    matrix = np.zeros((rows, shape[0], count, count))
     for excited in range(count):
-        data = read_rows(run_dir / f"ac_{sweep_file(sweep)}_{excited}.txt", 1 + 2 * count, rows)
+        path = Path(run_dir) / f"ac_{device.name}_{excited}.txt"
+        data = read_rows(path, 1 + 2 * count * shape[0], rows)
         if not np.allclose(data[:, 0], AC_FREQUENCY):
-            raise CharacterizeError(f"{run_dir}: AC frequency column of {sweep.label} is wrong")
-        for row in range(count):
-            matrix[:, row, excited] = -data[:, 2 + 2 * row] / omega
-    return Table([axis] * count, matrix.reshape((len(axis),) * count + (count, count)))
+            raise CharacterizeError(f"{path}: the AC frequency column is wrong")
+        imaginary = data[:, 2::2].reshape(rows, shape[0], count)
+        matrix[:, :, :, excited] = -imaginary / omega
+    values = matrix.reshape(shape[1:] + (shape[0], count, count))
+    return np.moveaxis(values, -3, 0).copy()
 
+
+# Branch tables from device tables
+
+def bracket(axis, points, what):
+    """Cell index and fraction of each point along an axis; outside the axis is an error."""
+    points = np.atleast_1d(np.asarray(points, dtype=float))
+    if np.any(points < axis[0] - 1e-9) or np.any(points > axis[-1] + 1e-9):
+        raise CharacterizeError(f"{what}: {points.min():.4f} to {points.max():.4f} V is outside "
+                                f"{axis[0]:.3f} to {axis[-1]:.3f} V")
+    index = np.clip(np.searchsorted(axis, points, side="right") - 1, 0, len(axis) - 2)
+    fraction = (points - axis[index]) / (axis[index + 1] - axis[index])
+    return index, fraction
+
+
+def sample(values, axes, targets, what="device table"):
+    """Values at a fixed voltage or on given points along each axis, linear along each in turn.
+
+    A scalar target removes its axis, an array keeps it, so the result is the
+    multilinear interpolation of the table on that tensor grid.
+    """
+    for number in reversed(range(len(axes))):
+        target = targets[number]
+        index, fraction = bracket(axes[number], target, what)
+        shape = [1] * values.ndim
+        shape[number] = len(index)
+        fraction = fraction.reshape(shape)
+        values = (np.take(values, index, axis=number) * (1.0 - fraction)
+                  + np.take(values, index + 1, axis=number) * fraction)
+        if np.ndim(target) == 0:
+            values = np.take(values, 0, axis=number)
+    return values
+
+
+def _device_terminals(device, table, vdd):
+    """Table terminals in order with the net at each: the gate, then drain and source.
+
+    A slice's swept terminal is whichever end is off the rail, because the
+    devices are symmetric in drain and source.
+    """
+    if table.kind == "cube":
+        return [("g", device.gate), ("d", device.drain), ("s", device.source)]
+    far = device.drain if rail_volts(device.drain, vdd) is None else device.source
+    return [("g", device.gate), ("d", far)]
+
+
+def branch_tables(use, plan, swept):
+    """Current into each channel node and the charge matrix of one branch use.
+
+    swept maps each device table's name to its measured current and charge arrays.
+    """
+    nodes = use.axes
+    if len(nodes) > 3:
+        raise CharacterizeError(f"{use.label}: {len(nodes)} axes, at most three are supported")
+    current_grid = [gate_axis()] * len(use.moving) + [channel_axis()] * len(use.branch.channel)
+    kinds = {plan.device_of[device.name].kind for device in use.branch.devices}
+    charge_channel = charge_axes("cube" if "cube" in kinds else "slice")[1]
+    charge_grid = [charge_axes("slice")[0]] * len(use.moving) + [charge_channel] * len(use.branch.channel)
+
+    current = np.zeros(tuple(len(axis) for axis in current_grid) + (len(use.branch.channel),))
+    charge = np.zeros(tuple(len(axis) for axis in charge_grid) + (len(nodes), len(nodes)))
+    for device in use.branch.devices:
+        table = plan.device_of[device.name]
+        measured = swept[table.name]
+        terminals = _device_terminals(device, table, plan.vdd)
+
+        # each terminal is a branch axis, a held gate or a rail
+        slots, fixed = [], []
+        for _, net in terminals:
+            if net in nodes:
+                slots.append(nodes.index(net))
+                fixed.append(None)
+            else:
+                value = use.held.get(net, rail_volts(net, plan.vdd))
+                if value is None:
+                    raise CharacterizeError(f"{plan.netlist}:{device.line}: net {net} of {device.name} "
+                                            "is neither an axis, a held gate nor a supply")
+                slots.append(None)
+                fixed.append(value)
+        kept = [slot for slot in slots if slot is not None]
+        if sorted(kept) != list(range(len(nodes))):
+            raise CharacterizeError(f"{plan.netlist}:{device.line}: {device.name} does not reach every "
+                                    f"axis of {use.branch.name}")
+        order = np.argsort(kept)
+        what = f"{use.label} {device.name}"
+
+        # currents: slice the table, then put its axes in branch order
+        targets = [current_grid[slot] if slot is not None else value for slot, value in zip(slots, fixed)]
+        values = sample(measured.current, current_axes(table.kind), targets, what)
+        values = np.transpose(values, list(order) + [values.ndim - 1])
+        for number, (_, net) in enumerate(terminals[1:]):
+            if net in use.branch.channel:
+                current[..., use.branch.channel.index(net)] += values[..., number]
+
+        # charges: the same, then each terminal pair into its node pair
+        targets = [charge_grid[slot] if slot is not None else value for slot, value in zip(slots, fixed)]
+        values = sample(measured.charge, charge_axes(table.kind), targets, what)
+        values = np.transpose(values, list(order) + [values.ndim - 2, values.ndim - 1])
+        for row, row_slot in enumerate(slots):
+            for column, column_slot in enumerate(slots):
+                if row_slot is not None and column_slot is not None:
+                    charge[..., row_slot, column_slot] += values[..., row, column]
+    return Table(current_grid, current), Table(charge_grid, charge)
+
+
+# Sessions
 
 def session_seconds(run_dir):
-    stamps = (run_dir / "stamps.txt").read_text().split()
+    stamps = (Path(run_dir) / "stamps.txt").read_text().split()
     if len(stamps) != 2:
         raise CharacterizeError(f"{run_dir}/stamps.txt: expected two time stamps")
     return float(stamps[1]) - float(stamps[0])
@@ -274,91 +492,126 @@ def session_seconds(run_dir):
 
 @dataclass
 class Session:
-    """One ngspice session: a share of a cell's sweeps of one kind."""
+    """One ngspice session of a cell: every current fan, or every charge fan."""
 
     plan: CellPlan
     kind: str
-    sweeps: list
     folder: Path
+    seconds: float = None
+    wall: float = None
 
     def points(self):
-        if self.kind == "dc":
-            return sum(int(np.prod([len(axis) for axis in dc_axes(len(s.axes))])) for s in self.sweeps)
-        return sum(len(s.axes) * len(grid(AC_STEP[len(s.axes)])) ** len(s.axes) for s in self.sweeps)
+        """Device-points: sweep points times the instances of the swept fan."""
+        total = 0
+        for device in self.plan.devices:
+            if self.kind == "dc" and device.kind == "cube":
+                total += len(gate_axis()) * half_plane(channel_axis()).shape[1]
+            elif self.kind == "dc":
+                total += len(gate_axis()) * len(channel_axis())
+            else:
+                axes = charge_axes(device.kind)
+                total += len(device.terminals) * int(np.prod([len(axis) for axis in axes]))
+        return total
 
     def run(self):
+        started = time.time()
         if self.kind == "dc":
-            deck = render("csm_dc.sp", self.plan, "\n\n".join(dc_block(sweep) for sweep in self.sweeps))
-            outputs = [f"dc_{sweep_file(sweep)}.txt" for sweep in self.sweeps]
+            fans = "\n\n".join(dc_fan(device) for device in self.plan.devices)
+            sweeps = "\n\n".join(dc_block(device) for device in self.plan.devices)
+            outputs = [f"dc_{device.name}.txt" for device in self.plan.devices]
+            template = "csm_dc.sp"
         else:
-            # a three-axis charge sweep runs with only its own branch in the circuit
-            alone = [self.sweeps[0].branch] if len(self.sweeps[0].axes) == 3 else None
-            deck = render("csm_ac.sp", self.plan, "\n\n".join(ac_block(sweep) for sweep in self.sweeps), alone)
-            outputs = [f"ac_{sweep_file(sweep)}_{number}.txt"
-                       for sweep in self.sweeps for number in range(len(sweep.axes))]
-        run_deck(deck, self.folder, f"csm_{self.kind}", outputs + ["stamps.txt"])
-        return session_seconds(self.folder)
+            fans = "\n\n".join(ac_fan(device) for device in self.plan.devices)
+            sweeps = "\n\n".join(ac_block(device) for device in self.plan.devices)
+            outputs = [f"ac_{device.name}_{number}.txt"
+                       for device in self.plan.devices for number in range(len(device.terminals))]
+            template = "csm_ac.sp"
+        run_deck(render(template, self.plan, fans, sweeps), self.folder, f"csm_{self.kind}",
+                 outputs + ["stamps.txt"])
+        self.seconds = session_seconds(self.folder)
+        self.wall = time.time() - started
+        return self
 
 
-def sessions_for(plan, build_dir):
-    """One session sweeps the cell's whole current grid; charges go beside it.
+def describe(plan):
+    parts = [f"{device.name} {device.model} "
+             + " ".join(f"{key}={value:g}" for key, value in device.params)
+             + (" cube" if device.kind == "cube" else f" slice on {device.rail:g} V")
+             + f" ({', '.join(item.name for item in device.users)})"
+             for device in plan.devices]
+    return f"{plan.cell}: {len(plan.devices)} distinct devices: " + "; ".join(parts)
 
-    The one- and two-axis charge sweeps share a session, and each three-axis one
-    gets a session of its own, because every ac solves the operating point of
-    every instance in the circuit.
-    """
-    runs = build_dir / "runs"
-    sessions = [Session(plan, "dc", list(plan.sweeps), runs / f"{plan.cell}-dc")]
-    small = [sweep for sweep in plan.sweeps if len(sweep.axes) < 3]
-    large = [sweep for sweep in plan.sweeps if len(sweep.axes) == 3]
-    if small:
-        sessions.append(Session(plan, "ac", small, runs / f"{plan.cell}-ac"))
-    for number, sweep in enumerate(large):
-        sessions.append(Session(plan, "ac", [sweep], runs / f"{plan.cell}-ac{number + 1}"))
-    return sessions
+
+def assemble(plan, swept):
+    """Every arc model of a cell from its device tables."""
+    models = []
+    for model_index, (arc, side) in enumerate(plan.arcs):
+        branches = []
+        for use in (item for item in plan.uses if item.model_index == model_index):
+            current, charge = branch_tables(use, plan, swept)
+            branches.append(BranchModel(use.branch.name, use.branch.stage.name, use.branch.polarity,
+                                        use.moving, list(use.branch.channel), current, charge, dict(use.held)))
+        models.append(ArcModel(plan.cell, arc.related_pin, arc.pin, arc.timing_type, tuple(side),
+                               branches, plan.vdd))
+    return models
+
+
+@dataclass
+class Swept:
+    current: np.ndarray
+    charge: np.ndarray
 
 
 def characterize_cells(names, build_dir=None, workers=None, log=print):
-    """Characterise cells with the sessions of every cell in one pool, one thread a run."""
+    """Characterise cells with every session in one pool, one thread a run."""
     build_dir = Path(build_dir or ROOT / "build")
     workers = workers or core_count()
     plans = [plan_cell(name) for name in names]
     sessions = []
     for plan in plans:
-        sessions += sessions_for(plan, build_dir)
+        log(describe(plan))
+        for kind in ("dc", "ac"):
+            sessions.append(Session(plan, kind, build_dir / "runs" / f"{plan.cell}-{kind}"))
 
     # longest sessions first, so the pool ends together
     order = sorted(sessions, key=lambda session: -session.points())
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        seconds = dict(zip(map(id, order), pool.map(lambda session: session.run(), order)))
+        futures = [pool.submit(session.run) for session in order]
+        for future in as_completed(futures):
+            session = future.result()
+            points = session.points()
+            log(f"{session.plan.cell}: {session.kind.upper()} session, {points} device-points in "
+                f"{session.seconds:.1f} s of sweeps ({1e3 * session.seconds / points:.4f} ms a device-point), "
+                f"{session.wall:.1f} s wall with model load")
     log(f"characterisation: {len(sessions)} ngspice sessions on {workers} workers, "
         f"{time.time() - started:.1f} s wall")
 
     results = {}
+    costs = {}
     for plan in plans:
-        mine = [session for session in sessions if session.plan is plan]
-        for kind in ("dc", "ac"):
-            points = sum(session.points() for session in mine if session.kind == kind)
-            spent = sum(seconds[id(session)] for session in mine if session.kind == kind)
-            log(f"{plan.cell}: {kind.upper()} {points} points in {spent:.1f} s of sweeps "
-                f"({1e3 * spent / points:.3f} ms a point, model load excluded)")
-        folder = {(id(sweep), session.kind): session.folder for session in mine for sweep in session.sweeps}
-        models = []
-        for model_index, (arc, side) in enumerate(plan.arcs):
-            branches = []
-            for sweep in (item for item in plan.sweeps if item.model_index == model_index):
-                branches.append(BranchModel(
-                    sweep.branch.name, sweep.branch.stage.name, sweep.branch.polarity, sweep.moving,
-                    list(sweep.branch.channel), dc_table(sweep, folder[(id(sweep), "dc")]),
-                    ac_table(sweep, folder[(id(sweep), "ac")]), dict(sweep.held)))
-            models.append(ArcModel(plan.cell, arc.related_pin, arc.pin, arc.timing_type, tuple(side),
-                                   branches, plan.vdd))
+        mine = {session.kind: session for session in sessions if session.plan is plan}
+        swept = {device.name: Swept(dc_table(device, mine["dc"].folder), ac_table(device, mine["ac"].folder))
+                 for device in plan.devices}
+        models = assemble(plan, swept)
         path = build_dir / "csm" / f"{plan.cell}.npz"
         save_models(path, models)
-        log(f"{plan.cell}: {len(models)} arc models from {len(plan.sweeps)} branch sweeps written to {path}")
+        log(f"{plan.cell}: {len(models)} arc models from {len(plan.uses)} branch uses written to {path}")
         results[plan.cell] = models
+        costs[plan.cell] = {
+            "devices": [{"name": device.name, "model": device.model, "cube": device.kind == "cube"}
+                        for device in plan.devices],
+            "sessions": [{"kind": session.kind, "points": session.points(), "seconds": session.seconds,
+                          "ms_per_point": 1e3 * session.seconds / session.points(), "wall_seconds": session.wall}
+                         for session in mine.values()]}
+    _merge_costs(build_dir / "csm" / "costs.json", costs)
     return results
+
+
+def _merge_costs(path, costs):
+    known = json.loads(path.read_text()) if path.is_file() else {}
+    known.update(costs)
+    path.write_text(json.dumps(known, indent=1) + "\n")
 
 
 def characterize(name, build_dir=None, log=print):

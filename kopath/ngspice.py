@@ -69,11 +69,13 @@ def run_deck(deck, run_dir, name, outputs=()):
         )
 
     text = log_path.read_text(errors="replace")
+    reported = next((line.strip() for line in text.splitlines()
+                     if any(pattern.search(line) for pattern in ERROR_PATTERNS)), None)
     if result.returncode != 0:
-        raise NgspiceError(f"ngspice exited {result.returncode} on {deck_path}", log_path)
-    for line in text.splitlines():
-        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
-            raise NgspiceError(f"ngspice reported '{line.strip()}' on {deck_path}", log_path)
+        said = f", first error '{reported}'" if reported else ""
+        raise NgspiceError(f"ngspice exited {result.returncode} on {deck_path}{said}", log_path)
+    if reported:
+        raise NgspiceError(f"ngspice reported '{reported}' on {deck_path}", log_path)
     for output in outputs:
         if not (run_dir / output).is_file():
             raise NgspiceError(f"ngspice left no {output} for {deck_path}", log_path)

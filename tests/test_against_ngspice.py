@@ -11,9 +11,11 @@ from kopath.crossings import last_crossing, transition
 from kopath.csm.model import load_models
 from kopath.csm.solve import ramp, solve
 from kopath.liberty.write import pin_charge
+from kopath.netlist import branch_subckt, find_branches, find_stages, read_subckt
 from kopath.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
 CELL = "sky130_fd_sc_hd__inv_2"
 SLEW = 100e-12
 LOAD = 10e-15
@@ -36,13 +38,17 @@ quit
 """
 
 
+def built_models(cell, tmp_path_factory):
+    built = ROOT / "build" / "csm" / f"{cell}.npz"
+    if built.is_file():
+        return load_models(built)
+    print(f"test: no built model, characterising {cell}")
+    return characterize(cell, tmp_path_factory.mktemp("build"))
+
+
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
-    built = ROOT / "build" / "csm" / f"{CELL}.npz"
-    if built.is_file():
-        return load_models(built)[0]
-    print("test: no built model, characterising inv_2")
-    return characterize(CELL, tmp_path_factory.mktemp("build"))[0]
+    return built_models(CELL, tmp_path_factory)[0]
 
 
 @pytest.fixture(scope="module", params=["rise", "fall"])
@@ -94,3 +100,67 @@ def test_inv2_pin_charge_matches_the_source_current(model, direct):
     print(f"test: inv_2 pin charge over swing, input {input_edge}: {charge * 1e15:.3f} fF "
           f"against {truth * 1e15:.3f} fF")
     assert charge == pytest.approx(truth, rel=0.02)
+
+
+BRANCH_DECK = """* one branch alone at one bias
+.lib "{models}" {section}
+.temp {temperature}
+{subckt}
+x1 {ports} {name}
+{sources}
+.control
+set wr_singlescale
+op
+wrdata op.txt {currents}
+ac lin 1 1meg 1meg
+wrdata ac.txt {currents}
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("cell, related_pin, bias, entry", [
+    # inv_2 pull-down: two fingers drawn opposite ways round
+    (CELL, "A", {"A": 1.2, "Y": 0.9}, ("Y", "Y")),
+    # nand3_1 top of the stack with its drain below its source, so the mirrored half is read
+    ("sky130_fd_sc_hd__nand3_1", "A", {"A": 1.6, "Y": 0.4, "mid_ab": 1.2}, ("Y", "A")),
+])
+def test_branch_from_device_tables_matches_the_branch_alone(cell, related_pin, bias, entry, tmp_path_factory):
+    models = built_models(cell, tmp_path_factory)
+    arc = next(item for item in models if item.related_pin == related_pin)
+    branch_model = next(item for item in arc.branches if set(item.nodes) == set(bias) and item.polarity == "n")
+    subckt = read_subckt(ROOT / "cells" / f"{cell}.spice", cell)
+    branch = next(item for item in find_branches(find_stages(subckt, SUPPLIES), SUPPLIES)
+                  if item.name == branch_model.name)
+    text, ports = branch_subckt(branch, SUPPLIES)
+
+    # every port on its own source, the excited one with ac 1
+    paths = kit.kit_paths()
+    vdd = kit.read_header(paths.liberty).nom_voltage
+    row, column = entry
+    levels = {**bias, "VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    sources = "\n".join(f"v_{port} n_{port} 0 dc {levels[port]:g}" + (" ac 1" if port == column else "")
+                        for port in ports)
+    deck = BRANCH_DECK.format(models=paths.models, section=paths.model_section, temperature=25, subckt=text,
+                              ports=" ".join(f"n_{port}" for port in ports), name=branch.name, sources=sources,
+                              currents=" ".join(f"i(v_{node})" for node in branch_model.nodes))
+    folder = tmp_path_factory.mktemp("branch")
+    run_deck(deck, folder, "branch", ["op.txt", "ac.txt"])
+    direct = np.loadtxt(folder / "op.txt")[1:]
+    small_signal = np.loadtxt(folder / "ac.txt")
+
+    # the source's current flows into its + node, which is what the branch delivers
+    point = [[bias[node] for node in branch_model.nodes]]
+    currents, _, caps = branch_model.evaluate(point, gradient=False)
+    for number, node in enumerate(branch_model.channel):
+        truth = direct[branch_model.nodes.index(node)]
+        print(f"test: {cell} {branch.name} current into {node}: tables {currents[0, number]:.6e} A, "
+              f"branch alone {truth:.6e} A")
+        assert currents[0, number] == pytest.approx(truth, rel=1e-4)
+    omega = 2 * np.pi * 1e6
+    truth = -small_signal[2 + 2 * branch_model.nodes.index(row)] / omega
+    table = caps[0, branch_model.nodes.index(row), branch_model.nodes.index(column)]
+    print(f"test: {cell} {branch.name} dQ({row})/dV({column}): tables {table * 1e15:.5f} fF, "
+          f"branch alone {truth * 1e15:.5f} fF")
+    assert table == pytest.approx(truth, rel=1e-3)

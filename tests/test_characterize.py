@@ -1,14 +1,19 @@
-# Characterisation plans, decks and sweep readers
+# Characterisation plans, device tables, decks and sweep readers
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kopath import characterize as ch
 from kopath.csm.model import VOLTAGE_RANGE
+from kopath.ngspice import NgspiceError
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
+INV2 = "sky130_fd_sc_hd__inv_2"
+CASES = Path(__file__).resolve().parent / "cases" / "characterize"
+UNEVEN = "kopath_test__inv_uneven"
 
 
 @pytest.fixture(scope="module")
@@ -16,79 +21,162 @@ def nand3_plan():
     return ch.plan_cell(NAND3)
 
 
-@pytest.mark.parametrize("count", [1, 2, 3])
-def test_axes_span_every_node_range(count):
+@pytest.fixture(scope="module")
+def uneven_plan():
+    return ch.plan_cell(UNEVEN, CASES / "cells.toml", CASES)
+
+
+def every_axis():
+    return ([ch.gate_axis(), ch.channel_axis()] + ch.charge_axes("cube") + ch.charge_axes("slice"))
+
+
+# Grids
+
+def test_axes_span_every_node_range():
     low, high = VOLTAGE_RANGE
-    for axis in ch.dc_axes(count) + [ch.grid(ch.AC_STEP[count])]:
+    for axis in every_axis():
         assert axis[0] == pytest.approx(low) and axis[-1] == pytest.approx(high)
         assert np.all(np.diff(axis) > 0)
 
 
-def test_three_axis_gate_is_fine_only_where_devices_turn_on():
-    gate, first, second = ch.dc_axes(3)
+def test_gate_is_fine_only_where_devices_turn_on():
+    gate = ch.gate_axis()
     steps = np.diff(gate)
     inside = (gate[:-1] >= ch.GATE_ZONE[0] - 1e-9) & (gate[1:] <= ch.GATE_ZONE[1] + 1e-9)
     assert np.allclose(steps[inside], 0.025) and np.allclose(steps[~inside], 0.05)
-    assert np.allclose(np.diff(first), 0.025) and len(second) == 113
+    assert len(gate) == 85 and len(ch.channel_axis()) == 113
+
+
+def test_every_axis_holds_both_rails():
+    for axis in every_axis():
+        for rail in (0.0, 1.8):
+            assert np.min(np.abs(axis - rail)) < 1e-9
 
 
 def test_charge_grid_lines_lie_on_the_current_grid():
-    for count in (1, 2, 3):
-        fine = ch.dc_axes(count)
-        for axis in fine:
-            for value in ch.grid(ch.AC_STEP[count]):
-                assert np.min(np.abs(axis - value)) < 1e-9
+    for kind in ("cube", "slice"):
+        charge = ch.charge_axes(kind)
+        current = ch.current_axes(kind)
+        for fine, coarse in zip(current, charge):
+            for value in coarse:
+                assert np.min(np.abs(fine - value)) < 1e-9
+    assert len(ch.charge_axes("cube")[1]) == 16 and len(ch.charge_axes("slice")[1]) == 29
 
+
+# Plans
 
 def test_nand3_plan_splits_the_stack(nand3_plan):
     assert [arc.related_pin for arc, _ in nand3_plan.arcs] == ["A", "B", "C"]
-    first = [sweep for sweep in nand3_plan.sweeps if sweep.model_index == 0]
+    first = [use for use in nand3_plan.uses if use.model_index == 0]
     assert len(first) == 6
-    moving = [sweep for sweep in first if sweep.moving]
-    axes = sorted(tuple(sweep.axes) for sweep in moving)
+    moving = [use for use in first if use.moving]
+    axes = sorted(tuple(use.axes) for use in moving)
     assert axes == [("A", "Y"), ("A", "Y", "mid_ab")]
-    held = {gate: value for sweep in first for gate, value in sweep.held.items()}
+    held = {gate: value for use in first for gate, value in use.held.items()}
     assert held == {"B": 1.8, "C": 1.8}
 
 
-def test_three_axis_block_loops_over_the_gate(nand3_plan):
-    sweep = next(s for s in nand3_plan.sweeps if len(s.axes) == 3)
-    text = ch.dc_block(sweep)
-    assert text.count("foreach first") == 1
-    assert "dc vbranch" in text and "wrdata" in text and "destroy all" in text
-    loop_values = text.split("foreach first ")[1].split("\n")[0].split()
-    assert len(loop_values) == len(ch.dc_axes(3)[0])
+def test_branches_of_one_device_share_one_table(nand3_plan):
+    print("test: nand3_1 devices:", ch.describe(nand3_plan))
+    assert len(nand3_plan.devices) == 2
+    pulldown = {nand3_plan.device_of[name].name for name in ("XMNA", "XMNB", "XMNC")}
+    pullup = {nand3_plan.device_of[name].name for name in ("XMPA", "XMPB", "XMPC")}
+    assert len(pulldown) == 1 and len(pullup) == 1 and pulldown != pullup
 
 
-def test_a_four_axis_branch_is_refused(nand3_plan):
-    sweep = next(s for s in nand3_plan.sweeps if len(s.axes) == 3)
-    wider = ch.Sweep(sweep.label, sweep.branch, sweep.moving + ["B"], {}, sweep.model_index)
-    with pytest.raises(ch.CharacterizeError, match="4 axes"):
-        ch.dc_block(wider)
+def test_stacked_device_is_a_cube_and_rail_device_a_slice(nand3_plan):
+    nfet = nand3_plan.device_of["XMNB"]
+    pfet = nand3_plan.device_of["XMPA"]
+    assert nfet.kind == "cube" and nfet.rail is None and nfet.body == 0.0
+    assert pfet.kind == "slice" and pfet.rail == pytest.approx(1.8) and pfet.body == pytest.approx(1.8)
 
+
+def test_unequal_fingers_are_two_devices(uneven_plan):
+    widths = sorted(dict(device.params)["w"] for device in uneven_plan.devices if "nfet" in device.model)
+    assert widths == [0.42, 0.65]
+    assert all(device.kind == "slice" for device in uneven_plan.devices)
+
+
+# Decks
+
+def test_cube_block_sweeps_half_the_plane(nand3_plan):
+    cube = nand3_plan.device_of["XMNA"]
+    text = ch.dc_block(cube)
+    assert text.count("foreach source") == 1
+    assert f"dc v{cube.name}_dbus $source 2.3" in text
+    assert text.count(f"i(v{cube.name}_s") == 85
+    slice_text = ch.dc_block(nand3_plan.device_of["XMPA"])
+    assert "foreach" not in slice_text and slice_text.count("i(v") == 85
+
+
+def test_fans_have_one_instance_a_gate_value(nand3_plan):
+    cube = nand3_plan.device_of["XMNA"]
+    dc_lines = [line for line in ch.dc_fan(cube).splitlines() if line.startswith("x")]
+    ac_lines = [line for line in ch.ac_fan(cube).splitlines() if line.startswith("x")]
+    assert len(dc_lines) == 85 and len(ac_lines) == 29
+    assert all("w=0.65" in line.split() for line in dc_lines)
+    excited = [line for line in ch.ac_block(cube).splitlines() if line.strip().startswith("ac lin")]
+    assert len(excited) == 3
+
+
+def test_a_fan_whose_device_has_no_model_fails_with_the_deck_named(tmp_path):
+    plan = ch.plan_cell(INV2)
+    plan.devices[0].model = "nokit_nfet_01v8"
+    session = ch.Session(plan, "dc", tmp_path / "run")
+    print("test: running a fan deck with an unknown device model")
+    with pytest.raises(NgspiceError, match="csm_dc.sp.*unknown subckt.*nokit_nfet_01v8"):
+        session.run()
+
+
+# Sweep readers
 
 def write_rows(path, rows):
     np.savetxt(path, np.asarray(rows))
 
 
-def one_axis_sweep(nand3_plan):
-    return next(s for s in nand3_plan.sweeps if len(s.axes) == 1)
+def slice_rows():
+    gates, drains = ch.gate_axis(), ch.channel_axis()
+    currents = 1e-6 * np.outer(drains, 1 + gates)
+    return np.column_stack([drains, currents])
 
 
-def test_dc_table_reads_currents_into_the_node(nand3_plan, tmp_path):
-    sweep = one_axis_sweep(nand3_plan)
-    axis = ch.dc_axes(1)[0]
-    write_rows(tmp_path / f"dc_{ch.sweep_file(sweep)}.txt", np.column_stack([axis, 1e-6 * axis]))
-    table = ch.dc_table(sweep, tmp_path)
-    assert table([[0.9]])[0, 0] == pytest.approx(0.9e-6)
+def test_slice_reads_currents_into_the_node(nand3_plan, tmp_path):
+    device = nand3_plan.device_of["XMPA"]
+    write_rows(tmp_path / f"dc_{device.name}.txt", slice_rows())
+    table = ch.dc_table(device, tmp_path)
+    gate = list(ch.gate_axis()).index(1.2)
+    drain = list(ch.channel_axis()).index(0.9)
+    assert table.shape == (85, 113, 1)
+    assert table[gate, drain, 0] == pytest.approx(1e-6 * 0.9 * 2.2)
+
+
+def test_cube_mirror_swaps_drain_and_source(nand3_plan, tmp_path):
+    device = nand3_plan.device_of["XMNA"]
+    gates, channel = ch.gate_axis(), ch.channel_axis()
+    drain, source = ch.half_plane(channel)
+
+    # drain current g + 3 d - 5 s, source current 7 g - d + 2 s, all different
+    rows = [channel[drain]]
+    for gate in gates:
+        rows.append(gate + 3 * channel[drain] - 5 * channel[source])
+        rows.append(7 * gate - channel[drain] + 2 * channel[source])
+    write_rows(tmp_path / f"dc_{device.name}.txt", np.column_stack(rows))
+    table = ch.dc_table(device, tmp_path)
+    g, low, high = 10, 30, 70
+    assert table[g, high, low, 0] == pytest.approx(gates[g] + 3 * channel[high] - 5 * channel[low])
+    assert table[g, high, low, 1] == pytest.approx(7 * gates[g] - channel[high] + 2 * channel[low])
+
+    # the swept device with drain at low is the mirrored one with source at low
+    assert table[g, low, high, 0] == pytest.approx(7 * gates[g] - channel[high] + 2 * channel[low])
+    assert table[g, low, high, 1] == pytest.approx(gates[g] + 3 * channel[high] - 5 * channel[low])
+    assert table[g, 40, 40, 0] == pytest.approx(gates[g] + 3 * channel[40] - 5 * channel[40])
 
 
 @pytest.mark.parametrize("damage", ["short", "columns", "grid", "missing", "garbled"])
 def test_dc_table_refuses_bad_data(nand3_plan, tmp_path, damage):
-    sweep = one_axis_sweep(nand3_plan)
-    axis = ch.dc_axes(1)[0]
-    path = tmp_path / f"dc_{ch.sweep_file(sweep)}.txt"
-    rows = np.column_stack([axis, 1e-6 * axis])
+    device = nand3_plan.device_of["XMPA"]
+    path = tmp_path / f"dc_{device.name}.txt"
+    rows = slice_rows()
     if damage == "short":
         write_rows(path, rows[:-1])
     elif damage == "columns":
@@ -99,25 +187,112 @@ def test_dc_table_refuses_bad_data(nand3_plan, tmp_path, damage):
         write_rows(path, shifted)
     elif damage == "garbled":
         path.write_text("-0.5 1e-6\n-0.475 x\n")
-    with pytest.raises(ch.CharacterizeError):
-        ch.dc_table(sweep, tmp_path)
+    with pytest.raises(ch.CharacterizeError, match=device.name):
+        ch.dc_table(device, tmp_path)
 
 
 def test_ac_table_turns_source_current_into_charge(nand3_plan, tmp_path):
-    sweep = one_axis_sweep(nand3_plan)
-    axis = ch.grid(ch.AC_STEP[1])
+    device = nand3_plan.device_of["XMPA"]
+    gates, drains = ch.charge_axes("slice")
     omega = 2 * math.pi * ch.AC_FREQUENCY
-    capacitance = 3e-15
 
-    # a source's current flows into its + node, so the node draws -i
-    imaginary = np.full(len(axis), -omega * capacitance)
-    rows = np.column_stack([np.full(len(axis), ch.AC_FREQUENCY), np.zeros(len(axis)), imaginary])
-    write_rows(tmp_path / f"ac_{ch.sweep_file(sweep)}_0.txt", rows)
-    table = ch.ac_table(sweep, tmp_path)
-    assert table([[0.4]])[0, 0, 0] == pytest.approx(capacitance)
+    # a source's current flows into its + node, so the terminal draws -i
+    for excited in range(2):
+        columns = [np.full(len(drains), ch.AC_FREQUENCY)]
+        for number in range(len(gates)):
+            for terminal in range(2):
+                capacitance = 1e-15 * (1 + number + 10 * terminal + 100 * excited)
+                columns += [np.zeros(len(drains)), np.full(len(drains), -omega * capacitance)]
+        write_rows(tmp_path / f"ac_{device.name}_{excited}.txt", np.column_stack(columns))
+    table = ch.ac_table(device, tmp_path)
+    assert table.shape == (29, 29, 2, 2)
+    assert table[4, 7, 1, 0] == pytest.approx(1e-15 * (1 + 4 + 10))
+    assert table[4, 7, 0, 1] == pytest.approx(1e-15 * (1 + 4 + 100))
 
 
 def test_session_stamps_must_be_two(tmp_path):
     (tmp_path / "stamps.txt").write_text("1797719870.9\n")
     with pytest.raises(ch.CharacterizeError):
         ch.session_seconds(tmp_path)
+
+
+# Branch tables from device tables
+
+# corners that all differ and no bilinear shape
+GATES = np.array([0.0, 0.5, 0.75, 1.8])
+DRAINS = np.array([-0.5, 0.0, 1.0, 2.3])
+TABLE = np.array([[1.0, 2.5, 4.0, 9.0],
+                  [1.5, 3.5, 6.5, 11.0],
+                  [3.0, 4.0, 7.5, 15.0],
+                  [3.5, 6.0, 8.5, 21.0]])
+
+
+def hand_bilinear(gate, drain):
+    i = np.searchsorted(GATES, gate) - 1
+    j = np.searchsorted(DRAINS, drain) - 1
+    u = (gate - GATES[i]) / (GATES[i + 1] - GATES[i])
+    v = (drain - DRAINS[j]) / (DRAINS[j + 1] - DRAINS[j])
+    return ((1 - u) * (1 - v) * TABLE[i, j] + u * (1 - v) * TABLE[i + 1, j]
+            + (1 - u) * v * TABLE[i, j + 1] + u * v * TABLE[i + 1, j + 1])
+
+
+def test_held_gate_off_the_grid_in_both_axes():
+    value = ch.sample(TABLE, [GATES, DRAINS], [0.3, 0.4])
+    assert value == pytest.approx(hand_bilinear(0.3, 0.4), rel=1e-12)
+    assert np.ndim(value) == 0
+
+
+def test_held_gate_in_the_last_interval():
+    value = ch.sample(TABLE, [GATES, DRAINS], [1.2, 1.9])
+    assert value == pytest.approx(hand_bilinear(1.2, 1.9), rel=1e-12)
+    assert ch.sample(TABLE, [GATES, DRAINS], [1.8, 2.3]) == 21.0
+
+
+def test_held_gate_keeps_the_other_axis_exact_on_its_grid():
+    row = ch.sample(TABLE, [GATES, DRAINS], [0.6, DRAINS])
+    assert row == pytest.approx(0.6 * TABLE[1] + 0.4 * TABLE[2], rel=1e-12)
+    assert list(ch.sample(TABLE, [GATES, DRAINS], [GATES, 1.0])) == list(TABLE[:, 2])
+
+
+def test_held_gate_outside_the_table_is_refused():
+    with pytest.raises(ch.CharacterizeError, match="outside"):
+        ch.sample(TABLE, [GATES, DRAINS], [1.81, 0.0])
+
+
+def synthetic_tables(plan):
+    """Each device's current and charge a different known function of its terminals."""
+    swept = {}
+    for number, device in enumerate(plan.devices):
+        scale = 1 + number + 10 * dict(device.params)["w"]
+        axes = np.meshgrid(*ch.current_axes(device.kind), indexing="ij")
+        current = scale * (axes[0] + 2 * axes[1])[..., None]
+        charge_grid = np.meshgrid(*ch.charge_axes(device.kind), indexing="ij")
+        count = len(device.terminals)
+        charge = np.zeros(charge_grid[0].shape + (count, count))
+        for row in range(count):
+            for column in range(count):
+                charge[..., row, column] = scale * (1 + row + 3 * column) * (1 + charge_grid[0] ** 2)
+        swept[device.name] = ch.Swept(current, charge)
+    return swept
+
+
+def test_a_four_axis_branch_is_refused(nand3_plan):
+    use = next(use for use in nand3_plan.uses if len(use.axes) == 3)
+    wider = ch.BranchUse(use.label, use.branch, use.moving + ["B"], {}, use.model_index)
+    with pytest.raises(ch.CharacterizeError, match="4 axes"):
+        ch.branch_tables(wider, nand3_plan, synthetic_tables(nand3_plan))
+
+
+def test_unequal_fingers_sum_both(uneven_plan):
+    swept = synthetic_tables(uneven_plan)
+    use = next(use for use in uneven_plan.uses if use.branch.polarity == "n")
+    current, charge = ch.branch_tables(use, uneven_plan, swept)
+    narrow = uneven_plan.device_of["XMN1"]
+    wide = uneven_plan.device_of["XMN2"]
+    scale = {narrow.name: 1 + uneven_plan.devices.index(narrow) + 4.2,
+             wide.name: 1 + uneven_plan.devices.index(wide) + 6.5}
+    assert use.axes == ["A", "Y"]
+    gate, drain = 1.2, 0.9
+    expected = sum(scale.values()) * (gate + 2 * drain)
+    assert current([[gate, drain]])[0, 0] == pytest.approx(expected, rel=1e-12)
+    assert charge([[gate, drain]])[0, 1, 0] == pytest.approx(sum(scale.values()) * 2 * (1 + gate ** 2))

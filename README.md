@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA, Yosys and the sky130
     make run
     make test
 
-`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, writes `build/lib/kopath__tt_025C_1v80.lib` and prints what was written, what was left out and what stays open. `make test` rebuilds the models, runs the unit tests and then the project's sign-off.
+`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, writes `build/lib/kopath__tt_025C_1v80.lib` and prints what was written, what was left out and what stays open. `make test` runs the unit tests and then the project's sign-off. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
 
 Sign-off is the installed command `signoff`, which the project needs and does not ship. `make test` runs `signoff run signoff/kopath.toml`, which reads the Liberty with OpenSTA and Yosys, simulates the cells again in ngspice on and between grid points, and compares the tables with the kit's. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
 
@@ -17,14 +17,18 @@ Sign-off is the installed command `signoff`, which the project needs and does no
 
 Each cell is one SPICE file, `cells/NAME.spice`, with the kit's cell name and port order. `cells/cells.toml` gives every cell's pins and Liberty function, and the arcs and their side states are derived from the function by Boolean difference.
 
-The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model. Every branch of a cell is instanced once in one circuit, on its own rails and with all of its nodes forced by sources of its own. For each arc and side state, one ngspice session per cell sweeps the current tables of every branch, and the charge tables run in a session beside it (a three-axis charge table in a session of its own, with only its branch in the circuit):
+The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model.
+
+A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one DC session and one charge session, run side by side. In both, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube over gate, drain and source; every other device gets a slice with its source on its rail.
 
 | table | axes | step |
 |---|---|---|
-| current into each channel node (DC) | moving gates, then channel nodes | 25 mV on one or two axes; on three, 25 mV on both channel nodes and on the gate from 0.2 V to 1.6 V, 50 mV elsewhere on the gate |
-| charge matrix dQ_i/dV_j (AC at 1 MHz) | the same | 100 mV on one or two axes, 200 mV on three |
+| current into drain and source (DC) | gate, drain, and source for a cube | gate 25 mV from 0.2 V to 1.6 V and 50 mV elsewhere; drain and source 25 mV |
+| charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | the same | gate 100 mV; a slice's drain 100 mV; a cube's drain and source 200 mV, counted from 0 V so that both rails are grid lines |
 
-A branch's current is read from the source that forces each of its channel nodes, so drain, source and junction currents are all included. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges. The characterisation log gives, for each cell, the points swept and the cost per point.
+The devices are symmetric in drain and source, so a cube is swept with the drain at or above the source only, one `.dc` a source value, and the other half is its mirror image. A slice serves a device drawn either way round for the same reason. Branch and arc tables are slices and sums of the device tables, and a held gate between two gate values is interpolated. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges.
+
+The characterisation log gives, for each cell, its distinct devices and which of them are cubes, and for each session the device-points swept, the cost a device-point and the wall time. `build/csm/costs.json` keeps the same figures.
 
 The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, with step control on the local truncation error and a step-count limit. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
