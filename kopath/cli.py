@@ -30,6 +30,7 @@ def command_characterize(arguments):
 
 def command_liberty(arguments):
     from kopath.csm.model import load_models
+    from kopath.csm.solve import warm_up
     from kopath.liberty.write import build_cell, write_library
 
     paths = kit.kit_paths()
@@ -38,6 +39,10 @@ def command_liberty(arguments):
     cells = cellfile.load_cells(cells_path)
     names = arguments.cells or built_cells(cells_path)
     build = Path(arguments.build)
+
+    # compile the solver core once, before the workers fork
+    seconds = warm_up()
+    print(f"liberty: solver core compiled or loaded from cache in {seconds:.2f} s")
 
     # solves go to one process a core, a cell's models read once in each
     results = []

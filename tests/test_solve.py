@@ -7,7 +7,7 @@ import pytest
 
 from kopath.crossings import last_crossing, transition
 from kopath.csm.model import ArcModel, BranchModel, Table
-from kopath.csm.solve import Options, Waveform, ramp, solve
+from kopath.csm.solve import Options, Waveform, ramp, solve, warm_up
 
 GRID = np.linspace(-0.5, 2.3, 57)
 VDD = 1.8
@@ -112,3 +112,36 @@ def test_miller_feedthrough_bumps_the_output_with_the_input():
     bump = np.max(output) - VDD
     assert bump == pytest.approx(miller * VDD / (miller + load), rel=0.1)
     assert output[-1] == pytest.approx(0.0, abs=0.002 * VDD)
+
+
+# One waveform a call
+
+def test_a_waveform_solves_the_same_alone_and_in_a_batch():
+    # a nonlinear pull-up, so that the Newton iterates differ from step to step
+    model = one_node_model(lambda a, y: 1e-3 * (a - y) + 4e-4 * (a - y) ** 3, miller=1e-15)
+    start, rise, load = 1e-11, 3e-11, 20e-15
+    alone = solve(model, [ramp(start, rise, 0.0, VDD)], [load], [1e-9])[0]
+
+    # the same waveform in the middle of 64 with other slews and loads
+    rises = np.geomspace(2e-12, 4e-10, 64)
+    loads = np.geomspace(2e-15, 2e-13, 64)[::-1].copy()
+    rises[31], loads[31] = rise, load
+    batch = solve(model, [ramp(start, full_swing, 0.0, VDD) for full_swing in rises], loads, [1e-9] * 64)
+    assert all(result.ok for result in batch)
+
+    def measure(result):
+        output = result.nodes["Y"]
+        delay = last_crossing(result.times, output, 0.5 * VDD, "rise") - (start + 0.5 * rise)
+        slew = transition(result.times, output, 0.2 * VDD, 0.8 * VDD, "rise")[0]
+        return delay, slew
+
+    delay, slew = measure(alone)
+    print(f"test: alone and in a batch of 64, delay {delay * 1e12:.6f} ps, slew {slew * 1e12:.6f} ps")
+    assert measure(batch[31]) == (delay, slew)
+    assert np.array_equal(batch[31].times, alone.times)
+
+
+def test_warm_up_reports_its_seconds():
+    seconds = warm_up()
+    print(f"test: warm-up took {seconds:.3f} s")
+    assert seconds > 0

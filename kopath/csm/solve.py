@@ -1,10 +1,28 @@
 # Stage-chain solver
 
+import time
+from collections import namedtuple
 from dataclasses import dataclass, field
 
 import numpy as np
+from numba import njit
 
-from kopath.csm.model import VOLTAGE_RANGE
+from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, RangeExit, Table
+
+# Faults the compiled core hands back instead of raising, as [code, branch, axis, volts]
+NO_FAULT = 0
+TABLE_EDGE = 1
+NO_SETTLED_STATE = 2
+SETTLED_ON_EDGE = 3
+
+# Failures a waveform's result carries
+NO_FAILURE = 0
+RANGE_FAILURE = 1
+STEP_LIMIT_FAILURE = 2
+
+DC_STEP_LIMIT = 400
+DC_NEWTON_LIMIT = 20
+MAX_AXES = 3
 
 
 @dataclass
@@ -54,280 +72,628 @@ class Result:
         return self.failure is None
 
 
+# Columns of a packed branch; the last four hold one entry an axis
+AXIS_COUNT = 0
+CHANNEL_START = 1
+CHANNEL_COUNT = 2
+VALUE_START = 3
+VALUE_WIDTH = 4
+AXIS_SLOT = 5
+AXIS_START = AXIS_SLOT + MAX_AXES
+AXIS_LENGTH = AXIS_START + MAX_AXES
+AXIS_STRIDE = AXIS_LENGTH + MAX_AXES
+COLUMNS = AXIS_STRIDE + MAX_AXES
+
+# Rows of the lookup's position array: where a point lies in its cell
+FRACTION = 0
+SLOPE = 1
+
+# Flat form of a model's branches, as the compiled core reads it
+Packed = namedtuple("Packed", [
+    "branches",       # one row a branch, in the columns above; an axis slot is -1 for the input pin
+    "channel_slots",  # state index of every channel node, branch after branch
+    "axes",           # every table axis, one after another
+    "values",         # every merged table, flattened in C order
+    "size",           # solver states
+    "output_slot",    # state index of the output pin
+])
+
+Settings = namedtuple("Settings", [
+    "lte_volts", "max_step_volts", "min_step", "max_step", "first_step", "newton_volts",
+    "newton_limit", "step_limit", "exit_step", "settle_volts", "low", "high", "vdd",
+])
+
+
 @dataclass
-class _Layout:
+class _Packing:
+    """A model's packed branches, its state names, and its settled states by input volts."""
+
     nodes: list
-    axis_slots: list = field(default_factory=list)
-    channel_slots: list = field(default_factory=list)
+    packed: Packed
+    settled: dict = field(default_factory=dict)
 
 
-def _layout(model):
-    """Where each branch's axes sit: the input pin (-1) or a solver state."""
+def _pack(model):
+    """The model's branches as flat arrays, kept on the model after the first call."""
+    cached = getattr(model, "_packing", None)
+    if cached is not None:
+        return cached
     nodes = model.nodes
     if model.pin not in nodes:
         raise ValueError(f"{model.key}: no branch drives the output pin {model.pin}")
-    layout = _Layout(nodes)
-    for branch in model.branches:
-        slots = []
-        for name in branch.nodes:
+    branches = np.zeros((len(model.branches), COLUMNS), dtype=np.int64)
+    channel_slots, axes, values = [], [], []
+    axis_total, value_total = 0, 0
+
+    for row, branch in zip(branches, model.branches):
+        table = branch.merged()
+        if not 1 <= table.ndim <= MAX_AXES or table.ndim != len(branch.nodes):
+            raise ValueError(f"{branch.name}: {table.ndim} table axes for {len(branch.nodes)} nodes")
+        row[AXIS_COUNT] = table.ndim
+
+        # place each axis: the input pin or a solver state
+        sizes = [len(axis) for axis in table.axes]
+        for number, (name, axis) in enumerate(zip(branch.nodes, table.axes)):
             if name == model.related_pin:
-                slots.append(-1)
+                row[AXIS_SLOT + number] = -1
             elif name in nodes:
-                slots.append(nodes.index(name))
+                row[AXIS_SLOT + number] = nodes.index(name)
             else:
                 raise ValueError(f"{branch.name} axis {name} is neither the pin nor a state")
-        layout.axis_slots.append(slots)
-        layout.channel_slots.append([nodes.index(name) for name in branch.channel])
-    return layout
+            row[AXIS_START + number] = axis_total
+            row[AXIS_LENGTH + number] = len(axis)
+            row[AXIS_STRIDE + number] = int(np.prod(sizes[number + 1:]))
+            axes.append(axis)
+            axis_total += len(axis)
+
+        # channel nodes and merged values
+        row[CHANNEL_START] = len(channel_slots)
+        row[CHANNEL_COUNT] = len(branch.channel)
+        channel_slots += [nodes.index(name) for name in branch.channel]
+        width = len(branch.channel) + table.ndim ** 2
+        if table.values.size != int(np.prod(sizes)) * width:
+            raise ValueError(f"{branch.name}: merged table is not {width} values a point")
+        row[VALUE_START] = value_total
+        row[VALUE_WIDTH] = width
+        values.append(table.values.reshape(-1))
+        value_total += table.values.size
+
+    packed = Packed(branches, np.array(channel_slots, dtype=np.int64),
+                    np.ascontiguousarray(np.concatenate(axes), dtype=np.float64),
+                    np.ascontiguousarray(np.concatenate(values), dtype=np.float64),
+                    len(nodes), nodes.index(model.pin))
+
+    # drop the merged copies, about 100 MB a three-axis arc in every worker
+    for branch in model.branches:
+        branch._merged = None
+    model._packing = _Packing(nodes, packed)
+    return model._packing
 
 
-def _points(slots, voltages, pin):
-    columns = [pin if slot < 0 else voltages[:, slot] for slot in slots]
-    return np.stack(columns, axis=-1)
+@njit(cache=True)
+def _cell(axes, start, length, value, guess):
+    """Lowest grid index of the cell holding value: the guess if it holds, else by binary search."""
+    if ((guess == 0 or axes[start + guess] <= value)
+            and (guess == length - 2 or value < axes[start + guess + 1])):
+        return guess
+    low = 0
+    high = length - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if axes[start + middle] <= value:
+            low = middle
+        else:
+            high = middle
+    return low
 
 
-def assemble(model, layout, voltages, pin, gradient=True):
-    """Net current F, charge matrix M, input coupling B and dF/dV at each waveform's state."""
-    count, size = voltages.shape
-    current = np.zeros((count, size))
-    matrix = np.zeros((count, size, size))
-    coupling = np.zeros((count, size))
-    jacobian = np.zeros((count, size, size)) if gradient else None
+@njit(cache=True)
+def _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position, reading,
+              fault):
+    """Net current F, charge matrix M, input coupling B and dF/dV at one state.
 
-    for branch, slots, channel in zip(model.branches, layout.axis_slots, layout.channel_slots):
-        points = _points(slots, voltages, pin)
-        values, grads, caps = branch.evaluate(points, gradient)
-        for number, slot in enumerate(channel):
-            current[:, slot] += values[:, number]
-            if gradient:
-                for axis, axis_slot in enumerate(slots):
-                    if axis_slot >= 0:
-                        jacobian[:, slot, axis_slot] += grads[axis][:, number]
-        for row, row_slot in enumerate(slots):
+    Each branch's merged table is read by multilinear interpolation: values
+    land in reading[0] and the current's gradient along each state axis in the
+    rows below it.  The last cell found along each axis, kept in last_cells, is
+    tried first, since Newton iterates rarely leave it.  The lookup is written
+    out here rather than called: numba counts references to every array a call
+    passes, which made a called lookup markedly slower.
+    """
+    branches = packed.branches
+    channel_slots = packed.channel_slots
+    axes = packed.axes
+    table = packed.values
+    current[:] = 0.0
+    matrix[:, :] = 0.0
+    coupling[:] = 0.0
+    jacobian[:, :] = 0.0
+
+    for branch in range(len(branches)):
+        axis_count = branches[branch, AXIS_COUNT]
+        channels = branches[branch, CHANNEL_COUNT]
+        width = branches[branch, VALUE_WIDTH]
+        first = branches[branch, CHANNEL_START]
+
+        # locate the cell along every axis
+        origin = branches[branch, VALUE_START]
+        for axis in range(axis_count):
+            slot = branches[branch, AXIS_SLOT + axis]
+            value = pin if slot < 0 else voltages[slot]
+            start = branches[branch, AXIS_START + axis]
+            length = branches[branch, AXIS_LENGTH + axis]
+            if not (axes[start] - 1e-12 <= value <= axes[start + length - 1] + 1e-12):
+                fault[0] = TABLE_EDGE
+                fault[1] = branch
+                fault[2] = axis
+                fault[3] = value
+                return False
+            index = _cell(axes, start, length, value, last_cells[branch, axis])
+            last_cells[branch, axis] = index
+            lower = axes[start + index]
+            span = axes[start + index + 1] - lower
+            position[FRACTION, axis] = (value - lower) / span
+            position[SLOPE, axis] = 1.0 / span
+            origin += index * branches[branch, AXIS_STRIDE + axis] * width
+
+        # weigh the cell's corners
+        for row in range(axis_count + 1):
+            for entry in range(width):
+                reading[row, entry] = 0.0
+        for corner in range(1 << axis_count):
+            offset = origin
+            weight = 1.0
+            for axis in range(axis_count):
+                if (corner >> axis) & 1:
+                    offset += branches[branch, AXIS_STRIDE + axis] * width
+                    weight *= position[FRACTION, axis]
+                else:
+                    weight *= 1.0 - position[FRACTION, axis]
+
+            # index the table unsigned: numba's wraparound of a negative index
+            # would make LLVM gather the row element by element, slow on x86
+            row = np.uint64(offset)
+            for entry in range(width):
+                reading[0, entry] += weight * table[row + np.uint64(entry)]
+            for axis in range(axis_count):
+                if branches[branch, AXIS_SLOT + axis] < 0:
+                    continue
+                slope = position[SLOPE, axis] if (corner >> axis) & 1 else -position[SLOPE, axis]
+                for other in range(axis_count):
+                    if other != axis:
+                        fraction = position[FRACTION, other]
+                        slope *= fraction if (corner >> other) & 1 else 1.0 - fraction
+                for entry in range(channels):
+                    reading[1 + axis, entry] += slope * table[row + np.uint64(entry)]
+
+        # add currents into the channel nodes
+        for number in range(channels):
+            slot = channel_slots[first + number]
+            current[slot] += reading[0, number]
+            for axis in range(axis_count):
+                axis_slot = branches[branch, AXIS_SLOT + axis]
+                if axis_slot >= 0:
+                    jacobian[slot, axis_slot] += reading[1 + axis, number]
+
+        # add charges, the input pin's column apart
+        for row in range(axis_count):
+            row_slot = branches[branch, AXIS_SLOT + row]
             if row_slot < 0:
                 continue
-            for column, column_slot in enumerate(slots):
+            for column in range(axis_count):
+                column_slot = branches[branch, AXIS_SLOT + column]
+                cap = reading[0, channels + row * axis_count + column]
                 if column_slot < 0:
-                    coupling[:, row_slot] += caps[:, row, column]
+                    coupling[row_slot] += cap
                 else:
-                    matrix[:, row_slot, column_slot] += caps[:, row, column]
-    return current, matrix, coupling, jacobian
+                    matrix[row_slot, column_slot] += cap
+    return True
 
 
-class _Inputs:
-    """Every waveform's points padded to one array, read without a Python loop."""
+@njit(cache=True)
+def _linear_solve(system, right, answer):
+    """Dense LU with partial pivoting; system and right are overwritten."""
+    size = len(right)
+    for column in range(size):
+        # swap in the largest pivot
+        pivot = column
+        for row in range(column + 1, size):
+            if abs(system[row, column]) > abs(system[pivot, column]):
+                pivot = row
+        if pivot != column:
+            for k in range(size):
+                system[column, k], system[pivot, k] = system[pivot, k], system[column, k]
+            right[column], right[pivot] = right[pivot], right[column]
 
-    def __init__(self, waveforms):
-        size = max(len(waveform.times) for waveform in waveforms)
-        self.times = np.full((len(waveforms), size), np.inf)
-        self.volts = np.zeros((len(waveforms), size))
-        for number, waveform in enumerate(waveforms):
-            count = len(waveform.times)
-            self.times[number, :count] = waveform.times
-            self.volts[number, :count] = waveform.volts
-            self.volts[number, count:] = waveform.volts[-1]
-        self.last = np.array([len(waveform.times) - 1 for waveform in waveforms])
+        # eliminate below the pivot
+        for row in range(column + 1, size):
+            factor = system[row, column] / system[column, column]
+            for k in range(column + 1, size):
+                system[row, k] -= factor * system[column, k]
+            right[row] -= factor * right[column]
 
-    def at(self, rows, moments):
-        times = self.times[rows]
-        volts = self.volts[rows]
-        index = np.clip(np.sum(times <= moments[:, None], axis=1) - 1, 0, self.last[rows])
-        following = np.minimum(index + 1, self.last[rows])
-        t0 = np.take_along_axis(times, index[:, None], 1)[:, 0]
-        t1 = np.take_along_axis(times, following[:, None], 1)[:, 0]
-        v0 = np.take_along_axis(volts, index[:, None], 1)[:, 0]
-        v1 = np.take_along_axis(volts, following[:, None], 1)[:, 0]
-        span = np.where(t1 > t0, t1 - t0, 1.0)
-        share = np.where(t1 > t0, np.clip((moments - t0) / span, 0.0, 1.0), 0.0)
-        return v0 + share * (v1 - v0)
-
-    def next_breakpoint(self, rows, moments):
-        times = self.times[rows]
-        later = np.where(times > moments[:, None] * (1 + 1e-12) + 1e-21, times, np.inf)
-        return np.min(later, axis=1)
+    # substitute back
+    for row in range(size - 1, -1, -1):
+        total = right[row]
+        for k in range(row + 1, size):
+            total -= system[row, k] * answer[k]
+        answer[row] = total / system[row, row]
 
 
-def dc_state(model, layout, pin_volts, step_limit=400):
-    """Settled states for a fixed input, by backward Euler with growing steps.
+@njit(cache=True)
+def _copy(target, source):
+    """Element by element: a slice assignment makes numba compile its shape error text, seconds more."""
+    for i in range(len(source)):
+        target[i] = source[i]
+
+
+@njit(cache=True)
+def _work(packed):
+    """The lookup's work arrays: last cells, fractions and inverse widths, values and gradients."""
+    width = 0
+    for branch in range(len(packed.branches)):
+        width = max(width, packed.branches[branch, VALUE_WIDTH])
+    last_cells = np.zeros((len(packed.branches), MAX_AXES), dtype=np.int64)
+    return last_cells, np.empty((2, MAX_AXES)), np.empty((1 + MAX_AXES, width))
+
+
+@njit(cache=True)
+def _dc_state(packed, pin, settings):
+    """Settled state for a fixed input, by backward Euler with growing steps.
 
     A stack has several unknowns and a node between two off devices is set
     only by leakage, so a pseudo-transient is used rather than a root search.
+    Returns the state and a fault that stops the solve.
     """
-    count = len(pin_volts)
-    size = len(layout.nodes)
-    voltages = np.full((count, size), 0.5 * model.vdd)
-    step = np.full(count, 1e-13)
-    low, high = VOLTAGE_RANGE
-    for _ in range(step_limit):
-        old = voltages.copy()
-        new = old.copy()
-        for _ in range(20):
-            current, matrix, _, jacobian = assemble(model, layout, new, pin_volts)
-            residual = np.einsum("wij,wj->wi", matrix, new - old) - step[:, None] * current
-            system = matrix - step[:, None, None] * jacobian
-            delta = np.linalg.solve(system, -residual[..., None])[..., 0]
+    size = packed.size
+    fault = np.zeros(4)
+    last_cells, position, reading = _work(packed)
+    voltages = np.full(size, 0.5 * settings.vdd)
+    current = np.empty(size)
+    matrix = np.empty((size, size))
+    coupling = np.empty(size)
+    jacobian = np.empty((size, size))
+    system = np.empty((size, size))
+    right = np.empty(size)
+    delta = np.empty(size)
+    old = np.empty(size)
+    step = 1e-13
+    settled = False
+
+    for _ in range(DC_STEP_LIMIT):
+        _copy(old, voltages)
+        for _ in range(DC_NEWTON_LIMIT):
+            if not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position,
+                             reading, fault):
+                return voltages, fault
+
+            # solve M (V - V_old) - h F = 0 for the update
+            for i in range(size):
+                total = -step * current[i]
+                for j in range(size):
+                    total += matrix[i, j] * (voltages[j] - old[j])
+                    system[i, j] = matrix[i, j] - step * jacobian[i, j]
+                right[i] = -total
+            _linear_solve(system, right, delta)
+
             # keep the iterate inside the tables; a smaller step follows if it had to be held
-            new = np.clip(new + delta, low, high)
-            if np.all(np.abs(delta) < 1e-9):
+            small = True
+            for i in range(size):
+                voltages[i] = min(max(voltages[i] + delta[i], settings.low), settings.high)
+                small = small and abs(delta[i]) < 1e-9
+            if small:
                 break
-        moved = np.max(np.abs(new - old), axis=1)
-        voltages = new
-        if np.all((moved < 1e-7) & (step >= 1e-3)):
+
+        moved = 0.0
+        for i in range(size):
+            moved = max(moved, abs(voltages[i] - old[i]))
+        if moved < 1e-7 and step >= 1e-3:
+            settled = True
             break
-        step = np.where(moved < 0.1, np.minimum(step * 3.0, 1.0), step * 0.5)
-    else:
-        raise ValueError(f"{model.key}: no settled state within {step_limit} steps")
-    pinned = np.any((voltages <= low + 1e-6) | (voltages >= high - 1e-6), axis=1)
-    if np.any(pinned):
-        raise ValueError(f"{model.key}: settled state lies on the table edge at input "
-                         f"{pin_volts[np.flatnonzero(pinned)[0]]:.3f} V")
-    return voltages
+        step = min(step * 3.0, 1.0) if moved < 0.1 else step * 0.5
+
+    if not settled:
+        fault[0] = NO_SETTLED_STATE
+        fault[3] = pin
+        return voltages, fault
+    for i in range(size):
+        if voltages[i] <= settings.low + 1e-6 or voltages[i] >= settings.high - 1e-6:
+            fault[0] = SETTLED_ON_EDGE
+            fault[3] = pin
+    return voltages, fault
+
+
+@njit(cache=True)
+def _input_at(times, volts, moment):
+    """Input voltage of the piecewise-linear waveform at one moment."""
+    last = len(times) - 1
+    index = -1
+    for k in range(len(times)):
+        if times[k] <= moment:
+            index += 1
+    index = min(max(index, 0), last)
+    following = min(index + 1, last)
+    t0, t1 = times[index], times[following]
+    if t1 <= t0:
+        return volts[index]
+    share = min(max((moment - t0) / (t1 - t0), 0.0), 1.0)
+    return volts[index] + share * (volts[following] - volts[index])
+
+
+@njit(cache=True)
+def _next_breakpoint(times, moment):
+    following = np.inf
+    for k in range(len(times)):
+        if times[k] > moment * (1 + 1e-12) + 1e-21:
+            following = min(following, times[k])
+    return following
+
+
+@njit(cache=True)
+def _transient(packed, times, volts, load, stop_time, settings, start_state, final_state):
+    """One waveform into a lumped load, from its start state until the output pin settles.
+
+    Returns the accepted times, states and input voltages, the step count, the
+    failure with its node, time and volts, and a fault that stops the solve
+    outright.
+    """
+    size = packed.size
+    output = packed.output_slot
+    fault = np.zeros(4)
+    last_cells, position, reading = _work(packed)
+    moment = times[0]
+    pin = _input_at(times, volts, moment)
+    voltages = start_state.copy()
+
+    # accepted points, grown by doubling
+    capacity = 1024
+    kept_times = np.empty(capacity)
+    kept_states = np.empty((capacity, size))
+    kept_pins = np.empty(capacity)
+    kept = 1
+    kept_times[0] = moment
+    _copy(kept_states[0], voltages)
+    kept_pins[0] = pin
+
+    # history for the truncation error
+    past_times = np.full(3, moment)
+    past_states = np.empty((3, size))
+    for k in range(3):
+        _copy(past_states[k], voltages)
+    filled = 1
+
+    current = np.empty(size)
+    matrix = np.empty((size, size))
+    coupling = np.empty(size)
+    current_next = np.empty(size)
+    matrix_next = np.empty((size, size))
+    coupling_next = np.empty(size)
+    jacobian = np.empty((size, size))
+    system = np.empty((size, size))
+    right = np.empty(size)
+    delta = np.empty(size)
+    new = np.empty(size)
+    if not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position,
+                     reading, fault):
+        return kept_times[:1], kept_states[:1], kept_pins[:1], 0, 0, 0, 0.0, 0.0, fault
+
+    step = settings.first_step
+    steps = 0
+    failure = NO_FAILURE
+    exit_node = 0
+    exit_time = 0.0
+    exit_volts = 0.0
+    while True:
+        # land exactly on input breakpoints
+        breakpoint = _next_breakpoint(times, moment)
+        trial = max(min(step, breakpoint - moment), settings.min_step)
+        target = moment + trial
+        pin_next = _input_at(times, volts, target)
+
+        # Newton on the trapezoidal step
+        _copy(new, voltages)
+        converged = False
+        left = False
+        leaving_node = 0
+        leaving_volts = 0.0
+        for _ in range(settings.newton_limit):
+            # hold an iterate that leaves the tables; a smaller step decides
+            for i in range(size):
+                if not (settings.low <= new[i] <= settings.high):
+                    left = True
+                    leaving_node = i
+                    leaving_volts = new[i]
+                    break
+            if left:
+                _copy(new, voltages)
+                break
+            if not _assemble(packed, new, pin_next, current_next, matrix_next, coupling_next, jacobian,
+                             last_cells, position, reading, fault):
+                return (kept_times[:kept], kept_states[:kept], kept_pins[:kept], steps, failure,
+                        exit_node, exit_time, exit_volts, fault)
+            converged = True
+            for i in range(size):
+                total = (0.5 * (coupling[i] + coupling_next[i]) * (pin_next - pin)
+                         - 0.5 * trial * (current[i] + current_next[i]))
+                for j in range(size):
+                    charge = 0.5 * (matrix[i, j] + matrix_next[i, j])
+                    if i == output and j == output:
+                        charge += load
+                    total += charge * (new[j] - voltages[j])
+                    system[i, j] = charge - 0.5 * trial * jacobian[i, j]
+                right[i] = -total
+            _linear_solve(system, right, delta)
+            for i in range(size):
+                new[i] += delta[i]
+                converged = converged and abs(delta[i]) < settings.newton_volts
+            if converged:
+                break
+        exited = left and trial <= settings.exit_step
+
+        # truncation error from the third divided difference
+        error = 0.0
+        if filled >= 3:
+            t0, t1, t2 = past_times[0], past_times[1], past_times[2]
+            largest = 0.0
+            for i in range(size):
+                d01 = (past_states[1, i] - past_states[0, i]) / (t1 - t0)
+                d12 = (past_states[2, i] - past_states[1, i]) / (t2 - t1)
+                d23 = (new[i] - past_states[2, i]) / (target - t2)
+                d012 = (d12 - d01) / (t2 - t0)
+                d123 = (d23 - d12) / (target - t1)
+                d0123 = abs((d123 - d012) / (target - t0))
+                largest = max(largest, d0123) if np.isfinite(d0123) else np.inf
+            error = largest * trial ** 3 / 2.0
+
+            # count an estimate that is not finite as none
+            if not np.isfinite(error):
+                error = 0.0
+        swing = 0.0
+        for i in range(size):
+            swing = max(swing, abs(new[i] - voltages[i]))
+        accept = converged and error <= settings.lte_volts and swing <= settings.max_step_volts
+        accept = accept or (converged and trial <= settings.min_step * 1.0001)
+
+        # record a range exit as a failed result
+        if exited:
+            failure = RANGE_FAILURE
+            exit_node = leaving_node
+            exit_time = target
+            exit_volts = leaving_volts
+        steps += 1
+
+        # take an accepted step
+        if accept and not exited:
+            moment = target
+            _copy(voltages, new)
+            pin = pin_next
+            past_times[0], past_times[1], past_times[2] = past_times[1], past_times[2], moment
+            _copy(past_states[0], past_states[1])
+            _copy(past_states[1], past_states[2])
+            _copy(past_states[2], voltages)
+            filled += 1
+            if kept == capacity:
+                capacity *= 2
+                grown_times = np.empty(capacity)
+                grown_states = np.empty((capacity, size))
+                grown_pins = np.empty(capacity)
+                for k in range(kept):
+                    grown_times[k] = kept_times[k]
+                    _copy(grown_states[k], kept_states[k])
+                    grown_pins[k] = kept_pins[k]
+                kept_times, kept_states, kept_pins = grown_times, grown_states, grown_pins
+            kept_times[kept] = moment
+            _copy(kept_states[kept], voltages)
+            kept_pins[kept] = pin
+            kept += 1
+
+        # next step from the error estimate
+        grow = 0.9 * (settings.lte_volts / max(error, 1e-300)) ** (1 / 3) if error > 0 else 2.0
+        grow = min(max(grow, 0.3), 2.0)
+        if swing > settings.max_step_volts:
+            grow = min(grow, 0.8 * settings.max_step_volts / max(swing, 1e-30))
+        if not converged:
+            grow = 0.25
+        step = min(max(trial * grow, settings.min_step), settings.max_step)
+
+        # a node between two off devices creeps on leakage for microseconds, so only the pin counts
+        done = moment >= stop_time and abs(voltages[output] - final_state[output]) < settings.settle_volts
+        limit = steps >= settings.step_limit
+        if limit and not done and not exited:
+            failure = STEP_LIMIT_FAILURE
+            exit_time = moment
+        if done or limit or exited:
+            break
+        if accept and not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian,
+                                    last_cells, position, reading, fault):
+            break
+
+    return (kept_times[:kept].copy(), kept_states[:kept].copy(), kept_pins[:kept].copy(), steps, failure,
+            exit_node, exit_time, exit_volts, fault)
+
+
+def _settings(options, vdd):
+    low, high = VOLTAGE_RANGE
+    return Settings(float(options.lte_volts), float(options.max_step_volts), float(options.min_step),
+                    float(options.max_step), float(options.first_step), float(options.newton_volts),
+                    int(options.newton_limit), int(options.step_limit), float(options.exit_step),
+                    float(options.settle_fraction * vdd), float(low), float(high), float(vdd))
+
+
+def _settled(model, packing, settings, pin_volts):
+    """Settled state at a fixed input, solved once a model and input level."""
+    pin_volts = float(pin_volts)
+    if pin_volts not in packing.settled:
+        state, fault = _dc_state(packing.packed, pin_volts, settings)
+        if fault[0] != NO_FAULT:
+            _raise_fault(model, fault)
+        packing.settled[pin_volts] = state
+    return packing.settled[pin_volts]
+
+
+def _raise_fault(model, fault):
+    """The exception the solve would have raised outside the compiled core."""
+    code = int(fault[0])
+    if code == TABLE_EDGE:
+        table = model.branches[int(fault[1])].merged()
+        axis = table.axes[int(fault[2])]
+        raise RangeExit(int(fault[2]), float(fault[3]), axis[0], axis[-1])
+    if code == NO_SETTLED_STATE:
+        raise ValueError(f"{model.key}: no settled state within {DC_STEP_LIMIT} steps")
+    raise ValueError(f"{model.key}: settled state lies on the table edge at input {fault[3]:.3f} V")
 
 
 def solve(model, waveforms, loads, stop_times, options=None):
     """Integrate every waveform into its lumped load at the arc's output pin.
 
-    Each waveform runs until it is past its stop time and the output pin has
-    settled at its final DC value, or until the step limit, which is a failure.
+    Each waveform runs on its own until it is past its stop time and the output
+    pin has settled at its final DC value, or until the step limit, which is a
+    failure, so a result does not depend on the other waveforms of the call.
     """
     options = options or Options()
-    layout = _layout(model)
+    packing = _pack(model)
+    settings = _settings(options, model.vdd)
     count = len(waveforms)
-    size = len(layout.nodes)
-    low, high = VOLTAGE_RANGE
-    loads = np.broadcast_to(np.asarray(loads, dtype=float), (count,)).copy()
-    stop_times = np.broadcast_to(np.asarray(stop_times, dtype=float), (count,)).copy()
-    output_slot = layout.nodes.index(model.pin)
-    load_matrix = np.zeros((count, size, size))
-    load_matrix[:, output_slot, output_slot] = loads
-    inputs = _Inputs(waveforms)
-    everyone = np.arange(count)
+    loads = np.broadcast_to(np.asarray(loads, dtype=float), (count,))
+    stop_times = np.broadcast_to(np.asarray(stop_times, dtype=float), (count,))
 
-    start = inputs.times[:, 0].copy()
-    final_state = dc_state(model, layout, inputs.volts[everyone, inputs.last])
-    pin = inputs.at(everyone, start)
-    voltages = dc_state(model, layout, pin)
-
-    moments = start.copy()
-    step = np.full(count, options.first_step)
-    past_times = np.tile(moments[:, None], (1, 3))
-    past_states = np.tile(voltages[:, None, :], (1, 3, 1))
-    filled = np.ones(count, dtype=int)
-    record = [(everyone, moments.copy(), voltages.copy(), pin.copy())]
-    active = np.ones(count, dtype=bool)
-    failures = [None] * count
-    steps = np.zeros(count, dtype=int)
-    settle = options.settle_fraction * model.vdd
-
-    current, matrix, coupling, _ = assemble(model, layout, voltages, pin, gradient=False)
-
-    while np.any(active):
-        live = np.flatnonzero(active)
-
-        # land exactly on input breakpoints
-        breakpoint = inputs.next_breakpoint(live, moments[live])
-        trial = np.maximum(np.minimum(step[live], breakpoint - moments[live]), options.min_step)
-        target = moments[live] + trial
-        pin_next = inputs.at(live, target)
-
-        old = voltages[live]
-        new = old.copy()
-        f0, m0, b0 = current[live], matrix[live], coupling[live]
-        converged = np.zeros(len(live), dtype=bool)
-        left = np.zeros(len(live), dtype=bool)
-        exit_node = np.zeros(len(live), dtype=int)
-        exit_volts = np.zeros(len(live))
-        for _ in range(options.newton_limit):
-            # freeze a waveform whose iterate leaves the tables; a smaller step decides
-            outside = ((new < low) | (new > high) | ~np.isfinite(new)) & ~left[:, None]
-            leaving = np.any(outside, axis=1)
-            if np.any(leaving):
-                rows = np.flatnonzero(leaving)
-                exit_node[rows] = np.argmax(outside[rows], axis=1)
-                exit_volts[rows] = new[rows, exit_node[rows]]
-                left |= leaving
-                new[rows] = old[rows]
-            f1, m1, b1, j1 = assemble(model, layout, new, pin_next)
-            charge = 0.5 * (m0 + m1) + load_matrix[live]
-            residual = (np.einsum("wij,wj->wi", charge, new - old)
-                        + 0.5 * (b0 + b1) * (pin_next - pin[live])[:, None]
-                        - 0.5 * trial[:, None] * (f0 + f1))
-            system = charge - 0.5 * trial[:, None, None] * j1
-            delta = np.linalg.solve(system, -residual[..., None])[..., 0]
-            delta[left] = 0.0
-            new = new + delta
-            converged = np.all(np.abs(delta) < options.newton_volts, axis=1) & ~left
-            if np.all(converged | left):
-                break
-        exited = left & (trial <= options.exit_step)
-
-        # truncation error from the third divided difference
-        t0, t1, t2 = past_times[live, 0], past_times[live, 1], past_times[live, 2]
-        v0, v1, v2 = past_states[live, 0], past_states[live, 1], past_states[live, 2]
-        with np.errstate(divide="ignore", invalid="ignore"):
-            d01 = (v1 - v0) / (t1 - t0)[:, None]
-            d12 = (v2 - v1) / (t2 - t1)[:, None]
-            d23 = (new - v2) / (target - t2)[:, None]
-            d012 = (d12 - d01) / (t2 - t0)[:, None]
-            d123 = (d23 - d12) / (target - t1)[:, None]
-            d0123 = (d123 - d012) / (target - t0)[:, None]
-            error = np.max(np.abs(d0123), axis=1) * trial ** 3 / 2.0
-        error = np.where(filled[live] >= 3, np.nan_to_num(error, nan=0.0, posinf=0.0), 0.0)
-        swing = np.max(np.abs(new - old), axis=1)
-        accept = converged & (error <= options.lte_volts) & (swing <= options.max_step_volts)
-        accept |= converged & (trial <= options.min_step * 1.0001)
-
-        # record range exits as failed results
-        for index in np.flatnonzero(exited):
-            number = live[index]
-            failures[number] = {"reason": "range", "node": layout.nodes[exit_node[index]],
-                                "time": float(target[index]), "volts": float(exit_volts[index])}
-        steps[live] += 1
-
-        # take the accepted steps
-        taken = live[accept & ~exited]
-        if len(taken):
-            chosen = accept & ~exited
-            moments[taken] = target[chosen]
-            voltages[taken] = new[chosen]
-            pin[taken] = pin_next[chosen]
-            past_times[taken] = np.concatenate([past_times[taken, 1:], moments[taken, None]], axis=1)
-            past_states[taken] = np.concatenate([past_states[taken, 1:], voltages[taken, None, :]], axis=1)
-            filled[taken] += 1
-            record.append((taken, moments[taken].copy(), voltages[taken].copy(), pin[taken].copy()))
-
-        # next step from the error estimate
-        with np.errstate(divide="ignore"):
-            grow = np.where(error > 0, 0.9 * (options.lte_volts / np.maximum(error, 1e-300)) ** (1 / 3), 2.0)
-        grow = np.clip(grow, 0.3, 2.0)
-        over = swing > options.max_step_volts
-        grow = np.where(over, np.minimum(grow, 0.8 * options.max_step_volts / np.maximum(swing, 1e-30)), grow)
-        grow = np.where(converged, grow, 0.25)
-        step[live] = np.clip(trial * grow, options.min_step, options.max_step)
-
-        # a node between two off devices creeps on leakage for microseconds, so only the pin counts
-        done = ((moments[live] >= stop_times[live])
-                & (np.abs(voltages[live, output_slot] - final_state[live, output_slot]) < settle))
-        limit = steps[live] >= options.step_limit
-        for index in np.flatnonzero(limit & ~done & ~exited):
-            number = live[index]
-            failures[number] = {"reason": "step limit", "node": None, "time": float(moments[number]),
-                                "volts": None}
-        active[live[done | limit | exited]] = False
-        if np.any(active):
-            current, matrix, coupling, _ = assemble(model, layout, voltages, pin, gradient=False)
-
-    # gather each waveform's accepted points
-    rows = np.concatenate([entry[0] for entry in record])
-    times = np.concatenate([entry[1] for entry in record])
-    states = np.concatenate([entry[2] for entry in record])
-    pins = np.concatenate([entry[3] for entry in record])
-    order = np.lexsort((times, rows))
-    rows, times, states, pins = rows[order], times[order], states[order], pins[order]
-    bounds = np.searchsorted(rows, np.arange(count + 1))
     results = []
-    for number in range(count):
-        part = slice(bounds[number], bounds[number + 1])
-        nodes = {name: states[part, slot] for slot, name in enumerate(layout.nodes)}
-        results.append(Result(times[part], nodes, pins[part], failures[number], int(steps[number])))
+    for waveform, load, stop_time in zip(waveforms, loads, stop_times):
+        times = np.ascontiguousarray(waveform.times, dtype=np.float64)
+        volts = np.ascontiguousarray(waveform.volts, dtype=np.float64)
+        final_state = _settled(model, packing, settings, volts[-1])
+        start_state = _settled(model, packing, settings, volts[0])
+        (kept_times, states, pins, steps, failure_code, exit_node, exit_time, exit_volts,
+         fault) = _transient(packing.packed, times, volts, float(load), float(stop_time), settings,
+                             start_state, final_state)
+        if fault[0] != NO_FAULT:
+            _raise_fault(model, fault)
+
+        # name the failure
+        failure = None
+        if failure_code == RANGE_FAILURE:
+            failure = {"reason": "range", "node": packing.nodes[exit_node], "time": float(exit_time),
+                       "volts": float(exit_volts)}
+        elif failure_code == STEP_LIMIT_FAILURE:
+            failure = {"reason": "step limit", "node": None, "time": float(exit_time), "volts": None}
+        nodes = {name: states[:, slot] for slot, name in enumerate(packing.nodes)}
+        results.append(Result(kept_times, nodes, pins, failure, int(steps)))
     return results
+
+
+def warm_up():
+    """Compile the solver core, or load it from numba's cache, and return the seconds taken.
+
+    Call it once before forking workers, so that they find the core in the
+    cache instead of each compiling it.
+    """
+    began = time.perf_counter()
+    grid = np.linspace(*VOLTAGE_RANGE, 8)
+    gate, output = np.meshgrid(grid, grid, indexing="ij")
+    currents = (1e-4 * (gate - output))[..., None]
+    caps = np.zeros(gate.shape + (2, 2))
+    caps[..., 1, 1] = 1e-15
+    branch = BranchModel("warm_up", "stage0", "n", ["A"], ["Y"], Table([grid, grid], currents),
+                         Table([grid, grid], caps))
+    model = ArcModel("warm_up", "A", "Y", "combinational", (), [branch], 1.8)
+    solve(model, [ramp(1e-11, 1e-11, 0.0, 1.8)], [1e-15], [2e-11])
+    return time.perf_counter() - began

@@ -1,0 +1,269 @@
+# Solver speed against ngspice
+
+import argparse
+import json
+import os
+import shlex
+import sys
+import tempfile
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from kopath import kit
+from kopath.crossings import last_crossing, transition
+from kopath.csm.model import load_models
+from kopath.csm.solve import solve, warm_up
+from kopath.liberty.write import input_wave
+from kopath.ngspice import core_count, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__nand3_1"
+RELATED_PIN = "A"
+SLEW = 0.1
+LOAD = 0.01
+START = 10e-12
+MAX_STEP = 2e-12
+GOAL = 10.0
+
+DECK = """* nand3_1 A to Y transient for the solver benchmark
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temperature}
+x1 a vdd vdd 0 0 vdd vdd y {cell}
+vdd vdd 0 {vdd}
+va a 0 pwl({pwl})
+cl y 0 {load}
+.control
+repeat {repeats}
+shell 'date +%s.%N >> stamps.txt'
+tran {step} {stop} 0 {step}
+shell 'date +%s.%N >> stamps.txt'
+end
+wrdata wave.txt v(y)
+repeat {repeats}
+shell 'date +%s.%N >> stamps.txt'
+shell 'date +%s.%N >> stamps.txt'
+end
+quit
+.endc
+.end
+"""
+
+
+def log(text):
+    print(f"bench: {text}", flush=True)
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=(
+        f"Time one ramp of the {CELL} {RELATED_PIN}->Y model through the compiled solver and the "
+        f"transistor cell through ngspice's transient, list each cell's characterisation cost and "
+        f"write a report. Exits non-zero when the costs file is missing or the solver is not at "
+        f"least {GOAL:g} times faster."))
+    parser.add_argument("--build", type=Path, default=ROOT / "build",
+                        help="build folder holding csm/ (default: build)")
+    parser.add_argument("--repeats", type=int, default=200, help="solver repeats, best one taken")
+    parser.add_argument("--spice-repeats", type=int, default=10,
+                        help="tran runs in the ngspice session, best one taken")
+    parser.add_argument("--report", type=Path, default=ROOT / "reports" / "performance.md")
+    return parser.parse_args()
+
+
+def measure(header, times, output, wave):
+    """Delay from the input's to the output's threshold, and the output transition, in seconds."""
+    vdd = header.nom_voltage
+    start = last_crossing(wave.times, wave.volts, vdd * header.input_threshold_pct_rise / 100, "rise")
+    end = last_crossing(times, output, vdd * header.output_threshold_pct_fall / 100, "fall")
+    lower = vdd * header.slew_lower_threshold_pct_fall / 100
+    upper = vdd * header.slew_upper_threshold_pct_fall / 100
+    return end - start, transition(times, output, lower, upper, "fall")[0]
+
+
+def time_solver(model, wave, load, stop, repeats):
+    """Best time of one solve over the repeats."""
+    best = np.inf
+    for number in range(repeats):
+        began = time.perf_counter()
+        result = solve(model, [wave], [load], [stop])[0]
+        best = min(best, time.perf_counter() - began)
+        if (number + 1) % 50 == 0 or number + 1 == repeats:
+            log(f"solver repeat {number + 1} of {repeats}, best so far {best * 1e3:.3f} ms")
+    if not result.ok:
+        raise SystemExit(f"bench: the solver failed: {result.failure}")
+    return best, result
+
+
+def time_ngspice(header, wave, load, stop, repeats):
+    """Best time of the tran command, the stamps' own cost, and the output of the last run.
+
+    A stamp runs date through a shell, which takes milliseconds, so the
+    session also stamps empty pairs, and the best of those is the overhead
+    that a tran interval holds besides the transient.
+    """
+    paths = kit.kit_paths()
+    pwl = " ".join(f"{moment:.9e} {volts:.9e}" for moment, volts in zip(wave.times, wave.volts))
+    deck = DECK.format(models=paths.models, section=paths.model_section,
+                       netlist=ROOT / "cells" / f"{CELL}.spice", temperature=header.nom_temperature,
+                       cell=CELL, vdd=header.nom_voltage, pwl=pwl, load=f"{load:.6e}",
+                       step=f"{MAX_STEP:.3e}", stop=f"{stop:.6e}", repeats=repeats)
+    with tempfile.TemporaryDirectory(prefix="kopath-bench-") as folder:
+        run_deck(deck, folder, "transient", ["wave.txt", "stamps.txt"])
+        stamps = np.array([float(stamp) for stamp in (Path(folder) / "stamps.txt").read_text().split()])
+        data = np.loadtxt(Path(folder) / "wave.txt")
+    if len(stamps) != 4 * repeats:
+        raise SystemExit(f"bench: ngspice left {len(stamps)} stamps, not {4 * repeats}")
+
+    # pairs: transients first, then empty ones
+    intervals = stamps[1::2] - stamps[0::2]
+    transients, empty = intervals[:repeats], intervals[repeats:]
+    log("ngspice tran intervals, ms: " + ", ".join(f"{seconds * 1e3:.2f}" for seconds in transients))
+    log("ngspice empty stamp pairs, ms: " + ", ".join(f"{seconds * 1e3:.2f}" for seconds in empty))
+    return transients.min(), empty.min(), data
+
+
+def read_costs(path):
+    """Rows of each cell's characterisation sessions, or None when the file is missing."""
+    if not path.is_file():
+        return None
+    costs = json.loads(path.read_text())
+    rows = []
+    for cell, entry in sorted(costs.items()):
+        cubes = [device["name"] for device in entry["devices"] if device["cube"]]
+        devices = f"{len(entry['devices'])} devices, {len(cubes)} with cube tables"
+        if cubes:
+            devices += f" ({', '.join(cubes)})"
+        for session in entry["sessions"]:
+            rows.append((cell, session["kind"], session["points"], session["seconds"],
+                         session["ms_per_point"], session["wall_seconds"], devices))
+    return rows
+
+
+def ratio_text(ratio):
+    return f"{ratio:.1f} times faster" if ratio >= 1 else f"{1 / ratio:.1f} times slower"
+
+
+def main():
+    options = arguments()
+    command = shlex.join([os.path.relpath(sys.executable), *sys.argv])
+    started = datetime.now(timezone.utc)
+    usable = core_count()
+
+    # model, header and waveform
+    model_path = options.build / "csm" / f"{CELL}.npz"
+    if not model_path.is_file():
+        raise SystemExit(f"bench: no model at {model_path}; characterise {CELL} first")
+    header = kit.read_header(kit.kit_paths().liberty)
+    models = [model for model in load_models(model_path) if model.related_pin == RELATED_PIN]
+    if len(models) != 1:
+        raise SystemExit(f"bench: {model_path} holds {len(models)} models for pin {RELATED_PIN}, not one")
+    model = models[0]
+    wave = input_wave(header, SLEW, "rise", START)
+    load = LOAD * header.capacitive_load_scale
+    log(f"{CELL} {model.key}: input rise, slew {SLEW} ns, load {load * 1e15:.1f} fF, model {model_path}")
+
+    # one core for both, so that they run at one speed
+    core = min(os.sched_getaffinity(0))
+    os.sched_setaffinity(0, {core})
+    log(f"running on core {core}, which ngspice inherits")
+
+    # solver, compiled and with the model packed before the clock starts
+    compile_seconds = warm_up()
+    log(f"solver core compiled or loaded from cache in {compile_seconds:.2f} s (not counted)")
+    began = time.perf_counter()
+    solve(model, [wave], [load], [wave.times[-1]])
+    first = time.perf_counter() - began
+    log(f"first solve of the model, packing its tables and settling its DC states: {first:.2f} s "
+        "(not counted)")
+    solver_seconds, result = time_solver(model, wave, load, wave.times[-1], options.repeats)
+    span = result.times[-1]
+
+    # ngspice on the transistor cell over the same span
+    log(f"ngspice: {options.spice_repeats} tran runs to {span * 1e12:.1f} ps in one session")
+    raw_seconds, stamp_seconds, data = time_ngspice(header, wave, load, span, options.spice_repeats)
+    spice_seconds = raw_seconds - stamp_seconds
+
+    # solver again, so that both sides sample the machine's slow and quiet spells
+    again, result = time_solver(model, wave, load, wave.times[-1], options.repeats)
+    solver_seconds = min(solver_seconds, again)
+    solver_delay, solver_slew = measure(header, result.times, result.nodes[model.pin], wave)
+    spice_delay, spice_slew = measure(header, data[:, 0], data[:, 1], wave)
+    log(f"solver: {solver_seconds * 1e3:.3f} ms a waveform (best of {2 * options.repeats}), {result.steps} "
+        f"steps, delay {solver_delay * 1e12:.2f} ps, transition {solver_slew * 1e12:.2f} ps")
+    log(f"ngspice: tran {spice_seconds * 1e3:.2f} ms (best interval {raw_seconds * 1e3:.2f} ms less "
+        f"{stamp_seconds * 1e3:.2f} ms of stamping), delay {spice_delay * 1e12:.2f} ps, "
+        f"transition {spice_slew * 1e12:.2f} ps")
+
+    ratio = spice_seconds / solver_seconds
+    met = ratio >= GOAL
+    log(f"the solver is {ratio_text(ratio)} than the ngspice transient; goal at least {GOAL:g} times: "
+        f"{'met' if met else 'MISSED'}")
+
+    # characterisation cost per cell
+    costs_path = options.build / "csm" / "costs.json"
+    costs = read_costs(costs_path)
+    if costs is None:
+        log(f"no characterisation costs: {costs_path} is missing")
+    for cell, kind, points, seconds, per_point, wall, devices in costs or []:
+        log(f"{cell} {kind}: {points} device-points, {seconds:.1f} s of sweeps, {per_point:.4f} ms a device-point, "
+            f"{wall:.1f} s wall; {devices}")
+
+    # report
+    lines = [
+        "# Solver performance",
+        "",
+        f"Generated by `bench/solver.py` on {started:%Y-%m-%d %H:%M} UTC, on a host with "
+        f"{os.cpu_count()} cores ({usable} usable by the run), by `{command}`.",
+        "",
+        f"## One ramp: {CELL} {model.key}",
+        "",
+        f"Input rise with the header's driver waveform at {SLEW} ns slew, into {load * 1e15:.1f} fF, "
+        f"simulated to {span * 1e12:.1f} ps (where the solver stopped, settled). ngspice runs the "
+        f"transistor cell `cells/{CELL}.spice` on the same PWL source with a {MAX_STEP * 1e12:g} ps "
+        "maximum step. Its time covers only the `tran` command, from date stamps around it inside "
+        "`.control`, so model load is excluded; the best interval over the runs of one session, "
+        "less the best interval of an empty stamp pair, since each stamp runs `date` through a "
+        "shell. The solver's time is one `solve()` call, the best over the repeats, after the "
+        "model's first solve has packed its tables and settled its DC states, as for every later "
+        f"waveform of a model. Both ran on core {core}.",
+        "",
+        "| | solver | ngspice |",
+        "|---|---|---|",
+        f"| delay, 50% to 50% | {solver_delay * 1e12:.2f} ps | {spice_delay * 1e12:.2f} ps |",
+        f"| output transition, 20% to 80% | {solver_slew * 1e12:.2f} ps | {spice_slew * 1e12:.2f} ps |",
+        f"| time | {solver_seconds * 1e3:.3f} ms, best of {2 * options.repeats} | "
+        f"{spice_seconds * 1e3:.2f} ms, best of {options.spice_repeats} "
+        f"({raw_seconds * 1e3:.2f} ms less {stamp_seconds * 1e3:.2f} ms of stamping) |",
+        "",
+        f"The solver is **{ratio_text(ratio)}** than the ngspice transient. "
+        f"Goal: at least {GOAL:g} times faster, {'met' if met else 'missed'}.",
+        "",
+        f"Not counted above: compiling the solver core or loading it from numba's cache took "
+        f"{compile_seconds:.2f} s, and the model's first solve {first:.2f} s.",
+        "",
+        "## Characterisation cost",
+        "",
+    ]
+    if costs is None:
+        lines.append(f"No costs: `{costs_path}` is missing.")
+    else:
+        lines += ["| cell | session | device-points | sweep s | ms a device-point | wall s | devices |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [f"| {cell} | {kind} | {points} | {seconds:.1f} | {per_point:.4f} | {wall:.1f} | {devices} |"
+                  for cell, kind, points, seconds, per_point, wall, devices in costs]
+    options.report.parent.mkdir(parents=True, exist_ok=True)
+    options.report.write_text("\n".join(lines) + "\n")
+    log(f"report written to {options.report}")
+
+    if costs is None or not met:
+        log("failed: " + "; ".join(reason for reason, bad in
+                                   (("characterisation costs missing", costs is None),
+                                    (f"the solver is not {GOAL:g} times faster", not met)) if bad))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

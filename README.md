@@ -30,7 +30,7 @@ The devices are symmetric in drain and source, so a cube is swept with the drain
 
 The characterisation log gives, for each cell, its distinct devices and which of them are cubes, and for each session the device-points swept, the cost a device-point and the wall time. `build/csm/costs.json` keeps the same figures.
 
-The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, with step control on the local truncation error and a step-count limit. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
+The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, with step control on the local truncation error and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one nand3_1 A->Y ramp against ngspice's transient of the transistor cell and writes `reports/performance.md`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
 ## The Liberty
 
