@@ -231,35 +231,27 @@ def _values(axis):
     return " ".join(f"{value:.4f}" for value in axis)
 
 
-def dc_fan(device):
-    """A fan of the device over the gate axis, drains and sources on shared buses."""
+def fan(device, charge=False):
+    """The device once a gate value, drains and sources on shared buses.
+
+    A charge fan takes the charge grid's gate values, each gate in series with
+    one AC source, so that every gate is excited at once.
+    """
+    gates = charge_axes(device.kind)[0] if charge else gate_axis()
+    gate_return = f"{device.name}_gac" if charge else "0"
+    excitation = " ac 0" if charge else ""
     lines = [f"* {device.name}: {device.model} {device.kind}, used by "
              + " ".join(item.name for item in device.users)]
-    for number, value in enumerate(gate_axis()):
-        lines.append(device.instance(number, f"{device.name}_g{number}", device.name))
-        lines.append(f"v{device.name}_g{number} {device.name}_g{number} 0 dc {value:.4f}")
-        lines.append(f"v{device.name}_d{number} {device.name}_d{number} {device.name}_dbus 0")
-        lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
-    source = 0.0 if device.rail is None else device.rail
-    lines += [f"v{device.name}_dbus {device.name}_dbus 0 dc 0",
-              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g}",
-              f"v{device.name}_b {device.name}_b 0 dc {device.body:g}"]
-    return "\n".join(lines)
-
-
-def ac_fan(device):
-    """The charge fan: gate values of the charge grid, each gate in series with one AC source."""
-    gates = charge_axes(device.kind)[0]
-    lines = [f"* {device.name}: {device.model} {device.kind}"]
     for number, value in enumerate(gates):
         lines.append(device.instance(number, f"{device.name}_g{number}", device.name))
-        lines.append(f"v{device.name}_g{number} {device.name}_g{number} {device.name}_gac dc {value:.4f}")
+        lines.append(f"v{device.name}_g{number} {device.name}_g{number} {gate_return} dc {value:.4f}")
         lines.append(f"v{device.name}_d{number} {device.name}_d{number} {device.name}_dbus 0")
         lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
+    if charge:
+        lines.append(f"v{device.name}_gac {device.name}_gac 0 dc 0 ac 0")
     source = 0.0 if device.rail is None else device.rail
-    lines += [f"v{device.name}_gac {device.name}_gac 0 dc 0 ac 0",
-              f"v{device.name}_dbus {device.name}_dbus 0 dc 0 ac 0",
-              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g} ac 0",
+    lines += [f"v{device.name}_dbus {device.name}_dbus 0 dc 0{excitation}",
+              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g}{excitation}",
               f"v{device.name}_b {device.name}_b 0 dc {device.body:g}"]
     return "\n".join(lines)
 
@@ -516,12 +508,12 @@ class Session:
     def run(self):
         started = time.time()
         if self.kind == "dc":
-            fans = "\n\n".join(dc_fan(device) for device in self.plan.devices)
+            fans = "\n\n".join(fan(device) for device in self.plan.devices)
             sweeps = "\n\n".join(dc_block(device) for device in self.plan.devices)
             outputs = [f"dc_{device.name}.txt" for device in self.plan.devices]
             template = "csm_dc.sp"
         else:
-            fans = "\n\n".join(ac_fan(device) for device in self.plan.devices)
+            fans = "\n\n".join(fan(device, charge=True) for device in self.plan.devices)
             sweeps = "\n\n".join(ac_block(device) for device in self.plan.devices)
             outputs = [f"ac_{device.name}_{number}.txt"
                        for device in self.plan.devices for number in range(len(device.terminals))]

@@ -111,8 +111,8 @@ def test_cube_block_sweeps_half_the_plane(nand3_plan):
 
 def test_fans_have_one_instance_a_gate_value(nand3_plan):
     cube = nand3_plan.device_of["XMNA"]
-    dc_lines = [line for line in ch.dc_fan(cube).splitlines() if line.startswith("x")]
-    ac_lines = [line for line in ch.ac_fan(cube).splitlines() if line.startswith("x")]
+    dc_lines = [line for line in ch.fan(cube).splitlines() if line.startswith("x")]
+    ac_lines = [line for line in ch.fan(cube, charge=True).splitlines() if line.startswith("x")]
     assert len(dc_lines) == 85 and len(ac_lines) == 29
     assert all("w=0.65" in line.split() for line in dc_lines)
     excited = [line for line in ch.ac_block(cube).splitlines() if line.strip().startswith("ac lin")]
