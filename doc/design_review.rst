@@ -294,12 +294,15 @@ checked with runs of the project's own before the plan was fixed.
        pfet slice fan in the same circuit brought nand3_1's full cube to
        95 s of sweeps, so inv_2 and nand3_1 took 106 s wall on two cores
      - medium
-     - A cube is swept with the drain at or above the source only, one
-       ``.dc`` a source value, and the other half is filled by exchanging
-       drain and source (the kit's devices have equal drain and source
-       geometry). The diagonal keeps its own run, because BSIM4 splits the
-       channel charge differently on either side of V_ds = 0
-     - ``tests/test_characterize.py::test_cube_mirror_swaps_drain_and_source``;
+     - A cube is swept with the drain at or above the source only, and the
+       other half is filled by exchanging drain and source (the kit's
+       devices have equal drain and source geometry). One ``.dc`` steps an
+       index along a path through the half plane, because a ``.dc`` a source
+       value started every row from scratch (58 s of sweeps against 44 s).
+       The diagonal keeps its own run, because BSIM4 splits the channel
+       charge differently on either side of V_ds = 0
+     - ``tests/test_characterize.py::test_cube_mirror_swaps_drain_and_source``
+       and ``test_half_plane_path_moves_one_step_at_a_time``;
        ``tests/test_against_ngspice.py::test_branch_from_device_tables_matches_the_branch_alone``
        on the mirrored half of nand3_1's stack
    * - (found in the project's own runs after the change) A 200 mV charge

@@ -249,19 +249,36 @@ def fan(device, charge=False):
         lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
     if charge:
         lines.append(f"v{device.name}_gac {device.name}_gac 0 dc 0 ac 0")
+    lines.append(f"v{device.name}_b {device.name}_b 0 dc {device.body:g}")
+    if device.kind == "cube" and not charge:
+        return "\n".join(lines + half_plane_buses(device))
     source = 0.0 if device.rail is None else device.rail
     lines += [f"v{device.name}_dbus {device.name}_dbus 0 dc 0{excitation}",
-              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g}{excitation}",
-              f"v{device.name}_b {device.name}_b 0 dc {device.body:g}"]
+              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g}{excitation}"]
     return "\n".join(lines)
+
+
+def half_plane_buses(device):
+    """Drain and source buses as pwl functions of one swept index, along the half-plane path."""
+    channel = channel_axis()
+    lines = [f"v{device.name}_index {device.name}_index 0 dc 0"]
+    for bus, indices in zip(("dbus", "sbus"), half_plane(channel)):
+        pairs = [f"{number}, {channel[index]:.4f}" for number, index in enumerate(indices)]
+        lines.append(f"b{device.name}_{bus} {device.name}_{bus} 0 v = pwl(v({device.name}_index),")
+        for start in range(0, len(pairs), 8):
+            last = start + 8 >= len(pairs)
+            lines.append("+ " + ", ".join(pairs[start:start + 8]) + (")" if last else ","))
+    return lines
 
 
 def dc_block(device):
     """Drain currents of a slice over one .dc; a cube's drain and source currents over half its plane.
 
     The devices are symmetric in drain and source, so a cube is swept only with
-    the drain at or above the source, one .dc a source value, and the other half
-    is the mirror image.
+    the drain at or above the source, and the other half is the mirror image.
+    One .dc steps an index along a path through that half plane, so every point
+    starts from its neighbour's solution (a .dc a source value started each
+    one from scratch and cost a third more).
     """
     low, high = VOLTAGE_RANGE
     count = len(gate_axis())
@@ -270,10 +287,9 @@ def dc_block(device):
         return "\n".join([f"* {device.name}", f"dc v{device.name}_dbus {low} {high} {CHANNEL_STEP}",
                           f"wrdata dc_{device.name}.txt {currents}", "destroy all"])
     currents = " ".join(f"i(v{device.name}_d{number}) i(v{device.name}_s{number})" for number in range(count))
-    return "\n".join([f"* {device.name}", f"foreach source {_values(channel_axis())}",
-                      f"  alter v{device.name}_sbus dc = $source",
-                      f"  dc v{device.name}_dbus $source {high} {CHANNEL_STEP}",
-                      f"  wrdata dc_{device.name}.txt {currents}", "  destroy all", "end"])
+    points = half_plane(channel_axis()).shape[1]
+    return "\n".join([f"* {device.name}", f"dc v{device.name}_index 0 {points - 1} 1",
+                      f"wrdata dc_{device.name}.txt {currents}", "destroy all"])
 
 
 def ac_block(device):
@@ -321,8 +337,15 @@ def read_rows(path, columns, rows):
 
 
 def half_plane(axis):
-    """Drain and source indices of the swept half of a cube, in sweep order."""
-    pairs = [(drain, source) for source in range(len(axis)) for drain in range(source, len(axis))]
+    """Drain and source indices of the swept half of a cube, in sweep order.
+
+    The drain runs up from the diagonal on one source value and back down on
+    the next, so that no step of the path moves a bus by more than one grid step.
+    """
+    pairs = []
+    for source in range(len(axis)):
+        drains = range(source, len(axis)) if source % 2 == 0 else range(len(axis) - 1, source - 1, -1)
+        pairs += [(drain, source) for drain in drains]
     return np.array(pairs).T
 
 
@@ -340,8 +363,8 @@ def dc_table(device, run_dir):
 
     drain, source = half_plane(drains)
     data = read_rows(path, 1 + 2 * len(gates), len(drain))
-    if not np.allclose(data[:, 0], drains[drain], atol=1e-6):
-        raise CharacterizeError(f"{path}: the drain sweep is not the expected half plane")
+    if not np.array_equal(data[:, 0], np.arange(len(drain))):
+        raise CharacterizeError(f"{path}: the index sweep is not the expected half-plane path")
     swept = data[:, 1:].reshape(len(drain), len(gates), 2)
     values = np.zeros((len(gates), len(drains), len(drains), 2))
 

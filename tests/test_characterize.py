@@ -102,11 +102,30 @@ def test_unequal_fingers_are_two_devices(uneven_plan):
 def test_cube_block_sweeps_half_the_plane(nand3_plan):
     cube = nand3_plan.device_of["XMNA"]
     text = ch.dc_block(cube)
-    assert text.count("foreach source") == 1
-    assert f"dc v{cube.name}_dbus $source 2.3" in text
+    assert f"dc v{cube.name}_index 0 6440 1" in text
     assert text.count(f"i(v{cube.name}_s") == 85
     slice_text = ch.dc_block(nand3_plan.device_of["XMPA"])
-    assert "foreach" not in slice_text and slice_text.count("i(v") == 85
+    assert f"dc v{nand3_plan.device_of['XMPA'].name}_dbus -0.5 2.3 0.025" in slice_text
+    assert slice_text.count("i(v") == 85
+
+
+def test_half_plane_path_moves_one_step_at_a_time():
+    channel = ch.channel_axis()
+    drain, source = ch.half_plane(channel)
+    assert len(drain) == 113 * 114 // 2 and np.all(drain >= source)
+    assert len(set(zip(drain, source))) == len(drain)
+    assert np.max(np.abs(np.diff(drain))) == 1 and np.max(np.abs(np.diff(source))) == 1
+
+
+def test_cube_buses_follow_the_path(nand3_plan):
+    cube = nand3_plan.device_of["XMNA"]
+    text = ch.fan(cube)
+    drain_text = text.split(f"b{cube.name}_dbus")[1].split(f"pwl(v({cube.name}_index),")[1].split(")")[0]
+    numbers = [float(word) for word in drain_text.replace("+", " ").replace(",", " ").split()]
+    drain, _ = ch.half_plane(ch.channel_axis())
+    assert numbers[0::2] == list(range(len(drain)))
+    assert numbers[1::2] == pytest.approx(ch.channel_axis()[drain])
+    assert f"v{cube.name}_dbus" not in text and "ac" not in text.split()
 
 
 def test_fans_have_one_instance_a_gate_value(nand3_plan):
@@ -156,7 +175,7 @@ def test_cube_mirror_swaps_drain_and_source(nand3_plan, tmp_path):
     drain, source = ch.half_plane(channel)
 
     # drain current g + 3 d - 5 s, source current 7 g - d + 2 s, all different
-    rows = [channel[drain]]
+    rows = [np.arange(len(drain))]
     for gate in gates:
         rows.append(gate + 3 * channel[drain] - 5 * channel[source])
         rows.append(7 * gate - channel[drain] + 2 * channel[source])
