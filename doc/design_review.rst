@@ -298,7 +298,8 @@ checked with runs of the project's own before the plan was fixed.
        other half is filled by exchanging drain and source (the kit's
        devices have equal drain and source geometry). One ``.dc`` steps an
        index along a path through the half plane, because a ``.dc`` a source
-       value started every row from scratch (58 s of sweeps against 44 s).
+       value started every row from scratch (64.8 s of sweeps against 44.1 s,
+       both pinned to two cores).
        The diagonal keeps its own run, because BSIM4 splits the channel
        charge differently on either side of V_ds = 0
      - ``tests/test_characterize.py::test_cube_mirror_swaps_drain_and_source``
