@@ -313,3 +313,14 @@ checked with runs of the project's own before the plan was fixed.
      - medium
      - Charge grids are counted from 0 V, with the range ends added
      - ``tests/test_characterize.py::test_every_axis_holds_both_rails``
+   * - (found in the project's own runs after the change) At V_ds = 0 BSIM4
+       gives the channel charge to drain and source by its forward or reverse
+       partition as the operating point's last digits fall, so reordering the
+       lines of the charge deck moved nand3_1's rise pin capacitance by 0.6%.
+       The mean of both partitions put nand3_1 and inv_2 up to 1 ps further
+       from ngspice at six points of their slowest tables
+     - medium
+     - Charge points where drain and source would meet are set 1 mV apart in
+       forward mode, the side the swept terminal moves into
+     - ``tests/test_characterize.py::test_charge_points_where_drain_meets_source_are_in_forward_mode``;
+       signoff ``arcs`` on inv_2 and nand3_1

@@ -12,7 +12,7 @@ import numpy as np
 from kopath import cells as cellfile
 from kopath import kit
 from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, Table, save_models
-from kopath.netlist import find_branches, find_stages, read_subckt
+from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
 from kopath.ngspice import core_count, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,7 @@ GATE_ZONE = (0.2, 1.6)
 CHARGE_GATE_STEP = 0.1
 CHARGE_STEP = {"slice": 0.1, "cube": 0.2}
 AC_FREQUENCY = 1e6
+FORWARD_VOLTS = 0.001
 
 
 class CharacterizeError(Exception):
@@ -293,25 +294,36 @@ def dc_block(device):
 
 
 def ac_block(device):
-    """Each terminal excited in turn at every channel point, every instance read from its own sources."""
+    """Each terminal excited in turn at every channel point, every instance read from its own sources.
+
+    Where drain and source would meet, they are set 1 mV apart in forward
+    mode. At V_ds = 0 BSIM4 gives the channel charge to drain and source by
+    its forward or reverse partition as the operating point's last digits fall,
+    which moved pin capacitance by 0.6% when only the deck's line order changed.
+    """
     axes = charge_axes(device.kind)
     count = len(axes[0])
+    forward = FORWARD_VOLTS if DEVICE_MODELS[device.model] == "n" else -FORWARD_VOLTS
     buses = [f"v{device.name}_gac", f"v{device.name}_dbus", f"v{device.name}_sbus"][:len(device.terminals)]
     read = [f"v{device.name}_{terminal}" for terminal in device.terminals]
     currents = " ".join(f"i({source}{number})" for number in range(count) for source in read)
-    lines = [f"* {device.name}", f"foreach drain {_values(axes[1])}", f"  alter v{device.name}_dbus dc = $drain"]
-    indent = "  "
-    if device.kind == "cube":
-        lines += [f"  foreach source {_values(axes[2])}", f"    alter v{device.name}_sbus dc = $source"]
-        indent = "    "
+    excitations = []
     for excited, bus in enumerate(buses):
-        lines += [f"{indent}alter {other} ac = {1 if other == bus else 0}" for other in buses]
-        lines += [f"{indent}ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                  f"{indent}wrdata ac_{device.name}_{excited}.txt {currents}",
-                  f"{indent}destroy all"]
-    if device.kind == "cube":
-        lines.append("  end")
-    lines.append("end")
+        excitations += [f"  alter {other} ac = {1 if other == bus else 0}" for other in buses]
+        excitations += [f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                        f"  wrdata ac_{device.name}_{excited}.txt {currents}", "  destroy all"]
+
+    lines = [f"* {device.name}"]
+    if device.kind == "slice":
+        drains = [value + forward if abs(value - device.rail) < 1e-9 else value for value in axes[1]]
+        lines += [f"foreach drain {_values(drains)}", f"  alter v{device.name}_dbus dc = $drain"]
+        lines += excitations + ["end"]
+    else:
+        for drain in axes[1]:
+            sources = [value - forward if abs(value - drain) < 1e-9 else value for value in axes[2]]
+            lines += [f"alter v{device.name}_dbus dc = {drain:.4f}", f"foreach source {_values(sources)}",
+                      f"  alter v{device.name}_sbus dc = $source"]
+            lines += excitations + ["end"]
     lines += [f"alter {bus} ac = 0" for bus in buses]
     return "\n".join(lines)
 

@@ -135,7 +135,16 @@ def test_fans_have_one_instance_a_gate_value(nand3_plan):
     assert len(dc_lines) == 85 and len(ac_lines) == 29
     assert all("w=0.65" in line.split() for line in dc_lines)
     excited = [line for line in ch.ac_block(cube).splitlines() if line.strip().startswith("ac lin")]
-    assert len(excited) == 3
+    assert len(excited) == 3 * 16
+
+
+def test_charge_points_where_drain_meets_source_are_in_forward_mode(nand3_plan):
+    pullup = ch.ac_block(nand3_plan.device_of["XMPA"])
+    assert "1.7990" in pullup and " 1.8000" not in pullup.split("foreach drain")[1].split("\n")[0]
+    cube = ch.ac_block(nand3_plan.device_of["XMNA"])
+    block = cube.split("dc = 0.4000\n")[1].split("\n")[0]
+    assert " 0.3990 " in block and " 0.4000 " not in block and " 0.6000 " in block
+    assert cube.count("foreach source") == 16
 
 
 def test_a_fan_whose_device_has_no_model_fails_with_the_deck_named(tmp_path):

@@ -26,7 +26,7 @@ A branch's current and charge are the sums of its devices' own, so every table o
 | current into drain and source (DC) | gate, drain, and source for a cube | gate 25 mV from 0.2 V to 1.6 V and 50 mV elsewhere; drain and source 25 mV |
 | charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | the same | gate 100 mV; a slice's drain 100 mV; a cube's drain and source 200 mV, counted from 0 V so that both rails are grid lines |
 
-The devices are symmetric in drain and source, so a cube is swept with the drain at or above the source only, and the other half is its mirror image. One `.dc` steps an index along a path through that half plane, with the drain and source buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A slice serves a device drawn either way round for the same reason. Branch and arc tables are slices and sums of the device tables, and a held gate between two gate values is interpolated. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges.
+The devices are symmetric in drain and source, so a cube is swept with the drain at or above the source only, and the other half is its mirror image. One `.dc` steps an index along a path through that half plane, with the drain and source buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A slice serves a device drawn either way round for the same reason. In the charge session a point where drain and source would meet is set 1 mV apart in forward mode, because at V_ds = 0 BSIM4 splits the channel charge by its forward or reverse partition as the operating point's last digits fall. Branch and arc tables are slices and sums of the device tables, and a held gate between two gate values is interpolated. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges.
 
 The characterisation log gives, for each cell, its distinct devices and which of them are cubes, and for each session the device-points swept, the cost a device-point and the wall time. `build/csm/costs.json` keeps the same figures.
 
