@@ -95,9 +95,9 @@ class DeviceTable:
     def terminals(self):
         return ["g", "d", "s"] if self.kind == "cube" else ["g", "d"]
 
-    def instance(self, number, gate_node, ports_prefix):
+    def instance(self, number):
         params = " ".join(f"{key}={value:g}" for key, value in self.params)
-        return (f"x{self.name}_{number} {ports_prefix}_d{number} {gate_node} {ports_prefix}_s{number} "
+        return (f"x{self.name}_{number} {self.name}_d{number} {self.name}_g{number} {self.name}_s{number} "
                 f"{self.name}_b {self.model} {params}")
 
 
@@ -244,7 +244,7 @@ def fan(device, charge=False):
     lines = [f"* {device.name}: {device.model} {device.kind}, used by "
              + " ".join(item.name for item in device.users)]
     for number, value in enumerate(gates):
-        lines.append(device.instance(number, f"{device.name}_g{number}", device.name))
+        lines.append(device.instance(number))
         lines.append(f"v{device.name}_g{number} {device.name}_g{number} {gate_return} dc {value:.4f}")
         lines.append(f"v{device.name}_d{number} {device.name}_d{number} {device.name}_dbus 0")
         lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
