@@ -589,8 +589,10 @@ def _transient(packed, times, volts, load, stop_time, settings, start_state, fin
         # next step from the error estimate
         grow = 0.9 * (settings.lte_volts / max(error, 1e-300)) ** (1 / 3) if error > 0 else 2.0
         grow = min(max(grow, 0.3), 2.0)
-        if swing > settings.max_step_volts:
-            grow = min(grow, 0.8 * settings.max_step_volts / max(swing, 1e-30))
+
+        # keep the next swing under its limit too, so that a step is not taken twice
+        if swing > 0.0:
+            grow = min(grow, 0.8 * settings.max_step_volts / swing)
         if not converged:
             grow = 0.25
         step = min(max(trial * grow, settings.min_step), settings.max_step)
@@ -603,9 +605,13 @@ def _transient(packed, times, volts, load, stop_time, settings, start_state, fin
             exit_time = moment
         if done or limit or exited:
             break
-        if accept and not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian,
-                                    last_cells, position, reading, fault):
-            break
+
+        # carry the last Newton evaluation, within newton_volts of the accepted state
+        if accept:
+            _copy(current, current_next)
+            _copy(coupling, coupling_next)
+            for i in range(size):
+                _copy(matrix[i], matrix_next[i])
 
     return (kept_times[:kept].copy(), kept_states[:kept].copy(), kept_pins[:kept].copy(), steps, failure,
             exit_node, exit_time, exit_volts, fault)
