@@ -249,7 +249,9 @@ def main():
     if costs is None:
         lines.append(f"No costs: `{costs_path}` is missing.")
     else:
-        lines += ["| cell | session | device-points | sweep s | ms a device-point | wall s | devices |",
+        where = os.path.relpath(costs_path, ROOT) if costs_path.is_relative_to(ROOT) else str(costs_path)
+        lines += [f"From `{where}`, written by the `kopath characterize` run that built the models above.", "",
+                  "| cell | session | device-points | sweep s | ms a device-point | wall s | devices |",
                   "|---|---|---|---|---|---|---|"]
         lines += [f"| {cell} | {kind} | {points} | {seconds:.1f} | {per_point:.4f} | {wall:.1f} | {devices} |"
                   for cell, kind, points, seconds, per_point, wall, devices in costs]
