@@ -337,6 +337,13 @@ def _work(packed):
 
 
 @njit(cache=True)
+def _newton_arrays(size):
+    """Current, charge matrix, input coupling, Jacobian, system, right side and update of one state."""
+    return (np.empty(size), np.empty((size, size)), np.empty(size), np.empty((size, size)),
+            np.empty((size, size)), np.empty(size), np.empty(size))
+
+
+@njit(cache=True)
 def _dc_state(packed, pin, settings):
     """Settled state for a fixed input, by backward Euler with growing steps.
 
@@ -348,13 +355,7 @@ def _dc_state(packed, pin, settings):
     fault = np.zeros(4)
     last_cells, position, reading = _work(packed)
     voltages = np.full(size, 0.5 * settings.vdd)
-    current = np.empty(size)
-    matrix = np.empty((size, size))
-    coupling = np.empty(size)
-    jacobian = np.empty((size, size))
-    system = np.empty((size, size))
-    right = np.empty(size)
-    delta = np.empty(size)
+    current, matrix, coupling, jacobian, system, right, delta = _newton_arrays(size)
     old = np.empty(size)
     step = 1e-13
     settled = False
@@ -461,16 +462,10 @@ def _transient(packed, times, volts, load, stop_time, settings, start_state, fin
         _copy(past_states[k], voltages)
     filled = 1
 
-    current = np.empty(size)
-    matrix = np.empty((size, size))
-    coupling = np.empty(size)
+    current, matrix, coupling, jacobian, system, right, delta = _newton_arrays(size)
     current_next = np.empty(size)
     matrix_next = np.empty((size, size))
     coupling_next = np.empty(size)
-    jacobian = np.empty((size, size))
-    system = np.empty((size, size))
-    right = np.empty(size)
-    delta = np.empty(size)
     new = np.empty(size)
     if not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position,
                      reading, fault):
