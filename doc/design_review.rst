@@ -366,7 +366,7 @@ fixed before the parts landed.
        would look like a good run
      - medium
      - The playback check writes every state node and fails a point whose
-       nodes leave -0.5 V to 2.3 V
+       nodes leave the table range
      - ``tests/test_playback.py::test_a_node_just_past_either_edge_is_an_exit``
    * - ngspice reads a table file that ends early as zeros, with exit code 0
        and no message
@@ -382,3 +382,76 @@ fixed before the parts landed.
        state, one session for each model and input edge
      - ``tests/test_playback.py::test_operating_point_lands_on_the_settled_state``
 
+Review of the o21ai_2 change
+----------------------------
+
+o21ai_2 is the first cell with several side states on one arc and with a
+device held on between two moving nodes. Its first checks left the table range
+and missed the ramp bound, so the node range and the cube charge grid were
+changed. One reviewer, given only the requirements and the plan with the range
+change, surveyed the six kit cells in ngspice (every sensitisation, both edges,
+16.67 ps, 10 ps and 5 ps full-swing ramps into the smallest load of each cell's
+index) and reported the first four rows. The last row comes from the project's
+own runs while the cell was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The -0.5 V to 2.3 V range is too narrow at the kit's fastest index
+       point (0.01 ns, a 16.67 ps full swing): o21ai_2's Y reaches 2.374 V,
+       mux2_4's a_314_297 2.397 V and ebufn_2's a_320_309 2.398 V. The first
+       ``kopath check ramps`` run on o21ai_2 failed A2->Y fall at 0.01 ns into
+       0.5 fF with a range exit at Y
+     - high
+     - Every axis spans -0.8 V to 2.6 V, symmetric about half the supply,
+       with the same steps. The survey found no node within 0.1 V of either
+       end at 16.67 ps or 5 ps
+     - ``kopath check ramps`` on o21ai_2;
+       ``tests/test_characterize.py::test_axes_span_every_node_range``
+   * - No fixed range holds every edge: at a 2 ps full swing inv_2's Y reaches
+       2.620 V and -0.835 V, at 0.5 ps 2.826 V and -0.943 V
+     - low
+     - A 5 ps full-swing input is the stated design basis of the range. A
+       faster edge ends in a range exit, a failed result that is never
+       clamped. No unseen waveform of ``kopath check stages`` left the range
+       on inv_2, nand3_1 or o21ai_2
+     - ``tests/test_solve.py::test_range_exit_is_a_failed_result``
+   * - The charge grid is coarse in the outer 0.2 V of the range, where the
+       1 MHz capacitance falls steeply: ebufn_2's pfet pair on a_320_309
+       measured 1.323 fF at 2.5 V, and a 200 mV cube grid gives 0.929 fF there
+     - low
+     - Cube charges now use 50 mV (last row). Slice drains stay at 100 mV,
+       which the reviewer estimated leaves a 9% error on that node at 2.5 V;
+       it is to be measured with ebufn_2, which is not built yet
+     - ``kopath check ramps`` and ``check stages`` on ebufn_2 (not built yet)
+   * - The plan's cost factor of 1.7 holds only for DC cube points: counted
+       from the grids, DC cube points grow 1.68 times and slice points 1.38
+       times, and the reviewer measured cube AC work near 1.95 times and
+       slice AC work near 1.43 times, which takes dfrtp_1's characterisation
+       from about 6 to about 11.5 minutes
+     - low
+     - Each session's points, cost a point and wall time are printed in the
+       characterisation log and kept in ``build/csm/costs.json``, and the
+       CI time of this change is measured
+     - The characterisation log in CI
+   * - (found in the project's own runs) On the 200 mV cube charge grid
+       o21ai_2 B1->Y with A1 high and A2 low, falling output at 1.5 ns into
+       0.5 fF, came out 3.65 ps fast against a 1.5 ps bound, and 16 slow
+       points of that state and of A1->Y missed. The A2 pfet pair, held on
+       between Y and pu, has a charge matrix that jumps where its drain and
+       source cross (BSIM4 swaps their roles: at 1.5 V dQ_Y/dV_Y is 1.131 fF
+       on one side and 1.967 fF on the other), and pu trails Y by less than
+       0.2 V through the edge, so a coarse grid mixes both sides. The worst
+       miss was 1.95 ps on a 100 mV grid
+     - high
+     - Cube charges use 50 mV on both channel axes, swept in forward mode
+       only and mirrored, which halves the AC points. The worst ramp error of
+       o21ai_2 is then 1.213 ps at that point. The jump is still mixed within
+       one 50 mV cell of the diagonal
+     - ``kopath check ramps`` on o21ai_2;
+       ``tests/test_characterize.py::test_cube_charge_mirror_swaps_drain_and_source``

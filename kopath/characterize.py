@@ -21,7 +21,7 @@ CHANNEL_STEP = 0.025
 GATE_STEP = 0.05
 GATE_ZONE = (0.2, 1.6)
 CHARGE_GATE_STEP = 0.1
-CHARGE_STEP = {"slice": 0.1, "cube": 0.2}
+CHARGE_STEP = {"slice": 0.1, "cube": 0.05}
 AC_FREQUENCY = 1e6
 FORWARD_VOLTS = 0.001
 
@@ -293,8 +293,21 @@ def dc_block(device):
                       f"wrdata dc_{device.name}.txt {currents}", "destroy all"])
 
 
+def forward_pairs(device):
+    """Drain and source indices of a cube's charge points, forward mode only, in sweep order.
+
+    Forward mode has the drain at or above the source for an NMOS and at or
+    below it for a PMOS. The other half is the mirror image, drain and source
+    changing places.
+    """
+    channel = charge_axes("cube")[1]
+    sign = 1.0 if DEVICE_MODELS[device.model] == "n" else -1.0
+    return [(drain, source) for drain in range(len(channel)) for source in range(len(channel))
+            if sign * (channel[drain] - channel[source]) >= -1e-9]
+
+
 def ac_block(device):
-    """Each terminal excited in turn at every channel point, every instance read from its own sources.
+    """Each terminal excited in turn at every charge point, every instance read from its own sources.
 
     Where drain and source would meet, they are set 1 mV apart in forward
     mode. At V_ds = 0 BSIM4 gives the channel charge to drain and source by
@@ -319,9 +332,12 @@ def ac_block(device):
         lines += [f"foreach drain {_values(drains)}", f"  alter v{device.name}_dbus dc = $drain"]
         lines += excitations + ["end"]
     else:
-        for drain in axes[1]:
-            sources = [value - forward if abs(value - drain) < 1e-9 else value for value in axes[2]]
-            lines += [f"alter v{device.name}_dbus dc = {drain:.4f}", f"foreach source {_values(sources)}",
+        channel = axes[1]
+        pairs = forward_pairs(device)
+        for drain in dict.fromkeys(pair[0] for pair in pairs):
+            sources = [channel[source] - forward if source == drain else channel[source]
+                       for first, source in pairs if first == drain]
+            lines += [f"alter v{device.name}_dbus dc = {channel[drain]:.4f}", f"foreach source {_values(sources)}",
                       f"  alter v{device.name}_sbus dc = $source"]
             lines += excitations + ["end"]
     lines += [f"alter {bus} ac = 0" for bus in buses]
@@ -391,7 +407,8 @@ def ac_table(device, run_dir):
     axes = charge_axes(device.kind)
     count = len(device.terminals)
     shape = tuple(len(axis) for axis in axes)
-    rows = int(np.prod(shape[1:]))
+    pairs = forward_pairs(device) if device.kind == "cube" else None
+    rows = len(pairs) if pairs else shape[1]
     omega = 2 * math.pi * AC_FREQUENCY
     matrix = np.zeros((rows, shape[0], count, count))
     for excited in range(count):
@@ -401,8 +418,17 @@ def ac_table(device, run_dir):
             raise CharacterizeError(f"{path}: the AC frequency column is wrong")
         imaginary = data[:, 2::2].reshape(rows, shape[0], count)
         matrix[:, :, :, excited] = -imaginary / omega
-    values = matrix.reshape(shape[1:] + (shape[0], count, count))
-    return np.moveaxis(values, -3, 0).copy()
+    if device.kind == "slice":
+        return np.moveaxis(matrix, 1, 0).copy()
+
+    # mirror first, drain and source changing places, so the diagonal keeps its own run
+    drain, source = np.array(pairs).T
+    swept = np.moveaxis(matrix, 1, 0)
+    values = np.zeros(shape + (count, count))
+    swap = [0, 2, 1]
+    values[:, source, drain] = swept[..., swap, :][..., :, swap]
+    values[:, drain, source] = swept
+    return values
 
 
 # Branch tables from device tables
@@ -535,6 +561,8 @@ class Session:
                 total += len(gate_axis()) * half_plane(channel_axis()).shape[1]
             elif self.kind == "dc":
                 total += len(gate_axis()) * len(channel_axis())
+            elif device.kind == "cube":
+                total += len(device.terminals) * len(charge_axes("cube")[0]) * len(forward_pairs(device))
             else:
                 axes = charge_axes(device.kind)
                 total += len(device.terminals) * int(np.prod([len(axis) for axis in axes]))

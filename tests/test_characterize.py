@@ -11,6 +11,7 @@ from kopath.csm.model import VOLTAGE_RANGE
 from kopath.ngspice import NgspiceError
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
+O21AI = "sky130_fd_sc_hd__o21ai_2"
 INV2 = "sky130_fd_sc_hd__inv_2"
 CASES = Path(__file__).resolve().parent / "cases" / "characterize"
 UNEVEN = "kopath_test__inv_uneven"
@@ -44,7 +45,7 @@ def test_gate_is_fine_only_where_devices_turn_on():
     steps = np.diff(gate)
     inside = (gate[:-1] >= ch.GATE_ZONE[0] - 1e-9) & (gate[1:] <= ch.GATE_ZONE[1] + 1e-9)
     assert np.allclose(steps[inside], 0.025) and np.allclose(steps[~inside], 0.05)
-    assert len(gate) == 85 and len(ch.channel_axis()) == 113
+    assert len(gate) == 97 and len(ch.channel_axis()) == 137
 
 
 def test_every_axis_holds_both_rails():
@@ -60,7 +61,7 @@ def test_charge_grid_lines_lie_on_the_current_grid():
         for fine, coarse in zip(current, charge):
             for value in coarse:
                 assert np.min(np.abs(fine - value)) < 1e-9
-    assert len(ch.charge_axes("cube")[1]) == 16 and len(ch.charge_axes("slice")[1]) == 29
+    assert len(ch.charge_axes("cube")[1]) == 69 and len(ch.charge_axes("slice")[1]) == 35
 
 
 # Plans
@@ -74,6 +75,20 @@ def test_nand3_plan_splits_the_stack(nand3_plan):
     assert axes == [("A", "Y"), ("A", "Y", "mid_ab")]
     held = {gate: value for use in first for gate, value in use.held.items()}
     assert held == {"B": 1.8, "C": 1.8}
+
+
+def test_o21ai2_plan_has_a_model_for_every_side_state():
+    plan = ch.plan_cell(O21AI)
+    print("test: o21ai_2 devices:", ch.describe(plan))
+    models = [(arc.related_pin, ch.side_label(side)) for arc, side in plan.arcs]
+    assert models == [("A1", "A20B11"), ("A2", "A10B11"), ("B1", "A10A21"), ("B1", "A11A20"), ("B1", "A11A21")]
+    assert all(device.kind == "cube" for device in plan.devices) and len(plan.devices) == 2
+
+    # B1 with A1 high and A2 low: both A gates held, the pull-up stack node a state
+    uses = [use for use in plan.uses if use.model_index == 3]
+    held = {gate: value for use in uses for gate, value in use.held.items()}
+    assert held == {"A1": 1.8, "A2": 0.0}
+    assert sorted(tuple(use.axes) for use in uses if use.moving) == [("B1", "Y"), ("B1", "Y", "pd")]
 
 
 def test_branches_of_one_device_share_one_table(nand3_plan):
@@ -102,17 +117,17 @@ def test_unequal_fingers_are_two_devices(uneven_plan):
 def test_cube_block_sweeps_half_the_plane(nand3_plan):
     cube = nand3_plan.device_of["XMNA"]
     text = ch.dc_block(cube)
-    assert f"dc v{cube.name}_index 0 6440 1" in text
-    assert text.count(f"i(v{cube.name}_s") == 85
+    assert f"dc v{cube.name}_index 0 9452 1" in text
+    assert text.count(f"i(v{cube.name}_s") == 97
     slice_text = ch.dc_block(nand3_plan.device_of["XMPA"])
-    assert f"dc v{nand3_plan.device_of['XMPA'].name}_dbus -0.5 2.3 0.025" in slice_text
-    assert slice_text.count("i(v") == 85
+    assert f"dc v{nand3_plan.device_of['XMPA'].name}_dbus -0.8 2.6 0.025" in slice_text
+    assert slice_text.count("i(v") == 97
 
 
 def test_half_plane_path_moves_one_step_at_a_time():
     channel = ch.channel_axis()
     drain, source = ch.half_plane(channel)
-    assert len(drain) == 113 * 114 // 2 and np.all(drain >= source)
+    assert len(drain) == 137 * 138 // 2 and np.all(drain >= source)
     assert len(set(zip(drain, source))) == len(drain)
     assert np.max(np.abs(np.diff(drain))) == 1 and np.max(np.abs(np.diff(source))) == 1
 
@@ -132,10 +147,10 @@ def test_fans_have_one_instance_a_gate_value(nand3_plan):
     cube = nand3_plan.device_of["XMNA"]
     dc_lines = [line for line in ch.fan(cube).splitlines() if line.startswith("x")]
     ac_lines = [line for line in ch.fan(cube, charge=True).splitlines() if line.startswith("x")]
-    assert len(dc_lines) == 85 and len(ac_lines) == 29
+    assert len(dc_lines) == 97 and len(ac_lines) == 35
     assert all("w=0.65" in line.split() for line in dc_lines)
     excited = [line for line in ch.ac_block(cube).splitlines() if line.strip().startswith("ac lin")]
-    assert len(excited) == 3 * 16
+    assert len(excited) == 3 * 69
 
 
 def test_charge_points_where_drain_meets_source_are_in_forward_mode(nand3_plan):
@@ -143,8 +158,13 @@ def test_charge_points_where_drain_meets_source_are_in_forward_mode(nand3_plan):
     assert "1.7990" in pullup and " 1.8000" not in pullup.split("foreach drain")[1].split("\n")[0]
     cube = ch.ac_block(nand3_plan.device_of["XMNA"])
     block = cube.split("dc = 0.4000\n")[1].split("\n")[0]
-    assert " 0.3990 " in block and " 0.4000 " not in block and " 0.6000 " in block
-    assert cube.count("foreach source") == 16
+    assert block.endswith(" 0.3500 0.3990") and " 0.4000" not in block and " 0.4500" not in block
+    assert cube.count("foreach source") == 69
+
+    # a PMOS is in forward mode with its source above the drain
+    pmos = ch.ac_block(ch.plan_cell(O21AI).device_of["XMPA21"])
+    block = pmos.split("dc = 0.4000\n")[1].split("\n")[0]
+    assert block.startswith("foreach source 0.4010 0.4500") and " 0.3500" not in block
 
 
 def test_a_fan_whose_device_has_no_model_fails_with_the_deck_named(tmp_path):
@@ -174,7 +194,7 @@ def test_slice_reads_currents_into_the_node(nand3_plan, tmp_path):
     table = ch.dc_table(device, tmp_path)
     gate = list(ch.gate_axis()).index(1.2)
     drain = list(ch.channel_axis()).index(0.9)
-    assert table.shape == (85, 113, 1)
+    assert table.shape == (97, 137, 1)
     assert table[gate, drain, 0] == pytest.approx(1e-6 * 0.9 * 2.2)
 
 
@@ -219,6 +239,34 @@ def test_dc_table_refuses_bad_data(nand3_plan, tmp_path, damage):
         ch.dc_table(device, tmp_path)
 
 
+def test_cube_charge_mirror_swaps_drain_and_source(nand3_plan, tmp_path):
+    device = nand3_plan.device_of["XMNA"]
+    gates, channel = ch.charge_axes("cube")[:2]
+    pairs = ch.forward_pairs(device)
+    drain, source = (channel[list(index)] for index in zip(*pairs))
+    omega = 2 * math.pi * ch.AC_FREQUENCY
+
+    # every entry a different function of the terminals: C_ij = (1 + i + 3 j)(g + 2 d - 5 s + 9)
+    def entry(row, column, gate, drain_volts, source_volts):
+        return 1e-15 * (1 + row + 3 * column) * (gate + 2 * drain_volts - 5 * source_volts + 9)
+
+    for excited in range(3):
+        columns = [np.full(len(pairs), ch.AC_FREQUENCY)]
+        for gate in gates:
+            for terminal in range(3):
+                columns += [np.zeros(len(pairs)), -omega * entry(terminal, excited, gate, drain, source)]
+        write_rows(tmp_path / f"ac_{device.name}_{excited}.txt", np.column_stack(columns))
+    table = ch.ac_table(device, tmp_path)
+    assert table.shape == (35, 69, 69, 3, 3)
+    g, low, high = 12, 20, 50
+    assert table[g, high, low, 1, 2] == pytest.approx(entry(1, 2, gates[g], channel[high], channel[low]))
+
+    # drain below source is the swept device turned round, so rows and columns 1 and 2 trade places
+    assert table[g, low, high, 1, 2] == pytest.approx(entry(2, 1, gates[g], channel[high], channel[low]))
+    assert table[g, low, high, 0, 1] == pytest.approx(entry(0, 2, gates[g], channel[high], channel[low]))
+    assert table[g, 30, 30, 2, 1] == pytest.approx(entry(2, 1, gates[g], channel[30], channel[30]))
+
+
 def test_ac_table_turns_source_current_into_charge(nand3_plan, tmp_path):
     device = nand3_plan.device_of["XMPA"]
     gates, drains = ch.charge_axes("slice")
@@ -233,7 +281,7 @@ def test_ac_table_turns_source_current_into_charge(nand3_plan, tmp_path):
                 columns += [np.zeros(len(drains)), np.full(len(drains), -omega * capacitance)]
         write_rows(tmp_path / f"ac_{device.name}_{excited}.txt", np.column_stack(columns))
     table = ch.ac_table(device, tmp_path)
-    assert table.shape == (29, 29, 2, 2)
+    assert table.shape == (35, 35, 2, 2)
     assert table[4, 7, 1, 0] == pytest.approx(1e-15 * (1 + 4 + 10))
     assert table[4, 7, 0, 1] == pytest.approx(1e-15 * (1 + 4 + 100))
 

@@ -295,7 +295,7 @@ def test_report_lists_each_cell_and_class(tmp_path):
     assert report.write_report(tmp_path, target, lambda line: None) == 0
     text = target.read_text()
     assert "| cell | stages | 1 | 9.000 ps |" in text
-    assert "| cell | A->Y | rise | 0 | 0 | 0 | 0 | 1 | 450% |" in text
+    assert "| cell | A->Y | any | rise | 0 | 0 | 0 | 0 | 1 | 450% | 9.000 ps | 0.000 ps |" in text
     stamp = json.loads((tmp_path / "checks" / "stages" / "cell.json").read_text())["run"]
     assert f"the checks run at commit {stamp['commit']} on {stamp['cores']} cores" in text
 
@@ -335,4 +335,16 @@ def test_histogram_keeps_the_worst_of_a_class_in_both_orders():
     small, large = _item(1e-12), _item(3e-12)
     for items in ([small, large], [large, small]):
         lines = report.histogram(items)
-        assert lines[2].startswith("| cell | A->Y | rise | 0 | 1 | 0 | 0 | 1 | 150% |")
+        assert lines[2].startswith("| cell | A->Y | any | rise | 0 | 1 | 0 | 0 | 1 | 150% | 3.000 ps |")
+
+
+def test_histogram_keeps_side_states_apart():
+    first = make_item(Bound(5.0, 2e-12), "cell", "B1->Y", "A1&!A2", "fall", "case",
+                      (20e-12, 20e-12), (21e-12, 20e-12))
+    second = make_item(Bound(5.0, 2e-12), "cell", "B1->Y", "A1&A2", "fall", "case",
+                       (20e-12, 20e-12), (20e-12, 23e-12))
+    for items in ([first, second], [second, first]):
+        lines = report.histogram(items)
+        assert len(lines) == 4
+        assert lines[2].startswith("| cell | B1->Y | A1&!A2 | fall | 0 | 1 | 0 | 0 | 0 | 50% | 1.000 ps | 0.000 ps |")
+        assert lines[3].startswith("| cell | B1->Y | A1&A2 | fall | 0 | 0 | 0 | 0 | 1 | 150% | 0.000 ps | 3.000 ps |")

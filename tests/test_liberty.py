@@ -1,5 +1,7 @@
 # Liberty writer checks
 
+import itertools
+
 import numpy as np
 import pytest
 
@@ -51,6 +53,20 @@ def test_default_takes_the_slowest_state_at_each_point(order):
     delay, width = write.default_tables(entries)
     assert delay[0, 0] == 5.0 and width[0, 0] == 0.1
     assert delay[2, 3] == 7.0 and width[2, 3] == 0.2
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_default_follows_the_slowest_of_three_states(order):
+    # each of o21ai_2's three B1 side states is the slowest at one index point
+    shape = TABLE.shape
+    delays = [np.full(shape, 2.0) for _ in range(3)]
+    delays[0][0, 0], delays[1][1, 2], delays[2][2, 3] = 3.0, 4.0, 5.0
+    states = [(("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0)), (("A1", 1), ("A2", 1))]
+    entries = [entry(states[number], delays[number], np.full(shape, 0.1 * (number + 1))) for number in range(3)]
+    delay, width = write.default_tables([entries[number] for number in order])
+    assert (delay[0, 0], delay[1, 2], delay[2, 3]) == (3.0, 4.0, 5.0)
+    assert (width[0, 0], width[1, 2], width[2, 3]) == pytest.approx((0.1, 0.2, 0.3))
+    assert delay[0, 1] == 2.0
 
 
 def test_default_refuses_states_on_different_indices():
@@ -115,3 +131,31 @@ def test_a_cell_with_a_miss_is_left_out_whole(tmp_path):
     assert text.count("cell_rise") == 1 and text.count("cell_fall") == 1
     assert 'pg_pin ("VPWR")' in text and 'pg_pin ("VNB")' in text
     assert "capacitance : 0.004;" in text
+
+
+def test_an_arc_with_three_side_states_gets_a_when_group_each_and_a_slowest_default(tmp_path):
+    cells = cellfile.load_cells("cells/cells.toml")
+    name = "sky130_fd_sc_hd__o21ai_2"
+    result = write.CellResult(name)
+    for number, arc in enumerate(cellfile.derive_arcs(cells[name])):
+        for sensitisation in arc.sensitisations:
+            offset = 0.01 * number + (0.1 if sensitisation.side == (("A1", 1), ("A2", 0)) else 0.0)
+            result.tables.append(write.ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
+                                                 sensitisation.output_edge, SLEWS, LOADS, TABLE + offset, TABLE))
+    result.capacitance = {(pin, edge): 4e-15 for pin in ("A1", "A2", "B1") for edge in ("rise", "fall")}
+    path = tmp_path / "test.lib"
+    assert write.write_library(HEADER, cells, [result], path, "test") == []
+    text = path.read_text()
+    print("test: o21ai_2 written with", text.count("timing ()"), "timing groups")
+
+    # A1 and A2 one group each, B1 a default and three when groups
+    groups = text.split("timing () {")[1:]
+    b1 = [group for group in groups if 'related_pin : "B1"' in group]
+    assert text.count("timing ()") == 6 and len(b1) == 4
+    assert "when" not in b1[0]
+    assert [group.split('when : "')[1].split('"')[0] for group in b1[1:]] == ["!A1&A2", "A1&!A2", "A1&A2"]
+    assert 'sdf_cond : "A1 == 1\'b1 && A2 == 1\'b0"' in b1[2]
+
+    # the default holds the slowest state, here A1&!A2 everywhere
+    first_value = b1[0].split("cell_rise")[1].split('values ( \\\n')[1].split('"')[1].split(",")[0]
+    assert float(first_value) == pytest.approx(TABLE[0, 0] + 0.02 + 0.1)

@@ -12,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "netlist"
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
 INV = "sky130_fd_sc_hd__inv_2"
 NAND = "sky130_fd_sc_hd__nand3_1"
+O21AI = "sky130_fd_sc_hd__o21ai_2"
 
 
 def read_cell(name):
@@ -68,6 +69,23 @@ def test_inv2_fingers_merge_into_two_branches():
     branches = find_branches(find_stages(read_cell(INV), SUPPLIES), SUPPLIES)
     summary = sorted(branch_summary(branch) for branch in branches)
     assert summary == [("n", ("A",), ("Y",), 2), ("p", ("A",), ("Y",), 2)]
+
+
+def test_o21ai2_fingers_drawn_either_way_merge_into_six_branches():
+    cell = read_cell(O21AI)
+    assert cell.ports == ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert len(cell.devices) == 12
+    stages = find_stages(cell, SUPPLIES)
+    assert len(stages) == 1 and stages[0].outputs == ["Y"] and sorted(stages[0].internal) == ["pd", "pu"]
+    summary = sorted(branch_summary(branch) for branch in find_branches(stages, SUPPLIES))
+    assert summary == sorted([
+        ("n", ("B1",), ("Y", "pd"), 2),
+        ("n", ("A1",), ("pd",), 2),
+        ("n", ("A2",), ("pd",), 2),
+        ("p", ("A1",), ("pu",), 2),
+        ("p", ("A2",), ("Y", "pu"), 2),
+        ("p", ("B1",), ("Y",), 2),
+    ])
 
 
 def test_continuation_lines_are_joined():

@@ -366,17 +366,17 @@ def test_a_start_value_must_be_given_for_every_state(tmp_path):
 
 def test_a_node_just_past_either_edge_is_an_exit():
     times = np.array([0.0, 1e-12, 2e-12, 3e-12])
-    assert range_exit(times, {"Y": [0.0, 2.3, -0.5, 1.0]}) is None
-    high = range_exit(times, {"Y": [0.0, 1.0, 2.3001, 1.0]})
-    assert high == {"reason": "range", "node": "Y", "time": 2e-12, "volts": 2.3001}
-    low = range_exit(times, {"Y": [0.0, -0.5001, 0.0, 0.0]})
-    assert low == {"reason": "range", "node": "Y", "time": 1e-12, "volts": -0.5001}
+    assert range_exit(times, {"Y": [0.0, 2.6, -0.8, 1.0]}) is None
+    high = range_exit(times, {"Y": [0.0, 1.0, 2.6001, 1.0]})
+    assert high == {"reason": "range", "node": "Y", "time": 2e-12, "volts": 2.6001}
+    low = range_exit(times, {"Y": [0.0, -0.8001, 0.0, 0.0]})
+    assert low == {"reason": "range", "node": "Y", "time": 1e-12, "volts": -0.8001}
 
 
 def test_the_earliest_exit_is_named_in_either_node_order():
     times = np.array([0.0, 1e-12, 2e-12, 3e-12])
-    early = [0.0, 2.4, 2.4, 2.4]
-    late = [0.0, 0.0, 0.0, -0.6]
+    early = [0.0, 2.7, 2.7, 2.7]
+    late = [0.0, 0.0, 0.0, -0.9]
     assert range_exit(times, {"Y": early, "mid": late})["node"] == "Y"
     assert range_exit(times, {"mid": late, "Y": early})["node"] == "Y"
     assert range_exit(times, {"Y": late, "mid": early})["node"] == "mid"

@@ -11,7 +11,7 @@ from kopath.crossings import last_crossing, transition
 from kopath.csm.model import ArcModel, BranchModel, Table
 from kopath.csm.solve import Options, PiLoad, Waveform, ramp, solve, warm_up
 
-GRID = np.linspace(-0.5, 2.3, 57)
+GRID = np.linspace(-0.8, 2.6, 69)
 VDD = 1.8
 
 
@@ -84,10 +84,10 @@ def test_range_exit_is_a_failed_result():
     assert failed.failure["reason"] == "range"
     assert failed.failure["node"] == "Y"
     assert 1.1e-11 < failed.failure["time"] < 1e-9
-    assert 2.3 < failed.failure["volts"] < 2.32
+    assert 2.6 < failed.failure["volts"] < 2.62
 
     assert passed.ok, passed.failure
-    assert 0.4 < np.max(passed.nodes["Y"]) < 2.3
+    assert 0.4 < np.max(passed.nodes["Y"]) < 2.6
     assert abs(passed.nodes["Y"][-1]) < 0.002 * VDD
 
 

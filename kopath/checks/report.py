@@ -68,22 +68,25 @@ def runs_text(found):
 
 
 def histogram(items):
-    """Counts of error over limit by stage class (cell, arc, edge), with a bar of the share past half."""
-    classes = defaultdict(lambda: [0] * (len(BINS) + 1))
-    worst = defaultdict(float)
+    """Counts of error over limit by stage class (cell, arc, side state, edge), with the worst errors."""
+    classes = defaultdict(list)
     for item in items:
-        key = (item.cell, item.arc, item.edge)
-        classes[key][bin_of(item)] += 1
-        worst[key] = max(worst[key], item.ratio())
-    lines = ["| cell | arc | edge | " + " | ".join(BIN_NAMES) + " | worst of limit | |",
-             "|---|---|---|" + "---|" * len(BIN_NAMES) + "---|---|"]
+        classes[(item.cell, item.arc, item.side, item.edge)].append(item)
+    lines = ["| cell | arc | side state | edge | " + " | ".join(BIN_NAMES)
+             + " | worst of limit | worst delay error | worst slew error | |",
+             "|---|---|---|---|" + "---|" * len(BIN_NAMES) + "---|---|---|---|"]
     for key in sorted(classes):
-        counts = classes[key]
-        total = sum(counts)
-        bar = "#" * round(BAR_WIDTH * sum(counts[1:]) / total) if total else ""
-        share = "failed" if math.isinf(worst[key]) else f"{100 * worst[key]:.0f}%"
-        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | " + " | ".join(str(count) for count in counts)
-                     + f" | {share} | `{bar:<{BAR_WIDTH}}` |")
+        members = classes[key]
+        counts = [0] * (len(BINS) + 1)
+        for item in members:
+            counts[bin_of(item)] += 1
+        bar = "#" * round(BAR_WIDTH * sum(counts[1:]) / len(members))
+        ratio = max(item.ratio() for item in members)
+        share = "failed" if math.isinf(ratio) else f"{100 * ratio:.0f}%"
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]} | "
+                     + " | ".join(str(count) for count in counts)
+                     + f" | {share} | {_ps(worst_error(members, 'delay'))} | {_ps(worst_error(members, 'slew'))}"
+                     + f" | `{bar:<{BAR_WIDTH}}` |")
     return lines
 
 
@@ -110,7 +113,7 @@ def write_report(build, path, log=print):
              "## Worst error of each cell", ""]
     lines += cell_table(found)
     lines += ["", "## Errors by stage class", "",
-              "Each row counts the points of one cell, arc and output edge by their larger error "
+              "Each row counts the points of one cell, arc, side state and output edge by their larger error "
               "(delay or slew) as a share of the bound. The bar shows the share of points past a "
               "quarter of the bound.", ""]
     for kind in CHECK_KINDS:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-VOLTAGE_RANGE = (-0.5, 2.3)
+VOLTAGE_RANGE = (-0.8, 2.6)
 
 
 class RangeExit(Exception):

@@ -24,9 +24,9 @@ A branch's current and charge are the sums of its devices' own, so every table o
 | table | axes | step |
 |---|---|---|
 | current into drain and source (DC) | gate, drain, and source for a cube | gate 25 mV from 0.2 V to 1.6 V and 50 mV elsewhere; drain and source 25 mV |
-| charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | the same | gate 100 mV; a slice's drain 100 mV; a cube's drain and source 200 mV, counted from 0 V so that both rails are grid lines |
+| charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | the same | gate 100 mV; a slice's drain 100 mV; a cube's drain and source 50 mV, forward mode only; all counted from 0 V so that both rails are grid lines |
 
-The devices are symmetric in drain and source, so a cube is swept with the drain at or above the source only, and the other half is its mirror image. One `.dc` steps an index along a path through that half plane, with the drain and source buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A slice serves a device drawn either way round for the same reason. In the charge session a point where drain and source would meet is set 1 mV apart in forward mode, because at V_ds = 0 BSIM4 splits the channel charge by its forward or reverse partition as the operating point's last digits fall. Branch and arc tables are slices and sums of the device tables, and a held gate between two gate values is interpolated. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.5 V to 2.3 V, because internal nodes overshoot the rails on fast edges.
+The devices are symmetric in drain and source, so a cube is swept with the drain at or above the source only, and the other half is its mirror image. One `.dc` steps an index along a path through that half plane, with the drain and source buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A slice serves a device drawn either way round for the same reason. In the charge session a cube is swept in forward mode only (drain at or above the source for an NMOS, at or below it for a PMOS) and the other half is filled by exchanging drain and source, and a point where drain and source would meet is set 1 mV apart in forward mode, because at V_ds = 0 BSIM4 splits the channel charge by its forward or reverse partition as the operating point's last digits fall. Branch and arc tables are slices and sums of the device tables, and a held gate between two gate values is interpolated. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.8 V to 2.6 V, because nodes overshoot the rails on fast edges. In the transistor runs of the design review's section on the o21ai_2 change, o21ai_2's output reached 2.414 V on a 10 ps A2 edge into 0.5 fF, and every node of the six kit cells stayed inside the range on full-swing input ramps of 5 ps and slower, so a faster edge can leave it.
 
 The characterisation log gives, for each cell, its distinct devices and which of them are cubes, and for each session the device-points swept, the cost a device-point and the wall time. `build/csm/costs.json` keeps the same figures.
 
@@ -77,11 +77,11 @@ Every deck passes `kopath/lint.py` before ngspice starts. It rejects a `.option 
 
 A check that finds a point past its bound prints the point and exits 1, unless `signoff/pending` lists the cell under a `miss:CELL/…` key with its measured error. `kopath liberty` leaves such a cell out and writes the reason to `build/lib/left_out.txt`. The Liberty step stops if any of the three checks has not run for a cell. The stage check is an accuracy gate, so a miss fails CI until its cell is left out and listed.
 
-`make report` writes `reports/stages.md` from the last check results: each cell's worst error on ramps, on unseen waveforms and against the playback, the run that made them, and a text histogram of errors by stage class (cell, arc and edge).
+`make report` writes `reports/stages.md` from the last check results: each cell's worst error on ramps, on unseen waveforms and against the playback, the run that made them, and a text histogram of errors by stage class (cell, arc, side state and edge) with each class's worst delay and slew errors.
 
 ### Deliberate faults
 
-Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail.
+Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up branch takes the A1 pull-down branch's current, mirrored about half the supply so that it still pulls its node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail.
 
 ## Commands
 
