@@ -436,8 +436,10 @@ own runs while the cell was built.
        from about 6 to about 11.5 minutes
      - low
      - Each session's points, cost a point and wall time are printed in the
-       characterisation log and kept in ``build/csm/costs.json``, and the
-       CI time of this change is measured
+       characterisation log and kept in ``build/csm/costs.json``. In the
+       two-core clean-clone CI run of 220518d the three cells took 358 s wall
+       to characterise (o21ai_2's charge session 291 s of it) and the whole CI
+       run 28 min 16 s
      - The characterisation log in CI
    * - (found in the project's own runs) On the 200 mV cube charge grid
        o21ai_2 B1->Y with A1 high and A2 low, falling output at 1.5 ns into
