@@ -453,7 +453,7 @@ own runs while the cell was built.
      - high
      - Cube charges use 50 mV on both channel axes, swept in forward mode
        only and mirrored, which halves the AC points. The worst ramp error of
-       o21ai_2 is then 1.213 ps at that point. The jump is still mixed within
-       one 50 mV cell of the diagonal
+       o21ai_2 is then 1.213 ps, in the same state at 1.5 ns into 0.89 fF.
+       The jump is still mixed within one 50 mV cell of the diagonal
      - ``kopath check ramps`` on o21ai_2;
        ``tests/test_characterize.py::test_cube_charge_mirror_swaps_drain_and_source``
