@@ -147,7 +147,8 @@ def read_costs(path):
         if cubes:
             devices += f" ({', '.join(cubes)})"
         for session in entry["sessions"]:
-            rows.append((cell, session["kind"], session["points"], session["seconds"],
+            kind = session["kind"] + (" (cached)" if session.get("cached") else "")
+            rows.append((cell, kind, session["points"], session["seconds"],
                          session["ms_per_point"], session["wall_seconds"], devices))
     return rows
 
@@ -261,7 +262,9 @@ def main():
         lines.append(f"No costs: `{costs_path}` is missing.")
     else:
         where = os.path.relpath(costs_path, ROOT) if costs_path.is_relative_to(ROOT) else str(costs_path)
-        lines += [f"From `{where}`, written by the `kopath characterize` run that built the models above.", "",
+        lines += [f"From `{where}`, written by the `kopath characterize` run that built the models above. A "
+                  "session marked cached read its tables from `build/tables/`, and its figures are those of "
+                  "the run that swept them.", "",
                   "| cell | session | device-points | sweep s | ms a device-point | wall s | devices |",
                   "|---|---|---|---|---|---|---|"]
         lines += [f"| {cell} | {kind} | {points} | {seconds:.1f} | {per_point:.4f} | {wall:.1f} | {devices} |"

@@ -1,5 +1,6 @@
 # Cell characterisation: device fans swept in ngspice
 
+import hashlib
 import json
 import math
 import time
@@ -11,29 +12,41 @@ import numpy as np
 
 from kopath import cells as cellfile
 from kopath import kit
-from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, Table, save_models
+from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, save_models
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
-from kopath.ngspice import core_count, run_deck
+from kopath.ngspice import core_count, ngspice_version, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
-CHANNEL_STEP = 0.025
+AC_FREQUENCY = 1e6
+
+# The architecture's grids (Device tables): the gate axis of the current
+# tables, the source end of a cube, and V_ch as (zone top, step) zones
+# counted up from 0 V, the last zone running to the width of the range.
 GATE_STEP = 0.05
 GATE_ZONE = (0.2, 1.6)
+GATE_ZONE_STEP = 0.025
 CHARGE_GATE_STEP = 0.1
-CHARGE_STEP = {"slice": 0.1, "cube": 0.05}
-AC_FREQUENCY = 1e6
+SOURCE_STEP = {"dc": 0.025, "ac": 0.1}
+CHANNEL_ZONES = {"dc": [(0.6, 0.025), (1.4, 0.05), (None, 0.1)],
+                 "ac": [(0.001, 0.001), (0.3, 0.05), (1.0, 0.1), (None, 0.2)]}
+
+# A slice's far end, a full axis over the range
+SLICE_STEP = {"dc": 0.025, "ac": 0.1}
+
+# The charge line V_ch = 0 holds the forward-side values, swept with the ends
+# this far apart: at V_ds = 0 BSIM4 gives the channel charge to drain and
+# source by its forward or reverse partition as the operating point's last
+# digits fall, which moved pin capacitance by 0.6% when only the deck's line
+# order changed.
 FORWARD_VOLTS = 0.001
+
+# Entry of a cache file holding the seconds its sweep took
+SWEEP_SECONDS = "sweep_seconds"
 
 
 class CharacterizeError(Exception):
     pass
-
-
-def grid(step):
-    low, high = VOLTAGE_RANGE
-    count = int(round((high - low) / step)) + 1
-    return np.round(low + step * np.arange(count), 6)
 
 
 def anchored_axis(step):
@@ -45,23 +58,65 @@ def anchored_axis(step):
 
 def gate_axis():
     """25 mV where the devices turn on, 50 mV elsewhere."""
-    zone = np.arange(GATE_ZONE[0], GATE_ZONE[1] + 1e-9, CHANNEL_STEP)
-    return np.unique(np.round(np.concatenate([grid(GATE_STEP), zone]), 6))
+    zone = np.arange(GATE_ZONE[0], GATE_ZONE[1] + 1e-9, GATE_ZONE_STEP)
+    return np.unique(np.round(np.concatenate([anchored_axis(GATE_STEP), zone]), 6))
 
 
-def channel_axis():
-    return grid(CHANNEL_STEP)
+def channel_axis(kind):
+    """V_ch from 0 V over the range's width: each zone's multiples of its step, finer near 0 V."""
+    low, high = VOLTAGE_RANGE
+    values, start = [0.0], 0.0
+    for top, step in CHANNEL_ZONES[kind]:
+        top = high - low if top is None else top
+        if abs(top / step - round(top / step)) > 1e-6:
+            raise CharacterizeError(f"V_ch zone top {top:g} V is not a multiple of its {step:g} V step")
+        first = math.floor(start / step + 1e-6) + 1
+        values += list(step * np.arange(first, int(round(top / step)) + 1))
+        start = top
+    return np.round(np.array(values), 6)
 
 
-def charge_axes(kind):
-    """Gate, then drain (and source for a cube) of a device's charge table."""
-    channel = anchored_axis(CHARGE_STEP[kind])
-    gate = anchored_axis(CHARGE_GATE_STEP)
-    return [gate, channel, channel] if kind == "cube" else [gate, channel]
+def source_axis(kind):
+    return anchored_axis(SOURCE_STEP[kind])
 
 
-def current_axes(kind):
-    return [gate_axis(), channel_axis(), channel_axis()] if kind == "cube" else [gate_axis(), channel_axis()]
+def slice_axis(kind):
+    return anchored_axis(SLICE_STEP[kind])
+
+
+def charge_gate_axis():
+    return anchored_axis(CHARGE_GATE_STEP)
+
+
+def cube_axes(kind):
+    """Gate, source end and V_ch of a cube's current (dc) or charge (ac) table."""
+    return [gate_axis() if kind == "dc" else charge_gate_axis(), source_axis(kind), channel_axis(kind)]
+
+
+def slice_axes(kind):
+    """Gate and far end of a slice's current (dc) or charge (ac) table."""
+    return [gate_axis() if kind == "dc" else charge_gate_axis(), slice_axis(kind)]
+
+
+def swept_cells(sources, channels, polarity):
+    """Grid points of a cube to sweep: every corner of a cell that holds a point inside the range.
+
+    The drain of an NMOS lies V_ch above its source end, that of a PMOS V_ch
+    below, so a cell holds an in-range point when its corner nearest the
+    range puts the drain inside it.
+    """
+    low, high = VOLTAGE_RANGE
+    lower_source, lower_channel = np.meshgrid(sources[:-1], channels[:-1], indexing="ij")
+    if polarity == "n":
+        inside = lower_source + lower_channel <= high + 1e-9
+    else:
+        inside = np.meshgrid(sources[1:], channels[:-1], indexing="ij")[0] - lower_channel >= low - 1e-9
+    swept = np.zeros((len(sources), len(channels)), dtype=bool)
+    for source_step in (0, 1):
+        for channel_step in (0, 1):
+            swept[source_step:source_step + len(sources) - 1,
+                  channel_step:channel_step + len(channels) - 1] |= inside
+    return swept
 
 
 def rail_volts(node, vdd):
@@ -74,10 +129,11 @@ def rail_volts(node, vdd):
 
 @dataclass
 class DeviceTable:
-    """One distinct device of a cell (model, parameters, body rail) and how it is swept.
+    """One distinct device of a cell (model, parameters, body rail) and how it is tabled.
 
-    A cube covers gate, drain and source; a slice has its source on one rail and
-    covers gate and drain only.
+    A cube covers the gate, the source end and V_ch; a slice has one end on a
+    rail and covers the gate and the far end only. Both are swept as fans
+    along the cell's one shared path of channel points.
     """
 
     name: str
@@ -86,19 +142,33 @@ class DeviceTable:
     body: float
     rail: float = None
     users: list = field(default_factory=list)
+    polarity: str = None
+
+    def __post_init__(self):
+        self.polarity = self.polarity or DEVICE_MODELS[self.model]
 
     @property
     def kind(self):
         return "slice" if self.rail is not None else "cube"
 
-    @property
-    def terminals(self):
-        return ["g", "d", "s"] if self.kind == "cube" else ["g", "d"]
-
     def instance(self, number):
         params = " ".join(f"{key}={value:g}" for key, value in self.params)
         return (f"x{self.name}_{number} {self.name}_d{number} {self.name}_g{number} {self.name}_s{number} "
                 f"{self.name}_b {self.model} {params}")
+
+
+# Drain and source geometry that the mirror image assumes equal
+PAIRED_PARAMS = [("ad", "as"), ("pd", "ps"), ("nrd", "nrs")]
+
+
+def check_symmetric(device, netlist):
+    """Stop on a device whose drain and source differ, since its mirror image would be wrong."""
+    params = dict(device.params)
+    for drain, source in PAIRED_PARAMS:
+        if params.get(drain) != params.get(source):
+            raise CharacterizeError(
+                f"{netlist}:{device.line}: {device.name} has {drain}={params.get(drain)} and "
+                f"{source}={params.get(source)}; its tables take drain and source as equal")
 
 
 @dataclass
@@ -157,6 +227,7 @@ def plan_devices(plan):
 
     groups = {}
     for device in used:
+        check_symmetric(device, plan.netlist)
         body = rail_volts(device.bulk, plan.vdd)
         if body is None:
             raise CharacterizeError(f"{plan.netlist}:{device.line}: body of {device.name} is not a supply")
@@ -226,122 +297,177 @@ def side_label(side):
     return "".join(f"{name}{value}" for name, value in side) or "none"
 
 
+# The shared path of channel points
+
+def _key(source, channel):
+    return (round(float(source), 6), round(float(channel), 6))
+
+
+def _frame(polarity, vdd, source):
+    """A source end in the path's own terms: an NMOS's directly, a PMOS's mirrored about half the supply."""
+    return source if polarity == "n" else vdd - source
+
+
+def _charge_channel(kind, channel):
+    """The V_ch a table point is swept at: the line V_ch = 0 of the charge tables on its forward side."""
+    return FORWARD_VOLTS if kind == "ac" and abs(channel) < 1e-9 else channel
+
+
+def slice_points(device, kind, vdd):
+    """Source end (path terms), V_ch and far terminal (0 drain bus, 1 source bus) of each slice point.
+
+    The far end runs over the slice axis; where it lies past the rail on the
+    reverse side, the rail end is the drain and the far end sits on the
+    source bus, the devices being equal in drain and source.
+    """
+    sign = 1.0 if device.polarity == "n" else -1.0
+    points = []
+    for far in slice_axis(kind):
+        channel = abs(far - device.rail)
+        forward = sign * (far - device.rail) >= -1e-9
+        source = device.rail if forward else far
+        points.append((_frame(device.polarity, vdd, source), _charge_channel(kind, channel), 0 if forward else 1))
+    return points
+
+
+def shared_path(plan, kind):
+    """Every channel point that some fan of the cell needs, as (source end, V_ch) in NMOS terms, in sweep order.
+
+    A PMOS rides the same path mirrored about half the supply, which maps the
+    range onto itself, so both polarities' in-range cells are the same
+    points. The path runs up V_ch on one source value and back down on the
+    next, so that no step moves a bus far.
+    """
+    low, high = VOLTAGE_RANGE
+    if abs(low + high - plan.vdd) > 1e-9:
+        raise CharacterizeError(f"the range {low:g} to {high:g} V is not centred on half the supply "
+                                f"{plan.vdd:g} V, so a PMOS cannot ride the NMOS path")
+    points = set()
+    sources, channels = source_axis(kind), channel_axis(kind)
+    for device in plan.devices:
+        if device.kind == "cube":
+            for i, j in zip(*np.nonzero(swept_cells(sources, channels, device.polarity))):
+                points.add(_key(_frame(device.polarity, plan.vdd, sources[i]), _charge_channel(kind, channels[j])))
+        else:
+            points.update(_key(source, channel) for source, channel, _ in slice_points(device, kind, plan.vdd))
+    path = []
+    for number, source in enumerate(sorted({source for source, _ in points})):
+        column = sorted(channel for first, channel in points if first == source)
+        path += [(source, channel) for channel in (column if number % 2 == 0 else column[::-1])]
+    return np.array(path)
+
+
+def path_index(path):
+    return {_key(source, channel): number for number, (source, channel) in enumerate(path)}
+
+
+def bus_volts(path, polarity, vdd):
+    """Source and drain bus voltages of one polarity's fans at each path point."""
+    source, channel = path[:, 0], path[:, 1]
+    if polarity == "n":
+        return source, source + channel
+    return vdd - source, vdd - source - channel
+
+
 # Decks
 
-def _values(axis):
-    return " ".join(f"{value:.4f}" for value in axis)
+def polarities(plan):
+    return [polarity for polarity in ("n", "p") if any(device.polarity == polarity for device in plan.devices)]
 
 
-def fan(device, charge=False):
-    """The device once a gate value, drains and sources on shared buses.
+def fan(device, kind):
+    """The device once a gate value, its drain and source in series with zero-volt sources on the buses.
 
     A charge fan takes the charge grid's gate values, each gate in series with
-    one AC source, so that every gate is excited at once.
+    the one AC source of the gates, so that every gate is excited at once.
     """
-    gates = charge_axes(device.kind)[0] if charge else gate_axis()
-    gate_return = f"{device.name}_gac" if charge else "0"
-    excitation = " ac 0" if charge else ""
+    gates = gate_axis() if kind == "dc" else charge_gate_axis()
+    gate_return = "0" if kind == "dc" else "gac"
+    bus = device.polarity
     lines = [f"* {device.name}: {device.model} {device.kind}, used by "
              + " ".join(item.name for item in device.users)]
     for number, value in enumerate(gates):
         lines.append(device.instance(number))
         lines.append(f"v{device.name}_g{number} {device.name}_g{number} {gate_return} dc {value:.4f}")
-        lines.append(f"v{device.name}_d{number} {device.name}_d{number} {device.name}_dbus 0")
-        lines.append(f"v{device.name}_s{number} {device.name}_s{number} {device.name}_sbus 0")
-    if charge:
-        lines.append(f"v{device.name}_gac {device.name}_gac 0 dc 0 ac 0")
+        lines.append(f"v{device.name}_d{number} {device.name}_d{number} {bus}drn 0")
+        lines.append(f"v{device.name}_s{number} {device.name}_s{number} {bus}src 0")
     lines.append(f"v{device.name}_b {device.name}_b 0 dc {device.body:g}")
-    if device.kind == "cube" and not charge:
-        return "\n".join(lines + half_plane_buses(device))
-    source = 0.0 if device.rail is None else device.rail
-    lines += [f"v{device.name}_dbus {device.name}_dbus 0 dc 0{excitation}",
-              f"v{device.name}_sbus {device.name}_sbus 0 dc {source:g}{excitation}"]
     return "\n".join(lines)
 
 
-def half_plane_buses(device):
-    """Drain and source buses as pwl functions of one swept index, along the half-plane path."""
-    channel = channel_axis()
-    lines = [f"v{device.name}_index {device.name}_index 0 dc 0"]
-    for bus, indices in zip(("dbus", "sbus"), half_plane(channel)):
-        pairs = [f"{number}, {channel[index]:.4f}" for number, index in enumerate(indices)]
-        lines.append(f"b{device.name}_{bus} {device.name}_{bus} 0 v = pwl(v({device.name}_index),")
-        for start in range(0, len(pairs), 8):
-            last = start + 8 >= len(pairs)
-            lines.append("+ " + ", ".join(pairs[start:start + 8]) + (")" if last else ","))
+def _pwl(name, node, index, values):
+    pairs = [f"{number}, {value:.4f}" for number, value in enumerate(values)]
+    lines = [f"b{name} {node} 0 v = pwl(v({index}),"]
+    for start in range(0, len(pairs), 8):
+        last = start + 8 >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[start:start + 8]) + (")" if last else ","))
     return lines
 
 
-def dc_block(device):
-    """Drain currents of a slice over one .dc; a cube's drain and source currents over half its plane.
-
-    The devices are symmetric in drain and source, so a cube is swept only with
-    the drain at or above the source, and the other half is the mirror image.
-    One .dc steps an index along a path through that half plane, so every point
-    starts from its neighbour's solution (a .dc a source value started each
-    one from scratch and cost a third more).
-    """
-    low, high = VOLTAGE_RANGE
-    count = len(gate_axis())
-    if device.kind == "slice":
-        currents = " ".join(f"i(v{device.name}_d{number})" for number in range(count))
-        return "\n".join([f"* {device.name}", f"dc v{device.name}_dbus {low} {high} {CHANNEL_STEP}",
-                          f"wrdata dc_{device.name}.txt {currents}", "destroy all"])
-    currents = " ".join(f"i(v{device.name}_d{number}) i(v{device.name}_s{number})" for number in range(count))
-    points = half_plane(channel_axis()).shape[1]
-    return "\n".join([f"* {device.name}", f"dc v{device.name}_index 0 {points - 1} 1",
-                      f"wrdata dc_{device.name}.txt {currents}", "destroy all"])
-
-
-def forward_pairs(device):
-    """Drain and source indices of a cube's charge points, forward mode only, in sweep order.
-
-    Forward mode has the drain at or above the source for an NMOS and at or
-    below it for a PMOS. The other half is the mirror image, drain and source
-    changing places.
-    """
-    channel = charge_axes("cube")[1]
-    sign = 1.0 if DEVICE_MODELS[device.model] == "n" else -1.0
-    return [(drain, source) for drain in range(len(channel)) for source in range(len(channel))
-            if sign * (channel[drain] - channel[source]) >= -1e-9]
-
-
-def ac_block(device):
-    """Each terminal excited in turn at every charge point, every instance read from its own sources.
-
-    Where drain and source would meet, they are set 1 mV apart in forward
-    mode. At V_ds = 0 BSIM4 gives the channel charge to drain and source by
-    its forward or reverse partition as the operating point's last digits fall,
-    which moved pin capacitance by 0.6% when only the deck's line order changed.
-    """
-    axes = charge_axes(device.kind)
-    count = len(axes[0])
-    forward = FORWARD_VOLTS if DEVICE_MODELS[device.model] == "n" else -FORWARD_VOLTS
-    buses = [f"v{device.name}_gac", f"v{device.name}_dbus", f"v{device.name}_sbus"][:len(device.terminals)]
-    read = [f"v{device.name}_{terminal}" for terminal in device.terminals]
-    currents = " ".join(f"i({source}{number})" for number in range(count) for source in read)
-    excitations = []
-    for excited, bus in enumerate(buses):
-        excitations += [f"  alter {other} ac = {1 if other == bus else 0}" for other in buses]
-        excitations += [f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                        f"  wrdata ac_{device.name}_{excited}.txt {currents}", "  destroy all"]
-
-    lines = [f"* {device.name}"]
-    if device.kind == "slice":
-        drains = [value + forward if abs(value - device.rail) < 1e-9 else value for value in axes[1]]
-        lines += [f"foreach drain {_values(drains)}", f"  alter v{device.name}_dbus dc = $drain"]
-        lines += excitations + ["end"]
-    else:
-        channel = axes[1]
-        pairs = forward_pairs(device)
-        for drain in dict.fromkeys(pair[0] for pair in pairs):
-            sources = [channel[source] - forward if source == drain else channel[source]
-                       for first, source in pairs if first == drain]
-            lines += [f"alter v{device.name}_dbus dc = {channel[drain]:.4f}", f"foreach source {_values(sources)}",
-                      f"  alter v{device.name}_sbus dc = $source"]
-            lines += excitations + ["end"]
-    lines += [f"alter {bus} ac = 0" for bus in buses]
+def dc_buses(plan, path):
+    """Every polarity's source and drain buses as pwl functions of one swept index along the path."""
+    lines = ["* the shared path: one index, each polarity's buses as functions of it",
+             "vindex index 0 dc 0"]
+    for polarity in polarities(plan):
+        source, drain = bus_volts(path, polarity, plan.vdd)
+        lines += _pwl(f"{polarity}src", f"{polarity}src", "index", source)
+        lines += _pwl(f"{polarity}drn", f"{polarity}drn", "index", drain)
     return "\n".join(lines)
+
+
+def dc_sweep(plan, path):
+    """One .dc along the path, which solves every fan at every point; each fan's currents to its own file.
+
+    Stepping an index along the path starts every point from its neighbour's
+    solution (a .dc a source value started each one from scratch and cost a
+    third more).
+    """
+    count = len(gate_axis())
+    lines = [f"dc vindex 0 {len(path) - 1} 1"]
+    for device in plan.devices:
+        currents = " ".join(f"i(v{device.name}_d{number}) i(v{device.name}_s{number})" for number in range(count))
+        lines.append(f"wrdata dc_{device.name}.txt {currents}")
+    return "\n".join(lines + ["destroy all"])
+
+
+def ac_buses(plan):
+    lines = ["* the shared path: buses set point by point, and one AC source for every gate",
+             "vgac gac 0 dc 0 ac 0"]
+    for polarity in polarities(plan):
+        lines += [f"v{polarity}src {polarity}src 0 dc 0 ac 0", f"v{polarity}drn {polarity}drn 0 dc 0 ac 0"]
+    return "\n".join(lines)
+
+
+def ac_sweep(plan, path):
+    """At every path point, the gates, then the drains, then the sources of every fan excited in turn.
+
+    The bus voltages of the points are vectors of the const plot, and one
+    loop steps through them, so the deck does not repeat the analyses.
+    """
+    count = len(charge_gate_axis())
+    buses = {"g": ["vgac"], "d": [f"v{polarity}drn" for polarity in polarities(plan)],
+             "s": [f"v{polarity}src" for polarity in polarities(plan)]}
+    every = [bus for group in buses.values() for bus in group]
+    lines = []
+    volts = {polarity: bus_volts(path, polarity, plan.vdd) for polarity in polarities(plan)}
+    for polarity, pair in volts.items():
+        for end, values in zip(("src", "drn"), pair):
+            lines.append(f"let path_{polarity}{end} = vector({len(path)})")
+            lines += [f"let path_{polarity}{end}[{number}] = {value:.4f}" for number, value in enumerate(values)]
+    lines += ["let point = 0", f"while point < {len(path)}"]
+    for polarity in volts:
+        for end in ("src", "drn"):
+            lines += [f"  let bus = const.path_{polarity}{end}[const.point]",
+                      f"  alter v{polarity}{end} dc = $&bus"]
+    for excited, terminal in enumerate("gds"):
+        lines += [f"  alter {bus} ac = {1 if bus in buses[terminal] else 0}" for bus in every]
+        lines.append(f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+        for device in plan.devices:
+            currents = " ".join(f"i(v{device.name}_{read}{number})" for number in range(count) for read in "gds")
+            lines.append(f"  wrdata ac_{device.name}_{excited}.txt {currents}")
+        lines.append("  destroy all")
+    lines += ["  let point = const.point + 1", "end"]
+    return "\n".join(lines + [f"alter {bus} ac = 0" for bus in every])
 
 
 def render(template_name, plan, fans, sweeps):
@@ -364,71 +490,58 @@ def read_rows(path, columns, rows):
     return data
 
 
-def half_plane(axis):
-    """Drain and source indices of the swept half of a cube, in sweep order.
+def read_dc(device, run_dir, path):
+    """Current each instance delivers out of its drain and its source into the buses, at every path point."""
+    count = len(gate_axis())
+    file = Path(run_dir) / f"dc_{device.name}.txt"
+    data = read_rows(file, 1 + 2 * count, len(path))
+    if not np.array_equal(data[:, 0], np.arange(len(path))):
+        raise CharacterizeError(f"{file}: the index sweep is not the expected path")
 
-    The drain runs up from the diagonal on one source value and back down on
-    the next, so that no step of the path moves a bus by more than one grid step.
-    """
-    pairs = []
-    for source in range(len(axis)):
-        drains = range(source, len(axis)) if source % 2 == 0 else range(len(axis) - 1, source - 1, -1)
-        pairs += [(drain, source) for drain in drains]
-    return np.array(pairs).T
-
-
-def dc_table(device, run_dir):
-    """Current each instance delivers into the node at its drain (and source, for a cube)."""
-    gates, drains = gate_axis(), channel_axis()
-    path = Path(run_dir) / f"dc_{device.name}.txt"
-    if device.kind == "slice":
-        data = read_rows(path, 1 + len(gates), len(drains))
-        if not np.allclose(data[:, 0], drains, atol=1e-6):
-            raise CharacterizeError(f"{path}: the drain sweep is not the expected grid")
-
-        # a series source's current flows into its + node, which is the device terminal
-        return data[:, 1:].T[..., None].copy()
-
-    drain, source = half_plane(drains)
-    data = read_rows(path, 1 + 2 * len(gates), len(drain))
-    if not np.array_equal(data[:, 0], np.arange(len(drain))):
-        raise CharacterizeError(f"{path}: the index sweep is not the expected half-plane path")
-    swept = data[:, 1:].reshape(len(drain), len(gates), 2)
-    values = np.zeros((len(gates), len(drains), len(drains), 2))
-
-    # mirror first, drain and source changing places, so the diagonal keeps its own run
-    values[:, source, drain, :] = swept.transpose(1, 0, 2)[..., ::-1]
-    values[:, drain, source, :] = swept.transpose(1, 0, 2)
-    return values
+    # a series source's current flows into its + node, which is the device terminal
+    return data[:, 1:].reshape(len(path), count, 2)
 
 
-def ac_table(device, run_dir):
-    """Charge matrix dQ_i/dV_j over (gate, drain[, source]) on the charge grid."""
-    axes = charge_axes(device.kind)
-    count = len(device.terminals)
-    shape = tuple(len(axis) for axis in axes)
-    pairs = forward_pairs(device) if device.kind == "cube" else None
-    rows = len(pairs) if pairs else shape[1]
+def read_ac(device, run_dir, path):
+    """Charge matrix dQ_i/dV_j over (gate, drain, source) of every instance at every path point."""
+    count = len(charge_gate_axis())
     omega = 2 * math.pi * AC_FREQUENCY
-    matrix = np.zeros((rows, shape[0], count, count))
-    for excited in range(count):
-        path = Path(run_dir) / f"ac_{device.name}_{excited}.txt"
-        data = read_rows(path, 1 + 2 * count * shape[0], rows)
+    matrix = np.zeros((len(path), count, 3, 3))
+    for excited in range(3):
+        file = Path(run_dir) / f"ac_{device.name}_{excited}.txt"
+        data = read_rows(file, 1 + 2 * 3 * count, len(path))
         if not np.allclose(data[:, 0], AC_FREQUENCY):
-            raise CharacterizeError(f"{path}: the AC frequency column is wrong")
-        imaginary = data[:, 2::2].reshape(rows, shape[0], count)
+            raise CharacterizeError(f"{file}: the AC frequency column is wrong")
+        imaginary = data[:, 2::2].reshape(len(path), count, 3)
         matrix[:, :, :, excited] = -imaginary / omega
-    if device.kind == "slice":
-        return np.moveaxis(matrix, 1, 0).copy()
+    return matrix
 
-    # mirror first, drain and source changing places, so the diagonal keeps its own run
-    drain, source = np.array(pairs).T
-    swept = np.moveaxis(matrix, 1, 0)
-    values = np.zeros(shape + (count, count))
-    swap = [0, 2, 1]
-    values[:, source, drain] = swept[..., swap, :][..., :, swap]
-    values[:, drain, source] = swept
-    return values
+
+def device_table(device, kind, path, swept, vdd):
+    """A device's table from its fan's values along the path.
+
+    A cube's current table holds the current into the drain and into the
+    source over (gate, source end, V_ch), its charge table the matrix over
+    (gate, drain, source), NaN where the sweep did not reach. A slice's
+    current table holds the current into its far end over (gate, far end),
+    its charge table the matrix over (gate, far end).
+    """
+    where = path_index(path)
+    if device.kind == "cube":
+        sources, channels = source_axis(kind), channel_axis(kind)
+        mask = swept_cells(sources, channels, device.polarity)
+        values = np.full((swept.shape[1], len(sources), len(channels)) + swept.shape[2:], np.nan)
+        for i, j in zip(*np.nonzero(mask)):
+            point = _key(_frame(device.polarity, vdd, sources[i]), _charge_channel(kind, channels[j]))
+            values[:, i, j] = swept[where[point]]
+        return values
+    points = slice_points(device, kind, vdd)
+    rows = [where[_key(source, channel)] for source, channel, _ in points]
+    if kind == "dc":
+        return np.stack([swept[row, :, far] for row, (_, _, far) in zip(rows, points)], axis=1)[..., None]
+    terminals = [[0, 1], [0, 2]]
+    return np.stack([swept[row][:, terminals[far]][:, :, terminals[far]]
+                     for row, (_, _, far) in zip(rows, points)], axis=1)
 
 
 # Branch tables from device tables
@@ -463,51 +576,74 @@ def sample(values, axes, targets, what="device table"):
     return values
 
 
-def _device_terminals(device, table, vdd):
-    """Table terminals in order with the net at each: the gate, then drain and source.
+def _slice_terminals(device, vdd):
+    """The gate and the far end of a slice device, with the net at each.
 
-    A slice's swept terminal is whichever end is off the rail, because the
-    devices are symmetric in drain and source.
+    The far end is whichever end is off the rail, the devices being equal in
+    drain and source.
     """
-    if table.kind == "cube":
-        return [("g", device.gate), ("d", device.drain), ("s", device.source)]
     far = device.drain if rail_volts(device.drain, vdd) is None else device.source
     return [("g", device.gate), ("d", far)]
 
 
-def branch_tables(use, plan, swept):
-    """Current into each channel node and the charge matrix of one branch use.
+def _fixed_or_node(net, nodes, use, plan, device):
+    """A branch axis by name, or the volts of a held gate or a rail."""
+    if net in nodes:
+        return net
+    value = use.held.get(net, rail_volts(net, plan.vdd))
+    if value is None:
+        raise CharacterizeError(f"{plan.netlist}:{device.line}: net {net} of {device.name} "
+                                "is neither an axis, a held gate nor a supply")
+    return float(value)
 
-    swept maps each device table's name to its measured current and charge arrays.
+
+def cube_uses(use, plan):
+    """The branch's cube devices, those joined the same way counted once with their number."""
+    found = {}
+    for device in use.branch.devices:
+        table = plan.device_of[device.name]
+        if table.kind != "cube":
+            continue
+        gate = _fixed_or_node(device.gate, use.axes, use, plan, device)
+        ends = tuple(_fixed_or_node(net, use.axes, use, plan, device) for net in (device.drain, device.source))
+        key = (table.name, repr(gate), tuple(sorted(repr(end) for end in ends)))
+        if key in found:
+            found[key].count += 1
+        else:
+            found[key] = CubeUse(table.name, gate, ends)
+    return list(found.values())
+
+
+def branch_tables(use, plan, swept):
+    """Current into each channel node and the charge matrix of the branch's slice devices.
+
+    swept maps each device table's name to its current and charge arrays.
+    Returns None for both when every device of the branch is a cube.
     """
     nodes = use.axes
     if len(nodes) > 3:
         raise CharacterizeError(f"{use.label}: {len(nodes)} axes, at most three are supported")
-    current_grid = [gate_axis()] * len(use.moving) + [channel_axis()] * len(use.branch.channel)
-    kinds = {plan.device_of[device.name].kind for device in use.branch.devices}
-    charge_channel = charge_axes("cube" if "cube" in kinds else "slice")[1]
-    charge_grid = [charge_axes("slice")[0]] * len(use.moving) + [charge_channel] * len(use.branch.channel)
+    devices = [device for device in use.branch.devices if plan.device_of[device.name].kind == "slice"]
+    if not devices:
+        return None, None
+    if len(use.branch.channel) != 1:
+        raise CharacterizeError(f"{use.label}: slice devices on a branch whose two ends are off the rails")
+    current_axes, charge_axes = slice_axes("dc"), slice_axes("ac")
+    current_grid = [current_axes[0]] * len(use.moving) + [current_axes[1]]
+    charge_grid = [charge_axes[0]] * len(use.moving) + [charge_axes[1]]
 
-    current = np.zeros(tuple(len(axis) for axis in current_grid) + (len(use.branch.channel),))
+    current = np.zeros(tuple(len(axis) for axis in current_grid) + (1,))
     charge = np.zeros(tuple(len(axis) for axis in charge_grid) + (len(nodes), len(nodes)))
-    for device in use.branch.devices:
-        table = plan.device_of[device.name]
-        measured = swept[table.name]
-        terminals = _device_terminals(device, table, plan.vdd)
+    for device in devices:
+        measured = swept[plan.device_of[device.name].name]
+        terminals = _slice_terminals(device, plan.vdd)
 
-        # each terminal is a branch axis, a held gate or a rail
+        # each terminal is a branch axis or a held gate
         slots, fixed = [], []
         for _, net in terminals:
-            if net in nodes:
-                slots.append(nodes.index(net))
-                fixed.append(None)
-            else:
-                value = use.held.get(net, rail_volts(net, plan.vdd))
-                if value is None:
-                    raise CharacterizeError(f"{plan.netlist}:{device.line}: net {net} of {device.name} "
-                                            "is neither an axis, a held gate nor a supply")
-                slots.append(None)
-                fixed.append(value)
+            value = _fixed_or_node(net, nodes, use, plan, device)
+            slots.append(nodes.index(value) if isinstance(value, str) else None)
+            fixed.append(None if isinstance(value, str) else value)
         kept = [slot for slot in slots if slot is not None]
         if sorted(kept) != list(range(len(nodes))):
             raise CharacterizeError(f"{plan.netlist}:{device.line}: {device.name} does not reach every "
@@ -517,15 +653,12 @@ def branch_tables(use, plan, swept):
 
         # currents: slice the table, then put its axes in branch order
         targets = [current_grid[slot] if slot is not None else value for slot, value in zip(slots, fixed)]
-        values = sample(measured.current, current_axes(table.kind), targets, what)
-        values = np.transpose(values, list(order) + [values.ndim - 1])
-        for number, (_, net) in enumerate(terminals[1:]):
-            if net in use.branch.channel:
-                current[..., use.branch.channel.index(net)] += values[..., number]
+        values = sample(measured.current, current_axes, targets, what)
+        current += np.transpose(values, list(order) + [values.ndim - 1])
 
         # charges: the same, then each terminal pair into its node pair
         targets = [charge_grid[slot] if slot is not None else value for slot, value in zip(slots, fixed)]
-        values = sample(measured.charge, charge_axes(table.kind), targets, what)
+        values = sample(measured.charge, charge_axes, targets, what)
         values = np.transpose(values, list(order) + [values.ndim - 2, values.ndim - 1])
         for row, row_slot in enumerate(slots):
             for column, column_slot in enumerate(slots):
@@ -543,49 +676,99 @@ def session_seconds(run_dir):
     return float(stamps[1]) - float(stamps[0])
 
 
+def read_cache(path, devices):
+    """Every device's table from a cache file, which must read back whole, and the seconds its sweep took."""
+    try:
+        with np.load(path) as data:
+            tables = {device.name: np.array(data[device.name]) for device in devices}
+            seconds = float(data[SWEEP_SECONDS])
+    except Exception as error:
+        raise CharacterizeError(f"{path}: the cached sweep does not read back whole ({error})") from None
+    return tables, seconds
+
+
+def write_cache(path, tables, seconds):
+    """Write a cache file whole under a temporary name, then give it its own, leaving no older one of its kind."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with open(partial, "wb") as handle:
+        np.savez(handle, **tables, **{SWEEP_SECONDS: np.array(seconds)})
+    for older in path.parent.glob(path.name.split("-")[0] + "-*.npz"):
+        older.unlink()
+    partial.rename(path)
+
+
 @dataclass
 class Session:
-    """One ngspice session of a cell: every current fan, or every charge fan."""
+    """One ngspice session of a cell: every fan along the shared path, for currents or charges."""
 
     plan: CellPlan
     kind: str
     folder: Path
+    tables: Path
     seconds: float = None
     wall: float = None
+    cached: Path = None
+    swept: dict = None
+
+    def path(self):
+        if getattr(self, "_path", None) is None:
+            self._path = shared_path(self.plan, self.kind)
+        return self._path
 
     def points(self):
-        """Device-points: sweep points times the instances of the swept fan."""
-        total = 0
-        for device in self.plan.devices:
-            if self.kind == "dc" and device.kind == "cube":
-                total += len(gate_axis()) * half_plane(channel_axis()).shape[1]
-            elif self.kind == "dc":
-                total += len(gate_axis()) * len(channel_axis())
-            elif device.kind == "cube":
-                total += len(device.terminals) * len(charge_axes("cube")[0]) * len(forward_pairs(device))
-            else:
-                axes = charge_axes(device.kind)
-                total += len(device.terminals) * int(np.prod([len(axis) for axis in axes]))
-        return total
+        """Device-points: path points times every instance, times the three excitations of a charge point."""
+        gates = len(gate_axis()) if self.kind == "dc" else 3 * len(charge_gate_axis())
+        return len(self.path()) * gates * len(self.plan.devices)
+
+    def deck(self):
+        path = self.path()
+        fans = "\n\n".join(fan(device, self.kind) for device in self.plan.devices)
+        if self.kind == "dc":
+            return render("csm_dc.sp", self.plan, dc_buses(self.plan, path) + "\n\n" + fans,
+                          dc_sweep(self.plan, path))
+        return render("csm_ac.sp", self.plan, ac_buses(self.plan) + "\n\n" + fans, ac_sweep(self.plan, path))
+
+    def cache_path(self, deck):
+        digest = hashlib.sha256((deck + "\n" + ngspice_version() + "\n").encode()).hexdigest()
+        return self.tables / self.plan.cell / f"{self.kind}-{digest}.npz"
 
     def run(self):
+        """Read the tables of an unchanged deck from the cache, or run it and cache them."""
         started = time.time()
+        deck = self.deck()
+        cache = self.cache_path(deck)
+        if cache.is_file():
+            self.swept, self.seconds = read_cache(cache, self.plan.devices)
+            self.cached = cache
+            self.wall = time.time() - started
+            return self
         if self.kind == "dc":
-            fans = "\n\n".join(fan(device) for device in self.plan.devices)
-            sweeps = "\n\n".join(dc_block(device) for device in self.plan.devices)
             outputs = [f"dc_{device.name}.txt" for device in self.plan.devices]
-            template = "csm_dc.sp"
         else:
-            fans = "\n\n".join(fan(device, charge=True) for device in self.plan.devices)
-            sweeps = "\n\n".join(ac_block(device) for device in self.plan.devices)
-            outputs = [f"ac_{device.name}_{number}.txt"
-                       for device in self.plan.devices for number in range(len(device.terminals))]
-            template = "csm_ac.sp"
-        run_deck(render(template, self.plan, fans, sweeps), self.folder, f"csm_{self.kind}",
-                 outputs + ["stamps.txt"])
+            outputs = [f"ac_{device.name}_{number}.txt" for device in self.plan.devices for number in range(3)]
+        run_deck(deck, self.folder, f"csm_{self.kind}", outputs + ["stamps.txt"])
         self.seconds = session_seconds(self.folder)
+        read = read_dc if self.kind == "dc" else read_ac
+        self.swept = {device.name: device_table(device, self.kind, self.path(),
+                                                read(device, self.folder, self.path()), self.plan.vdd)
+                      for device in self.plan.devices}
+
+        # the sweep's text files are read, so only the tables are kept
+        for output in outputs:
+            (self.folder / output).unlink()
+        write_cache(cache, self.swept, self.seconds)
         self.wall = time.time() - started
         return self
+
+    def describe(self):
+        points = self.points()
+        if self.cached is not None:
+            return (f"{self.plan.cell}: {self.kind.upper()} session, deck unchanged, {points} device-points "
+                    f"read from {self.cached} in {self.wall:.1f} s (swept in {self.seconds:.1f} s when cached)")
+        return (f"{self.plan.cell}: {self.kind.upper()} session, {len(self.path())} path points, {points} "
+                f"device-points in {self.seconds:.1f} s of sweeps ({1e3 * self.seconds / points:.4f} ms a "
+                f"device-point), {self.wall:.1f} s wall with model load")
 
 
 def describe(plan):
@@ -597,15 +780,27 @@ def describe(plan):
     return f"{plan.cell}: {len(plan.devices)} distinct devices: " + "; ".join(parts)
 
 
+def cube_devices(plan, swept):
+    """Each cube device's current and charge tables, shared by every branch that holds it."""
+    current_axes, charge_axes = cube_axes("dc"), cube_axes("ac")
+    return {device.name: CubeDevice(device.name, device.polarity,
+                                    Table(current_axes, swept[device.name].current),
+                                    Table(charge_axes, swept[device.name].charge))
+            for device in plan.devices if device.kind == "cube"}
+
+
 def assemble(plan, swept):
     """Every arc model of a cell from its device tables."""
+    devices = cube_devices(plan, swept)
     models = []
     for model_index, (arc, side) in enumerate(plan.arcs):
         branches = []
         for use in (item for item in plan.uses if item.model_index == model_index):
             current, charge = branch_tables(use, plan, swept)
+            cubes = cube_uses(use, plan)
             branches.append(BranchModel(use.branch.name, use.branch.stage.name, use.branch.polarity,
-                                        use.moving, list(use.branch.channel), current, charge, dict(use.held)))
+                                        use.moving, list(use.branch.channel), current, charge, dict(use.held),
+                                        cubes, {item.device: devices[item.device] for item in cubes}))
         models.append(ArcModel(plan.cell, arc.related_pin, arc.pin, arc.timing_type, tuple(side),
                                branches, plan.vdd))
     return models
@@ -617,28 +812,24 @@ class Swept:
     charge: np.ndarray
 
 
-def characterize_cells(names, build_dir=None, workers=None, log=print):
+def characterize_cells(names, build_dir=None, workers=None, log=print, plans=None):
     """Characterise cells with every session in one pool, one thread a run."""
     build_dir = Path(build_dir or ROOT / "build")
     workers = workers or core_count()
-    plans = [plan_cell(name) for name in names]
+    plans = plans or [plan_cell(name) for name in names]
     sessions = []
     for plan in plans:
         log(describe(plan))
         for kind in ("dc", "ac"):
-            sessions.append(Session(plan, kind, build_dir / "runs" / f"{plan.cell}-{kind}"))
+            sessions.append(Session(plan, kind, build_dir / "runs" / f"{plan.cell}-{kind}", build_dir / "tables"))
 
-    # longest sessions first, so the pool ends together
-    order = sorted(sessions, key=lambda session: -session.points())
+    # longest sessions first, a charge point costing about ten current points, so the pool ends together
+    order = sorted(sessions, key=lambda session: -session.points() * (10 if session.kind == "ac" else 1))
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(session.run) for session in order]
         for future in as_completed(futures):
-            session = future.result()
-            points = session.points()
-            log(f"{session.plan.cell}: {session.kind.upper()} session, {points} device-points in "
-                f"{session.seconds:.1f} s of sweeps ({1e3 * session.seconds / points:.4f} ms a device-point), "
-                f"{session.wall:.1f} s wall with model load")
+            log(future.result().describe())
     log(f"characterisation: {len(sessions)} ngspice sessions on {workers} workers, "
         f"{time.time() - started:.1f} s wall")
 
@@ -646,7 +837,7 @@ def characterize_cells(names, build_dir=None, workers=None, log=print):
     costs = {}
     for plan in plans:
         mine = {session.kind: session for session in sessions if session.plan is plan}
-        swept = {device.name: Swept(dc_table(device, mine["dc"].folder), ac_table(device, mine["ac"].folder))
+        swept = {device.name: Swept(mine["dc"].swept[device.name], mine["ac"].swept[device.name])
                  for device in plan.devices}
         models = assemble(plan, swept)
         path = build_dir / "csm" / f"{plan.cell}.npz"
@@ -657,7 +848,8 @@ def characterize_cells(names, build_dir=None, workers=None, log=print):
             "devices": [{"name": device.name, "model": device.model, "cube": device.kind == "cube"}
                         for device in plan.devices],
             "sessions": [{"kind": session.kind, "points": session.points(), "seconds": session.seconds,
-                          "ms_per_point": 1e3 * session.seconds / session.points(), "wall_seconds": session.wall}
+                          "ms_per_point": 1e3 * session.seconds / session.points(),
+                          "wall_seconds": session.wall, "cached": session.cached is not None}
                          for session in mine.values()]}
     _merge_costs(build_dir / "csm" / "costs.json", costs)
     return results

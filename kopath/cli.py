@@ -13,32 +13,77 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "kopath__tt_025C_1v80"
 
 
+class CommandError(Exception):
+    pass
+
+
+def expected_errors():
+    """The project's own error classes, which stop a command with one line."""
+    from kopath.characterize import CharacterizeError
+    from kopath.checks.common import CheckError
+    from kopath.crossings import CrossingError
+    from kopath.csm.playback import PlaybackError
+    from kopath.liberty.write import LibertyError
+    from kopath.lint import LintError
+    from kopath.netlist import NetlistError
+    from kopath.ngspice import NgspiceError
+    from kopath.pending import PendingError
+    from kopath.rawfile import RawError
+    from kopath.transient import MeasureError
+
+    return (CommandError, CharacterizeError, CheckError, CrossingError, PlaybackError, LibertyError, LintError,
+            NetlistError, NgspiceError, PendingError, RawError, MeasureError, cellfile.CellsError, kit.KitError)
+
+
 def built_cells(cells_path):
     """Cells of cells.toml that have a netlist, in file order."""
     cells = cellfile.load_cells(cells_path)
     return [name for name in cells if (cells_path.parent / f"{name}.spice").is_file()]
 
 
-def command_characterize(arguments):
-    from kopath.characterize import characterize_cells
+def chosen_cells(arguments):
+    """The cells named on the command line, or every built cell; an unknown name stops the command."""
+    cells_path = Path(arguments.cells_dir) / "cells.toml"
+    cells = cellfile.load_cells(cells_path)
+    for name in arguments.cells:
+        if name not in cells:
+            raise CommandError(f"unknown cell {name} (not in {cells_path})")
+        netlist = cells_path.parent / f"{name}.spice"
+        if not netlist.is_file():
+            raise CommandError(f"unknown cell {name} (no netlist at {netlist})")
+    return arguments.cells or built_cells(cells_path)
 
-    cells_path = ROOT / "cells" / "cells.toml"
-    names = arguments.cells or built_cells(cells_path)
-    characterize_cells(names, Path(arguments.build))
+
+def command_characterize(arguments):
+    from kopath.characterize import characterize_cells, plan_cell
+
+    names = chosen_cells(arguments)
+
+    # plan every cell before the first run, so a garbled netlist stops the command with nothing written
+    cells_dir = Path(arguments.cells_dir)
+    header = kit.read_header(kit.kit_paths().liberty)
+    plans = [plan_cell(name, cells_dir / "cells.toml", cells_dir, header) for name in names]
+    characterize_cells(names, Path(arguments.build), plans=plans)
     return 0
 
 
 def command_liberty(arguments):
+    from kopath.checks.common import CheckError, check_misses
     from kopath.csm.model import load_models
     from kopath.csm.solve import warm_up
     from kopath.liberty.write import build_cell, write_library
 
+    names = chosen_cells(arguments)
     paths = kit.kit_paths()
     header = kit.read_header(paths.liberty)
-    cells_path = ROOT / "cells" / "cells.toml"
-    cells = cellfile.load_cells(cells_path)
-    names = arguments.cells or built_cells(cells_path)
+    cells = cellfile.load_cells(ROOT / "cells" / "cells.toml")
     build = Path(arguments.build)
+
+    # find every model before the first solve
+    for name in names:
+        model_path = build / "csm" / f"{name}.npz"
+        if not model_path.is_file():
+            raise CommandError(f"{name}: no model at {model_path}; run kopath characterize first")
 
     # compile the solver core once, before the workers fork
     seconds = warm_up()
@@ -49,21 +94,16 @@ def command_liberty(arguments):
     with ProcessPoolExecutor(max_workers=core_count()) as pool:
         for name in names:
             model_path = build / "csm" / f"{name}.npz"
-            if not model_path.is_file():
-                print(f"{name}: no model at {model_path}; run kopath characterize first", file=sys.stderr)
-                return 1
             slews, loads = kit.kit_cell_index(paths.liberty, name)
             results.append(build_cell(header, cells[name], load_models(model_path), slews, loads,
                                       pool=pool, model_path=model_path))
 
     # leave out every cell that misses a model check
-    from kopath.checks.common import CheckError, check_misses
     for result in results:
         try:
             result.misses += check_misses(build, result.name)
         except CheckError as error:
-            print(f"liberty: {error}; run kopath check ramps, stages and playback first", file=sys.stderr)
-            return 1
+            raise CommandError(f"{error}; run kopath check ramps, stages and playback first") from None
 
     output = build / "lib" / f"{LIBRARY}.lib"
     left_out = write_library(header, cells, results, output, LIBRARY)
@@ -79,28 +119,12 @@ def command_liberty(arguments):
 
 
 def command_check(arguments):
-    from kopath.checks.common import CheckError
-    from kopath.crossings import CrossingError
-    from kopath.csm.playback import PlaybackError
-    from kopath.lint import LintError
-    from kopath.netlist import NetlistError
-    from kopath.ngspice import NgspiceError
-    from kopath.rawfile import RawError
-    from kopath.transient import MeasureError
-
     checks = {"ramps": "kopath.checks.ramps:check_ramps", "stages": "kopath.checks.stages:check_stages",
               "playback": "kopath.checks.playback:check_playback"}
     module, function = checks[arguments.kind].split(":")
     check = getattr(__import__(module, fromlist=[function]), function)
-    names = arguments.cells or built_cells(ROOT / "cells" / "cells.toml")
-
-    # a check that cannot run fails with its reason
-    try:
-        passed = check(names, Path(arguments.build), ROOT / "signoff" / "pending")
-    except (CheckError, CrossingError, LintError, MeasureError, NetlistError, NgspiceError, PlaybackError,
-            RawError, cellfile.CellsError, kit.KitError) as error:
-        print(f"{arguments.kind}: cannot run: {error}", file=sys.stderr)
-        return 2
+    names = chosen_cells(arguments)
+    passed = check(names, Path(arguments.build), ROOT / "signoff" / "pending")
     print(f"{arguments.kind}: {'PASS' if passed else 'FAIL'} on {', '.join(names)}")
     return 0 if passed else 1
 
@@ -108,7 +132,15 @@ def command_check(arguments):
 def command_report(arguments):
     from kopath.checks.report import write_report
 
-    return write_report(Path(arguments.build), ROOT / "reports" / "stages.md")
+    # Hold the writer's lines until its status is known. It reports a failure
+    # as a line and status 2, which becomes the one error line here.
+    lines = []
+    status = write_report(Path(arguments.build), ROOT / "reports" / "stages.md", log=lines.append)
+    if status:
+        raise CommandError("; ".join(line.removeprefix("report: ") for line in lines) or f"status {status}")
+    for line in lines:
+        print(line)
+    return 0
 
 
 def command_summary(arguments):
@@ -117,8 +149,7 @@ def command_summary(arguments):
     build = Path(arguments.build)
     library = build / "lib" / f"{LIBRARY}.lib"
     if not library.is_file():
-        print(f"summary: no library at {library}; run make run", file=sys.stderr)
-        return 1
+        raise CommandError(f"no library at {library}; run make run")
     text = library.read_text()
     cells = [line.split('"')[1] for line in text.splitlines() if line.strip().startswith("cell (")]
     print(f"summary: {library} holds {len(cells)} cells: {', '.join(cells) or 'none'}")
@@ -132,9 +163,22 @@ def command_summary(arguments):
     return 0
 
 
+def one_line(error):
+    lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+    return "; ".join(lines) or type(error).__name__
+
+
 def main(argv=None):
+    # Flush each line as printed, since CI reads stdout through a pipe.
+    # A stream swapped for one without reconfigure is left as it is.
+    for stream in (sys.stdout, sys.stderr):
+        if hasattr(stream, "reconfigure"):
+            stream.reconfigure(line_buffering=True)
+
     parser = argparse.ArgumentParser(prog="kopath")
     parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--cells", dest="cells_dir", default=str(ROOT / "cells"),
+                        help="folder of cells.toml and the cell netlists")
     commands = parser.add_subparsers(dest="command", required=True)
     characterize = commands.add_parser("characterize", help="DC and AC sweeps of cells")
     characterize.add_argument("cells", nargs="*")
@@ -151,7 +195,16 @@ def main(argv=None):
     summary = commands.add_parser("summary", help="what the last build wrote and what stays open")
     summary.set_defaults(run=command_summary)
     arguments = parser.parse_args(argv)
-    return arguments.run(arguments)
+
+    # stop on an expected error with one line
+    command = arguments.command
+    if command == "check":
+        command += f" {arguments.kind}"
+    try:
+        return arguments.run(arguments)
+    except expected_errors() as error:
+        print(f"kopath {command}: {one_line(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

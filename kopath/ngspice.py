@@ -51,6 +51,21 @@ def ngspice_binary():
     return binary
 
 
+_VERSION = []
+
+
+def ngspice_version():
+    """ngspice's version line, as `ngspice -v` prints it."""
+    if not _VERSION:
+        result = subprocess.run([ngspice_binary(), "-v"], capture_output=True, text=True, errors="replace")
+        line = next((line.strip(" *") for line in result.stdout.splitlines() if re.search(r"ngspice-\d", line)),
+                    None)
+        if result.returncode != 0 or line is None:
+            raise NgspiceError(f"ngspice -v exited {result.returncode} without a version line")
+        _VERSION.append(line)
+    return _VERSION[0]
+
+
 def run_deck(deck, run_dir, name, outputs=()):
     """Run one deck in batch mode in its own folder; every output file must appear."""
     run_dir = Path(run_dir)

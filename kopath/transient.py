@@ -152,6 +152,9 @@ def run_session(title, circuit, runs, run_dir, name, includes, devices=True, run
     deck = session_deck(title, circuit, runs, raw_name, includes, devices)
     log = runner(deck, run_dir, name, outputs=[raw_name])
     plots = rawfile.read_raw(Path(run_dir) / raw_name)
+
+    # drop the raw file once read, so build/ keeps tables and logs only
+    (Path(run_dir) / raw_name).unlink()
     if len(plots) != len(runs):
         raise NgspiceError(f"{run_dir}/{raw_name} holds {len(plots)} plots for {len(runs)} runs", log)
     spice = meas_values(log)

@@ -164,3 +164,65 @@ def test_branch_from_device_tables_matches_the_branch_alone(cell, related_pin, b
     print(f"test: {cell} {branch.name} dQ({row})/dV({column}): tables {table * 1e15:.5f} fF, "
           f"branch alone {truth * 1e15:.5f} fF")
     assert table == pytest.approx(truth, rel=1e-3)
+
+
+DEVICE_DECK = """* one device alone at one bias
+.lib "{models}" {section}
+.temp {temperature}
+x1 n_d n_g n_s n_b {model} {params}
+v_d n_d 0 dc {drain} ac 1
+v_g n_g 0 dc {gate}
+v_s n_s 0 dc {source}
+v_b n_b 0 dc {body}
+.control
+set wr_singlescale
+op
+wrdata op.txt i(v_d) i(v_s)
+ac lin 1 1meg 1meg
+wrdata ac.txt i(v_d) i(v_g)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("polarity, gate, source, drain", [
+    # a PMOS in saturation: its source end is the upper one, its gate between the grid lines
+    ("p", 0.537, 1.613, 0.871),
+    # an NMOS stack device, both ends off the rails
+    ("n", 1.263, 0.213, 0.958),
+])
+def test_cube_lookup_off_every_grid_line_matches_the_device_alone(polarity, gate, source, drain, tmp_path,
+                                                                   tmp_path_factory):
+    from kopath.characterize import plan_cell
+
+    plan = plan_cell("sky130_fd_sc_hd__o21ai_2")
+    device = next(item for item in plan.devices if item.polarity == polarity)
+    models = built_models("sky130_fd_sc_hd__o21ai_2", tmp_path_factory)
+    cube = next(branch.devices[device.name] for model in models for branch in model.branches
+                if device.name in branch.devices)
+    paths = kit.kit_paths()
+    params = " ".join(f"{key}={value:g}" for key, value in device.params)
+    deck = DEVICE_DECK.format(models=paths.models, section=paths.model_section, temperature=plan.temperature,
+                              model=device.model, params=params, drain=drain, gate=gate, source=source,
+                              body=device.body)
+    run_deck(deck, tmp_path, "device", ["op.txt", "ac.txt"])
+    direct = np.loadtxt(tmp_path / "op.txt")[1:]
+    small_signal = np.loadtxt(tmp_path / "ac.txt")
+
+    # the source's current flows into its + node, which is the device terminal
+    currents, _, caps = cube.lookup(gate, drain, source, gradient=False)
+    omega = 2 * np.pi * 1e6
+    truth_dd = -small_signal[2] / omega
+    truth_gd = -small_signal[4] / omega
+    print(f"test: {polarity} cube at gate {gate} V, drain {drain} V, source {source} V: "
+          f"drain current {currents[0]:.5e} A against {direct[0]:.5e} A, "
+          f"dQd/dVd {caps[1, 1] * 1e15:.4f} fF against {truth_dd * 1e15:.4f} fF, "
+          f"dQg/dVd {caps[0, 1] * 1e15:.4f} fF against {truth_gd * 1e15:.4f} fF")
+    assert currents[0] == pytest.approx(direct[0], rel=0.01)
+    assert currents[1] == pytest.approx(direct[1], rel=0.01)
+    assert caps[1, 1] == pytest.approx(truth_dd, rel=0.05)
+    assert caps[0, 1] == pytest.approx(truth_gd, rel=0.05)
+
+    # drain and source taken the other way round would miss by far more
+    assert abs(caps[2, 2] - truth_dd) > 0.2 * abs(truth_dd)

@@ -28,7 +28,8 @@ def uneven_plan():
 
 
 def every_axis():
-    return ([ch.gate_axis(), ch.channel_axis()] + ch.charge_axes("cube") + ch.charge_axes("slice"))
+    return [ch.gate_axis(), ch.charge_gate_axis()] + [axis(kind) for kind in ("dc", "ac")
+                                                      for axis in (ch.source_axis, ch.slice_axis)]
 
 
 # Grids
@@ -38,6 +39,9 @@ def test_axes_span_every_node_range():
     for axis in every_axis():
         assert axis[0] == pytest.approx(low) and axis[-1] == pytest.approx(high)
         assert np.all(np.diff(axis) > 0)
+    for kind in ("dc", "ac"):
+        channel = ch.channel_axis(kind)
+        assert channel[0] == 0.0 and channel[-1] == pytest.approx(high - low) and np.all(np.diff(channel) > 0)
 
 
 def test_gate_is_fine_only_where_devices_turn_on():
@@ -45,7 +49,18 @@ def test_gate_is_fine_only_where_devices_turn_on():
     steps = np.diff(gate)
     inside = (gate[:-1] >= ch.GATE_ZONE[0] - 1e-9) & (gate[1:] <= ch.GATE_ZONE[1] + 1e-9)
     assert np.allclose(steps[inside], 0.025) and np.allclose(steps[~inside], 0.05)
-    assert len(gate) == 97 and len(ch.channel_axis()) == 137
+    assert len(gate) == 97 and len(ch.source_axis("dc")) == 137 and len(ch.charge_gate_axis()) == 35
+
+
+def test_channel_voltage_is_finest_near_zero():
+    current = ch.channel_axis("dc")
+    assert len(current) == 61
+    assert np.allclose(np.diff(current[current <= 0.6 + 1e-9]), 0.025)
+    assert np.allclose(np.diff(current[(current >= 0.6 - 1e-9) & (current <= 1.4 + 1e-9)]), 0.05)
+    assert np.allclose(np.diff(current[current >= 1.4 - 1e-9]), 0.1)
+    charge = ch.channel_axis("ac")
+    assert list(charge[:4]) == [0.0, 0.001, 0.05, 0.1] and len(charge) == 27
+    assert np.allclose(np.diff(charge[charge >= 1.0 - 1e-9]), 0.2)
 
 
 def test_every_axis_holds_both_rails():
@@ -55,13 +70,48 @@ def test_every_axis_holds_both_rails():
 
 
 def test_charge_grid_lines_lie_on_the_current_grid():
-    for kind in ("cube", "slice"):
-        charge = ch.charge_axes(kind)
-        current = ch.current_axes(kind)
-        for fine, coarse in zip(current, charge):
-            for value in coarse:
-                assert np.min(np.abs(fine - value)) < 1e-9
-    assert len(ch.charge_axes("cube")[1]) == 69 and len(ch.charge_axes("slice")[1]) == 35
+    for fine, coarse in [(ch.gate_axis(), ch.charge_gate_axis()), (ch.source_axis("dc"), ch.source_axis("ac")),
+                         (ch.slice_axis("dc"), ch.slice_axis("ac"))]:
+        for value in coarse:
+            assert np.min(np.abs(fine - value)) < 1e-9
+
+
+@pytest.mark.parametrize("kind", ["dc", "ac"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_every_in_range_point_lies_in_a_cell_whose_corners_were_swept(kind, polarity):
+    low, high = VOLTAGE_RANGE
+    sources, channels = ch.source_axis(kind), ch.channel_axis(kind)
+    swept = ch.swept_cells(sources, channels, polarity)
+    rng = np.random.default_rng(5)
+    ends = rng.uniform(low, high, size=(20000, 2))
+    ends = np.vstack([ends, [[low, high], [high, low], [low, low], [high, high], [1.0, 1.0]]])
+    sign = 1.0 if polarity == "n" else -1.0
+    source = np.where(sign * (ends[:, 0] - ends[:, 1]) <= 0, ends[:, 0], ends[:, 1])
+    channel = np.abs(ends[:, 0] - ends[:, 1])
+    i = np.clip(np.searchsorted(sources, source, side="right") - 1, 0, len(sources) - 2)
+    j = np.clip(np.searchsorted(channels, channel, side="right") - 1, 0, len(channels) - 2)
+    for di in (0, 1):
+        for dj in (0, 1):
+            assert np.all(swept[i + di, j + dj])
+
+    # a cell wholly past the range is left out
+    print(f"test: {polarity} {kind}: {swept.sum()} of {swept.size} grid points swept")
+    assert not swept[-1 if polarity == "n" else 0, -1] and swept.sum() < swept.size
+
+
+def test_a_cell_just_inside_the_range_is_swept_and_one_just_past_is_not():
+    sources = np.array([0.0, 1.0, 2.0, 2.6])
+
+    # the cell at (2.0 V, 0.6 V) puts its drain at 2.6 V, on the range's edge, so its far corner is swept
+    assert ch.swept_cells(sources, np.array([0.0, 0.5, 0.6, 1.0]), "n")[3, 3]
+
+    # at 0.61 V the cell lies wholly past the range, and its far corner belongs to no other cell
+    swept = ch.swept_cells(sources, np.array([0.0, 0.5, 0.61, 1.0]), "n")
+    assert swept[2, 2] and not swept[3, 3]
+
+    # a PMOS mirrors it, its drain V_ch below its source
+    mirrored = ch.swept_cells(1.8 - sources[::-1], np.array([0.0, 0.5, 0.61, 1.0]), "p")
+    assert np.array_equal(mirrored, swept[::-1])
 
 
 # Plans
@@ -112,68 +162,109 @@ def test_unequal_fingers_are_two_devices(uneven_plan):
     assert all(device.kind == "slice" for device in uneven_plan.devices)
 
 
+def test_a_device_with_unequal_drain_and_source_geometry_is_refused():
+    with pytest.raises(ch.CharacterizeError, match=r"kopath_test__asymmetric\.spice:3: XMN1 has ad=0\.1755 and as=0\.091"):
+        ch.plan_cell("kopath_test__asymmetric", CASES / "cells.toml", CASES)
+
+
+def test_equal_geometry_given_on_both_ends_is_taken():
+    plan = ch.plan_cell("kopath_test__symmetric", CASES / "cells.toml", CASES)
+    assert [device.kind for device in plan.devices] == ["slice", "slice"]
+
+
+# The shared path
+
+def test_path_holds_every_swept_cube_point_and_slice_point(nand3_plan):
+    for kind in ("dc", "ac"):
+        path = ch.shared_path(nand3_plan, kind)
+        where = ch.path_index(path)
+        assert len(where) == len(path)
+        cube = nand3_plan.device_of["XMNA"]
+        tables = [ch.device_table(device, kind, path, np.zeros((len(path), 1, 2 if kind == "dc" else 3)),
+                                  nand3_plan.vdd) for device in (cube,)]
+        swept = ch.swept_cells(ch.source_axis(kind), ch.channel_axis(kind), "n")
+        assert np.array_equal(np.isfinite(tables[0][0, ..., 0]), swept)
+        for source, channel, _ in ch.slice_points(nand3_plan.device_of["XMPA"], kind, nand3_plan.vdd):
+            assert ch._key(source, channel) in where
+        print(f"test: nand3_1 {kind} path of {len(path)} points")
+
+
+def test_path_moves_the_buses_by_small_steps(nand3_plan):
+    path = ch.shared_path(nand3_plan, "dc")
+    for polarity in ("n", "p"):
+        for bus in ch.bus_volts(path, polarity, nand3_plan.vdd):
+            assert np.max(np.abs(np.diff(bus))) <= 0.2 + 1e-9
+
+
+def test_pmos_rides_the_path_mirrored_about_half_the_supply():
+    path = np.array([[0.3, 0.5], [-0.8, 0.0]])
+    assert np.allclose(np.column_stack(ch.bus_volts(path, "n", 1.8)), [[0.3, 0.8], [-0.8, -0.8]])
+    assert np.allclose(np.column_stack(ch.bus_volts(path, "p", 1.8)), [[1.5, 1.0], [2.6, 2.6]])
+
+
+def test_a_range_off_centre_is_refused(nand3_plan, monkeypatch):
+    monkeypatch.setattr(ch, "VOLTAGE_RANGE", (-0.8, 2.7))
+    with pytest.raises(ch.CharacterizeError, match="not centred"):
+        ch.shared_path(nand3_plan, "dc")
+
+
+def test_slice_far_end_past_the_rail_sits_on_the_source_bus(nand3_plan):
+    pullup = nand3_plan.device_of["XMPA"]
+    points = {round(far, 4): point for far, point in zip(ch.slice_axis("dc"), ch.slice_points(pullup, "dc", 1.8))}
+
+    # a PMOS slice on 1.8 V: below the rail the far end is the drain, above it the source
+    assert points[1.0] == pytest.approx((0.0, 0.8, 0))
+    assert points[2.0] == pytest.approx((1.8 - 2.0, 0.2, 1))
+
+    # on the rail, the charge point is taken 1 mV into the forward side
+    charge = {round(far, 4): point for far, point in zip(ch.slice_axis("ac"), ch.slice_points(pullup, "ac", 1.8))}
+    assert charge[1.8] == pytest.approx((0.0, 0.001, 0))
+
+
 # Decks
 
-def test_cube_block_sweeps_half_the_plane(nand3_plan):
-    cube = nand3_plan.device_of["XMNA"]
-    text = ch.dc_block(cube)
-    assert f"dc v{cube.name}_index 0 9452 1" in text
-    assert text.count(f"i(v{cube.name}_s") == 97
-    slice_text = ch.dc_block(nand3_plan.device_of["XMPA"])
-    assert f"dc v{nand3_plan.device_of['XMPA'].name}_dbus -0.8 2.6 0.025" in slice_text
-    assert slice_text.count("i(v") == 97
-
-
-def test_half_plane_path_moves_one_step_at_a_time():
-    channel = ch.channel_axis()
-    drain, source = ch.half_plane(channel)
-    assert len(drain) == 137 * 138 // 2 and np.all(drain >= source)
-    assert len(set(zip(drain, source))) == len(drain)
-    assert np.max(np.abs(np.diff(drain))) == 1 and np.max(np.abs(np.diff(source))) == 1
-
-
-def test_cube_buses_follow_the_path(nand3_plan):
-    cube = nand3_plan.device_of["XMNA"]
-    text = ch.fan(cube)
-    drain_text = text.split(f"b{cube.name}_dbus")[1].split(f"pwl(v({cube.name}_index),")[1].split(")")[0]
+def test_dc_deck_steps_one_index_along_the_path(nand3_plan):
+    path = ch.shared_path(nand3_plan, "dc")
+    sweep = ch.dc_sweep(nand3_plan, path)
+    assert sweep.splitlines()[0] == f"dc vindex 0 {len(path) - 1} 1"
+    for device in nand3_plan.devices:
+        assert sweep.count(f"i(v{device.name}_s") == 97
+    buses = ch.dc_buses(nand3_plan, path)
+    drain_text = buses.split("bndrn ndrn 0 v = pwl(v(index),")[1].split(")")[0]
     numbers = [float(word) for word in drain_text.replace("+", " ").replace(",", " ").split()]
-    drain, _ = ch.half_plane(ch.channel_axis())
-    assert numbers[0::2] == list(range(len(drain)))
-    assert numbers[1::2] == pytest.approx(ch.channel_axis()[drain])
-    assert f"v{cube.name}_dbus" not in text and "ac" not in text.split()
+    assert numbers[0::2] == list(range(len(path)))
+    assert numbers[1::2] == pytest.approx(path[:, 0] + path[:, 1], abs=1e-4)
 
 
-def test_fans_have_one_instance_a_gate_value(nand3_plan):
+def test_fans_have_one_instance_a_gate_value_on_their_polarity_buses(nand3_plan):
     cube = nand3_plan.device_of["XMNA"]
-    dc_lines = [line for line in ch.fan(cube).splitlines() if line.startswith("x")]
-    ac_lines = [line for line in ch.fan(cube, charge=True).splitlines() if line.startswith("x")]
+    dc_lines = [line for line in ch.fan(cube, "dc").splitlines() if line.startswith("x")]
+    ac_lines = [line for line in ch.fan(cube, "ac").splitlines() if line.startswith("x")]
     assert len(dc_lines) == 97 and len(ac_lines) == 35
     assert all("w=0.65" in line.split() for line in dc_lines)
-    excited = [line for line in ch.ac_block(cube).splitlines() if line.strip().startswith("ac lin")]
-    assert len(excited) == 3 * 69
+    assert f"v{cube.name}_d0 {cube.name}_d0 ndrn 0" in ch.fan(cube, "dc")
+    pullup = nand3_plan.device_of["XMPA"]
+    assert f"v{pullup.name}_s3 {pullup.name}_s3 psrc 0" in ch.fan(pullup, "ac")
 
 
-def test_charge_points_where_drain_meets_source_are_in_forward_mode(nand3_plan):
-    pullup = ch.ac_block(nand3_plan.device_of["XMPA"])
-    assert "1.7990" in pullup and " 1.8000" not in pullup.split("foreach drain")[1].split("\n")[0]
-    cube = ch.ac_block(nand3_plan.device_of["XMNA"])
-    block = cube.split("dc = 0.4000\n")[1].split("\n")[0]
-    assert block.endswith(" 0.3500 0.3990") and " 0.4000" not in block and " 0.4500" not in block
-    assert cube.count("foreach source") == 69
-
-    # a PMOS is in forward mode with its source above the drain
-    pmos = ch.ac_block(ch.plan_cell(O21AI).device_of["XMPA21"])
-    block = pmos.split("dc = 0.4000\n")[1].split("\n")[0]
-    assert block.startswith("foreach source 0.4010 0.4500") and " 0.3500" not in block
+def test_charge_deck_excites_every_fan_three_times_a_point(nand3_plan):
+    path = ch.shared_path(nand3_plan, "ac")
+    sweep = ch.ac_sweep(nand3_plan, path)
+    assert sweep.count("ac lin 1") == 3 and f"while point < {len(path)}" in sweep
+    assert f"let path_ndrn[{len(path) - 1}] = " in sweep
+    body = sweep.split("while point")[1]
+    drains = [line for line in body.splitlines() if "vndrn ac = 1" in line or "vpdrn ac = 1" in line]
+    assert len(drains) == 2
 
 
 def test_a_fan_whose_device_has_no_model_fails_with_the_deck_named(tmp_path):
     plan = ch.plan_cell(INV2)
     plan.devices[0].model = "nokit_nfet_01v8"
-    session = ch.Session(plan, "dc", tmp_path / "run")
+    session = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables")
     print("test: running a fan deck with an unknown device model")
     with pytest.raises(NgspiceError, match="csm_dc.sp.*unknown subckt.*nokit_nfet_01v8"):
         session.run()
+    assert not (tmp_path / "tables").exists()
 
 
 # Sweep readers
@@ -182,114 +273,163 @@ def write_rows(path, rows):
     np.savetxt(path, np.asarray(rows))
 
 
-def slice_rows():
-    gates, drains = ch.gate_axis(), ch.channel_axis()
-    currents = 1e-6 * np.outer(drains, 1 + gates)
-    return np.column_stack([drains, currents])
-
-
-def test_slice_reads_currents_into_the_node(nand3_plan, tmp_path):
-    device = nand3_plan.device_of["XMPA"]
-    write_rows(tmp_path / f"dc_{device.name}.txt", slice_rows())
-    table = ch.dc_table(device, tmp_path)
-    gate = list(ch.gate_axis()).index(1.2)
-    drain = list(ch.channel_axis()).index(0.9)
-    assert table.shape == (97, 137, 1)
-    assert table[gate, drain, 0] == pytest.approx(1e-6 * 0.9 * 2.2)
-
-
-def test_cube_mirror_swaps_drain_and_source(nand3_plan, tmp_path):
-    device = nand3_plan.device_of["XMNA"]
-    gates, channel = ch.gate_axis(), ch.channel_axis()
-    drain, source = ch.half_plane(channel)
-
-    # drain current g + 3 d - 5 s, source current 7 g - d + 2 s, all different
-    rows = [np.arange(len(drain))]
+def dc_rows(path):
+    """Drain and source currents of every gate instance, a different function of the point each."""
+    gates = ch.gate_axis()
+    rows = [np.arange(len(path))]
     for gate in gates:
-        rows.append(gate + 3 * channel[drain] - 5 * channel[source])
-        rows.append(7 * gate - channel[drain] + 2 * channel[source])
-    write_rows(tmp_path / f"dc_{device.name}.txt", np.column_stack(rows))
-    table = ch.dc_table(device, tmp_path)
-    g, low, high = 10, 30, 70
-    assert table[g, high, low, 0] == pytest.approx(gates[g] + 3 * channel[high] - 5 * channel[low])
-    assert table[g, high, low, 1] == pytest.approx(7 * gates[g] - channel[high] + 2 * channel[low])
-
-    # the swept device with drain at low is the mirrored one with source at low
-    assert table[g, low, high, 0] == pytest.approx(7 * gates[g] - channel[high] + 2 * channel[low])
-    assert table[g, low, high, 1] == pytest.approx(gates[g] + 3 * channel[high] - 5 * channel[low])
-    assert table[g, 40, 40, 0] == pytest.approx(gates[g] + 3 * channel[40] - 5 * channel[40])
+        rows.append(gate + 3 * path[:, 0] - 5 * path[:, 1])
+        rows.append(7 * gate - path[:, 0] + 2 * path[:, 1])
+    return np.column_stack(rows)
 
 
-@pytest.mark.parametrize("damage", ["short", "columns", "grid", "missing", "garbled"])
-def test_dc_table_refuses_bad_data(nand3_plan, tmp_path, damage):
-    device = nand3_plan.device_of["XMPA"]
-    path = tmp_path / f"dc_{device.name}.txt"
-    rows = slice_rows()
-    if damage == "short":
-        write_rows(path, rows[:-1])
-    elif damage == "columns":
-        write_rows(path, np.column_stack([rows, rows[:, 1]]))
-    elif damage == "grid":
-        shifted = rows.copy()
-        shifted[:, 0] += 0.01
-        write_rows(path, shifted)
-    elif damage == "garbled":
-        path.write_text("-0.5 1e-6\n-0.475 x\n")
-    with pytest.raises(ch.CharacterizeError, match=device.name):
-        ch.dc_table(device, tmp_path)
-
-
-def test_cube_charge_mirror_swaps_drain_and_source(nand3_plan, tmp_path):
+def test_cube_table_takes_each_point_from_the_path(nand3_plan, tmp_path):
     device = nand3_plan.device_of["XMNA"]
-    gates, channel = ch.charge_axes("cube")[:2]
-    pairs = ch.forward_pairs(device)
-    drain, source = (channel[list(index)] for index in zip(*pairs))
-    omega = 2 * math.pi * ch.AC_FREQUENCY
-
-    # every entry a different function of the terminals: C_ij = (1 + i + 3 j)(g + 2 d - 5 s + 9)
-    def entry(row, column, gate, drain_volts, source_volts):
-        return 1e-15 * (1 + row + 3 * column) * (gate + 2 * drain_volts - 5 * source_volts + 9)
-
-    for excited in range(3):
-        columns = [np.full(len(pairs), ch.AC_FREQUENCY)]
-        for gate in gates:
-            for terminal in range(3):
-                columns += [np.zeros(len(pairs)), -omega * entry(terminal, excited, gate, drain, source)]
-        write_rows(tmp_path / f"ac_{device.name}_{excited}.txt", np.column_stack(columns))
-    table = ch.ac_table(device, tmp_path)
-    assert table.shape == (35, 69, 69, 3, 3)
-    g, low, high = 12, 20, 50
-    assert table[g, high, low, 1, 2] == pytest.approx(entry(1, 2, gates[g], channel[high], channel[low]))
-
-    # drain below source is the swept device turned round, so rows and columns 1 and 2 trade places
-    assert table[g, low, high, 1, 2] == pytest.approx(entry(2, 1, gates[g], channel[high], channel[low]))
-    assert table[g, low, high, 0, 1] == pytest.approx(entry(0, 2, gates[g], channel[high], channel[low]))
-    assert table[g, 30, 30, 2, 1] == pytest.approx(entry(2, 1, gates[g], channel[30], channel[30]))
+    path = ch.shared_path(nand3_plan, "dc")
+    write_rows(tmp_path / f"dc_{device.name}.txt", dc_rows(path))
+    table = ch.device_table(device, "dc", path, ch.read_dc(device, tmp_path, path), nand3_plan.vdd)
+    gates, sources, channels = ch.cube_axes("dc")
+    assert table.shape == (97, 137, 61, 2)
+    g, i, j = 10, 40, 20
+    assert table[g, i, j, 0] == pytest.approx(gates[g] + 3 * sources[i] - 5 * channels[j])
+    assert table[g, i, j, 1] == pytest.approx(7 * gates[g] - sources[i] + 2 * channels[j])
+    assert np.isnan(table[g, -1, -1, 0])
 
 
-def test_ac_table_turns_source_current_into_charge(nand3_plan, tmp_path):
+def test_pmos_cube_table_is_read_in_its_own_frame(tmp_path):
+    plan = ch.plan_cell(O21AI)
+    device = plan.device_of["XMPA21"]
+    path = ch.shared_path(plan, "dc")
+    write_rows(tmp_path / f"dc_{device.name}.txt", dc_rows(path))
+    table = ch.device_table(device, "dc", path, ch.read_dc(device, tmp_path, path), plan.vdd)
+    gates, sources, channels = ch.cube_axes("dc")
+
+    # the PMOS source end s' is path source 1.8 - s'
+    g, i, j = 5, 100, 7
+    assert table[g, i, j, 0] == pytest.approx(gates[g] + 3 * (1.8 - sources[i]) - 5 * channels[j])
+
+
+def test_slice_table_reads_the_far_end_on_either_bus(nand3_plan, tmp_path):
     device = nand3_plan.device_of["XMPA"]
-    gates, drains = ch.charge_axes("slice")
+    path = ch.shared_path(nand3_plan, "dc")
+    write_rows(tmp_path / f"dc_{device.name}.txt", dc_rows(path))
+    table = ch.device_table(device, "dc", path, ch.read_dc(device, tmp_path, path), nand3_plan.vdd)
+    gates, drains = ch.slice_axes("dc")
+    assert table.shape == (97, 137, 1)
+    g = 12
+    below, above = list(np.round(drains, 4)).index(1.0), list(np.round(drains, 4)).index(2.0)
+    assert table[g, below, 0] == pytest.approx(gates[g] + 3 * 0.0 - 5 * 0.8)
+    assert table[g, above, 0] == pytest.approx(7 * gates[g] - (1.8 - 2.0) + 2 * 0.2)
+
+
+@pytest.mark.parametrize("damage", ["short", "columns", "index", "missing", "garbled"])
+def test_dc_reader_refuses_bad_data(nand3_plan, tmp_path, damage):
+    device = nand3_plan.device_of["XMPA"]
+    path = ch.shared_path(nand3_plan, "dc")
+    file = tmp_path / f"dc_{device.name}.txt"
+    rows = dc_rows(path)
+    if damage == "short":
+        write_rows(file, rows[:-1])
+    elif damage == "columns":
+        write_rows(file, np.column_stack([rows, rows[:, 1]]))
+    elif damage == "index":
+        shifted = rows.copy()
+        shifted[:, 0] += 1
+        write_rows(file, shifted)
+    elif damage == "garbled":
+        file.write_text("0 1e-6\n1 x\n")
+    with pytest.raises(ch.CharacterizeError, match=device.name):
+        ch.read_dc(device, tmp_path, path)
+
+
+def test_charge_reader_turns_source_current_into_charge_and_keeps_the_forward_side(nand3_plan, tmp_path):
+    device = nand3_plan.device_of["XMNA"]
+    path = ch.shared_path(nand3_plan, "ac")
+    count = len(ch.charge_gate_axis())
     omega = 2 * math.pi * ch.AC_FREQUENCY
+
+    # every entry a different function: C_ij = (1 + i + 3 j)(g + 2 s - 5 c + 9) fF
+    def entry(row, column, gate):
+        return 1e-15 * (1 + row + 3 * column) * (gate + 2 * path[:, 0] - 5 * path[:, 1] + 9)
 
     # a source's current flows into its + node, so the terminal draws -i
-    for excited in range(2):
-        columns = [np.full(len(drains), ch.AC_FREQUENCY)]
-        for number in range(len(gates)):
-            for terminal in range(2):
-                capacitance = 1e-15 * (1 + number + 10 * terminal + 100 * excited)
-                columns += [np.zeros(len(drains)), np.full(len(drains), -omega * capacitance)]
+    for excited in range(3):
+        columns = [np.full(len(path), ch.AC_FREQUENCY)]
+        for gate in ch.charge_gate_axis():
+            for terminal in range(3):
+                columns += [np.zeros(len(path)), -omega * entry(terminal, excited, gate)]
         write_rows(tmp_path / f"ac_{device.name}_{excited}.txt", np.column_stack(columns))
-    table = ch.ac_table(device, tmp_path)
-    assert table.shape == (35, 35, 2, 2)
-    assert table[4, 7, 1, 0] == pytest.approx(1e-15 * (1 + 4 + 10))
-    assert table[4, 7, 0, 1] == pytest.approx(1e-15 * (1 + 4 + 100))
+    swept = ch.read_ac(device, tmp_path, path)
+    assert swept.shape == (len(path), count, 3, 3)
+    table = ch.device_table(device, "ac", path, swept, nand3_plan.vdd)
+    gates, sources, channels = ch.cube_axes("ac")
+    g, i = 12, 10
+
+    # the line V_ch = 0 holds the values swept 1 mV into the forward side
+    expected = 1e-15 * (1 + 1 + 3 * 2) * (gates[g] + 2 * sources[i] - 5 * 0.001 + 9)
+    assert table[g, i, 0, 1, 2] == pytest.approx(expected) and table[g, i, 1, 1, 2] == pytest.approx(expected)
+    expected = 1e-15 * (1 + 2 + 3 * 0) * (gates[g] + 2 * sources[i] - 5 * channels[5] + 9)
+    assert table[g, i, 5, 2, 0] == pytest.approx(expected)
 
 
 def test_session_stamps_must_be_two(tmp_path):
     (tmp_path / "stamps.txt").write_text("1797719870.9\n")
     with pytest.raises(ch.CharacterizeError):
         ch.session_seconds(tmp_path)
+
+
+# Cached sweeps
+
+class FakeSweeps:
+    """Stands in for ngspice: writes the sweep files a deck asks for and counts the runs."""
+
+    def __init__(self, plan):
+        self.plan = plan
+        self.runs = 0
+
+    def __call__(self, deck, folder, name, outputs):
+        self.runs += 1
+        folder.mkdir(parents=True, exist_ok=True)
+        path = ch.shared_path(self.plan, "dc")
+        for output in outputs:
+            if output == "stamps.txt":
+                (folder / output).write_text("1.0\n2.5\n")
+            else:
+                write_rows(folder / output, dc_rows(path))
+        return folder / f"{name}.log"
+
+
+def test_an_unchanged_deck_reads_its_tables_and_a_changed_one_runs(tmp_path, monkeypatch):
+    plan = ch.plan_cell(INV2)
+    fake = FakeSweeps(plan)
+    monkeypatch.setattr(ch, "run_deck", fake)
+    first = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    assert fake.runs == 1 and first.cached is None
+    assert not list((tmp_path / "run").glob("dc_*.txt"))
+
+    # the same deck again
+    second = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    print("test:", second.describe())
+    assert fake.runs == 1 and second.cached is not None and "deck unchanged" in second.describe()
+    for name, table in first.swept.items():
+        assert np.array_equal(table, second.swept[name])
+
+    # one character of the deck changed
+    plan.temperature = 26.0
+    third = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    assert fake.runs == 2 and third.cached is None
+    assert len(list((tmp_path / "tables" / INV2).glob("dc-*.npz"))) == 1
+
+
+def test_a_cache_file_cut_short_fails_with_its_path(tmp_path, monkeypatch):
+    plan = ch.plan_cell(INV2)
+    monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
+    session = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables")
+    session.run()
+    cache = next((tmp_path / "tables" / INV2).glob("dc-*.npz"))
+    cache.write_bytes(cache.read_bytes()[:-200])
+    with pytest.raises(ch.CharacterizeError, match=f"{cache}: the cached sweep does not read back whole"):
+        ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
 
 
 # Branch tables from device tables
@@ -340,10 +480,13 @@ def synthetic_tables(plan):
     swept = {}
     for number, device in enumerate(plan.devices):
         scale = 1 + number + 10 * dict(device.params)["w"]
-        axes = np.meshgrid(*ch.current_axes(device.kind), indexing="ij")
-        current = scale * (axes[0] + 2 * axes[1])[..., None]
-        charge_grid = np.meshgrid(*ch.charge_axes(device.kind), indexing="ij")
-        count = len(device.terminals)
+        axes = ch.cube_axes if device.kind == "cube" else ch.slice_axes
+        grid = np.meshgrid(*axes("dc"), indexing="ij")
+        current = scale * (grid[0] + 2 * grid[1])[..., None]
+        if device.kind == "cube":
+            current = np.concatenate([current, -current], axis=-1)
+        charge_grid = np.meshgrid(*axes("ac"), indexing="ij")
+        count = 3 if device.kind == "cube" else 2
         charge = np.zeros(charge_grid[0].shape + (count, count))
         for row in range(count):
             for column in range(count):

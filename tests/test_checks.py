@@ -321,13 +321,14 @@ def test_playback_points_are_the_corners_and_a_middle_point():
 @pytest.mark.parametrize("kind", ["ramps", "stages", "playback"])
 def test_a_check_without_models_cannot_run(tmp_path, capsys, kind):
     from kopath.cli import main
-    assert main(["--build", str(tmp_path), "check", kind, "sky130_fd_sc_hd__inv_2"]) == 2
-    assert f"{kind}: cannot run" in capsys.readouterr().err
+    assert main(["--build", str(tmp_path), "check", kind, "sky130_fd_sc_hd__inv_2"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"kopath check {kind}: ") and error.count("\n") == 1
 
 
 def test_a_check_of_an_unknown_cell_cannot_run(tmp_path, capsys):
     from kopath.cli import main
-    assert main(["--build", str(tmp_path), "check", "ramps", "nokit_inv_1"]) == 2
+    assert main(["--build", str(tmp_path), "check", "ramps", "nokit_inv_1"]) == 1
     assert "nokit_inv_1" in capsys.readouterr().err
 
 

@@ -1,9 +1,11 @@
 # Model table tests
 
+import json
+
 import numpy as np
 import pytest
 
-from kopath.csm.model import ArcModel, BranchModel, RangeExit, Table, load_models, save_models
+from kopath.csm.model import ArcModel, BranchModel, CubeDevice, CubeUse, RangeExit, Table, load_models, save_models
 
 X_AXIS = [0.0, 1.0, 2.0]
 Y_AXIS = [0.0, 0.5, 1.0, 1.5]
@@ -245,3 +247,160 @@ def test_save_and_load_keep_every_field(tmp_path):
                 for axis, axis_copy in zip(table.axes, table_copy.axes):
                     assert np.array_equal(axis, axis_copy)
                 assert np.array_equal(table.values, table_copy.values)
+
+
+# Cube devices over the gate, the source end and V_ch
+
+CUBE_GATES = np.array([0.0, 0.9, 1.8])
+CUBE_SOURCES = np.array([-0.8, 0.0, 1.0, 2.6])
+CUBE_CHANNELS = np.array([0.0, 0.1, 0.5, 3.4])
+
+
+def cube_device(polarity="n", name="dev0"):
+    """Current and charge tables whose corners all differ, with a jump in charge across V_ch = 0."""
+    rng = np.random.default_rng(21 if polarity == "n" else 22)
+    shape = (len(CUBE_GATES), len(CUBE_SOURCES), len(CUBE_CHANNELS))
+    current = rng.uniform(-1e-4, 1e-4, size=shape + (2,))
+    cap = rng.uniform(-1e-15, 2e-15, size=shape + (3, 3))
+    return CubeDevice(name, polarity, Table([CUBE_GATES, CUBE_SOURCES, CUBE_CHANNELS], current),
+                      Table([CUBE_GATES, CUBE_SOURCES, CUBE_CHANNELS], cap))
+
+
+def hand_trilinear(values, point):
+    """Trilinear interpolation by hand, cell by cell along each axis."""
+    axes = [CUBE_GATES, CUBE_SOURCES, CUBE_CHANNELS]
+    index = [min(np.searchsorted(axis, value, side="right") - 1, len(axis) - 2) for axis, value in zip(axes, point)]
+    fraction = [(value - axis[i]) / (axis[i + 1] - axis[i]) for axis, value, i in zip(axes, point, index)]
+    total = 0.0
+    for corner in range(8):
+        bits = [(corner >> k) & 1 for k in range(3)]
+        weight = np.prod([f if bit else 1 - f for f, bit in zip(fraction, bits)])
+        total = total + weight * values[index[0] + bits[0], index[1] + bits[1], index[2] + bits[2]]
+    return total
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_cube_lookup_off_the_grid_in_every_axis_and_last_interval(polarity):
+    device = cube_device(polarity)
+    sign = 1.0 if polarity == "n" else -1.0
+
+    # gate in the last interval, source end in the first and last, V_ch in the middle and last
+    for gate, source, channel in [(1.3, -0.35, 0.27), (0.4, 1.9, 1.7), (1.75, 2.2, 0.05)]:
+        drain = source + sign * channel
+        currents, _, caps = device.lookup(gate, source, drain)
+        expected = hand_trilinear(device.current.values, (gate, source, channel))
+        assert currents == pytest.approx(expected[::-1], rel=1e-12)
+        matrix = hand_trilinear(device.cap.values, (gate, source, channel))
+        swap = [0, 2, 1]
+        assert caps == pytest.approx(matrix[swap][:, swap], rel=1e-12)
+
+        # the ends given the other way round
+        currents, _, caps = device.lookup(gate, drain, source)
+        assert currents == pytest.approx(expected, rel=1e-12)
+        assert caps == pytest.approx(matrix, rel=1e-12)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_exchanged_ends_give_the_mirrored_lookup(polarity):
+    device = cube_device(polarity)
+    rng = np.random.default_rng(3)
+    points = rng.uniform([0.0, -0.5, -0.5], [1.8, 2.3, 2.3], size=(200, 3))
+    currents, grads, caps = device.lookup(points[:, 0], points[:, 1], points[:, 2])
+    turned, turned_grads, turned_caps = device.lookup(points[:, 0], points[:, 2], points[:, 1])
+    swap = [0, 2, 1]
+    assert np.allclose(turned, currents[:, ::-1], rtol=1e-12, atol=0)
+    assert np.allclose(turned_caps, caps[:, swap][:, :, swap], rtol=1e-12, atol=0)
+    for mine, theirs in zip([grads[0], grads[2], grads[1]], turned_grads):
+        assert np.allclose(theirs, mine[:, ::-1], rtol=1e-9, atol=1e-18)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_each_side_of_zero_channel_voltage_takes_its_own_values(polarity):
+    device = cube_device(polarity)
+    sign = 1.0 if polarity == "n" else -1.0
+    gate, first = 0.9, 1.0
+    step = 1e-7
+
+    # second end just on the drain side: first is the source, terminals (gate, drain, source)
+    _, _, forward = device.lookup(gate, first, first + sign * step)
+    at_zero = device.cap.values[1, 2, 0]
+    swap = [0, 2, 1]
+    assert forward == pytest.approx(at_zero[swap][:, swap], rel=1e-5)
+
+    # second end just on the other side: second is the source, the mirror of the same line
+    _, _, reverse = device.lookup(gate, first, first - sign * step)
+    assert reverse == pytest.approx(device.cap.values[1, 2, 0], rel=1e-5)
+    assert not np.allclose(forward, reverse, rtol=1e-3, atol=0)
+
+    # on the line itself the first end is the source
+    _, _, tie = device.lookup(gate, first, first)
+    assert tie == pytest.approx(at_zero[swap][:, swap], rel=1e-12)
+
+
+def test_cube_gradient_matches_a_finite_difference():
+    device = cube_device("p")
+    point = np.array([0.83, 1.37, 0.52])
+    _, grads, _ = device.lookup(*point)
+    step = 1e-7
+    for axis in range(3):
+        offset = np.zeros(3)
+        offset[axis] = step
+        slope = (device.lookup(*(point + offset))[0] - device.lookup(*(point - offset))[0]) / (2 * step)
+        assert grads[axis] == pytest.approx(slope, rel=1e-6)
+
+
+def test_an_unswept_corner_is_a_range_exit():
+    device = cube_device()
+    device.current.values[2, 1, 3] = np.nan
+    device.lookup(0.5, 0.5, 3.5)
+    with pytest.raises(RangeExit):
+        device.lookup(1.7, 0.5, 3.5)
+
+
+def cube_branch():
+    """A pull-down stack branch on the input pin and two states, two fingers of one cube device."""
+    device = cube_device()
+    use = CubeUse("dev0", "A", ("mid", "Y"), 2)
+    return BranchModel("branch2", "stage0", "n", ["A"], ["Y", "mid"], None, None, {}, [use], {"dev0": device})
+
+
+def test_a_cube_branch_adds_its_devices_into_its_nodes():
+    branch = cube_branch()
+    point = np.array([[1.1, 0.8, 0.3]])
+    currents, grads, caps = branch.evaluate(point)
+    device = branch.devices["dev0"]
+    values, ends, matrix = device.lookup(1.1, 0.3, 0.8)
+    assert currents[0] == pytest.approx(2 * values[::-1], rel=1e-12)
+    assert grads[0][0] == pytest.approx(2 * ends[0][::-1], rel=1e-12)
+
+    # nodes (A, Y, mid) against terminals (gate, first = mid, second = Y)
+    order = [0, 2, 1]
+    assert caps[0] == pytest.approx(2 * matrix[order][:, order], rel=1e-12)
+    assert branch.charges(point)[0] == pytest.approx(caps[0], rel=1e-12)
+
+
+def test_cube_models_save_each_table_once_and_load_whole(tmp_path):
+    branch = cube_branch()
+    other = cube_branch()
+    other.name = "branch3"
+    other.devices = branch.devices
+    other.cubes = [CubeUse("dev0", 1.8, (0.0, "Y"), 1)]
+    models = [ArcModel("sky130_fd_sc_hd__nand3_1", "A", "Y", "combinational", (), [branch, other], 1.8)]
+    path = tmp_path / "cubes.npz"
+    save_models(path, models)
+    with np.load(path) as data:
+        assert sum(1 for name in data.files if name.startswith("cube_dev0_current") and "axis" not in name) == 1
+    loaded = load_models(path)[0]
+    assert loaded.branches[0].current is None
+    assert loaded.branches[1].cubes == [CubeUse("dev0", 1.8, (0.0, "Y"), 1)]
+    assert loaded.branches[0].devices["dev0"] is loaded.branches[1].devices["dev0"]
+    point = np.array([[1.1, 0.8, 0.3]])
+    for before, after in zip(models[0].branches, loaded.branches):
+        assert np.array_equal(before.evaluate(point)[0], after.evaluate(point)[0])
+
+
+def test_models_in_the_older_layout_are_refused(tmp_path):
+    path = tmp_path / "old.npz"
+    np.savez(path, index=np.array(json.dumps([])))
+    with pytest.raises(ValueError, match="older layout"):
+        load_models(path)

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kopath.characterize import characterize_cells
 from kopath.crossings import last_crossing, transition
-from kopath.csm.model import ArcModel, BranchModel, Table, load_models
+from kopath.csm.model import ArcModel, BranchModel, CubeDevice, CubeUse, Table, load_models
 from kopath.csm.playback import (PlaybackError, range_exit, run_playback, settled_state,
                                  write_playback)
 from kopath.csm.solve import Waveform, solve
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "csm"
 INVERTER = "sky130_fd_sc_hd__inv_2"
 NAND = "sky130_fd_sc_hd__nand3_1"
+O21AI = "sky130_fd_sc_hd__o21ai_2"
+ARCS = ((INVERTER, "A"), (NAND, "A"), (NAND, "B"), (O21AI, "A1"))
 
 RAMP = 50e-12
 RISE_START = 20e-12
@@ -84,11 +87,25 @@ def built_arc(cell, related_pin, pin, build=BUILT):
 
 
 @pytest.fixture(scope="module")
-def arcs(tmp_path_factory):
+def builds(tmp_path_factory):
+    """Where each cell's models are: the project's build, or a temporary one for the cells it lacks."""
+    cells = sorted({cell for cell, _ in ARCS})
+    missing = [cell for cell in cells if not (BUILT / f"{cell}.npz").is_file()]
+    found = dict.fromkeys(cells, BUILT)
+    if missing:
+        folder = tmp_path_factory.mktemp("build")
+        print(f"test: no built models for {', '.join(missing)}, characterising them into {folder}")
+        characterize_cells(missing, folder)
+        found.update(dict.fromkeys(missing, folder / "csm"))
+    return found
+
+
+@pytest.fixture(scope="module")
+def arcs(builds, tmp_path_factory):
     """The built arcs under test and their playbacks, written once."""
     written = {}
-    for cell, related_pin in ((INVERTER, "A"), (NAND, "A"), (NAND, "B")):
-        model = built_arc(cell, related_pin, "Y")
+    for cell, related_pin in ARCS:
+        model = built_arc(cell, related_pin, "Y", build=builds[cell])
         folder = tmp_path_factory.mktemp(f"{cell}_{related_pin}")
         playback = write_playback(model, folder / "tables")
         size = sum(path.stat().st_size for path in playback.tables) / 1e6
@@ -105,13 +122,26 @@ def deck_node(model, playback, name):
     return playback.node("x1", name)
 
 
-def table_currents(model, point):
-    """Python's currents into every state, as the sum of its branches' table lookups."""
+def table_currents(model, point, rates=None):
+    """Python's currents into every state: slice tables, then each cube device by its own lookup.
+
+    With the slope of each node in rates, the cube devices' charge currents
+    are drawn from their state ends as well.
+    """
     totals = dict.fromkeys(model.nodes, 0.0)
     for branch in model.branches:
-        currents = branch.current(np.array([point[name] for name in branch.nodes]))
-        for name, current in zip(branch.channel, currents):
-            totals[name] += float(current)
+        if branch.current is not None:
+            currents = branch.current(np.array([point[name] for name in branch.nodes]))
+            for name, current in zip(branch.channel, currents):
+                totals[name] += float(current)
+        for use in branch.cubes:
+            terminals = [use.gate] + list(use.ends)
+            volts = [point[item] if isinstance(item, str) else item for item in terminals]
+            slopes = np.array([rates[item] if rates and isinstance(item, str) else 0.0 for item in terminals])
+            currents, _, caps = branch.devices[use.device].lookup(*volts, gradient=False)
+            for end, item in enumerate(use.ends):
+                if isinstance(item, str):
+                    totals[item] += use.count * float(currents[end] - caps[1 + end] @ slopes)
     return totals
 
 
@@ -144,9 +174,9 @@ def forced_currents(model, playback, folder, points):
 OFF_GRID = {"inner": [0.8137, 0.9113, 0.4371, 0.2219], "last": [2.2871, 2.2893, 2.2817, 2.2961]}
 
 
-@pytest.mark.parametrize("cell", [INVERTER, NAND])
-def test_held_currents_match_the_tables_off_grid(arcs, cell):
-    model, playback, folder = arcs[cell, "A"]
+@pytest.mark.parametrize("cell, related_pin", [(INVERTER, "A"), (NAND, "A"), (O21AI, "A1")])
+def test_held_currents_match_the_tables_off_grid(arcs, cell, related_pin):
+    model, playback, folder = arcs[cell, related_pin]
     names = [model.related_pin] + model.nodes
     points = [dict(zip(names, volts)) for volts in OFF_GRID.values()]
     found = forced_currents(model, playback, folder / "held", points)
@@ -195,6 +225,189 @@ def test_random_tables_on_one_to_three_axes(tmp_path):
             assert currents[name] == pytest.approx(expected[name], rel=1e-9, abs=0)
 
 
+# Cube devices
+
+CUBE_GATES = [-0.3, 0.6, 1.4, 2.2]
+CUBE_SOURCES = [-0.5, 0.2, 0.9, 1.5, 2.3]
+CUBE_CHANNELS = [0.0, 0.35, 0.8, 1.6, 2.9]
+COARSE_CUBE = [[-0.3, 1.0, 2.2], [-0.5, 0.9, 2.3], [0.0, 2.0, 2.9]]
+RAIL = {"n": 0.0, "p": 1.8}
+
+
+def cube_device(polarity, channels=CUBE_CHANNELS, seed=5):
+    """A made-up device with every corner its own, unswept where an end leaves the range."""
+    generator = np.random.default_rng(seed)
+    current = generator.uniform(1e-5, 2e-4, (len(CUBE_GATES), len(CUBE_SOURCES), len(channels), 2))
+    cap = generator.uniform(-1e-16, 2e-15, (3, 3, 3, 3, 3))
+
+    # the widest channel from the far source end puts the other end out of range
+    far = -1 if polarity == "n" else 0
+    current[:, far, -1] = np.nan
+    cap[:, far, -1] = np.nan
+    return CubeDevice(f"synthetic_{polarity}", polarity, Table([CUBE_GATES, CUBE_SOURCES, channels], current),
+                      Table(COARSE_CUBE, cap))
+
+
+def cube_model(polarity, rail=False):
+    """Arc A to Y through one cube device use, and with rail a second use of held gate on a rail."""
+    device = cube_device(polarity)
+    uses = [CubeUse(device.name, "A", ("Y", "mid"), 2)]
+    if rail:
+        uses.append(CubeUse(device.name, 1.1, ("mid", RAIL[polarity]), 1))
+    branch = BranchModel("cube", "stage0", polarity, ["A"], ["Y", "mid"], None, None, {}, uses,
+                         {device.name: device})
+    return ArcModel("synthetic", "A", "Y", "combinational", (), [branch], 1.8)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_cube_currents_follow_the_ends_off_grid(tmp_path, polarity):
+    model = cube_model(polarity)
+    playback = write_playback(model, tmp_path / "tables")
+    points = {"forward": {"A": 0.9337, "Y": 1.3713, "mid": 0.4129},
+              "exchanged": {"A": 0.9337, "Y": 0.4129, "mid": 1.3713},
+              "tied": {"A": 0.9337, "Y": 1.3713, "mid": 1.3713}}
+    found = dict(zip(points, forced_currents(model, playback, tmp_path / "held", list(points.values()))))
+    for label, point in points.items():
+        expected = table_currents(model, point)
+        for name in model.nodes:
+            print(f"test: cube {polarity} {label}, into {name}: ngspice {found[label][name]:.12e} A, "
+                  f"lookup {expected[name]:.12e} A")
+            assert found[label][name] == pytest.approx(expected[name], rel=1e-9, abs=0)
+
+    # drain and source values differ, so a swap of them would show
+    assert found["forward"]["Y"] != pytest.approx(found["forward"]["mid"], rel=1e-3)
+    assert found["exchanged"]["Y"] == pytest.approx(found["forward"]["mid"], rel=1e-9)
+    assert found["exchanged"]["mid"] == pytest.approx(found["forward"]["Y"], rel=1e-9)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_cube_held_gate_and_rail_either_way_round(tmp_path, polarity):
+    model = cube_model(polarity, rail=True)
+    playback = write_playback(model, tmp_path / "tables")
+    rail = RAIL[polarity]
+    points = {"mid above the rail": {"A": 0.6871, "Y": 1.2189, "mid": rail + 0.3733},
+              "mid below the rail": {"A": 0.6871, "Y": 1.2189, "mid": rail - 0.3733}}
+    found = forced_currents(model, playback, tmp_path / "held", list(points.values()))
+    for (label, point), currents in zip(points.items(), found):
+        expected = table_currents(model, point)
+        for name in model.nodes:
+            print(f"test: cube {polarity} {label}, into {name}: ngspice {currents[name]:.12e} A, "
+                  f"lookup {expected[name]:.12e} A")
+            assert currents[name] == pytest.approx(expected[name], rel=1e-9, abs=0)
+
+
+FLOW_DECK = """* {title}
+.include "{subckt}"
+{instance}
+{sources}
+.control
+set numdgt=17
+set wr_singlescale
+tran {step!r} {stop!r} 0 {step!r}
+wrdata flows.txt {vectors}
+quit
+.endc
+.end
+"""
+
+# Node slopes in V/s and the time at which the ramps pass the held points
+RATES = {"A": 3e10, "Y": -2e10, "mid": 1.5e10}
+SAMPLE = 5e-12
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("orientation", ["Y above mid", "Y below mid"])
+def test_cube_charge_currents_on_ramps(tmp_path, polarity, orientation):
+    model = cube_model(polarity, rail=True)
+    playback = write_playback(model, tmp_path / "tables")
+    upper, lower = 1.3317, 0.7219
+    point = {"A": 0.9413, "Y": upper, "mid": lower} if orientation == "Y above mid" else \
+        {"A": 0.9413, "Y": lower, "mid": upper}
+
+    # every node on a ramp through its point, with a breakpoint there
+    holds = ["A"] + model.nodes
+    sources = []
+    for number, name in enumerate(holds):
+        corners = [(0.0, point[name] - RATES[name] * SAMPLE), (SAMPLE, point[name]),
+                   (2 * SAMPLE, point[name] + RATES[name] * SAMPLE)]
+        sources.append(f"vhold{number} {deck_node(model, playback, name)} 0 pwl("
+                       + " ".join(f"{time!r} {volts!r}" for time, volts in corners) + ")")
+    deck = FLOW_DECK.format(title=f"cube {polarity} on ramps", subckt=playback.path,
+                            instance=playback.instance("x1", "a", "y"), sources="\n".join(sources),
+                            step=0.05e-12, stop=2 * SAMPLE,
+                            vectors=" ".join(f"i(vhold{number})" for number in range(1, len(holds))))
+    run_playback(deck, tmp_path / "flows", "flows", [playback], ["flows.txt"])
+    data = np.loadtxt(tmp_path / "flows" / "flows.txt")
+    rows = np.flatnonzero(np.abs(data[:, 0] - SAMPLE) < 1e-18)
+    assert len(rows) == 1, f"no single ngspice time point at {SAMPLE} s"
+    found = dict(zip(model.nodes, data[rows[0], 1:].tolist()))
+
+    # the charge currents must be a visible share of the flow
+    still = table_currents(model, point)
+    expected = table_currents(model, point, RATES)
+    for name in model.nodes:
+        print(f"test: cube {polarity} {orientation}, into {name}: ngspice {found[name]:.12e} A, "
+              f"lookup {expected[name]:.12e} A, of which charge {expected[name] - still[name]:.6e} A")
+        assert abs(expected[name] - still[name]) > 1e-3 * abs(expected[name])
+        assert found[name] == pytest.approx(expected[name], rel=1e-7, abs=0)
+
+
+def test_cube_tables_are_written_once_without_nan(tmp_path):
+    model = cube_model("n", rail=True)
+    playback = write_playback(model, tmp_path / "tables")
+    written = sorted((tmp_path / "tables").resolve().glob("*.table"))
+    cube = [path for path in written if "_cube_" in path.name]
+    print(f"test: {len(written)} tables written, {len(cube)} of them cube tables")
+    assert sorted(playback.tables) == written
+    assert len(cube) == 2 + 9
+    for path in cube:
+        assert "nan" not in path.read_text().lower()
+
+
+@pytest.mark.parametrize("polarity, low_channel, refused", [
+    ("n", 1.09, True), ("n", 1.11, False),
+    ("p", 0.99, True), ("p", 1.01, False),
+])
+def test_an_unswept_point_that_a_run_inside_the_range_reads_is_refused(tmp_path, polarity, low_channel, refused):
+    # the last V_ch cell from the far source end reaches 2.6 V or -0.8 V at low_channel
+    channels = [0.0, 0.35, 0.8, low_channel, 2.9]
+    model = cube_model(polarity)
+    device = cube_device(polarity, channels)
+    model.branches[0].devices = {device.name: device}
+    if refused:
+        with pytest.raises(PlaybackError, match=f"cube {device.name} current: unswept point"):
+            write_playback(model, tmp_path / "tables")
+    else:
+        write_playback(model, tmp_path / "tables")
+
+
+def test_garbled_cube_uses_are_refused(tmp_path):
+    # an end on the input pin
+    pin = cube_model("n")
+    pin.branches[0].cubes[0].ends = ("Y", "A")
+    with pytest.raises(PlaybackError, match="cube synthetic_n end A is neither a state"):
+        write_playback(pin, tmp_path / "pin")
+
+    # a gate that is neither the pin nor a state
+    stray = cube_model("n")
+    stray.branches[0].cubes[0].gate = "B"
+    with pytest.raises(PlaybackError, match="cube synthetic_n gate B is neither"):
+        write_playback(stray, tmp_path / "stray")
+
+    # a device without tables
+    missing = cube_model("p")
+    missing.branches[0].devices = {}
+    with pytest.raises(PlaybackError, match="no cube table synthetic_p"):
+        write_playback(missing, tmp_path / "missing")
+
+    # a node named like a cube's inner node
+    inner = cube_model("n")
+    inner.branches[0].channel = ["Y", "cube_0_source"]
+    inner.branches[0].cubes[0].ends = ("Y", "cube_0_source")
+    with pytest.raises(PlaybackError, match="cube_0_source could meet an inner node"):
+        write_playback(inner, tmp_path / "inner")
+
+
 # Operating point
 
 @pytest.mark.parametrize("related_pin", ["A", "B"])
@@ -235,9 +448,9 @@ def ramp_measures(vdd):
             Slew("rise_slew", "y", 0.2 * vdd, 0.8 * vdd, "rise")]
 
 
-@pytest.mark.parametrize("cell", [INVERTER, NAND])
-def test_ramp_matches_the_solver(arcs, cell, tmp_path):
-    model, playback, _ = arcs[cell, "A"]
+@pytest.mark.parametrize("cell, related_pin", [(INVERTER, "A"), (NAND, "A"), (O21AI, "A1")])
+def test_ramp_matches_the_solver(arcs, cell, related_pin, tmp_path):
+    model, playback, _ = arcs[cell, related_pin]
     vdd = model.vdd
     stimulus = Waveform([0.0, RISE_START, RISE_START + RAMP, FALL_START, FALL_START + RAMP],
                         [0.0, 0.0, vdd, vdd, 0.0])

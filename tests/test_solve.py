@@ -8,8 +8,9 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from kopath.crossings import last_crossing, transition
-from kopath.csm.model import ArcModel, BranchModel, Table
-from kopath.csm.solve import Options, PiLoad, Waveform, ramp, solve, warm_up
+from kopath.csm.model import ArcModel, BranchModel, CubeDevice, CubeUse, Table
+from kopath.csm.solve import (TABLE_EDGE, Options, PiLoad, Waveform, _assemble, _newton_arrays, _pack, _work, ramp,
+                              solve, warm_up)
 
 GRID = np.linspace(-0.8, 2.6, 69)
 VDD = 1.8
@@ -264,3 +265,85 @@ def test_warm_up_reports_its_seconds():
     seconds = warm_up()
     print(f"test: warm-up took {seconds:.3f} s")
     assert seconds > 0
+
+
+# Cube devices in the compiled core
+
+def cube_tables(polarity, seed):
+    """Made-up current and charge tables over (gate, source end, V_ch) whose corners all differ."""
+    rng = np.random.default_rng(seed)
+    gates = np.array([-0.8, 0.0, 0.6, 1.2, 1.8, 2.6])
+    sources = np.linspace(-0.8, 2.6, 9)
+    channels = np.array([0.0, 0.001, 0.05, 0.3, 1.0, 2.0, 3.4])
+    shape = (len(gates), len(sources), len(channels))
+    current = rng.uniform(-1e-4, 1e-4, size=shape + (2,))
+    cap = rng.uniform(-1e-15, 2e-15, size=shape + (3, 3))
+    return CubeDevice(f"dev{seed}", polarity, Table([gates, sources, channels], current),
+                      Table([gates, sources, channels[::2]], cap[:, :, ::2]))
+
+
+def cube_model():
+    """A stack on the input pin and a held gate, a PMOS on a rail, and a slice branch, into Y and mid."""
+    nmos, pmos = cube_tables("n", 1), cube_tables("p", 2)
+    devices = {nmos.name: nmos, pmos.name: pmos}
+    stack = BranchModel("stack", "stage0", "n", ["A"], ["Y", "mid"], None, None, {},
+                        [CubeUse(nmos.name, "A", ("Y", "mid"), 2)], devices)
+    held = BranchModel("held", "stage0", "n", [], ["mid"], None, None, {"B": 1.8},
+                       [CubeUse(nmos.name, 1.8, ("mid", 0.0), 1)], devices)
+    pullup = BranchModel("pullup", "stage0", "p", ["A"], ["Y"], None, None, {},
+                         [CubeUse(pmos.name, "A", (VDD, "Y"), 3)], devices)
+    slice_branch = one_node_model(lambda a, y: 1e-5 * (a - y), miller=0.3e-15).branches[0]
+    return ArcModel("synthetic", "A", "Y", "combinational", (), [stack, held, pullup, slice_branch], VDD)
+
+
+def test_compiled_core_reads_cube_devices_as_the_python_lookup():
+    model = cube_model()
+    packing = _pack(model)
+    nodes = packing.nodes
+    assert nodes == ["Y", "mid"]
+    rng = np.random.default_rng(8)
+    work = _work(packing.packed)
+    for _ in range(40):
+        pin = rng.uniform(-0.5, 2.3)
+        voltages = rng.uniform(-0.5, 2.3, size=2)
+        current, matrix, coupling, jacobian, *_ = _newton_arrays(2)
+        fault = np.zeros(4)
+        assert _assemble(packing.packed, voltages, pin, current, matrix, coupling, jacobian, *work, fault)
+
+        # the same sums from each branch's own lookup
+        expected_current = np.zeros(2)
+        expected_matrix = np.zeros((2, 2))
+        expected_coupling = np.zeros(2)
+        expected_jacobian = np.zeros((2, 2))
+        volts = {"A": pin, "Y": voltages[0], "mid": voltages[1]}
+        for branch in model.branches:
+            point = np.array([[volts[node] for node in branch.nodes]])
+            currents, grads, caps = branch.evaluate(point)
+            for row, node in enumerate(branch.channel):
+                expected_current[nodes.index(node)] += currents[0, row]
+                for column, axis in enumerate(branch.nodes):
+                    if axis in nodes:
+                        expected_jacobian[nodes.index(node), nodes.index(axis)] += grads[column][0, row]
+            for row, node in enumerate(branch.nodes):
+                for column, axis in enumerate(branch.nodes):
+                    if node in nodes and axis in nodes:
+                        expected_matrix[nodes.index(node), nodes.index(axis)] += caps[0, row, column]
+                    elif node in nodes and axis == "A":
+                        expected_coupling[nodes.index(node)] += caps[0, row, column]
+        assert current == pytest.approx(expected_current, rel=1e-9, abs=1e-18)
+        assert jacobian == pytest.approx(expected_jacobian, rel=1e-9, abs=1e-15)
+        assert matrix == pytest.approx(expected_matrix, rel=1e-9, abs=1e-30)
+        assert coupling == pytest.approx(expected_coupling, rel=1e-9, abs=1e-30)
+
+
+def test_compiled_core_stops_on_an_unswept_cube_corner():
+    model = cube_model()
+    model.branches[0].devices["dev1"].current.values[:, 0, -1] = np.nan
+    packing = _pack(model)
+    current, matrix, coupling, jacobian, *_ = _newton_arrays(2)
+    fault = np.zeros(4)
+    work = _work(packing.packed)
+    assert _assemble(packing.packed, np.array([0.5, 0.4]), 1.0, current, matrix, coupling, jacobian, *work, fault)
+    assert not _assemble(packing.packed, np.array([2.59, -0.78]), 1.0, current, matrix, coupling, jacobian,
+                         *work, fault)
+    assert fault[0] == TABLE_EDGE

@@ -79,6 +79,10 @@ def play_cases(header, model_path, model_index, cases, run_dir):
     measured = run_session(f"{model.cell} {model.key} playback", circuit, runs, run_dir, "playback",
                            [playback.path], devices=False, runner=runner)
 
+    # drop the played tables, which only this run reads
+    for path in playback.tables:
+        path.unlink()
+
     # a node past the tables fails the point, since the code models hold their edge value
     answers = []
     for item, (delay, width, failure) in zip(measured, solved):

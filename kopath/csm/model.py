@@ -120,8 +120,84 @@ class Table:
 
 
 @dataclass
+class CubeDevice:
+    """One device's tables over its gate, its source end and its channel voltage, forward mode.
+
+    The source end is the lower channel end of an NMOS and the upper one of a
+    PMOS, and V_ch = |V_d - V_s|, so the gate-to-source voltage runs along an
+    axis and the jump of BSIM4's charge partition where drain and source cross
+    lies on the grid line V_ch = 0. The current table gives the current into
+    the drain and into the source; the charge table dQ_i/dV_j over the gate,
+    the drain and the source. A point the sweeps never reached holds NaN.
+    """
+
+    name: str
+    polarity: str
+    current: Table
+    cap: Table
+
+    @property
+    def sign(self):
+        return 1.0 if self.polarity == "n" else -1.0
+
+    def lookup(self, gate, first, second, gradient=True):
+        """Currents into the two channel ends, their gradients along (gate, first, second), charges.
+
+        The ends may come either way round: the one that is the source end by
+        its voltage takes the source's values, and on V_ch = 0 the first end
+        is the source.
+        """
+        gate, first, second = np.broadcast_arrays(*(np.asarray(item, dtype=float) for item in
+                                                     (gate, first, second)))
+        first_is_source = self.sign * (first - second) <= 0
+        source = np.where(first_is_source, first, second)
+        points = np.stack([gate, source, np.abs(first - second)], axis=-1)
+        values, grads = self.current.evaluate(points, gradient)
+        caps = self.cap(points)
+        if not (np.all(np.isfinite(values)) and np.all(np.isfinite(caps))):
+            raise RangeExit(1, float(np.max(np.abs(points[..., 1]))), self.current.axes[1][0],
+                            self.current.axes[1][-1])
+
+        # terminal order (gate, drain, source) against end order (gate, first, second)
+        swapped = first_is_source[..., None]
+        currents = np.where(swapped, values[..., ::-1], values)
+        swap = [0, 2, 1]
+        caps = np.where(swapped[..., None], caps[..., swap, :][..., :, swap], caps)
+        if not gradient:
+            return currents, None, caps
+
+        # along the terminals: V_ch = sign (V_d - V_s), and the source axis is V_s
+        by_gate = grads[0]
+        by_drain = self.sign * grads[2]
+        by_source = grads[1] - self.sign * grads[2]
+        by_first = np.where(swapped, by_source, by_drain)
+        by_second = np.where(swapped, by_drain, by_source)
+        ends = [np.where(swapped, grad[..., ::-1], grad) for grad in (by_gate, by_first, by_second)]
+        return currents, ends, caps
+
+
+@dataclass
+class CubeUse:
+    """Devices of one cube table in a branch: the gate (a node, or held volts) and the two ends.
+
+    An end is a channel node of the branch or a rail in volts. count devices
+    of the same table joined the same way add up.
+    """
+
+    device: str
+    gate: object
+    ends: tuple
+    count: int = 1
+
+
+@dataclass
 class BranchModel:
-    """One branch on one arc: the currents it delivers into its channel nodes, and its charges."""
+    """One branch on one arc: the currents it delivers into its channel nodes, and its charges.
+
+    current and cap hold the devices swept as slices, summed on one grid over
+    the branch's nodes (None when every device is a cube); cubes holds the
+    devices read from cube tables, one lookup a device in the solver too.
+    """
 
     name: str
     stage: str
@@ -131,13 +207,17 @@ class BranchModel:
     current: Table
     cap: Table
     held: dict = field(default_factory=dict)
+    cubes: list = field(default_factory=list)
+    devices: dict = field(default_factory=dict)
 
     @property
     def nodes(self):
         return list(self.inputs) + list(self.channel)
 
     def merged(self):
-        """Currents and charges on the current grid, so one lookup serves both."""
+        """Currents and charges of the slice devices on the current grid, so one lookup serves both."""
+        if self.current is None:
+            return None
         if getattr(self, "_merged", None) is None:
             cap = self.cap.resampled(self.current.axes)
             count = len(self.nodes)
@@ -149,14 +229,48 @@ class BranchModel:
 
     def evaluate(self, points, gradient=True):
         """Channel currents, their gradients and the charge matrix at each point."""
-        values, grads = self.merged().evaluate(points, gradient)
+        points = np.asarray(points, dtype=float)
         channel = len(self.channel)
         count = len(self.nodes)
-        currents = values[..., :channel]
-        caps = values[..., channel:].reshape(values.shape[:-1] + (count, count))
-        if grads is not None:
-            grads = [grad[..., :channel] for grad in grads]
+        batch = points.shape[:-1]
+        currents = np.zeros(batch + (channel,))
+        caps = np.zeros(batch + (count, count))
+        grads = [np.zeros(batch + (channel,)) for _ in range(count)] if gradient else None
+        merged = self.merged()
+        if merged is not None:
+            values, merged_grads = merged.evaluate(points, gradient)
+            currents += values[..., :channel]
+            caps += values[..., channel:].reshape(batch + (count, count))
+            if gradient:
+                for number, grad in enumerate(merged_grads):
+                    grads[number] += grad[..., :channel]
+        for use in self.cubes:
+            self._add_cube(use, points, currents, grads, caps)
         return currents, grads, caps
+
+    def charges(self, points):
+        """The charge matrix alone at each point."""
+        return self.evaluate(points, gradient=False)[2]
+
+    def _add_cube(self, use, points, currents, grads, caps):
+        nodes = self.nodes
+        terminals = [use.gate] + list(use.ends)
+        volts = [points[..., nodes.index(item)] if isinstance(item, str) else float(item) for item in terminals]
+        values, ends, matrix = self.devices[use.device].lookup(*volts, gradient=grads is not None)
+        slots = [nodes.index(item) if isinstance(item, str) else None for item in terminals]
+        for end in range(2):
+            if slots[1 + end] is None:
+                continue
+            row = self.channel.index(terminals[1 + end])
+            currents[..., row] += use.count * values[..., end]
+            if grads is not None:
+                for terminal, slot in enumerate(slots):
+                    if slot is not None:
+                        grads[slot][..., row] += use.count * ends[terminal][..., end]
+        for row, row_slot in enumerate(slots):
+            for column, column_slot in enumerate(slots):
+                if row_slot is not None and column_slot is not None:
+                    caps[..., row_slot, column_slot] += use.count * matrix[..., row, column]
 
 
 @dataclass
@@ -187,26 +301,48 @@ class ArcModel:
         return nodes
 
 
+def _save_table(arrays, prefix, table):
+    for axis_number, axis in enumerate(table.axes):
+        arrays[f"{prefix}_axis{axis_number}"] = axis
+    arrays[prefix] = table.values
+
+
+def _load_table(data, prefix):
+    axes = []
+    while f"{prefix}_axis{len(axes)}" in data:
+        axes.append(data[f"{prefix}_axis{len(axes)}"])
+    return Table(axes, data[prefix])
+
+
 def save_models(path, models):
-    """Store a cell's arc models in one .npz file."""
+    """Store a cell's arc models in one .npz file, each cube table once."""
     arrays = {}
     index = []
+    devices = {}
     for arc_number, model in enumerate(models):
         branches = []
         for branch_number, branch in enumerate(model.branches):
             prefix = f"a{arc_number}b{branch_number}"
-            for name in ("current", "cap"):
-                table = getattr(branch, name)
-                for axis_number, axis in enumerate(table.axes):
-                    arrays[f"{prefix}_{name}_axis{axis_number}"] = axis
-                arrays[f"{prefix}_{name}"] = table.values
+            if branch.current is not None:
+                _save_table(arrays, f"{prefix}_current", branch.current)
+                _save_table(arrays, f"{prefix}_cap", branch.cap)
+            for use in branch.cubes:
+                device = branch.devices[use.device]
+                if devices.setdefault(device.name, device) is not device:
+                    raise ValueError(f"{model.key}: two cube tables named {device.name}")
             branches.append({"name": branch.name, "stage": branch.stage, "polarity": branch.polarity,
                              "inputs": list(branch.inputs), "channel": list(branch.channel),
-                             "held": dict(branch.held)})
+                             "held": dict(branch.held),
+                             "cubes": [{"device": use.device, "gate": use.gate, "ends": list(use.ends),
+                                        "count": use.count} for use in branch.cubes]})
         index.append({"cell": model.cell, "related_pin": model.related_pin, "pin": model.pin,
                       "timing_type": model.timing_type, "side": [list(pair) for pair in model.side],
                       "vdd": model.vdd, "branches": branches})
-    arrays["index"] = np.array(json.dumps(index))
+    for name, device in devices.items():
+        _save_table(arrays, f"cube_{name}_current", device.current)
+        _save_table(arrays, f"cube_{name}_cap", device.cap)
+    arrays["index"] = np.array(json.dumps({"models": index, "cubes": {name: device.polarity
+                                                                       for name, device in devices.items()}}))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, **arrays)
 
@@ -214,20 +350,25 @@ def save_models(path, models):
 def load_models(path):
     with np.load(path) as data:
         index = json.loads(str(data["index"]))
+        if not isinstance(index, dict) or "cubes" not in index:
+            raise ValueError(f"{path}: models in an older layout, without cube tables; characterise the cell again")
+        devices = {name: CubeDevice(name, polarity, _load_table(data, f"cube_{name}_current"),
+                                    _load_table(data, f"cube_{name}_cap"))
+                   for name, polarity in index["cubes"].items()}
         models = []
-        for arc_number, entry in enumerate(index):
+        for arc_number, entry in enumerate(index["models"]):
             branches = []
             for branch_number, branch in enumerate(entry["branches"]):
                 prefix = f"a{arc_number}b{branch_number}"
-                tables = {}
-                for name in ("current", "cap"):
-                    axes = []
-                    while f"{prefix}_{name}_axis{len(axes)}" in data:
-                        axes.append(data[f"{prefix}_{name}_axis{len(axes)}"])
-                    tables[name] = Table(axes, data[f"{prefix}_{name}"])
+                merged = f"{prefix}_current" in data
+                cubes = [CubeUse(item["device"], item["gate"], tuple(item["ends"]), item["count"])
+                         for item in branch["cubes"]]
                 branches.append(BranchModel(branch["name"], branch["stage"], branch["polarity"],
-                                            branch["inputs"], branch["channel"], tables["current"],
-                                            tables["cap"], branch["held"]))
+                                            branch["inputs"], branch["channel"],
+                                            _load_table(data, f"{prefix}_current") if merged else None,
+                                            _load_table(data, f"{prefix}_cap") if merged else None,
+                                            branch["held"], cubes,
+                                            {use.device: devices[use.device] for use in cubes}))
             models.append(ArcModel(entry["cell"], entry["related_pin"], entry["pin"],
                                    entry["timing_type"], tuple(tuple(pair) for pair in entry["side"]),
                                    branches, entry["vdd"]))

@@ -27,8 +27,15 @@ ENO_ORDER = 2
 # A one-axis table gets this second axis, wired to ground
 DUMMY_AXIS = (-1.0, 1.0)
 
+# The cube currents come out of their code models in uA as volts, so that
+# ngspice's voltage tolerance of 1 uV is its current tolerance of 1 pA.
+CURRENT_GAIN = 1e6
+
+# Terminals of a cube device in the order of its charge table
+TERMINALS = ("gate", "drain", "source")
+
 # Inner element and node names; a model node must not begin with one of them
-INNER_PREFIXES = ("copy_", "sense_", "cap_")
+INNER_PREFIXES = ("copy_", "sense_", "cap_", "cube_")
 
 # Complaints about a code model or its parameters that do not stop ngspice
 CODE_MODEL_MESSAGES = [re.compile(r"Instance:\s*\S+\s+Message:"),
@@ -143,12 +150,172 @@ def _write_table(path, axes, values, title):
     return kind, order
 
 
+def _model_card(model_name, kind, path, gain=None):
+    settings = f"order={ENO_ORDER}" + ("" if gain is None else f" gain={gain!r}")
+    return f".model {model_name} {kind} ({settings} file=\"{path}\")"
+
+
 def _table_lines(element, kind, inputs, output, path, gain=None):
     """A table code model instance and its .model card, which shares its name."""
-    settings = f"order={ENO_ORDER}" + ("" if gain is None else f" gain={gain!r}")
     model_name = element[1:]
-    return [f"{element} {' '.join(inputs)} {output} {model_name}",
-            f".model {model_name} {kind} ({settings} file=\"{path}\")"]
+    return [f"{element} {' '.join(inputs)} {output} {model_name}", _model_card(model_name, kind, path, gain)]
+
+
+def _inside_cells(table, polarity):
+    """Cells over (source end, V_ch) that hold a point with both channel ends inside the table range."""
+    low, high = VOLTAGE_RANGE[0] - 1e-12, VOLTAGE_RANGE[1] + 1e-12
+    source, channel = table.axes[1], table.axes[2]
+    source_low = np.maximum(source[:-1], low)[:, None]
+    source_high = np.minimum(source[1:], high)[:, None]
+    channel_low = np.maximum(channel[:-1], 0.0)[None, :]
+    channel_high = channel[1:][None, :]
+    if polarity == "n":
+        drain_low, drain_high = source_low + channel_low, source_high + channel_high
+    else:
+        drain_low, drain_high = source_low - channel_high, source_high - channel_low
+    return (source_low <= source_high) & (channel_low <= channel_high) & (drain_low <= high) & (drain_high >= low)
+
+
+def _filled(device, table, title):
+    """A cube table's values with its unswept points filled, refusing a NaN that a run inside the range reads."""
+    values = table.values
+    unswept = np.isnan(values).reshape(values.shape[:3] + (-1,)).any(axis=-1)
+    cells = np.zeros(tuple(size - 1 for size in unswept.shape), dtype=bool)
+    for corner in range(8):
+        gate, source, channel = ((corner >> axis) & 1 for axis in range(3))
+        cells |= unswept[gate:gate + cells.shape[0], source:source + cells.shape[1],
+                         channel:channel + cells.shape[2]]
+    reached = cells & _inside_cells(table, device.polarity)[None]
+    if np.any(reached):
+        gate, source, channel = np.argwhere(reached)[0]
+        raise PlaybackError(f"{title}: unswept point in the cell at gate {table.axes[0][gate]:.4f} V, "
+                            f"source {table.axes[1][source]:.4f} V, V_ch {table.axes[2][channel]:.4f} V, "
+                            "which holds points inside the table range")
+
+    # An unswept point now lies only in cells with a channel end outside the
+    # table range, where range_exit fails the run anyway. Holding the last
+    # swept value along V_ch keeps a Newton iterate that strays there on a
+    # smooth surface.
+    filled = values.copy()
+    for index in range(1, filled.shape[2]):
+        gap = np.isnan(filled[:, :, index])
+        filled[:, :, index][gap] = filled[:, :, index - 1][gap]
+
+    # zero a line that starts unswept
+    filled[np.isnan(filled)] = 0.0
+    return filled
+
+
+def _write_device(device, number, folder, name, title, tables, lines):
+    """Write a cube device's tables and .model cards, and name the model of each entry and the input order."""
+    if device.polarity not in ("n", "p"):
+        raise PlaybackError(f"{title}: polarity {device.polarity!r} is neither n nor p")
+    for table in (device.current, device.cap):
+        if table.ndim != 3:
+            raise PlaybackError(f"{title}: a cube table needs three axes, not {table.ndim}")
+    if device.current.shape_extra != (2,) or device.cap.shape_extra != (3, 3):
+        raise PlaybackError(f"{title}: values of {device.current.shape_extra} currents and "
+                            f"{device.cap.shape_extra} charges a point, not (2,) and (3, 3)")
+    models = {}
+
+    # currents into the drain and the source
+    current = _filled(device, device.current, f"{title} current")
+    for entry, terminal in enumerate(TERMINALS[1:]):
+        key = f"current_{terminal}"
+        path = folder / f"{name}_cube_{number}_{key}.table"
+        kind, order = _write_table(path, device.current.axes, current[..., entry],
+                                   f"{title} current into the {terminal}")
+        models[key] = f"cubetable_{number}_{key}"
+        lines.append(_model_card(models[key], kind, path, CURRENT_GAIN))
+        tables[path] = _digest(path)
+
+    # charge entries over (gate, drain, source)
+    cap = _filled(device, device.cap, f"{title} charge")
+    for row, row_terminal in enumerate(TERMINALS):
+        for column, column_terminal in enumerate(TERMINALS):
+            values = cap[..., row, column]
+            if not np.any(values):
+                continue
+            key = f"cap_{row_terminal}_{column_terminal}"
+            path = folder / f"{name}_cube_{number}_{key}.table"
+            kind, _ = _write_table(path, device.cap.axes, values,
+                                   f"{title} dQ({row_terminal})/dV({column_terminal})")
+            models[key] = f"cubetable_{number}_{key}"
+            lines.append(_model_card(models[key], kind, path, CAP_GAIN))
+            tables[path] = _digest(path)
+    return models, order
+
+
+def _cube_lines(model, branch, use, tag, written, spice, number, charges, slopes):
+    """The lines of one cube device use, and its charge terms added to charges.
+
+    The end that is the source by its voltage takes the source's values, and
+    on a tie the first end is the source, as in CubeDevice.lookup.
+    """
+    device = branch.devices[use.device]
+    models, order = written
+    terminals = [use.gate] + list(use.ends)
+    if len(terminals) != 3:
+        raise PlaybackError(f"{model.key} {branch.name}: cube {use.device} has {len(use.ends)} ends, not 2")
+    for position, item in enumerate(terminals):
+        if isinstance(item, str) and item not in (number if position == 0 else charges):
+            kind = "the input pin nor a state" if position == 0 else "a state"
+            raise PlaybackError(f"{model.key} {branch.name}: cube {use.device} "
+                                f"{'gate' if position == 0 else 'end'} {item} is neither {kind} nor fixed volts")
+    volts = [f"v({spice[item]})" if isinstance(item, str) else f"({float(item)!r})" for item in terminals]
+    first, second = volts[1:]
+    first_is_source = f"{first} <= {second}" if device.polarity == "n" else f"{first} >= {second}"
+    lines = [f"* cube {use.device} x{use.count}, gate {use.gate}, ends {use.ends[0]} {use.ends[1]}"]
+
+    # table coordinates: gate, source end and V_ch
+    if isinstance(use.gate, str):
+        gate = spice[use.gate]
+    else:
+        gate = f"cube_{tag}_gate"
+        lines.append(f"vcube_{tag}_gate {gate} 0 dc {float(use.gate)!r}")
+    pick = "min" if device.polarity == "n" else "max"
+    lines += [f"bcube_{tag}_source cube_{tag}_source 0 v={pick}({first}, {second})",
+              f"bcube_{tag}_channel cube_{tag}_channel 0 v=abs({first} - {second})"]
+    inputs = [gate, f"cube_{tag}_source", f"cube_{tag}_channel"]
+    wired = " ".join(inputs[axis] for axis in order)
+
+    # currents into the ends that are states
+    for key in ("current_drain", "current_source"):
+        lines.append(f"acube_{tag}_{key} {wired} %v(cube_{tag}_{key}) {models[key]}")
+    scale = use.count / CURRENT_GAIN
+    for end, item in enumerate(use.ends):
+        if not isinstance(item, str):
+            continue
+        when_source, otherwise = ("source", "drain") if end == 0 else ("drain", "source")
+        lines.append(f"bcube_{tag}_into_{end} 0 {spice[item]} i={scale!r}*(({first_is_source}) ? "
+                     f"v(cube_{tag}_current_{when_source}) : v(cube_{tag}_current_{otherwise}))")
+
+    # charge terms of the state rows, each entry picked by orientation
+    layouts = [(0, 2, 1), (0, 1, 2)]
+    needed = set()
+    for row, row_item in enumerate(terminals):
+        if not isinstance(row_item, str) or row_item not in charges:
+            continue
+        for column, column_item in enumerate(terminals):
+            if not isinstance(column_item, str):
+                continue
+            picks = []
+            for layout in layouts:
+                key = f"cap_{TERMINALS[layout[row]]}_{TERMINALS[layout[column]]}"
+                if key in models:
+                    needed.add(key)
+                    picks.append(f"v(cube_{tag}_{key})")
+                else:
+                    picks.append("0")
+            if picks == ["0", "0"]:
+                continue
+            entry = picks[0] if picks[0] == picks[1] else f"(({first_is_source}) ? {picks[0]} : {picks[1]})"
+            factor = "" if use.count == 1 else f"{use.count}*"
+            charges[row_item].append(f"{factor}{entry}*i(vslope_{number[column_item]})")
+            slopes.add(column_item)
+    for key in sorted(needed):
+        lines.append(f"acube_{tag}_{key} {wired} %v(cube_{tag}_{key}) {models[key]}")
+    return lines
 
 
 def write_playback(model, folder):
@@ -157,7 +324,9 @@ def write_playback(model, folder):
     Each branch current is a table code model injecting into its channel node.
     Each charge entry dQ_i/dV_j of a state row is a table read out as a node
     voltage, and one behavioural source for each state draws the sum of those
-    entries times the slopes of their nodes j.
+    entries times the slopes of their nodes j. A cube device is read device by
+    device from its own tables over its gate, its source end and V_ch, which
+    behavioural sources work out from its terminals.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -179,6 +348,8 @@ def write_playback(model, folder):
     tables = {}
     slopes = set()
     charges = {node: [] for node in states}
+    devices = {}
+    uses = 0
 
     for branch_number, branch in enumerate(model.branches):
         for node in branch.nodes:
@@ -187,6 +358,23 @@ def write_playback(model, folder):
                                     "nor a state")
         inputs = [spice[node] for node in branch.nodes]
         lines.append(f"* {branch.name}, {branch.polarity} on {' '.join(branch.nodes)}")
+
+        # cube devices, each table written once
+        for use in branch.cubes:
+            device = branch.devices.get(use.device)
+            if device is None:
+                raise PlaybackError(f"{model.key} {branch.name}: no cube table {use.device}")
+            if device.name not in devices:
+                title = f"{model.cell} {model.key} cube {device.name}"
+                devices[device.name] = (device, _write_device(device, len(devices), folder, name, title,
+                                                              tables, lines))
+            elif devices[device.name][0] is not device:
+                raise PlaybackError(f"{model.key}: two cube tables named {device.name}")
+            lines += _cube_lines(model, branch, use, uses, devices[device.name][1], spice, number,
+                                 charges, slopes)
+            uses += 1
+        if branch.current is None:
+            continue
 
         # channel currents into their nodes
         for slot, node in enumerate(branch.channel):

@@ -110,6 +110,24 @@ COLUMNS = AXIS_STRIDE + MAX_AXES
 FRACTION = 0
 SLOPE = 1
 
+# Columns of a packed cube device: the slots of its gate and its two channel
+# ends (a state, PIN_SLOT for the input pin, FIXED_SLOT for held or rail
+# volts), its polarity's sign, and its current and charge tables
+CUBE_SLOT = 0
+CUBE_SIGN = 3
+CUBE_TABLE = 4
+CUBE_COLUMNS = 6
+PIN_SLOT = -1
+FIXED_SLOT = -2
+
+# Columns of a packed cube table: three axes, then where its values start and how many a point
+TABLE_START = 0
+TABLE_LENGTH = 3
+TABLE_STRIDE = 6
+TABLE_VALUES = 9
+TABLE_WIDTH = 10
+TABLE_COLUMNS = 11
+
 # Flat form of a model's branches, as the compiled core reads it
 Packed = namedtuple("Packed", [
     "branches",       # one row a branch, in the columns above; an axis slot is -1 for the input pin
@@ -118,6 +136,11 @@ Packed = namedtuple("Packed", [
     "values",         # every merged table, flattened in C order
     "size",           # solver states
     "output_slot",    # state index of the output pin
+    "cubes",          # one row a cube device use, in the cube columns above
+    "cube_volts",     # fixed volts of its gate and ends where the slot says so, then its device count
+    "cube_tables",    # one row a cube table, in the table columns above
+    "cube_axes",      # every cube table axis, one after another
+    "cube_values",    # every cube table, flattened in C order
 ])
 
 Settings = namedtuple("Settings", [
@@ -128,26 +151,81 @@ Settings = namedtuple("Settings", [
 
 @dataclass
 class _Packing:
-    """A model's packed branches, its state names, and its settled states by input volts."""
+    """A model's packed tables, its state names, what each packed row stands for, and its settled states."""
 
     nodes: list
     packed: Packed
+    merged: list = field(default_factory=list)
+    cubes: list = field(default_factory=list)
     settled: dict = field(default_factory=dict)
 
 
+def _slot(item, model, nodes):
+    """A cube terminal's slot: a state, the input pin, or fixed volts."""
+    if not isinstance(item, str):
+        return FIXED_SLOT
+    if item == model.related_pin:
+        return PIN_SLOT
+    if item in nodes:
+        return nodes.index(item)
+    raise ValueError(f"{model.key}: cube terminal {item} is neither the pin, a state nor fixed volts")
+
+
+def _pack_cubes(model, nodes):
+    """Every cube device use as rows, each distinct table packed once."""
+    uses = [(branch, use) for branch in model.branches for use in branch.cubes]
+    rows = np.zeros((len(uses), CUBE_COLUMNS), dtype=np.int64)
+    volts = np.zeros((len(uses), 4))
+    tables, table_rows, axes, values = {}, [], [], []
+    axis_total, value_total = 0, 0
+    for row, (branch, use) in enumerate(uses):
+        device = branch.devices[use.device]
+        for number, item in enumerate([use.gate] + list(use.ends)):
+            rows[row, CUBE_SLOT + number] = _slot(item, model, nodes)
+            volts[row, number] = 0.0 if isinstance(item, str) else float(item)
+        volts[row, 3] = use.count
+        rows[row, CUBE_SIGN] = 1 if device.polarity == "n" else -1
+        for which, table in enumerate((device.current, device.cap)):
+            if id(table) not in tables:
+                if table.ndim != 3:
+                    raise ValueError(f"{device.name}: a cube table needs three axes, not {table.ndim}")
+                entry = np.zeros(TABLE_COLUMNS, dtype=np.int64)
+                sizes = [len(axis) for axis in table.axes]
+                for number, axis in enumerate(table.axes):
+                    entry[TABLE_START + number] = axis_total
+                    entry[TABLE_LENGTH + number] = len(axis)
+                    entry[TABLE_STRIDE + number] = int(np.prod(sizes[number + 1:]))
+                    axes.append(axis)
+                    axis_total += len(axis)
+                entry[TABLE_VALUES] = value_total
+                entry[TABLE_WIDTH] = int(np.prod(table.values.shape[3:]))
+                values.append(table.values.reshape(-1))
+                value_total += table.values.size
+                tables[id(table)] = len(table_rows)
+                table_rows.append(entry)
+            rows[row, CUBE_TABLE + which] = tables[id(table)]
+    table_array = np.array(table_rows, dtype=np.int64).reshape(-1, TABLE_COLUMNS)
+    flat_axes = np.concatenate(axes) if axes else np.zeros(0)
+    flat_values = np.concatenate(values) if values else np.zeros(0)
+    return (rows, volts, table_array, np.ascontiguousarray(flat_axes, dtype=np.float64),
+            np.ascontiguousarray(flat_values, dtype=np.float64), [f"{branch.name} {use.device}"
+                                                                  for branch, use in uses])
+
+
 def _pack(model):
-    """The model's branches as flat arrays, kept on the model after the first call."""
+    """The model's tables as flat arrays, kept on the model after the first call."""
     cached = getattr(model, "_packing", None)
     if cached is not None:
         return cached
     nodes = model.nodes
     if model.pin not in nodes:
         raise ValueError(f"{model.key}: no branch drives the output pin {model.pin}")
-    branches = np.zeros((len(model.branches), COLUMNS), dtype=np.int64)
+    merged = [branch for branch in model.branches if branch.current is not None]
+    branches = np.zeros((len(merged), COLUMNS), dtype=np.int64)
     channel_slots, axes, values = [], [], []
     axis_total, value_total = 0, 0
 
-    for row, branch in zip(branches, model.branches):
+    for row, branch in zip(branches, merged):
         table = branch.merged()
         if not 1 <= table.ndim <= MAX_AXES or table.ndim != len(branch.nodes):
             raise ValueError(f"{branch.name}: {table.ndim} table axes for {len(branch.nodes)} nodes")
@@ -180,15 +258,16 @@ def _pack(model):
         values.append(table.values.reshape(-1))
         value_total += table.values.size
 
+    cubes, cube_volts, cube_tables, cube_axes, cube_values, cube_names = _pack_cubes(model, nodes)
     packed = Packed(branches, np.array(channel_slots, dtype=np.int64),
-                    np.ascontiguousarray(np.concatenate(axes), dtype=np.float64),
-                    np.ascontiguousarray(np.concatenate(values), dtype=np.float64),
-                    len(nodes), nodes.index(model.pin))
+                    np.ascontiguousarray(np.concatenate(axes) if axes else np.zeros(0), dtype=np.float64),
+                    np.ascontiguousarray(np.concatenate(values) if values else np.zeros(0), dtype=np.float64),
+                    len(nodes), nodes.index(model.pin), cubes, cube_volts, cube_tables, cube_axes, cube_values)
 
-    # drop the merged copies, about 100 MB a three-axis arc in every worker
-    for branch in model.branches:
+    # drop the merged copies, which every worker would otherwise keep
+    for branch in merged:
         branch._merged = None
-    model._packing = _Packing(nodes, packed)
+    model._packing = _Packing(nodes, packed, [branch.name for branch in merged], cube_names)
     return model._packing
 
 
@@ -211,7 +290,7 @@ def _cell(axes, start, length, value, guess):
 
 @njit(cache=True)
 def _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position, reading,
-              fault):
+              cube_last, cube_reading, fault):
     """Net current F, charge matrix M, input coupling B and dF/dV at one state.
 
     Each branch's merged table is read by multilinear interpolation: values
@@ -220,6 +299,10 @@ def _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_c
     tried first, since Newton iterates rarely leave it.  The lookup is written
     out here rather than called: numba counts references to every array a call
     passes, which made a called lookup markedly slower.
+
+    Each cube device is then read from its own tables over the gate, the
+    source end and V_ch, its ends taken either way round by their voltages,
+    the current table with its gradient and the charge table without.
     """
     branches = packed.branches
     channel_slots = packed.channel_slots
@@ -308,6 +391,116 @@ def _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_c
                     coupling[row_slot] += cap
                 else:
                     matrix[row_slot, column_slot] += cap
+
+    cubes = packed.cubes
+    cube_tables = packed.cube_tables
+    cube_axes = packed.cube_axes
+    cube_values = packed.cube_values
+    for element in range(len(cubes)):
+        sign = float(cubes[element, CUBE_SIGN])
+        count = packed.cube_volts[element, 3]
+
+        # volts at the gate and both ends, then which end is the source
+        for terminal in range(3):
+            slot = cubes[element, CUBE_SLOT + terminal]
+            if slot >= 0:
+                position[FRACTION, terminal] = voltages[slot]
+            elif slot == PIN_SLOT:
+                position[FRACTION, terminal] = pin
+            else:
+                position[FRACTION, terminal] = packed.cube_volts[element, terminal]
+        gate_volts = position[FRACTION, 0]
+        first_volts = position[FRACTION, 1]
+        second_volts = position[FRACTION, 2]
+        source = 1 if sign * (first_volts - second_volts) <= 0.0 else 2
+        drain = 3 - source
+        coordinates = (gate_volts, first_volts if source == 1 else second_volts, abs(first_volts - second_volts))
+
+        # the current table with its gradient, then the charge table
+        for which in range(2):
+            table_row = cubes[element, CUBE_TABLE + which]
+            width = cube_tables[table_row, TABLE_WIDTH]
+            origin = cube_tables[table_row, TABLE_VALUES]
+            for axis in range(3):
+                value = coordinates[axis]
+                start = cube_tables[table_row, TABLE_START + axis]
+                length = cube_tables[table_row, TABLE_LENGTH + axis]
+                if not (cube_axes[start] - 1e-12 <= value <= cube_axes[start + length - 1] + 1e-12):
+                    fault[0] = TABLE_EDGE
+                    fault[1] = len(branches) + element
+                    fault[2] = axis
+                    fault[3] = value
+                    return False
+                index = _cell(cube_axes, start, length, value, cube_last[element, which, axis])
+                cube_last[element, which, axis] = index
+                lower = cube_axes[start + index]
+                span = cube_axes[start + index + 1] - lower
+                position[FRACTION, axis] = (value - lower) / span
+                position[SLOPE, axis] = 1.0 / span
+                origin += index * cube_tables[table_row, TABLE_STRIDE + axis] * width
+            base = 4 * which
+            for row in range(4):
+                for entry in range(width):
+                    cube_reading[base + row, entry] = 0.0
+            for corner in range(8):
+                offset = origin
+                weight = 1.0
+                for axis in range(3):
+                    if (corner >> axis) & 1:
+                        offset += cube_tables[table_row, TABLE_STRIDE + axis] * width
+                        weight *= position[FRACTION, axis]
+                    else:
+                        weight *= 1.0 - position[FRACTION, axis]
+                row = np.uint64(offset)
+                for entry in range(width):
+                    cube_reading[base, entry] += weight * cube_values[row + np.uint64(entry)]
+                if which == 1:
+                    continue
+                for axis in range(3):
+                    slope = position[SLOPE, axis] if (corner >> axis) & 1 else -position[SLOPE, axis]
+                    for other in range(3):
+                        if other != axis:
+                            fraction = position[FRACTION, other]
+                            slope *= fraction if (corner >> other) & 1 else 1.0 - fraction
+                    for entry in range(width):
+                        cube_reading[1 + axis, entry] += slope * cube_values[row + np.uint64(entry)]
+
+            # a corner the sweeps never reached holds NaN
+            if not np.isfinite(cube_reading[base, 0]):
+                fault[0] = TABLE_EDGE
+                fault[1] = len(branches) + element
+                fault[2] = 2
+                fault[3] = coordinates[2]
+                return False
+
+        # currents into the drain and the source, with their gradients along the terminals
+        gate_slot = cubes[element, CUBE_SLOT]
+        drain_slot = cubes[element, CUBE_SLOT + drain]
+        source_slot = cubes[element, CUBE_SLOT + source]
+        for entry in range(2):
+            slot = drain_slot if entry == 0 else source_slot
+            if slot < 0:
+                continue
+            current[slot] += count * cube_reading[0, entry]
+            if gate_slot >= 0:
+                jacobian[slot, gate_slot] += count * cube_reading[1, entry]
+            if source_slot >= 0:
+                jacobian[slot, source_slot] += count * (cube_reading[2, entry] - sign * cube_reading[3, entry])
+            if drain_slot >= 0:
+                jacobian[slot, drain_slot] += count * sign * cube_reading[3, entry]
+
+        # charges over (gate, drain, source), the input pin's column apart
+        for row in range(3):
+            row_slot = cubes[element, CUBE_SLOT + (0 if row == 0 else (drain if row == 1 else source))]
+            if row_slot < 0:
+                continue
+            for column in range(3):
+                column_slot = cubes[element, CUBE_SLOT + (0 if column == 0 else (drain if column == 1 else source))]
+                cap = count * cube_reading[4, 3 * row + column]
+                if column_slot >= 0:
+                    matrix[row_slot, column_slot] += cap
+                elif column_slot == PIN_SLOT:
+                    coupling[row_slot] += cap
     return True
 
 
@@ -350,12 +543,17 @@ def _copy(target, source):
 
 @njit(cache=True)
 def _work(packed):
-    """The lookup's work arrays: last cells, fractions and inverse widths, values and gradients."""
+    """The lookup's work arrays: last cells, fractions and inverse widths, values and gradients.
+
+    A cube's reading takes rows 0 to 3 for its current and gradients, row 4 for its charges.
+    """
     width = 0
     for branch in range(len(packed.branches)):
         width = max(width, packed.branches[branch, VALUE_WIDTH])
     last_cells = np.zeros((len(packed.branches), MAX_AXES), dtype=np.int64)
-    return last_cells, np.empty((2, MAX_AXES)), np.empty((1 + MAX_AXES, width))
+    cube_last = np.zeros((len(packed.cubes), 2, 3), dtype=np.int64)
+    return (last_cells, np.empty((2, MAX_AXES)), np.empty((1 + MAX_AXES, max(width, 1))), cube_last,
+            np.empty((8, 9)))
 
 
 @njit(cache=True)
@@ -375,7 +573,7 @@ def _dc_state(packed, pin, settings):
     """
     size = packed.size
     fault = np.zeros(4)
-    last_cells, position, reading = _work(packed)
+    last_cells, position, reading, cube_last, cube_reading = _work(packed)
     voltages = np.full(size, 0.5 * settings.vdd)
     current, matrix, coupling, jacobian, system, right, delta = _newton_arrays(size)
     old = np.empty(size)
@@ -386,7 +584,7 @@ def _dc_state(packed, pin, settings):
         _copy(old, voltages)
         for _ in range(DC_NEWTON_LIMIT):
             if not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position,
-                             reading, fault):
+                             reading, cube_last, cube_reading, fault):
                 return voltages, fault
 
             # solve M (V - V_old) - h F = 0 for the update
@@ -479,7 +677,7 @@ def _transient(packed, times, volts, load, conductance, far_load, stop_time, set
     output = packed.output_slot
     far_node = tabled if size > tabled else -1
     fault = np.zeros(4)
-    last_cells, position, reading = _work(packed)
+    last_cells, position, reading, cube_last, cube_reading = _work(packed)
     moment = times[0]
     pin = _input_at(times, volts, moment)
     voltages = start_state.copy()
@@ -507,7 +705,7 @@ def _transient(packed, times, volts, load, conductance, far_load, stop_time, set
     coupling_next = np.empty(size)
     new = np.empty(size)
     if not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position,
-                     reading, fault):
+                     reading, cube_last, cube_reading, fault):
         return kept_times[:1], kept_states[:1], kept_pins[:1], 0, 0, 0, 0.0, 0.0, fault
     if far_node >= 0:
         _add_resistor(voltages, current, jacobian, output, far_node, conductance)
@@ -543,7 +741,7 @@ def _transient(packed, times, volts, load, conductance, far_load, stop_time, set
                 _copy(new, voltages)
                 break
             if not _assemble(packed, new, pin_next, current_next, matrix_next, coupling_next, jacobian,
-                             last_cells, position, reading, fault):
+                             last_cells, position, reading, cube_last, cube_reading, fault):
                 return (kept_times[:kept], kept_states[:kept], kept_pins[:kept], steps, failure,
                         exit_node, exit_time, exit_volts, fault)
             if far_node >= 0:
@@ -685,8 +883,15 @@ def _raise_fault(model, fault):
     """The exception the solve would have raised outside the compiled core."""
     code = int(fault[0])
     if code == TABLE_EDGE:
-        table = model.branches[int(fault[1])].merged()
-        axis = table.axes[int(fault[2])]
+        packing = _pack(model)
+        element = int(fault[1])
+        if element < len(packing.merged):
+            branch = next(item for item in model.branches if item.name == packing.merged[element])
+            axis = branch.current.axes[int(fault[2])]
+        else:
+            name = packing.cubes[element - len(packing.merged)].split()[-1]
+            device = next(item.devices[name] for item in model.branches if name in item.devices)
+            axis = device.current.axes[int(fault[2])]
         raise RangeExit(int(fault[2]), float(fault[3]), axis[0], axis[-1])
     if code == NO_SETTLED_STATE:
         raise ValueError(f"{model.key}: no settled state within {DC_STEP_LIMIT} steps")

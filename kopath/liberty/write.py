@@ -140,7 +140,7 @@ def pin_charge(header, model, input_edge, slew, load):
                    for name in branch.nodes]
         points = np.stack(columns, axis=-1)
         middle = 0.5 * (points[1:] + points[:-1])
-        caps = branch.cap(middle)
+        caps = branch.charges(middle)
         steps = np.diff(points, axis=0)
         charge += float(np.sum(caps[:, row, :] * steps))
     return abs(charge) / header.nom_voltage

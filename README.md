@@ -19,16 +19,20 @@ Each cell is one SPICE file, `cells/NAME.spice`, with the kit's cell name and po
 
 The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model.
 
-A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one DC session and one charge session, run side by side. In both, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube over gate, drain and source; every other device gets a slice with its source on its rail.
+A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one DC session and one charge session, run side by side. In both, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube; every other device gets a slice with one end on its rail.
 
-| table | axes | step |
-|---|---|---|
-| current into drain and source (DC) | gate, drain, and source for a cube | gate 25 mV from 0.2 V to 1.6 V and 50 mV elsewhere; drain and source 25 mV |
-| charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | the same | gate 100 mV; a slice's drain 100 mV; a cube's drain and source 50 mV, forward mode only; all counted from 0 V so that both rails are grid lines |
+A cube is tabled over the gate, the source end and the channel voltage V_ch = |V_d - V_s|. The source end is the lower channel end of an NMOS and the upper one of a PMOS, so the gate-to-source voltage runs along a grid axis. The kit's devices are equal in drain and source, so the half with the channel reversed is the mirror image, and a lookup takes the ends either way round by their voltages. Characterisation stops with the device's name and netlist line if a device has unequal `ad` and `as`, `pd` and `ps`, or `nrd` and `nrs`. BSIM4 splits the channel charge between drain and source by its own partition, so the charge matrix jumps where V_ch passes zero and is smooth on either side. With V_ch as an axis, that jump lies on the grid line V_ch = 0, which holds the forward-side values swept 1 mV apart, and no grid cell straddles it.
 
-The devices are symmetric in drain and source, so a cube is swept with the drain at or above the source only, and the other half is its mirror image. One `.dc` steps an index along a path through that half plane, with the drain and source buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A slice serves a device drawn either way round for the same reason. In the charge session a cube is swept in forward mode only (drain at or above the source for an NMOS, at or below it for a PMOS) and the other half is filled by exchanging drain and source, and a point where drain and source would meet is set 1 mV apart in forward mode, because at V_ds = 0 BSIM4 splits the channel charge by its forward or reverse partition as the operating point's last digits fall. Branch and arc tables are slices and sums of the device tables, and a held gate between two gate values is interpolated. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches. Every axis spans -0.8 V to 2.6 V, because nodes overshoot the rails on fast edges. In the transistor runs of the design review's section on the o21ai_2 change, o21ai_2's output reached 2.414 V on a 10 ps A2 edge into 0.5 fF, and every node of the six kit cells stayed inside the range on full-swing input ramps of 5 ps and slower, so a faster edge can leave it.
+| table | gate | source end (cube) or far end (slice) | V_ch (cube) |
+|---|---|---|---|
+| current into drain and source (DC) | 25 mV from 0.2 V to 1.6 V, 50 mV elsewhere (97 values) | 25 mV | 0, then 25 mV to 0.6 V, 50 mV to 1.4 V, 100 mV beyond |
+| charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | 100 mV | 100 mV | 0 and 1 mV, then 50 mV to 0.3 V, 100 mV to 1 V, 200 mV beyond |
 
-The characterisation log gives, for each cell, its distinct devices and which of them are cubes, and for each session the device-points swept, the cost a device-point and the wall time. `build/csm/costs.json` keeps the same figures.
+Every axis is counted from 0 V, so both rails are grid lines, and the gate and source axes span -0.8 V to 2.6 V, because nodes overshoot the rails on fast edges. In the transistor runs of the design review's section on the o21ai_2 change, o21ai_2's output reached 2.414 V on a 10 ps A2 edge into 0.5 fF, and every node of the six kit cells stayed inside the range on full-swing input ramps of 5 ps and slower, so a faster edge can leave it. A cube sweeps every corner of a grid cell that holds a point with both ends inside the range, and no other point, so the tables hold NaN only where no lookup inside the range reads. A 50 mV source end was tried and rejected, because nand3_1 and o21ai_2 then missed the ramp bound (see the design review).
+
+Every `.dc` point and every `ac` solves every instance in the circuit, so no fan may sit idle while another is swept. All fans of a cell ride one shared path of channel points: each point is a source end and a V_ch, an NMOS's buses sit at the source end and V_ch above it, and a PMOS's are mirrored about half the supply, which maps the range onto itself. The path holds every cube point and every slice point of the cell, so a slice fan sweeps the cube points too. One `.dc` steps an index along the path, with the buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. The charge session steps through the same points in a `.control` loop and excites the gates, then the drains, then the sources of every fan at once. A branch's slice devices are summed into one table over its nodes, and a held gate between two gate values is interpolated. Its cube devices stay in their own tables, which the solver and the playback read device by device. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches.
+
+A session's tables are kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads them instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
 The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one nand3_1 A->Y ramp against ngspice's transient of the transistor cell and writes `reports/performance.md`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
@@ -81,7 +85,7 @@ A check that finds a point past its bound prints the point and exits 1, unless `
 
 ### Deliberate faults
 
-Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up branch takes the A1 pull-down branch's current, mirrored about half the supply so that it still pulls its node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail.
+Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows.
 
 ## Commands
 
@@ -97,6 +101,8 @@ Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` 
 | `python -m kopath.pending signoff/pending` | prints the pending list and fails if a row names an accuracy gate |
 
 Each ngspice session runs single-threaded in its own folder under `build/runs/`, and the pool has as many workers as the machine has cores. Limits are counts (grid points, solver steps, Newton iterations, refinement rounds), never wall time.
+
+A command that meets an expected error (an unknown cell, a missing or garbled input with its file and line, a failed ngspice run with its log's path) prints one line on stderr, `kopath COMMAND: MESSAGE`, writes nothing for the failed part and exits 1. A traceback means an error the code did not expect. Progress lines are flushed as they are printed, so a CI log shows them as the step runs. `--cells DIR` reads `cells.toml` and the netlists from another folder.
 
 ## The pending list
 
