@@ -457,3 +457,134 @@ own runs while the cell was built.
        The jump is still mixed within one 50 mV cell of the diagonal
      - ``kopath check ramps`` on o21ai_2;
        ``tests/test_characterize.py::test_cube_charge_mirror_swaps_drain_and_source``
+
+Review of the channel-coordinate change
+---------------------------------------
+
+The 50 mV charge grid that o21ai_2 needed made every cube expensive again: on
+a clean clone of 30d11a3 pinned to two cores, CI took 51 min 42 s, of which
+characterisation took 679 s and sign-off's faults check 1,196 s. The cause lay
+in the coordinates, not the step. BSIM4 splits the channel charge between drain
+and source by its own partition, so the charge matrix jumps where drain and
+source cross (pfet_01v8_hvt, W 1, L 0.15, gate 0 V, source 1.5 V: dQ_d/dV_d
+0.984 fF at V_ds = 0 on the forward side, 0.570 fF 10 mV into the reverse
+side), and on a grid over both channel ends every cell along the diagonal
+straddles it. The plan was changed to cube tables over the gate, the source end
+and V_ch, graded grids, and sweeps cached by deck hash. One reviewer, given
+only the requirements and the plan, reviewed the change with single-threaded
+ngspice runs on the project's decks and a one-node solver model, and reported
+the first five rows. The reviewer's cases that held (the mirror image, Newton
+and XSPICE across a step in C, interpolation between the 1 mV and 50 mV lines
+of V_ch, and the cache keys of the four faults) needed no change. The last
+rows come from the project's own runs while the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Idle fans and an undercounted gate axis break the characterisation
+       budget. Every instance is solved at every point, so a fan left idle
+       while another is swept costs as much as a swept one: on o21ai_2's
+       decks with six idle fans added, as dfrtp_1 would have, a DC
+       device-point cost 0.634 ms against 0.061 ms and an AC device-point
+       5.06 ms against 0.88 ms. The gate rule over -0.8 V to 2.6 V gives 97
+       values, not 85
+     - high
+     - Every fan of a cell rides one shared path of channel points, a PMOS
+       mirrored about half the supply. The path holds every cube point and
+       every slice point, so a slice fan sweeps the cube points too and is
+       never idle. One ``.dc`` steps an index along the path; the charge
+       session steps through it in a ``.control`` loop and excites every fan
+       at once. The gate axis has 97 values. CI_COSTS
+     - The characterisation log in CI;
+       ``tests/test_characterize.py::test_path_holds_every_swept_cube_point_and_slice_point``,
+       ``::test_charge_deck_excites_every_fan_three_times_a_point``
+   * - Trimming the cube grid to the range drops corners that lookups inside
+       the range need: the charge point at source end 2.31 V, V_ch 0.26 V lies
+       in a cell whose corner (2.4 V, 0.30 V) has its far end at 2.70 V, so the
+       solver would read an unswept value without a range failure, and XSPICE
+       ``table3D`` needs a full rectangle
+     - medium
+     - Every corner of a grid cell that holds a point with both ends inside
+       the range is swept. Unswept points hold NaN. The solver, its Python
+       lookup and the playback writer fail on a NaN that a lookup reads, and
+       the playback fills the rest, which no point inside the range reads
+     - ``tests/test_characterize.py::test_every_in_range_point_lies_in_a_cell_whose_corners_were_swept``,
+       ``::test_a_cell_just_inside_the_range_is_swept_and_one_just_past_is_not``;
+       ``tests/test_solve.py::test_compiled_core_stops_on_an_unswept_cube_corner``
+   * - A fault's copy may not hold the cached sweeps: past 3 GB, sign-off
+       copies a built file over 1 MB only if the fault names it under
+       ``needs``, and ``build/`` held 1.5 GB with three cells (975 MB of it
+       playback runs)
+     - medium
+     - The o21ai_2 fault names ``build/tables/sky130_fd_sc_hd__o21ai_2/*``
+       under ``needs``. The sweep's text output, every raw file of the checks
+       and every playback table are deleted once read. CI_BUILD
+     - The faults check's time in the CI log
+   * - A PMOS cube anchored on its lower channel end puts its gate-to-source
+       voltage across the grid's diagonal: its current came out 18% to 69%
+       high at a 0.35 V drain with the gate between 0.9 V and 1.2 V, and
+       inv_2's pull-up built that way moved a delay by 1.18 ps
+     - medium
+     - A cube is anchored on its source end, the lower end of an NMOS and the
+       upper end of a PMOS. At a point off every grid line (gate 0.537 V,
+       source 1.613 V, drain 0.871 V) the PMOS table gives 8.770 uA against
+       8.717 uA from a direct ``.op``, and dQ_d/dV_d 0.2485 fF against
+       0.2484 fF from a direct ``.ac``
+     - ``tests/test_against_ngspice.py::test_cube_lookup_off_every_grid_line_matches_the_device_alone``
+   * - The mirror image assumes equal drain and source geometry: with ad
+       0.1755 and as 0.091 the diagonal of the charge matrix would be 0.13 fF
+       off and nothing would say so
+     - medium
+     - Characterisation stops with the device's name and netlist line if a
+       device has unequal ``ad`` and ``as``, ``pd`` and ``ps``, or ``nrd`` and
+       ``nrs``. Slices are checked too, because a slice's far end sits on
+       either bus of the shared path
+     - ``tests/test_characterize.py::test_a_device_with_unequal_drain_and_source_geometry_is_refused``
+   * - (found in the project's own runs) The architecture allows a 50 mV
+       source end where the checks allow it. With the DC source end at 50 mV
+       and every other grid as committed, ``kopath check ramps`` failed
+       nand3_1 on 8 of 1,014 points (worst delay error 2.613 ps, B->Y fall
+       at 1.5 ns, against a 2.262 ps limit) and o21ai_2 on 21 of 1,690
+       points (worst 2.816 ps), in a run on this change's working tree
+     - medium
+     - The source end stays at 25 mV. It halves only the DC sessions, which
+       took about 20 s of sweeps a cube cell
+     - ``kopath check ramps``
+   * - (found in the project's own runs) The new tables move o21ai_2's
+       Liberty values by up to 0.72 ps against the library committed at
+       30d11a3 (A1 cell_fall at 1.29 ns into 0.5 fF), and 14 of its tables
+       by more than 0.2 ps. The ramp check of the same models put 337 of
+       o21ai_2's 1,690 ramp points more than 0.2 ps from where the old
+       models put them, 316 of them closer to ngspice, and its mean delay
+       error fell from 0.164 ps to 0.082 ps. The largest moves are A1->Y
+       falling at slow slews, where the old models were 0.9 ps fast. No
+       inv_2 or nand3_1 value moved by more than 0.13 ps
+     - low
+     - None needed: the old grid interpolated across the charge jump, which
+       the new coordinates put on a grid line
+     - signoff ``arcs`` and ``rebuilt``; ``kopath check ramps``
+
+Worst errors before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A grid is kept only where the checks pass on it and no cell's worst ramp or
+stage error grows by more than 0.1 ps against the tables before it. The
+figures before come from the clean-clone CI run of 220518d (the 50 mV grid over
+both channel ends), those after from the clean-clone CI run of CI_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Cell
+     - Check
+     - Delay before
+     - Delay after
+     - Slew before
+     - Slew after
+CI_TABLE

@@ -211,12 +211,22 @@ def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS):
             model_path = model_file(build, name)
             under = cell_under_test(name)
             cases = stage_cases(under.cell, load_models(model_path), stimuli, loads)
-            log(f"stages: {name}: {len(cases)} cases in one transient")
-            run_dir = build / "runs" / "stages" / name
-            plans.append((name, model_path, cases, pool.submit(run_truth, header, name, cases, run_dir)))
 
-        for name, model_path, cases, future in plans:
-            (agreement, count), *truth = future.result()
+            # one transient a model, so that the sessions share the cores and each circuit stays small
+            groups = {}
+            for case in cases:
+                groups.setdefault(case.model_index, []).append(case)
+            log(f"stages: {name}: {len(cases)} cases in {len(groups)} transients, one a model")
+            futures = [pool.submit(run_truth, header, name, group, build / "runs" / "stages" / f"{name}-{index}")
+                       for index, group in groups.items()]
+            plans.append((name, model_path, [case for group in groups.values() for case in group], futures))
+
+        for name, model_path, cases, futures in plans:
+            agreement, count, truth = 0.0, 0, []
+            for future in futures:
+                (group_agreement, group_count), *group_truth = future.result()
+                agreement, count = max(agreement, group_agreement), count + group_count
+                truth += group_truth
             log(f"stages: {name}: .meas and the crossing code agree within {agreement * 1e15:.3f} fs "
                 f"on {count} figures")
             solved = [pool.submit(solve_case, str(model_path), header, case, times, volts)
