@@ -499,7 +499,12 @@ rows come from the project's own runs while the change was built.
        every slice point, so a slice fan sweeps the cube points too and is
        never idle. One ``.dc`` steps an index along the path; the charge
        session steps through it in a ``.control`` loop and excites every fan
-       at once. The gate axis has 97 values. CI_COSTS
+       at once. The gate axis has 97 values. In the two-core clean-clone CI
+       run of f0edae2, nand3_1's DC session took 1,104,248 device-points in
+       25.7 s (0.023 ms each, one cube and one slice fan on 5,692 path points)
+       and its charge session 134,190 in 75.0 s (0.56 ms); o21ai_2's took
+       1,093,384 in 23.6 s (0.022 ms) and 132,510 in 69.0 s (0.52 ms).
+       Characterisation of the three cells took 122.6 s wall
      - The characterisation log in CI;
        ``tests/test_characterize.py::test_path_holds_every_swept_cube_point_and_slice_point``,
        ``::test_charge_deck_excites_every_fan_three_times_a_point``
@@ -523,7 +528,10 @@ rows come from the project's own runs while the change was built.
      - medium
      - The o21ai_2 fault names ``build/tables/sky130_fd_sc_hd__o21ai_2/*``
        under ``needs``. The sweep's text output, every raw file of the checks
-       and every playback table are deleted once read. CI_BUILD
+       and every playback table are deleted once read. After the two-core
+       clean-clone CI run of f0edae2, ``build/`` held 79 MB (45 MB of sweeps
+       in ``build/tables/``, 22 MB of models), and the faults check took
+       156 s, its o21ai_2 build reading the clean sweeps
      - The faults check's time in the CI log
    * - A PMOS cube anchored on its lower channel end puts its gate-to-source
        voltage across the grid's diagonal: its current came out 18% to 69%
@@ -569,13 +577,24 @@ rows come from the project's own runs while the change was built.
        the new coordinates put on a grid line
      - signoff ``arcs`` and ``rebuilt``; ``kopath check ramps``
 
+The two-core clean-clone CI run of f0edae2 took 16 min 44 s in all, against
+51 min 42 s on 30d11a3: characterisation 124 s, the ramp check 169 s, the stage
+check 90 s, the playback check 241 s, the Liberty 49 s, the unit tests 140 s
+and sign-off the rest, its faults check 156 s.
+
 Worst errors before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A grid is kept only where the checks pass on it and no cell's worst ramp or
 stage error grows by more than 0.1 ps against the tables before it. The
-figures before come from the clean-clone CI run of 220518d (the 50 mV grid over
-both channel ends), those after from the clean-clone CI run of CI_COMMIT.
+figures before come from the two-core clean-clone CI run of 220518d (the 50 mV
+grid over both channel ends), those after from the two-core clean-clone CI run
+of f0edae2. Every figure after is within 0.1 ps of the one before or smaller.
+That run put the unseen-waveform transistor runs in one transient a model,
+where the run before put a cell's cases in one transient. The run of 4401779,
+with the same models and one transient a cell, gave 0.138 ps and 0.297 ps for
+the stage slew errors of nand3_1 and o21ai_2, so the grouping alone moves a
+stage figure by up to 0.05 ps.
 
 .. list-table::
    :header-rows: 1
@@ -587,4 +606,39 @@ both channel ends), those after from the clean-clone CI run of CI_COMMIT.
      - Delay after
      - Slew before
      - Slew after
-CI_TABLE
+   * - inv_2
+     - ramps
+     - 0.286 ps
+     - 0.286 ps
+     - 0.375 ps
+     - 0.375 ps
+   * - inv_2
+     - stages
+     - 0.111 ps
+     - 0.111 ps
+     - 0.105 ps
+     - 0.105 ps
+   * - nand3_1
+     - ramps
+     - 0.712 ps
+     - 0.643 ps
+     - 0.760 ps
+     - 0.853 ps
+   * - nand3_1
+     - stages
+     - 0.205 ps
+     - 0.220 ps
+     - 0.117 ps
+     - 0.146 ps
+   * - o21ai_2
+     - ramps
+     - 1.213 ps
+     - 0.853 ps
+     - 0.745 ps
+     - 0.616 ps
+   * - o21ai_2
+     - stages
+     - 0.481 ps
+     - 0.172 ps
+     - 0.325 ps
+     - 0.349 ps

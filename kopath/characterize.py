@@ -676,15 +676,18 @@ def session_seconds(run_dir):
     return float(stamps[1]) - float(stamps[0])
 
 
-def read_cache(path, devices):
-    """Every device's table from a cache file, which must read back whole, and the seconds its sweep took."""
+def read_cache(path, devices, shape):
+    """Every fan's values along the path from a cache file, which must read back whole, and the sweep's seconds."""
     try:
         with np.load(path) as data:
-            tables = {device.name: np.array(data[device.name]) for device in devices}
+            swept = {device.name: np.array(data[device.name]) for device in devices}
             seconds = float(data[SWEEP_SECONDS])
     except Exception as error:
         raise CharacterizeError(f"{path}: the cached sweep does not read back whole ({error})") from None
-    return tables, seconds
+    for name, values in swept.items():
+        if values.shape != shape:
+            raise CharacterizeError(f"{path}: the cached sweep of {name} has shape {values.shape}, not {shape}")
+    return swept, seconds
 
 
 def write_cache(path, tables, seconds):
@@ -734,30 +737,35 @@ class Session:
         return self.tables / self.plan.cell / f"{self.kind}-{digest}.npz"
 
     def run(self):
-        """Read the tables of an unchanged deck from the cache, or run it and cache them."""
+        """Read the sweep of an unchanged deck from the cache, or run the deck and cache its sweep.
+
+        The cache holds each fan's values along the path as ngspice gave
+        them, so the tables are always made from them by the code of the run.
+        """
         started = time.time()
         deck = self.deck()
         cache = self.cache_path(deck)
+        gates = len(gate_axis()) if self.kind == "dc" else len(charge_gate_axis())
+        shape = (len(self.path()), gates) + ((2,) if self.kind == "dc" else (3, 3))
         if cache.is_file():
-            self.swept, self.seconds = read_cache(cache, self.plan.devices)
+            swept, self.seconds = read_cache(cache, self.plan.devices, shape)
             self.cached = cache
-            self.wall = time.time() - started
-            return self
-        if self.kind == "dc":
-            outputs = [f"dc_{device.name}.txt" for device in self.plan.devices]
         else:
-            outputs = [f"ac_{device.name}_{number}.txt" for device in self.plan.devices for number in range(3)]
-        run_deck(deck, self.folder, f"csm_{self.kind}", outputs + ["stamps.txt"])
-        self.seconds = session_seconds(self.folder)
-        read = read_dc if self.kind == "dc" else read_ac
-        self.swept = {device.name: device_table(device, self.kind, self.path(),
-                                                read(device, self.folder, self.path()), self.plan.vdd)
-                      for device in self.plan.devices}
+            if self.kind == "dc":
+                outputs = [f"dc_{device.name}.txt" for device in self.plan.devices]
+            else:
+                outputs = [f"ac_{device.name}_{number}.txt" for device in self.plan.devices for number in range(3)]
+            run_deck(deck, self.folder, f"csm_{self.kind}", outputs + ["stamps.txt"])
+            self.seconds = session_seconds(self.folder)
+            read = read_dc if self.kind == "dc" else read_ac
+            swept = {device.name: read(device, self.folder, self.path()) for device in self.plan.devices}
 
-        # the sweep's text files are read, so only the tables are kept
-        for output in outputs:
-            (self.folder / output).unlink()
-        write_cache(cache, self.swept, self.seconds)
+            # the sweep's text files are read, so only the cache keeps their values
+            for output in outputs:
+                (self.folder / output).unlink()
+            write_cache(cache, swept, self.seconds)
+        self.swept = {device.name: device_table(device, self.kind, self.path(), swept[device.name], self.plan.vdd)
+                      for device in self.plan.devices}
         self.wall = time.time() - started
         return self
 

@@ -515,3 +515,16 @@ def test_unequal_fingers_sum_both(uneven_plan):
     expected = sum(scale.values()) * (gate + 2 * drain)
     assert current([[gate, drain]])[0, 0] == pytest.approx(expected, rel=1e-12)
     assert charge([[gate, drain]])[0, 1, 0] == pytest.approx(sum(scale.values()) * 2 * (1 + gate ** 2))
+
+
+def test_a_cache_file_of_the_wrong_shape_fails_with_its_path(tmp_path, monkeypatch):
+    plan = ch.plan_cell(INV2)
+    monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
+    ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    cache = next((tmp_path / "tables" / INV2).glob("dc-*.npz"))
+    with np.load(cache) as data:
+        values = {name: data[name] for name in data.files}
+    values[plan.devices[0].name] = values[plan.devices[0].name][:-1]
+    np.savez(cache, **values)
+    with pytest.raises(ch.CharacterizeError, match=f"{cache}: the cached sweep of dev0 has shape"):
+        ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()

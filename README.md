@@ -32,7 +32,7 @@ Every axis is counted from 0 V, so both rails are grid lines, and the gate and s
 
 Every `.dc` point and every `ac` solves every instance in the circuit, so no fan may sit idle while another is swept. All fans of a cell ride one shared path of channel points: each point is a source end and a V_ch, an NMOS's buses sit at the source end and V_ch above it, and a PMOS's are mirrored about half the supply, which maps the range onto itself. The path holds every cube point and every slice point of the cell, so a slice fan sweeps the cube points too. One `.dc` steps an index along the path, with the buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. The charge session steps through the same points in a `.control` loop and excites the gates, then the drains, then the sources of every fan at once. A branch's slice devices are summed into one table over its nodes, and a held gate between two gate values is interpolated. Its cube devices stay in their own tables, which the solver and the playback read device by device. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches.
 
-A session's tables are kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads them instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
+A session's sweep (each fan's values along the path, as ngspice gave them) is kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
 The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one nand3_1 A->Y ramp against ngspice's transient of the transistor cell and writes `reports/performance.md`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
@@ -51,7 +51,7 @@ Before the Liberty is written, every model is compared with transistor-level run
 | command | compares | bound on delay and slew |
 |---|---|---|
 | `kopath check ramps` | the model against transistor transients on the header's driver waveform, at every point and every midpoint of the kit's index, for every arc, side state and edge | 3.5% or 1.5 ps |
-| `kopath check stages` | the model, driven by the exact pin waveform of a transistor run, against that run, on every unseen waveform into a lumped and a pi load | 5% or 2 ps |
+| `kopath check stages` | the model, driven by the exact pin waveform of a transistor run (one transient a model), against that run, on every unseen waveform into a lumped and a pi load | 5% or 2 ps |
 | `kopath check playback` | the Python solver against the same model played back in ngspice, at the four corners of the kit's index and one midpoint | 0.2 ps |
 
 Each bound is the larger of the share and the floor, and it holds at the worst point, not the median. A solve that leaves the table range counts as an error past the bound. The ramp bound is the design share of sign-off's 5% that leaves 1% for table interpolation and 0.5% for solver truncation.
@@ -69,7 +69,7 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
 
-The playback writes each model as a subcircuit: XSPICE `table2D` and `table3D` sources for the branch currents and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point that leaves the range. Each playback starts from `.nodeset` cards at the solver's settled state.
+The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. The tables are deleted once the run has read them. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point that leaves the range. Each playback starts from `.nodeset` cards at the solver's settled state.
 
 ### Measurement
 
