@@ -12,7 +12,8 @@ import numpy as np
 
 from kopath import cells as cellfile
 from kopath import kit
-from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, save_models
+from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
+                              save_models)
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
 from kopath.ngspice import core_count, ngspice_version, run_deck
 
@@ -99,18 +100,8 @@ def slice_axes(kind):
 
 
 def swept_cells(sources, channels, polarity):
-    """Grid points of a cube to sweep: every corner of a cell that holds a point inside the range.
-
-    The drain of an NMOS lies V_ch above its source end, that of a PMOS V_ch
-    below, so a cell holds an in-range point when its corner nearest the
-    range puts the drain inside it.
-    """
-    low, high = VOLTAGE_RANGE
-    lower_source, lower_channel = np.meshgrid(sources[:-1], channels[:-1], indexing="ij")
-    if polarity == "n":
-        inside = lower_source + lower_channel <= high + 1e-9
-    else:
-        inside = np.meshgrid(sources[1:], channels[:-1], indexing="ij")[0] - lower_channel >= low - 1e-9
+    """Grid points of a cube to sweep: every corner of a cell that holds a point inside the range."""
+    inside = inside_cells(sources, channels, polarity)
     swept = np.zeros((len(sources), len(channels)), dtype=bool)
     for source_step in (0, 1):
         for channel_step in (0, 1):

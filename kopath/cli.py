@@ -76,7 +76,7 @@ def command_liberty(arguments):
     names = chosen_cells(arguments)
     paths = kit.kit_paths()
     header = kit.read_header(paths.liberty)
-    cells = cellfile.load_cells(ROOT / "cells" / "cells.toml")
+    cells = cellfile.load_cells(Path(arguments.cells_dir) / "cells.toml")
     build = Path(arguments.build)
 
     # find every model before the first solve
@@ -132,14 +132,7 @@ def command_check(arguments):
 def command_report(arguments):
     from kopath.checks.report import write_report
 
-    # Hold the writer's lines until its status is known. It reports a failure
-    # as a line and status 2, which becomes the one error line here.
-    lines = []
-    status = write_report(Path(arguments.build), ROOT / "reports" / "stages.md", log=lines.append)
-    if status:
-        raise CommandError("; ".join(line.removeprefix("report: ") for line in lines) or f"status {status}")
-    for line in lines:
-        print(line)
+    write_report(Path(arguments.build), ROOT / "reports" / "stages.md")
     return 0
 
 

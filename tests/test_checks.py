@@ -284,15 +284,15 @@ def test_histogram_bins_at_their_edges(error, expected):
 
 
 def test_report_needs_results(tmp_path):
-    lines = []
-    assert report.write_report(tmp_path, tmp_path / "stages.md", lines.append) == 2
-    assert "no check results" in lines[0]
+    with pytest.raises(CheckError, match="no check results"):
+        report.write_report(tmp_path, tmp_path / "stages.md", lambda line: None)
+    assert not (tmp_path / "stages.md").exists()
 
 
 def test_report_lists_each_cell_and_class(tmp_path):
     _results(tmp_path, "cell", {"stages"})
     target = tmp_path / "stages.md"
-    assert report.write_report(tmp_path, target, lambda line: None) == 0
+    report.write_report(tmp_path, target, lambda line: None)
     text = target.read_text()
     assert "| cell | stages | 1 | 9.000 ps |" in text
     assert "| cell | A->Y | any | rise | 0 | 0 | 0 | 0 | 1 | 450% | 9.000 ps | 0.000 ps |" in text
@@ -306,9 +306,8 @@ def test_report_needs_run_stamps(tmp_path):
     data = json.loads(path.read_text())
     del data["run"]
     path.write_text(json.dumps(data))
-    lines = []
-    assert report.write_report(tmp_path, tmp_path / "stages.md", lines.append) == 2
-    assert "no run stamp" in lines[0]
+    with pytest.raises(CheckError, match="no run stamp"):
+        report.write_report(tmp_path, tmp_path / "stages.md", lambda line: None)
 
 
 def test_playback_points_are_the_corners_and_a_middle_point():

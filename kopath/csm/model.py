@@ -119,6 +119,25 @@ class Table:
         return Table(axes, self(mesh))
 
 
+def inside_cells(sources, channels, polarity):
+    """Cells of a cube grid over (source end, V_ch) that hold a point with both channel ends inside the range.
+
+    The drain of an NMOS lies V_ch above its source end, that of a PMOS V_ch
+    below, so a cell holds such a point when some drain it spans lies inside.
+    """
+    low, high = VOLTAGE_RANGE[0] - 1e-9, VOLTAGE_RANGE[1] + 1e-9
+    sources, channels = np.asarray(sources, dtype=float), np.asarray(channels, dtype=float)
+    source_low = np.maximum(sources[:-1], low)[:, None]
+    source_high = np.minimum(sources[1:], high)[:, None]
+    channel_low = np.maximum(channels[:-1], 0.0)[None, :]
+    channel_high = channels[1:][None, :]
+    if polarity == "n":
+        drain_low, drain_high = source_low + channel_low, source_high + channel_high
+    else:
+        drain_low, drain_high = source_low - channel_high, source_high - channel_low
+    return (source_low <= source_high) & (channel_low <= channel_high) & (drain_low <= high) & (drain_high >= low)
+
+
 @dataclass
 class CubeDevice:
     """One device's tables over its gate, its source end and its channel voltage, forward mode.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kopath.csm.model import VOLTAGE_RANGE
+from kopath.csm.model import VOLTAGE_RANGE, inside_cells
 from kopath.csm.solve import Options, _pack, _settings, _settled
 from kopath.ngspice import run_deck
 
@@ -161,21 +161,6 @@ def _table_lines(element, kind, inputs, output, path, gain=None):
     return [f"{element} {' '.join(inputs)} {output} {model_name}", _model_card(model_name, kind, path, gain)]
 
 
-def _inside_cells(table, polarity):
-    """Cells over (source end, V_ch) that hold a point with both channel ends inside the table range."""
-    low, high = VOLTAGE_RANGE[0] - 1e-12, VOLTAGE_RANGE[1] + 1e-12
-    source, channel = table.axes[1], table.axes[2]
-    source_low = np.maximum(source[:-1], low)[:, None]
-    source_high = np.minimum(source[1:], high)[:, None]
-    channel_low = np.maximum(channel[:-1], 0.0)[None, :]
-    channel_high = channel[1:][None, :]
-    if polarity == "n":
-        drain_low, drain_high = source_low + channel_low, source_high + channel_high
-    else:
-        drain_low, drain_high = source_low - channel_high, source_high - channel_low
-    return (source_low <= source_high) & (channel_low <= channel_high) & (drain_low <= high) & (drain_high >= low)
-
-
 def _filled(device, table, title):
     """A cube table's values with its unswept points filled, refusing a NaN that a run inside the range reads."""
     values = table.values
@@ -185,7 +170,7 @@ def _filled(device, table, title):
         gate, source, channel = ((corner >> axis) & 1 for axis in range(3))
         cells |= unswept[gate:gate + cells.shape[0], source:source + cells.shape[1],
                          channel:channel + cells.shape[2]]
-    reached = cells & _inside_cells(table, device.polarity)[None]
+    reached = cells & inside_cells(table.axes[1], table.axes[2], device.polarity)[None]
     if np.any(reached):
         gate, source, channel = np.argwhere(reached)[0]
         raise PlaybackError(f"{title}: unswept point in the cell at gate {table.axes[0][gate]:.4f} V, "

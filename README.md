@@ -102,7 +102,7 @@ Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` 
 
 Each ngspice session runs single-threaded in its own folder under `build/runs/`, and the pool has as many workers as the machine has cores. Limits are counts (grid points, solver steps, Newton iterations, refinement rounds), never wall time.
 
-A command that meets an expected error (an unknown cell, a missing or garbled input with its file and line, a failed ngspice run with its log's path) prints one line on stderr, `kopath COMMAND: MESSAGE`, writes nothing for the failed part and exits 1. A traceback means an error the code did not expect. Progress lines are flushed as they are printed, so a CI log shows them as the step runs. `--cells DIR` reads `cells.toml` and the netlists from another folder.
+A command that meets an expected error (an unknown cell, a missing or garbled input with its file and line, a failed ngspice run with its log's path) prints one line on stderr, `kopath COMMAND: MESSAGE`, writes nothing for the failed part and exits 1. A traceback means an error the code did not expect. Progress lines are flushed as they are printed, so a CI log shows them as the step runs. `--cells DIR` makes `characterize` read `cells.toml` and the netlists from another folder, and `liberty` its `cells.toml`; the checks always run the project's own cells.
 
 ## The pending list
 
