@@ -580,8 +580,7 @@ def _data_arcs(cell: Cell, pin: str) -> list[Arc]:
     arcs = []
     for related in cell.inputs():
         others = [name for name in cell.inputs() if name != related] + states
-        sensitisations = []
-        same_edges = set()
+        by_sense = {}
         for values in _assignments(others):
             low = function.evaluate({**values, related: 0})
             high = function.evaluate({**values, related: 1})
@@ -593,15 +592,17 @@ def _data_arcs(cell: Cell, pin: str) -> list[Arc]:
                                             or three_state.evaluate({**values, related: 1})):
                 continue
 
+            # each side state is unate, so the pin gets one arc a sense, as a mux's select does
             side = _side(values)
+            positive = high > low
+            sensitisations = by_sense.setdefault(positive, [])
             for before, after in ((0, 1), (1, 0)):
                 out_before = function.evaluate({**values, related: before})
                 out_after = function.evaluate({**values, related: after})
                 sensitisations.append(Sensitisation(side, _edge(before, after),
                                                     _edge(out_before, out_after), tuple(states)))
-                same_edges.add((after > before) == (out_after > out_before))
-        if sensitisations:
-            arcs.append(_make_arc(cell, related, pin, "combinational", sensitisations, same_edges))
+        for positive in sorted(by_sense, reverse=True):
+            arcs.append(_make_arc(cell, related, pin, "combinational", by_sense[positive], {positive}))
     return arcs
 
 

@@ -12,6 +12,7 @@ import numpy as np
 
 from kopath import cells as cellfile
 from kopath import kit
+from kopath.chains import ChainError, find_chains
 from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
                               save_models)
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
@@ -191,23 +192,6 @@ class CellPlan:
     device_of: dict = field(default_factory=dict)
 
 
-def stage_chain(stages, related_pin, pin):
-    """Stages from the input pin to the output pin, by the shortest gate path."""
-    frontier = [(related_pin, [])]
-    seen = {related_pin}
-    while frontier:
-        node, path = frontier.pop(0)
-        for stage in stages:
-            if node in stage.gates:
-                for output in stage.outputs:
-                    if output == pin:
-                        return path + [(stage, output)]
-                    if output not in seen:
-                        seen.add(output)
-                        frontier.append((output, path + [(stage, output)]))
-    raise CharacterizeError(f"no stage path from {related_pin} to {pin}")
-
-
 def plan_devices(plan):
     """One table a distinct device; a cube only where some use has both channel ends off the rails."""
     used = []
@@ -242,9 +226,11 @@ def plan_devices(plan):
             plan.device_of.update({device.name: table for device in members})
 
 
-def plan_cell(name, cells_path=None, netlist_dir=None, header=None):
+def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=None, log=None):
+    """Arcs, side states and branch uses of a cell, its chains from the moving-node transient."""
     cells_path = Path(cells_path or ROOT / "cells" / "cells.toml")
     netlist_dir = Path(netlist_dir or ROOT / "cells")
+    build_dir = Path(build_dir or ROOT / "build")
     cell = cellfile.load_cells(cells_path).get(name)
     if cell is None:
         raise CharacterizeError(f"{cells_path}: no cell {name}")
@@ -254,29 +240,38 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None):
     stages = find_stages(subckt, SUPPLIES)
     branches = find_branches(stages, SUPPLIES)
     plan = CellPlan(name, netlist, header.nom_voltage, header.nom_temperature, stages, branches)
+    arcs = cellfile.derive_arcs(cell)
+    try:
+        chains = find_chains(cell, subckt, stages, arcs, plan.vdd, netlist, build_dir / "runs" / f"{name}-chains",
+                             build_dir / "tables", log)
+    except ChainError as error:
+        raise CharacterizeError(str(error)) from None
 
-    for arc in cellfile.derive_arcs(cell):
-        chain = stage_chain(stages, arc.related_pin, arc.pin)
+    for arc in arcs:
         sides = []
         for sensitisation in arc.sensitisations:
             if sensitisation.side not in sides:
                 sides.append(sensitisation.side)
         for side in sides:
             side_values = dict(side)
+            chain = chains[(arc.related_pin, arc.pin, tuple(side))]
             model_index = len(plan.arcs)
             plan.arcs.append((arc, side))
             moving_nodes = [arc.related_pin]
-            for stage, _ in chain:
+            for stage in chain.stages:
                 for branch in (item for item in branches if item.stage is stage):
                     moving = [gate for gate in branch.gates if gate in moving_nodes]
                     held = {}
                     for gate in branch.gates:
                         if gate in moving:
                             continue
-                        if gate not in side_values:
-                            raise CharacterizeError(
-                                f"{name}: gate {gate} of {branch.name} is neither moving nor a side input")
-                        held[gate] = plan.vdd * side_values[gate]
+                        if gate in side_values:
+                            held[gate] = plan.vdd * side_values[gate]
+                        elif gate in chain.levels:
+                            held[gate] = chain.levels[gate]
+                        else:
+                            raise CharacterizeError(f"{name}: gate {gate} of {branch.name} is neither moving, "
+                                                    "a side input nor a stage output")
                     plan.uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}",
                                                branch, moving, held, model_index))
                 moving_nodes += stage.outputs + stage.internal

@@ -2,7 +2,7 @@
 
 import argparse
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from kopath import cells as cellfile
@@ -59,10 +59,14 @@ def command_characterize(arguments):
 
     names = chosen_cells(arguments)
 
-    # plan every cell before the first run, so a garbled netlist stops the command with nothing written
+    # plan every cell before the first sweep, so a garbled netlist stops the command with nothing written;
+    # each plan runs its own moving-node transient, one a core
     cells_dir = Path(arguments.cells_dir)
     header = kit.read_header(kit.kit_paths().liberty)
-    plans = [plan_cell(name, cells_dir / "cells.toml", cells_dir, header) for name in names]
+    with ThreadPoolExecutor(max_workers=core_count()) as pool:
+        futures = [pool.submit(plan_cell, name, cells_dir / "cells.toml", cells_dir, header, Path(arguments.build),
+                               print) for name in names]
+        plans = [future.result() for future in futures]
     characterize_cells(names, Path(arguments.build), plans=plans)
     return 0
 

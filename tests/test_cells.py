@@ -176,23 +176,21 @@ def test_senses_match_kit(cells, arcs, kit):
         assert not derived & listed, name
         assert derived | listed == set(kit_senses), name
 
-        # Split kit groups (mux2_4 S) combine to non_unate
-        for arc in arcs[name]:
-            senses = kit_senses[(arc.related_pin, arc.pin, arc.timing_type)]
-            combined = next(iter(senses)) if len(senses) == 1 else "non_unate"
-            print(f"{name} {arc.related_pin}->{arc.pin} {arc.timing_type}:"
-                  f" derived {arc.timing_sense}, kit {combined}")
-            assert arc.timing_sense == combined, (name, arc.related_pin, arc.timing_type)
+        # one derived arc for each kit group's sense (mux2_4 S has two)
+        for key in derived:
+            senses = {arc.timing_sense for arc in arcs[name] if (arc.related_pin, arc.pin, arc.timing_type) == key}
+            print(f"{name} {key[0]}->{key[1]} {key[2]}: derived {sorted(senses)}, kit {sorted(kit_senses[key])}")
+            assert senses == kit_senses[key], (name, key)
 
 
 def test_sensitisation_senses_within_kit_groups(cells, arcs, kit):
     mux = kit[PREFIX + "mux2_4"]["pins"]["X"]["timing"]
     kit_senses = {timing["timing_sense"] for timing in mux if timing["related_pin"] == "S"}
     assert kit_senses == {"positive_unate", "negative_unate"}
-    arc = find(arcs[PREFIX + "mux2_4"], "S")
-    derived = {"positive_unate" if item.input_edge == item.output_edge else "negative_unate"
-               for item in arc.sensitisations}
-    assert derived == kit_senses
+    for arc in (arc for arc in arcs[PREFIX + "mux2_4"] if arc.related_pin == "S"):
+        derived = {"positive_unate" if item.input_edge == item.output_edge else "negative_unate"
+                   for item in arc.sensitisations}
+        assert derived == {arc.timing_sense}
 
 
 # Derived arcs per cell
@@ -233,10 +231,10 @@ def test_o21ai_2(arcs):
 
 def test_mux2_4(arcs):
     cell_arcs = arcs[PREFIX + "mux2_4"]
-    select = find(cell_arcs, "S")
-    assert select.timing_sense == "non_unate"
-    assert sides(select) == [(("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))]
-    rising = {item.side: item.output_edge for item in select.sensitisations
+    select = [arc for arc in cell_arcs if arc.related_pin == "S"]
+    assert [arc.timing_sense for arc in select] == ["positive_unate", "negative_unate"]
+    assert [sides(arc) for arc in select] == [[(("A0", 0), ("A1", 1))], [(("A0", 1), ("A1", 0))]]
+    rising = {item.side: item.output_edge for arc in select for item in arc.sensitisations
               if item.input_edge == "rise"}
     assert rising == {(("A0", 0), ("A1", 1)): "rise", (("A0", 1), ("A1", 0)): "fall"}
     a0 = find(cell_arcs, "A0")

@@ -159,3 +159,30 @@ def test_an_arc_with_three_side_states_gets_a_when_group_each_and_a_slowest_defa
     # the default holds the slowest state, here A1&!A2 everywhere
     first_value = b1[0].split("cell_rise")[1].split('values ( \\\n')[1].split('"')[1].split(",")[0]
     assert float(first_value) == pytest.approx(TABLE[0, 0] + 0.02 + 0.1)
+
+
+def test_a_select_with_both_senses_gets_one_group_a_sense(tmp_path):
+    cells = cellfile.load_cells("cells/cells.toml")
+    name = "sky130_fd_sc_hd__mux2_4"
+    result = write.CellResult(name)
+    for number, arc in enumerate(cellfile.derive_arcs(cells[name])):
+        for sensitisation in arc.sensitisations:
+            result.tables.append(write.ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
+                                                 sensitisation.output_edge, SLEWS, LOADS, TABLE + number, TABLE))
+    result.capacitance = {(pin, edge): 2e-15 for pin in ("A0", "A1", "S") for edge in ("rise", "fall")}
+    path = tmp_path / "test.lib"
+    assert write.write_library(HEADER, cells, [result], path, "test") == []
+    groups = path.read_text().split("timing () {")[1:]
+
+    # S: one positive and one negative group with no when, each its own side state's tables
+    select = [group for group in groups if 'related_pin : "S"' in group]
+    senses = [group.split('timing_sense : "')[1].split('"')[0] for group in select]
+    print("test: mux2_4 S groups", senses, "of", len(groups))
+    assert senses == ["positive_unate", "negative_unate"]
+    assert all("when" not in group for group in select)
+    firsts = [float(group.split("cell_rise")[1].split('values ( \\\n')[1].split('"')[1].split(",")[0])
+              for group in select]
+    assert firsts[1] == pytest.approx(firsts[0] + 1)
+
+    # A0 and A1: a default and two when groups each
+    assert len(groups) == 2 + 3 + 3

@@ -101,6 +101,29 @@ def test_step_limit_is_a_failed_result():
     assert result.steps == 5
 
 
+def two_stage_model(coupling):
+    """A to Y1 to Y2 through two linear inverting stages, Y1 and Y2 coupled by the given charge entries."""
+    a, y = np.meshgrid(GRID, GRID, indexing="ij")
+    conductance = 1e-4
+    first = BranchModel("branch0", "stage0", "n", ["A"], ["Y1"],
+                        Table([GRID, GRID], (conductance * (VDD - a - y))[..., None]),
+                        Table([GRID, GRID], np.zeros(a.shape + (2, 2)) + np.diag([0.0, 1e-15])))
+    caps = np.zeros(a.shape + (2, 2)) + np.array([[0.0, coupling], [coupling, 1e-15]])
+    second = BranchModel("branch1", "stage1", "n", ["Y1"], ["Y2"],
+                         Table([GRID, GRID], (conductance * (VDD - a - y))[..., None]), Table([GRID, GRID], caps))
+    return ArcModel("synthetic", "A", "Y2", "combinational", (), [first, second], VDD)
+
+
+@pytest.mark.parametrize("coupling", [0.0, 1e-12])
+def test_settled_state_does_not_depend_on_the_charge_matrix(coupling):
+    # 1 pF between Y1 and Y2 against 1 fF on each makes the matrix indefinite
+    model = two_stage_model(coupling)
+    result = solve(model, [ramp(1e-11, 1e-11, 0.0, VDD)], [1e-15], [2e-11])[0]
+    for name, settled in (("Y1", VDD), ("Y2", 0.0)):
+        print(f"test: coupling {coupling * 1e15:g} fF: {name} starts at {result.nodes[name][0]:.6f} V")
+        assert result.nodes[name][0] == pytest.approx(settled, abs=1e-6)
+
+
 # Input coupling
 
 def test_miller_feedthrough_bumps_the_output_with_the_input():

@@ -23,6 +23,9 @@ STEP_LIMIT_FAILURE = 2
 
 DC_STEP_LIMIT = 400
 DC_NEWTON_LIMIT = 20
+
+# Capacitance of every node in the settling pseudo-transient, in farads
+DC_CAPACITANCE = 1e-15
 MAX_AXES = 3
 
 
@@ -569,6 +572,9 @@ def _dc_state(packed, pin, settings):
 
     A stack has several unknowns and a node between two off devices is set
     only by leakage, so a pseudo-transient is used rather than a root search.
+    Every node gets the same fixed capacitance there instead of the model's
+    charge matrix, which does not move the settled state and keeps a model
+    whose matrix is far from diagonal from throwing the settling off.
     Returns the state and a fault that stops the solve.
     """
     size = packed.size
@@ -587,13 +593,12 @@ def _dc_state(packed, pin, settings):
                              reading, cube_last, cube_reading, fault):
                 return voltages, fault
 
-            # solve M (V - V_old) - h F = 0 for the update
+            # solve C (V - V_old) - h F = 0 for the update
             for i in range(size):
-                total = -step * current[i]
+                right[i] = step * current[i] - DC_CAPACITANCE * (voltages[i] - old[i])
                 for j in range(size):
-                    total += matrix[i, j] * (voltages[j] - old[j])
-                    system[i, j] = matrix[i, j] - step * jacobian[i, j]
-                right[i] = -total
+                    system[i, j] = -step * jacobian[i, j]
+                system[i, i] += DC_CAPACITANCE
             _linear_solve(system, right, delta)
 
             # keep the iterate inside the tables; a smaller step follows if it had to be held

@@ -421,17 +421,18 @@ def _function_text(function):
 
 
 def _timing_groups(entries):
-    """One group per side state with its when, and a default group of the slowest state."""
+    """A default group of the slowest side state for each arc, then one group a side state with its when.
+
+    A pin with arcs of both senses (a mux's select) gets one default group
+    each sense.
+    """
     arcs = []
     for entry in entries:
-        key = (entry.arc.related_pin, entry.arc.timing_type)
-        if key not in arcs:
-            arcs.append(key)
+        if entry.arc not in arcs:
+            arcs.append(entry.arc)
     groups = []
-    for related_pin, timing_type in arcs:
-        mine = [entry for entry in entries
-                if (entry.arc.related_pin, entry.arc.timing_type) == (related_pin, timing_type)]
-        arc = mine[0].arc
+    for arc in arcs:
+        mine = [entry for entry in entries if entry.arc == arc]
         sides = []
         for entry in mine:
             if entry.side not in sides:

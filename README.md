@@ -19,6 +19,8 @@ Each cell is one SPICE file, `cells/NAME.spice`, with the kit's cell name and po
 
 The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model.
 
+An arc's stage chain comes from a short transistor-level transient of the whole cell, with one instance for every arc, side state and input edge: the pin ramps in 20 ps, the side inputs are tied and the output drives 2 fF. A stage whose output moves by more than half the supply between the start of the edge and 1 ns is on the chain, in the stages' order from the inputs, and both input edges must move the same nodes. A gate that does not move is held at its side value, or at its level before the edge if it is the output of a stage off the chain. On mux2_4 the chain of S->X is S->a_27->a_396->X, and that of A0->X and A1->X is a_396->X with a_27 held at the level of !S. The transient's node levels are kept under `build/tables/CELL/` by the SHA-256 of its deck, the netlist's text and ngspice's version line.
+
 A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one DC session and one charge session, run side by side. In both, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube; every other device gets a slice with one end on its rail.
 
 A cube is tabled over the gate, the source end and the channel voltage V_ch = |V_d - V_s|. The source end is the lower channel end of an NMOS and the upper one of a PMOS, so the gate-to-source voltage runs along a grid axis. The kit's devices are equal in drain and source, so the half with the channel reversed is the mirror image, and a lookup takes the ends either way round by their voltages. Characterisation stops with the device's name and netlist line if a device has unequal `ad` and `as`, `pd` and `ps`, or `nrd` and `nrs`. BSIM4 splits the channel charge between drain and source by its own partition, so the charge matrix jumps where V_ch passes zero and is smooth on either side. With V_ch as an axis, that jump lies on the grid line V_ch = 0, which holds the forward-side values swept 1 mV apart, and no grid cell straddles it.
@@ -34,11 +36,13 @@ Every `.dc` point and every `ac` solves every instance in the circuit, so no fan
 
 A session's sweep (each fan's values along the path, as ngspice gave them) is kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
-The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one nand3_1 A->Y ramp against ngspice's transient of the transistor cell and writes `reports/performance.md`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
+The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one nand3_1 A->Y ramp against ngspice's transient of the transistor cell and writes `reports/performance.md`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default. The state before an edge is settled by a pseudo-transient in which every node has the same fixed capacitance instead of the model's charge matrix, since the settled state does not depend on the charges and a matrix far from diagonal would throw the settling off.
 
 ## The Liberty
 
 Thresholds, slew derate, units, operating conditions, the voltage map and the driver waveform are read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, and cell areas from the kit's LEF. The tables start on the kit's index for each cell and gain midpoints until the model, played between index points, agrees with the table's bilinear interpolation within 1% or 0.4 ps. Pin capacitance is the charge drawn over a full swing, rise and fall apart.
+
+An arc with more than one side state gets one `timing` group for each, with its `when` and `sdf_cond`, and a default group that holds the slowest side state at each index point. An input whose side states give both senses gets one arc a sense, as the kit writes mux2_4's S: positive unate with A0 low and A1 high, negative unate with A0 high and A1 low.
 
 A cell is written whole or not at all. If any arc or side state of a cell fails (a range exit, a failed crossing, or an index that cannot meet the interpolation share), the whole cell is left out, so that no default arc loses its slowest state and no pin loses its arcs. The miss is written to `build/lib/left_out.txt` and must stand in `signoff/pending` with its measured error.
 
@@ -85,7 +89,7 @@ A check that finds a point past its bound prints the point and exits 1, unless `
 
 ### Deliberate faults
 
-Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows.
+Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows. `mux2_4_miller.patch` multiplies every gate-to-drain and gate-to-source entry of the mux2_4 devices' charge matrices by 1000, both ways, where the models are made, so every gate couples to its stage's channel nodes, the output among them, a thousand times too strongly. Its build step rebuilds the mux2_4 models from the clean sweeps, and the S->X stage item must fail, which it does on a range exit.
 
 ## Commands
 
