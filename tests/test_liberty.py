@@ -133,19 +133,24 @@ def test_a_cell_with_a_miss_is_left_out_whole(tmp_path):
     assert "capacitance : 0.004;" in text
 
 
-def test_an_arc_with_three_side_states_gets_a_when_group_each_and_a_slowest_default(tmp_path):
+def written_cell(tmp_path, name, offset):
+    """The library text of one cell whose delay tables are TABLE plus offset(arc number, side state)."""
     cells = cellfile.load_cells("cells/cells.toml")
-    name = "sky130_fd_sc_hd__o21ai_2"
     result = write.CellResult(name)
     for number, arc in enumerate(cellfile.derive_arcs(cells[name])):
         for sensitisation in arc.sensitisations:
-            offset = 0.01 * number + (0.1 if sensitisation.side == (("A1", 1), ("A2", 0)) else 0.0)
+            delay = TABLE + offset(number, sensitisation.side)
             result.tables.append(write.ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
-                                                 sensitisation.output_edge, SLEWS, LOADS, TABLE + offset, TABLE))
-    result.capacitance = {(pin, edge): 4e-15 for pin in ("A1", "A2", "B1") for edge in ("rise", "fall")}
+                                                 sensitisation.output_edge, SLEWS, LOADS, delay, TABLE))
+    result.capacitance = {(pin, edge): 4e-15 for pin in cells[name].inputs() for edge in ("rise", "fall")}
     path = tmp_path / "test.lib"
     assert write.write_library(HEADER, cells, [result], path, "test") == []
-    text = path.read_text()
+    return path.read_text()
+
+
+def test_an_arc_with_three_side_states_gets_a_when_group_each_and_a_slowest_default(tmp_path):
+    text = written_cell(tmp_path, "sky130_fd_sc_hd__o21ai_2",
+                        lambda number, side: 0.01 * number + (0.1 if side == (("A1", 1), ("A2", 0)) else 0.0))
     print("test: o21ai_2 written with", text.count("timing ()"), "timing groups")
 
     # A1 and A2 one group each, B1 a default and three when groups
@@ -162,17 +167,8 @@ def test_an_arc_with_three_side_states_gets_a_when_group_each_and_a_slowest_defa
 
 
 def test_a_select_with_both_senses_gets_one_group_a_sense(tmp_path):
-    cells = cellfile.load_cells("cells/cells.toml")
-    name = "sky130_fd_sc_hd__mux2_4"
-    result = write.CellResult(name)
-    for number, arc in enumerate(cellfile.derive_arcs(cells[name])):
-        for sensitisation in arc.sensitisations:
-            result.tables.append(write.ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
-                                                 sensitisation.output_edge, SLEWS, LOADS, TABLE + number, TABLE))
-    result.capacitance = {(pin, edge): 2e-15 for pin in ("A0", "A1", "S") for edge in ("rise", "fall")}
-    path = tmp_path / "test.lib"
-    assert write.write_library(HEADER, cells, [result], path, "test") == []
-    groups = path.read_text().split("timing () {")[1:]
+    text = written_cell(tmp_path, "sky130_fd_sc_hd__mux2_4", lambda number, side: number)
+    groups = text.split("timing () {")[1:]
 
     # S: one positive and one negative group with no when, each its own side state's tables
     select = [group for group in groups if 'related_pin : "S"' in group]
