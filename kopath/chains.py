@@ -35,10 +35,6 @@ class Chain:
     stages: list
     levels: dict
 
-    @property
-    def moving(self):
-        return [node for stage in self.stages for node in stage.outputs]
-
 
 @dataclass(frozen=True)
 class Probe:
@@ -52,7 +48,7 @@ class Probe:
 
     @property
     def instance(self):
-        return f"xc{self.number}"
+        return f"c{self.number}"
 
 
 def probes(arcs):
@@ -66,14 +62,9 @@ def probes(arcs):
     return found
 
 
-def watched_nodes(stages, ports):
-    """Every stage output, with the instance's own name for an inner node."""
-    nodes = []
-    for stage in stages:
-        for node in stage.outputs:
-            if node not in nodes:
-                nodes.append(node)
-    return [node for node in nodes if node not in ports] + [node for node in nodes if node in ports]
+def watched_nodes(stages):
+    """Every stage output once."""
+    return list(dict.fromkeys(node for stage in stages for node in stage.outputs))
 
 
 def chain_circuit(cell, netlist, ports, probes_list, vdd):
@@ -89,7 +80,7 @@ def chain_circuit(cell, netlist, ports, probes_list, vdd):
         lines.append(f"* {probe.related_pin}->{probe.pin} {probe.side} {probe.input_edge}")
         lines.append(f"v{k} i{k} 0 pwl(0 {start:g} {EDGE_START:.6g} {start:g} "
                      f"{EDGE_START + EDGE_TIME:.6g} {end:g})")
-        lines.append(under.instance(probe.instance.removeprefix("x"), pins))
+        lines.append(under.instance(probe.instance, pins))
         lines.append(f"cl{k} {probe.pin.lower()}{k} 0 {LOAD:.6g}")
     return "\n".join(lines)
 
@@ -98,7 +89,7 @@ def node_name(probe, node, ports):
     """The deck's name of a cell node in one probe's instance."""
     if node in ports:
         return f"{node.lower()}{probe.number}"
-    return f"{probe.instance}.{node}".lower()
+    return f"x{probe.instance}.{node}".lower()
 
 
 def _levels(plot, probes_list, nodes, ports):
@@ -118,7 +109,7 @@ def measure_levels(cell, subckt, stages, arcs, vdd, netlist, run_dir, cache_dir)
     if any(name not in cell.inputs() for probe in found for name, _ in probe.side):
         raise ChainError(f"{cell.name}: a side state holds a stored state, which the chain transient "
                          "cannot set yet")
-    nodes = watched_nodes(stages, subckt.ports)
+    nodes = watched_nodes(stages)
     vectors = [node_name(probe, node, subckt.ports) for probe in found for node in nodes]
     run = Run("chains", STOP, STEP, [], vectors)
     try:

@@ -23,10 +23,10 @@ STEP_LIMIT_FAILURE = 2
 
 DC_STEP_LIMIT = 400
 DC_NEWTON_LIMIT = 20
+MAX_AXES = 3
 
 # Capacitance of every node in the settling pseudo-transient, in farads
 DC_CAPACITANCE = 1e-15
-MAX_AXES = 3
 
 
 @dataclass

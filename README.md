@@ -36,7 +36,7 @@ Every `.dc` point and every `ac` solves every instance in the circuit, so no fan
 
 A session's sweep (each fan's values along the path, as ngspice gave them) is kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
-The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one nand3_1 A->Y ramp against ngspice's transient of the transistor cell and writes `reports/performance.md`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default. The state before an edge is settled by a pseudo-transient in which every node has the same fixed capacitance instead of the model's charge matrix, since the settled state does not depend on the charges and a matrix far from diagonal would throw the settling off.
+The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one ramp of nand3_1 A->Y and one of mux2_4 S->X (three stages) against ngspice's transient of the transistor cell and writes `reports/performance.md`. The goal is 10 times faster than ngspice on every cell; mux2_4 misses it and stands in `signoff/pending`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default. The state before an edge is settled by a pseudo-transient in which every node has the same fixed capacitance instead of the model's charge matrix, since the settled state does not depend on the charges and a matrix far from diagonal would throw the settling off.
 
 ## The Liberty
 
