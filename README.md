@@ -70,6 +70,7 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 | `glitch_ahead.sp` | a coupled bump of about a quarter of the supply 150 ps ahead of the edge, which does not cross |
 | `upstream_inv2.sp` | the transistor-level output of inv_2 |
 | `upstream_nand3.sp` | the transistor-level output of nand3_1, switched on its A input |
+| `upstream_mux2.sp` | the transistor-level output of mux2_4, switched on S with A0 low and A1 high, through its three stages |
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
 
