@@ -10,7 +10,7 @@ from kopath.csm.model import VOLTAGE_RANGE
 from kopath.csm.solve import solve
 from kopath.liberty.write import input_wave
 from kopath.ngspice import run_deck
-from tests.test_against_ngspice import built_models
+from test_against_ngspice import built_models
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__mux2_4"
