@@ -128,7 +128,10 @@ def command_check(arguments):
     module, function = checks[arguments.kind].split(":")
     check = getattr(__import__(module, fromlist=[function]), function)
     names = chosen_cells(arguments)
-    passed = check(names, Path(arguments.build), ROOT / "signoff" / "pending")
+    if arguments.waveform and arguments.kind != "stages":
+        raise CommandError("--waveform applies to check stages only")
+    options = {"only": arguments.waveform} if arguments.waveform else {}
+    passed = check(names, Path(arguments.build), ROOT / "signoff" / "pending", **options)
     print(f"{arguments.kind}: {'PASS' if passed else 'FAIL'} on {', '.join(names)}")
     return 0 if passed else 1
 
@@ -186,6 +189,8 @@ def main(argv=None):
     check = commands.add_parser("check", help="models against transistor runs and their playback")
     check.add_argument("kind", choices=["ramps", "stages", "playback"])
     check.add_argument("cells", nargs="*")
+    check.add_argument("--waveform", action="append", default=[],
+                       help="check stages on this unseen waveform only (repeatable); writes no results")
     check.set_defaults(run=command_check)
     report = commands.add_parser("report", help="reports/stages.md from the last checks")
     report.set_defaults(run=command_report)

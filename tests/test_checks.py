@@ -2,6 +2,7 @@
 
 import json
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -234,9 +235,11 @@ def test_waveform_cases_are_read():
     found = stages.read_stimuli()
     names = [stimulus.name for stimulus in found]
     assert {"bump_coupled", "glitch_ahead", "rc_tail_driven", "rc_tail_ideal", "upstream_inv2",
-            "upstream_nand3"} <= set(names)
+            "upstream_mux2", "upstream_nand3"} <= set(names)
     driven = next(stimulus for stimulus in found if stimulus.name == "upstream_nand3")
     assert driven.cells == ("sky130_fd_sc_hd__nand3_1",)
+    driven = next(stimulus for stimulus in found if stimulus.name == "upstream_mux2")
+    assert driven.cells == ("sky130_fd_sc_hd__mux2_4",)
     loads = stages.read_loads()
     assert [load.name for load in loads] == ["lumped", "pi"]
 
@@ -250,6 +253,27 @@ def test_garbled_waveform_file_fails(tmp_path, text, message):
     (tmp_path / "bad.sp").write_text(text)
     with pytest.raises(CheckError, match=message):
         stages.read_stimuli(tmp_path)
+
+
+def test_chosen_waveforms_keep_their_order_and_an_unknown_one_fails():
+    found = stages.read_stimuli()
+    chosen = stages.chosen_stimuli(found, ["upstream_mux2", "bump_coupled", "upstream_mux2"])
+    assert [stimulus.name for stimulus in chosen] == ["upstream_mux2", "bump_coupled"]
+    assert stages.chosen_stimuli(found, []) == found
+    with pytest.raises(CheckError, match="no waveform nokit_wave"):
+        stages.chosen_stimuli(found, ["upstream_inv2", "nokit_wave"])
+
+
+def test_a_check_on_some_waveforms_writes_no_results(tmp_path):
+    name = "sky130_fd_sc_hd__inv_2"
+    (tmp_path / "csm").mkdir()
+    shutil.copy(common.ROOT / "build" / "csm" / f"{name}.npz", tmp_path / "csm")
+    lines = []
+    assert stages.check_stages([name], tmp_path, tmp_path / "pending", log=lines.append, only=["upstream_inv2"])
+    print("test:", "\n".join(lines))
+    assert any(f"{name}: 4 points" in line for line in lines)
+    assert any("results not written, since only 1 waveforms ran" in line for line in lines)
+    assert not (tmp_path / "checks").exists()
 
 
 def test_empty_waveform_folder_fails(tmp_path):

@@ -45,6 +45,12 @@ def test_unknown_cell_stops_with_one_line(tmp_path, words, command):
     assert_untouched(build)
 
 
+def test_a_waveform_is_chosen_for_the_stage_check_only(tmp_path):
+    result = run(tmp_path / "build", "check", "ramps", INV2, "--waveform", "upstream_inv2")
+    assert_one_line(result, "kopath check ramps: --waveform applies to check stages only")
+    assert_untouched(tmp_path / "build")
+
+
 def test_cell_without_netlist_is_unknown(tmp_path):
     print("cell in cells.toml without a netlist")
     cells = tmp_path / "cells"

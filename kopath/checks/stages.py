@@ -194,12 +194,28 @@ def solve_case(model_path, header, case, times, volts):
                          case.output_edge)
 
 
-def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS):
-    """Model against transistor runs on every unseen waveform and load; False when a miss is unlisted."""
+def chosen_stimuli(stimuli, only):
+    """The named waveforms, or all of them; a name with no waveform is an error."""
+    if not only:
+        return stimuli
+    known = {stimulus.name: stimulus for stimulus in stimuli}
+    unknown = [name for name in only if name not in known]
+    if unknown:
+        raise CheckError(f"no waveform {', '.join(unknown)} (known: {', '.join(known)})")
+    return [known[name] for name in dict.fromkeys(only)]
+
+
+def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS, only=None):
+    """Model against transistor runs on every unseen waveform and load; False when a miss is unlisted.
+
+    only names a subset of the waveforms, as a fault's check uses; such a run
+    judges its points the same way but writes no results, so that the Liberty
+    step never takes a partial check for a whole one.
+    """
     build = Path(build)
     paths = kit.kit_paths()
     header = kit.read_header(paths.liberty)
-    stimuli = read_stimuli(folder)
+    stimuli = chosen_stimuli(read_stimuli(folder), only)
     loads = read_loads(Path(folder) / "loads.toml")
     log(f"stages: {len(stimuli)} waveforms ({', '.join(item.name for item in stimuli)}) into "
         f"{len(loads)} loads ({', '.join(item.name for item in loads)})")
@@ -237,7 +253,10 @@ def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS):
                 items.append(make_item(BOUND, name, arc_label(case.arc), side_label(case.side),
                                        case.output_edge, case.label, (delay, width),
                                        (model_delay, model_width), failure))
-            write_items(build / "checks" / "stages" / f"{name}.json", "stages", items,
-                        {"bound": BOUND.text(), "agreement": agreement})
+            if only:
+                log(f"stages: {name}: results not written, since only {len(stimuli)} waveforms ran")
+            else:
+                write_items(build / "checks" / "stages" / f"{name}.json", "stages", items,
+                            {"bound": BOUND.text(), "agreement": agreement})
             passed = report_cell("stages", name, items, pending_path, BOUND, log) and passed
     return passed

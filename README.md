@@ -90,7 +90,7 @@ A check that finds a point past its bound prints the point and exits 1, unless `
 
 ### Deliberate faults
 
-Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows. `mux2_4_miller.patch` multiplies every gate-to-drain and gate-to-source entry of the mux2_4 devices' charge matrices by 1000, both ways, where the models are made, so every gate couples to its stage's channel nodes, the output among them, a thousand times too strongly. Its build step rebuilds the mux2_4 models from the clean sweeps, and the S->X stage item must fail, which it does on a range exit.
+Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows. `mux2_4_miller.patch` multiplies every gate-to-drain and gate-to-source entry of the mux2_4 devices' charge matrices by 1000, both ways, where the models are made, so every gate couples to its stage's channel nodes, the output among them, a thousand times too strongly. Its build step rebuilds the mux2_4 models from the clean sweeps, and the S->X stage item must fail, which it does on a range exit. Each fault's command runs `kopath check stages CELL --waveform upstream_inv2`, the stage check on that one unseen waveform, because sign-off runs every command twice (clean and patched) and the build has already run the whole check; a run limited to some waveforms writes no results.
 
 ## Commands
 
@@ -98,7 +98,7 @@ Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` 
 |---|---|
 | `kopath characterize [CELL…]` | DC and AC sweeps, models in `build/csm/CELL.npz` |
 | `kopath check ramps [CELL…]` | the models on ramps against transistor runs, results in `build/checks/ramps/` |
-| `kopath check stages [CELL…]` | the models on unseen waveforms against transistor runs |
+| `kopath check stages [CELL…] [--waveform NAME]` | the models on unseen waveforms against transistor runs; with `--waveform`, on the named waveforms only and without writing results |
 | `kopath check playback [CELL…]` | the solver against the ngspice playback of each model |
 | `kopath liberty [CELL…]` | the Liberty from the models, without the cells that miss a check |
 | `kopath report` | `reports/stages.md` from the last check results |
