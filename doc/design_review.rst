@@ -61,7 +61,8 @@ Review of the plan
        ``tests/test_mux2.py``, which drives S at the fastest slew of the index
        into the smallest load and finds a_27 at 2.054 V and -0.206 V in the
        model (2.054 V and -0.205 V on the transistors) with no range exit.
-       The range is now -0.8 V to 2.6 V (Current-source model). The mapping
+       The range is now -0.8 V to 2.6 V (kopath architecture, Device
+       tables). The mapping
        test with a cell left out belongs to the path study, ``todo:paths``
    * - The mux2_4 Miller fault drives a_27 out of the table and crashes the
        solve, which is no catch
@@ -69,8 +70,10 @@ Review of the plan
      - A range exit is a failed stage result with node, time and excursion,
        and the fault entry names that stage item
      - ``tests/test_solve.py::test_range_exit_is_a_failed_result`` and the
-       ``mux2_4_miller`` fault entry, whose stage check fails every mux2_4
-       item on a range exit (a_314, a_206 or a_490). The settled state
+       ``mux2_4_miller`` fault entry. With the fault applied, all 168
+       mux2_4 stage items on every unseen waveform failed on a range exit
+       (a_314, a_206 or a_490); the entry's own check runs the
+       upstream_inv2 waveform only. The settled state
        before each edge no longer runs through the charge matrix, because
        with that matrix the faulty models found no settled state and the
        check stopped (``tests/test_solve.py::test_settled_state_does_not_depend_on_the_charge_matrix``)
