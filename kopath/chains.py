@@ -1,6 +1,5 @@
 # Stage chains from moving nodes
 
-import hashlib
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from kopath.checks.common import CellUnderTest, CheckError
-from kopath.ngspice import ngspice_version
+from kopath.ngspice import deck_digest
 from kopath.transient import Run, run_session, session_deck
 
 # The short transient: the input edge, the window after it, the step and the output's load
@@ -53,13 +52,9 @@ class Probe:
 
 def probes(arcs):
     """An instance for every arc, side state and input edge."""
-    found = []
-    for arc in arcs:
-        for sensitisation in arc.sensitisations:
-            key = (arc.related_pin, arc.pin, tuple(sensitisation.side), sensitisation.input_edge)
-            if key not in [(item.related_pin, item.pin, item.side, item.input_edge) for item in found]:
-                found.append(Probe(len(found), *key))
-    return found
+    keys = dict.fromkeys((arc.related_pin, arc.pin, tuple(sensitisation.side), sensitisation.input_edge)
+                         for arc in arcs for sensitisation in arc.sensitisations)
+    return [Probe(number, *key) for number, key in enumerate(keys)]
 
 
 def watched_nodes(stages):
@@ -103,6 +98,24 @@ def _levels(plot, probes_list, nodes, ports):
     return levels
 
 
+def read_levels(cache, found, nodes):
+    """Cached levels, which must hold two numbers for every watched node of every probe."""
+    try:
+        stored = json.loads(cache.read_text())
+        levels = {int(key): value for key, value in stored["levels"].items()}
+        if sorted(levels) != [probe.number for probe in found]:
+            raise ValueError("the probes differ")
+        for mine in levels.values():
+            if sorted(mine) != sorted(nodes):
+                raise ValueError("the nodes differ")
+            pairs = list(mine.values())
+            if not all(len(pair) == 2 and all(isinstance(value, float) for value in pair) for pair in pairs):
+                raise ValueError("a level is not a pair of numbers")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ChainError(f"{cache}: the cached levels do not read back whole ({error})") from None
+    return levels
+
+
 def measure_levels(cell, subckt, stages, arcs, vdd, netlist, run_dir, cache_dir):
     """Node levels before and after each probe's edge, from the cache when the deck is unchanged."""
     found = probes(arcs)
@@ -119,18 +132,9 @@ def measure_levels(cell, subckt, stages, arcs, vdd, netlist, run_dir, cache_dir)
     title = f"{cell.name} moving nodes"
     deck = session_deck(title, circuit, [run], "chains.raw", [netlist])
     # the netlist is included by name, so its text joins the digest
-    text = deck + "\n" + Path(netlist).read_text() + "\n" + ngspice_version() + "\n"
-    digest = hashlib.sha256(text.encode()).hexdigest()
-    cache = Path(cache_dir) / cell.name / f"chains-{digest}.json"
+    cache = Path(cache_dir) / cell.name / f"chains-{deck_digest(deck, Path(netlist).read_text())}.json"
     if cache.is_file():
-        try:
-            stored = json.loads(cache.read_text())
-            levels = {int(key): value for key, value in stored["levels"].items()}
-            if sorted(levels) != [probe.number for probe in found]:
-                raise ValueError("probes differ")
-        except (ValueError, KeyError, TypeError) as error:
-            raise ChainError(f"{cache}: the cached levels do not read back whole ({error})") from None
-        return found, levels, cache
+        return found, read_levels(cache, found, nodes), cache
     measured = run_session(title, circuit, [run], run_dir, "chains", [netlist])[0]
     levels = _levels(measured.plot, found, nodes, subckt.ports)
 

@@ -1,6 +1,5 @@
 # Cell characterisation: device fans swept in ngspice
 
-import hashlib
 import json
 import math
 import time
@@ -16,7 +15,7 @@ from kopath.chains import ChainError, find_chains
 from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
                               save_models)
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
-from kopath.ngspice import core_count, ngspice_version, run_deck
+from kopath.ngspice import core_count, deck_digest, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
@@ -719,8 +718,7 @@ class Session:
         return render("csm_ac.sp", self.plan, ac_buses(self.plan) + "\n\n" + fans, ac_sweep(self.plan, path))
 
     def cache_path(self, deck):
-        digest = hashlib.sha256((deck + "\n" + ngspice_version() + "\n").encode()).hexdigest()
-        return self.tables / self.plan.cell / f"{self.kind}-{digest}.npz"
+        return self.tables / self.plan.cell / f"{self.kind}-{deck_digest(deck)}.npz"
 
     def run(self):
         """Read the sweep of an unchanged deck from the cache, or run the deck and cache its sweep.

@@ -1,5 +1,6 @@
 # ngspice batch runner
 
+import hashlib
 import os
 import re
 import shutil
@@ -64,6 +65,11 @@ def ngspice_version():
             raise NgspiceError(f"ngspice -v exited {result.returncode} without a version line")
         _VERSION.append(line)
     return _VERSION[0]
+
+
+def deck_digest(*texts):
+    """SHA-256 of the texts that make a run and of ngspice's version line, which names its cached result."""
+    return hashlib.sha256("".join(text + "\n" for text in (*texts, ngspice_version())).encode()).hexdigest()
 
 
 def run_deck(deck, run_dir, name, outputs=()):

@@ -1,5 +1,6 @@
 # Stage chains from the moving-node transient
 
+import json
 from pathlib import Path
 
 import pytest
@@ -125,7 +126,18 @@ def test_a_garbled_cache_file_fails_with_its_path(mux, tmp_path):
     again = measure_levels(cell, subckt, stages, arcs, VDD, ROOT / "cells" / f"{MUX}.spice", tmp_path / "run",
                            tmp_path / "tables")
     assert again[1] == levels and again[2] == cache
-    cache.write_text(cache.read_text()[:200])
+    text = cache.read_text()
+    cache.write_text(text[:200])
     with pytest.raises(ChainError, match=str(cache)):
         measure_levels(cell, subckt, stages, arcs, VDD, ROOT / "cells" / f"{MUX}.spice", tmp_path / "run",
                        tmp_path / "tables")
+
+    # whole JSON with one node renamed, or one level not a number
+    renamed, spelled = json.loads(text), json.loads(text)
+    renamed["levels"]["0"]["a_28"] = renamed["levels"]["0"].pop("a_27")
+    spelled["levels"]["0"]["X"][1] = str(spelled["levels"]["0"]["X"][1])
+    for broken, reason in ((renamed, "the nodes differ"), (spelled, "not a pair of numbers")):
+        cache.write_text(json.dumps(broken))
+        with pytest.raises(ChainError, match=reason):
+            measure_levels(cell, subckt, stages, arcs, VDD, ROOT / "cells" / f"{MUX}.spice", tmp_path / "run",
+                           tmp_path / "tables")
