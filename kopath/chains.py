@@ -9,6 +9,7 @@ import numpy as np
 from kopath.checks.common import CellUnderTest, CheckError
 from kopath.ngspice import deck_digest
 from kopath.transient import Run, run_session, session_deck
+from kopath.tristate import output_lines, output_rule
 
 # The short transient: the input edge, the window after it, the step and the output's load
 EDGE_START = 50e-12
@@ -37,13 +38,19 @@ class Chain:
 
 @dataclass(frozen=True)
 class Probe:
-    """One instance of the cell in the transient: an arc, a side state and an input edge."""
+    """One instance of the cell in the transient: an arc, a side state and an input edge.
+
+    A three-state arc's probe carries its timing type and output edge, which
+    set the output's hold or pull as the model's runs have them.
+    """
 
     number: int
     related_pin: str
     pin: str
     side: tuple
     input_edge: str
+    timing_type: str = "combinational"
+    output_edge: str = "rise"
 
     @property
     def instance(self):
@@ -52,7 +59,8 @@ class Probe:
 
 def probes(arcs):
     """An instance for every arc, side state and input edge."""
-    keys = dict.fromkeys((arc.related_pin, arc.pin, tuple(sensitisation.side), sensitisation.input_edge)
+    keys = dict.fromkeys((arc.related_pin, arc.pin, tuple(sensitisation.side), sensitisation.input_edge,
+                          arc.timing_type, sensitisation.output_edge)
                          for arc in arcs for sensitisation in arc.sensitisations)
     return [Probe(number, *key) for number, key in enumerate(keys)]
 
@@ -77,6 +85,7 @@ def chain_circuit(cell, netlist, ports, probes_list, vdd):
                      f"{EDGE_START + EDGE_TIME:.6g} {end:g})")
         lines.append(under.instance(probe.instance, pins))
         lines.append(f"cl{k} {probe.pin.lower()}{k} 0 {LOAD:.6g}")
+        lines += output_lines(output_rule(probe.timing_type, probe.output_edge, vdd), f"{probe.pin.lower()}{k}", k)
     return "\n".join(lines)
 
 

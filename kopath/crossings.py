@@ -71,6 +71,34 @@ def delay(in_times, in_values, in_level, in_edge, out_times, out_values, out_lev
     return end - start
 
 
+def disable_delay(in_times, in_values, in_level, in_edge, out_times, out_values, out_edge, move):
+    """A disable arc's delay: from the input's last threshold crossing to the output's last crossing
+    of the level move volts past its first sample, towards its pull.
+
+    The output's first sample is the level it settles at with the pull
+    attached. A crossing counts only after the input edge, which starts at the
+    input's last crossing of the level move volts from the input's own first
+    sample; an output that crosses only before it, or never, has no delay.
+    """
+    check_edge(in_edge)
+    check_edge(out_edge)
+    if not move > 0:
+        raise CrossingError(f"the disable move must be positive, not {move!r} V")
+    in_values = np.asarray(in_values, dtype=float)
+    out_values = np.asarray(out_values, dtype=float)
+    if in_values.size == 0 or out_values.size == 0:
+        raise CrossingError("a disable delay needs samples of the input and the output")
+    sign = {"rise": 1.0, "fall": -1.0}
+    edge_start = last_crossing(in_times, in_values, in_values[0] + sign[in_edge] * move, in_edge)
+    target = out_values[0] + sign[out_edge] * move
+    after = [moment for moment, direction in crossings(out_times, out_values, target)
+             if direction == out_edge and moment >= edge_start]
+    if not after:
+        raise CrossingError(f"no {out_edge} crossing of {target:.4f} V after the input edge starts at "
+                            f"{edge_start:.4e} s")
+    return after[-1] - last_crossing(in_times, in_values, in_level, in_edge)
+
+
 def slew(times, values, lower, upper, edge):
     check_edge(edge)
     if not lower < upper:

@@ -48,6 +48,34 @@ class Delay:
 
 
 @dataclass(frozen=True)
+class DisableDelay:
+    """From the input's last threshold crossing to the output's last crossing of the level move volts
+    from where it starts, towards its pull; the crossing code also holds the crossing after the input edge."""
+
+    name: str
+    source: str
+    source_level: float
+    source_edge: str
+    target: str
+    target_edge: str
+    move: float
+
+    def meas(self):
+        sign = "+" if self.target_edge == "rise" else "-"
+        return "\n".join([
+            f"meas tran {self.name}_from find v({self.target}) at=0",
+            f"let {self.name}_level = {self.name}_from {sign} {level(self.move):.9g}",
+            f"meas tran {self.name} trig v({self.source}) val={level(self.source_level):.9g} "
+            f"{self.source_edge}=last targ v({self.target}) val=$&{self.name}_level {self.target_edge}=last"])
+
+    def compute(self, plot):
+        times = plot.scale
+        return crossings.disable_delay(times, plot.vector(self.source), level(self.source_level),
+                                       self.source_edge, times, plot.vector(self.target), self.target_edge,
+                                       level(self.move))
+
+
+@dataclass(frozen=True)
 class Slew:
     """Time between the slew thresholds on the last edge of a node."""
 

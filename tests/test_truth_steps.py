@@ -36,7 +36,7 @@ def test_ramp_runs_hold_under_half_the_step(header, tmp_path):
                                   measures=[dataclasses.replace(measure, name=f"h{measure.name}")
                                             for measure in run.measures])
               for run in ramps.truth_runs(header, cases, answers, "a")]
-    circuit = ramps.cell_circuit(header, under, cases[0].arc.pin)
+    circuit = ramps.cell_circuit(header, under, cases[0].arc.pin, common.case_rule(header, cases[0]))
     measured = ramps.run_session("halving", circuit, runs + halved, tmp_path, "halving", [under.netlist])
     for full, half in zip(measured[:len(runs)], measured[len(runs):]):
         for name, value in full.values.items():

@@ -8,11 +8,12 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from kopath import cells as cellfile
-from kopath.crossings import CrossingError, edge_figures
+from kopath.crossings import CrossingError
 from kopath.csm.solve import solve
 from kopath.netlist import read_subckt
 from kopath.ngspice import core_count
 from kopath.pending import read_pending
+from kopath.tristate import edge_figures, output_rule
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CHECK_KINDS = ("ramps", "stages", "playback")
@@ -120,23 +121,36 @@ def side_label(side):
     return "&".join(name if value else f"!{name}" for name, value in side) or "any"
 
 
+# A three-state arc's label names its kind, since enable and disable share a pin pair
+ARC_KINDS = {"three_state_enable": ":enable", "three_state_disable": ":disable"}
+
+
 def arc_label(arc):
-    return f"{arc.related_pin}->{arc.pin}"
+    return f"{arc.related_pin}->{arc.pin}" + ARC_KINDS.get(arc.timing_type, "")
 
 
 def model_figures(header, model, wave, load, input_edge, output_edge):
-    """The model's delay and width on one input waveform into one load, or its failure."""
-    result = solve(model, [wave], [load], [wave.times[-1]])[0]
+    """The model's delay and width on one input waveform into one load, or its failure.
+
+    A three-state arc is solved and measured by its rule (kopath.tristate).
+    """
+    rule = output_rule(model.timing_type, output_edge, header.nom_voltage)
+    result = solve(model, [wave], [load], [wave.times[-1]], rule=rule)[0]
     if not result.ok:
         failure = result.failure
         where = f" at node {failure['node']}, {failure['volts']:.3f} V" if failure.get("node") else ""
         return math.nan, math.nan, f"model {failure['reason']}{where}, t = {failure['time'] * 1e12:.1f} ps"
     try:
-        found, width = edge_figures(result.times, result.input, result.times, result.nodes[model.pin],
-                                    header.thresholds(input_edge, output_edge), input_edge, output_edge)
+        found, width = edge_figures(header, rule, result.times, result.input, result.times,
+                                    result.nodes[model.pin], input_edge, output_edge)
     except CrossingError as error:
         return math.nan, math.nan, f"model output: {error}"
     return found, width, ""
+
+
+def case_rule(header, case):
+    """The three-state rule of a check case, from its arc's type and output edge."""
+    return output_rule(case.arc.timing_type, case.output_edge, header.nom_voltage)
 
 
 def model_file(build, name):

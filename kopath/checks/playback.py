@@ -5,16 +5,17 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kopath import kit
-from kopath.checks.common import (Bound, CheckError, arc_label, cell_under_test, make_item, model_figures,
-                                  model_file, read_items, report_cell, side_label, worst_error,
-                                  write_items)
+from kopath.checks.common import (Bound, CheckError, arc_label, case_rule, cell_under_test, make_item,
+                                  model_figures, model_file, read_items, report_cell, side_label,
+                                  worst_error, write_items)
 from kopath.checks.ramps import START, ramp_cases
 from kopath.csm.model import load_models
 from kopath.csm.playback import range_exit, run_playback, settled_state, write_playback
 from kopath.csm.solve import warm_up
 from kopath.liberty.write import input_wave, midpoints
 from kopath.ngspice import core_count
-from kopath.transient import Delay, Run, Slew, run_session
+from kopath.transient import Run, run_session
+from kopath.tristate import measured_figures, measures, output_lines
 
 # Largest difference between the solver and the playback of one model
 BOUND = Bound(0.0, 0.2e-12)
@@ -46,8 +47,9 @@ def play_cases(header, model_path, model_index, cases, run_dir):
     related, pin = playback.ports
     vdd = header.nom_voltage
     start = 0.0 if cases[0].input_edge == "rise" else vdd
-    if any(case.input_edge != cases[0].input_edge for case in cases):
-        raise CheckError(f"{model.key}: one playback session takes one input edge")
+    rule = case_rule(header, cases[0])
+    if any(case.input_edge != cases[0].input_edge or case_rule(header, case) != rule for case in cases):
+        raise CheckError(f"{model.key}: one playback session takes one input edge and one three-state rule")
     solved = [model_figures(header, model, input_wave(header, case.slew, case.input_edge, START),
                             case.load * header.capacitive_load_scale, case.input_edge, case.output_edge)
               for case in cases]
@@ -56,7 +58,8 @@ def play_cases(header, model_path, model_index, cases, run_dir):
     circuit = "\n".join([f"v_in p_in 0 pwl(0 {start:g} 1e-12 {start:g})",
                          playback.instance("xplay", "p_in", "p_out"),
                          "cload p_out 0 1e-15",
-                         playback.nodeset("xplay", "p_out", settled_state(model, start))])
+                         playback.nodeset("xplay", "p_out", settled_state(model, start, rule=rule))]
+                        + output_lines(rule, "p_out", ""))
     inner = [playback.node("xplay", state) for state in playback.states]
     runs = []
     for number, (case, (delay, width, failure)) in enumerate(zip(cases, solved)):
@@ -65,16 +68,15 @@ def play_cases(header, model_path, model_index, cases, run_dir):
         if failure:
             span, step = 2e-9, STEP_RANGE[0] * 4
         else:
-            span = SETTLE_SPANS * (delay + width) + SETTLE_FLOOR
+            # a disable arc has no transition and a slow edge gives it a negative delay, which the
+            # window must not shorten
+            span = SETTLE_SPANS * (max(delay, 0.0) + width) + SETTLE_FLOOR
             step = min(max(min(ramp_time, width) * STEP_SHARE, STEP_RANGE[0]), STEP_RANGE[1])
         setup = ["alter @v_in[pwl] = [ " + " ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts))
                  + " ]", f"alter cload = {case.load * header.capacitive_load_scale:.9g}"]
-        input_level, output_level, lower, upper = header.thresholds(case.input_edge, case.output_edge)
         name = f"p{number:03d}"
-        measures = [Delay(f"{name}_delay", "p_in", input_level, case.input_edge, "p_out", output_level,
-                          case.output_edge),
-                    Slew(f"{name}_slew", "p_out", lower, upper, case.output_edge)]
-        runs.append(Run(name, wave.times[-1] + span, step, measures, ["p_in", "p_out"] + inner, setup))
+        found = measures(header, rule, name, "p_in", "p_out", case.input_edge, case.output_edge)
+        runs.append(Run(name, wave.times[-1] + span, step, found, ["p_in", "p_out"] + inner, setup))
     runner = functools.partial(run_playback, playbacks=[playback])
     measured = run_session(f"{model.cell} {model.key} playback", circuit, runs, run_dir, "playback",
                            [playback.path], devices=False, runner=runner)
@@ -89,7 +91,7 @@ def play_cases(header, model_path, model_index, cases, run_dir):
         plot = item.plot
         nodes = {name: plot.vector(node) for name, node in zip([pin] + playback.states, ["p_out"] + inner)}
         exit = range_exit(plot.scale, nodes)
-        played = (item.values[f"{item.run.name}_delay"], item.values[f"{item.run.name}_slew"])
+        played = measured_figures(rule, item.values, item.run.name)
         reason = failure or (f"playback range at node {exit['node']}, {exit['volts']:.3f} V, "
                              f"t = {exit['time'] * 1e12:.1f} ps" if exit else "")
         answers.append((played, (delay, width), reason))

@@ -7,13 +7,15 @@ from pathlib import Path
 
 from kopath import cells as cellfile
 from kopath import kit
-from kopath.checks.common import (Bound, arc_label, cell_under_test, make_item, model_figures, model_file,
-                                  report_cell, sensitised_models, side_label, write_items)
+from kopath.checks.common import (Bound, CheckError, arc_label, case_rule, cell_under_test, make_item,
+                                  model_figures, model_file, report_cell, sensitised_models, side_label,
+                                  write_items)
 from kopath.csm.model import load_models
 from kopath.csm.solve import warm_up
 from kopath.liberty.write import input_wave, midpoints
 from kopath.ngspice import core_count
-from kopath.transient import Delay, Run, Slew, run_session
+from kopath.transient import Run, run_session
+from kopath.tristate import measured_figures, measures, output_lines
 
 # Design share of the arcs bound for the model on ramps
 BOUND = Bound(3.5, 1.5e-12)
@@ -83,7 +85,9 @@ def truth_runs(header, cases, answers, prefix):
         if failure:
             span, step = 2e-9, 0.5e-12
         else:
-            span = SETTLE_SPANS * (delay + width) + SETTLE_FLOOR
+            # a disable arc has no transition and a slow edge gives it a negative delay, which the
+            # window must not shorten
+            span = SETTLE_SPANS * (max(delay, 0.0) + width) + SETTLE_FLOOR
             step = min(max(min(ramp_time, width) * STEP_SHARE, STEP_RANGE[0]), STEP_RANGE[1])
 
         # drive the pin, hold the side inputs, set the load
@@ -94,18 +98,16 @@ def truth_runs(header, cases, answers, prefix):
             setup.append(f"alter @v_{pin.lower()}[pwl] = [ 0 {vdd * value:g} 1e-12 {vdd * value:g} ]")
         setup.append(f"alter cload = {case.load * header.capacitive_load_scale:.9g}")
 
-        input_level, output_level, lower, upper = header.thresholds(case.input_edge, case.output_edge)
         source, target = f"p_{case.arc.related_pin.lower()}", f"p_{case.arc.pin.lower()}"
         name = f"{prefix}{number:04d}"
-        measures = [Delay(f"{name}_delay", source, input_level, case.input_edge, target, output_level,
-                          case.output_edge),
-                    Slew(f"{name}_slew", target, lower, upper, case.output_edge)]
-        runs.append(Run(name, wave.times[-1] + span, step, measures, [source, target], setup))
+        found = measures(header, case_rule(header, case), name, source, target, case.input_edge,
+                         case.output_edge)
+        runs.append(Run(name, wave.times[-1] + span, step, found, [source, target], setup))
     return runs
 
 
-def cell_circuit(header, under, output):
-    """Supply, one pwl source a input pin, the cell, and a load on its output."""
+def cell_circuit(header, under, output, rule):
+    """Supply, one pwl source a input pin, the cell, and a load on its output with the arc's rule."""
     lines = [f"vvpwr vpwr 0 {header.nom_voltage:g}"]
     pins = {}
     for name in under.cell.inputs():
@@ -115,17 +117,25 @@ def cell_circuit(header, under, output):
     pins[output] = f"p_{output.lower()}"
     lines.append(under.instance("dut", pins))
     lines.append(f"cload p_{output.lower()} 0 1e-15")
+    lines += output_lines(rule, f"p_{output.lower()}", "")
     return "\n".join(lines)
 
 
 def run_truth(header, cell_name, cases, answers, run_dir, name):
-    """Delay and width of each case on the transistor cell, with the session's .meas agreement."""
+    """Delay and width of each case on the transistor cell, with the session's .meas agreement.
+
+    The cases of a session share one output pin and one three-state rule,
+    since the circuit carries the rule's hold or pull.
+    """
     under = cell_under_test(cell_name)
+    rule = case_rule(header, cases[0])
+    if any(case.arc.pin != cases[0].arc.pin or case_rule(header, case) != rule for case in cases):
+        raise CheckError(f"{cell_name}: one ramp session takes one output pin and one three-state rule")
     runs = truth_runs(header, cases, answers, "r")
-    circuit = cell_circuit(header, under, cases[0].arc.pin)
+    circuit = cell_circuit(header, under, cases[0].arc.pin, rule)
     measured = run_session(f"{cell_name} ramps", circuit, runs, run_dir, name, [under.netlist])
-    figures = [(item.values[f"{item.run.name}_delay"], item.values[f"{item.run.name}_slew"]) for item in measured]
-    return figures, (max(item.agreement for item in measured), 2 * len(measured))
+    figures = [measured_figures(rule, item.values, item.run.name) for item in measured]
+    return figures, (max(item.agreement for item in measured), sum(len(item.values) for item in measured))
 
 
 def check_ramps(names, build, pending_path, log=print):
@@ -153,13 +163,23 @@ def check_ramps(names, build, pending_path, log=print):
         sessions = []
         for name, model_path, cases, futures in plans:
             answers = [answer for future in futures for answer in future.result()]
-            count = max(1, math.ceil(len(cases) / SESSION_RUNS))
-            size = math.ceil(len(cases) / count)
-            parts = []
-            for number in range(count):
-                part = slice(number * size, (number + 1) * size)
-                run_dir = build / "runs" / "ramps" / f"{name}-{number}"
-                parts.append(pool.submit(run_truth, header, name, cases[part], answers[part], run_dir, "ramps"))
+
+            # a session a three-state rule and output pin, split to SESSION_RUNS
+            groups = {}
+            for case, answer in zip(cases, answers):
+                groups.setdefault((case.arc.pin, case_rule(header, case)), []).append((case, answer))
+            ordered, parts = [], []
+            for group in groups.values():
+                count = max(1, math.ceil(len(group) / SESSION_RUNS))
+                size = math.ceil(len(group) / count)
+                for number in range(count):
+                    part = group[number * size:(number + 1) * size]
+                    run_dir = build / "runs" / "ramps" / f"{name}-{len(parts)}"
+                    parts.append(pool.submit(run_truth, header, name, [case for case, _ in part],
+                                             [answer for _, answer in part], run_dir, "ramps"))
+                    ordered += part
+            cases = [case for case, _ in ordered]
+            answers = [answer for _, answer in ordered]
             sessions.append((name, cases, answers, parts))
 
         for name, cases, answers, parts in sessions:

@@ -8,13 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from kopath import kit
-from kopath.checks.common import (ROOT, Bound, CheckError, arc_label, cell_under_test, make_item,
-                                  model_figures, model_file, report_cell, sensitised_models, side_label,
-                                  write_items)
+from kopath.checks.common import (ROOT, Bound, CheckError, arc_label, case_rule, cell_under_test,
+                                  make_item, model_figures, model_file, report_cell, sensitised_models,
+                                  side_label, write_items)
 from kopath.csm.model import load_models
 from kopath.csm.solve import PiLoad, Waveform, warm_up
 from kopath.ngspice import core_count
-from kopath.transient import Delay, Run, Slew, run_session
+from kopath.transient import Run, run_session
+from kopath.tristate import measured_figures, measures, output_lines
 
 # Worst-case bound on waveforms the fit never saw
 BOUND = Bound(5.0, 2e-12)
@@ -135,6 +136,7 @@ def stage_circuit(header, under, cases):
         pins.update({pin: "vpwr" if value else "0" for pin, value in case.side})
         lines.append(under.instance(f"dut{k}", pins))
         lines += case.load.lines(f"o{k}", f"f{k}", k)
+        lines += output_lines(case_rule(header, case), f"o{k}", k)
     return "\n".join(lines)
 
 
@@ -153,24 +155,22 @@ def netlists_for(under, cases):
 def run_truth(header, cell_name, cases, run_dir):
     """One transient of every case; each case's pin waveform, delay and width."""
     under = cell_under_test(cell_name)
-    measures = []
+    found = []
     vectors = []
     for case in cases:
         k = case.number
-        input_level, output_level, lower, upper = header.thresholds(case.input_edge, case.output_edge)
-        measures += [Delay(f"c{k}_delay", f"i{k}", input_level, case.input_edge, f"o{k}", output_level,
-                           case.output_edge),
-                     Slew(f"c{k}_slew", f"o{k}", lower, upper, case.output_edge)]
+        found += measures(header, case_rule(header, case), f"c{k}", f"i{k}", f"o{k}", case.input_edge,
+                          case.output_edge)
         vectors += [f"i{k}", f"o{k}"]
-    run = Run("stages", STOP, MAX_STEP, measures, vectors)
+    run = Run("stages", STOP, MAX_STEP, found, vectors)
     measured = run_session(f"{cell_name} unseen waveforms", stage_circuit(header, under, cases), [run],
                            run_dir, "stages", netlists_for(under, cases))[0]
     times = measured.plot.scale
     answers = [(measured.agreement, len(measured.values))]
     for case in cases:
         k = case.number
-        answers.append((measured.values[f"c{k}_delay"], measured.values[f"c{k}_slew"],
-                        times, measured.plot.vector(f"i{k}")))
+        answers.append(measured_figures(case_rule(header, case), measured.values, f"c{k}")
+                       + (times, measured.plot.vector(f"i{k}")))
     return answers
 
 

@@ -9,6 +9,7 @@ import numpy as np
 from numba import njit
 
 from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, RangeExit, Table
+from kopath.tristate import PULL_OHMS
 
 # Faults the compiled core hands back instead of raising, as [code, branch, axis, volts]
 NO_FAULT = 0
@@ -567,7 +568,14 @@ def _newton_arrays(size):
 
 
 @njit(cache=True)
-def _dc_state(packed, pin, settings):
+def _add_pull(voltages, current, jacobian, output, conductance, rail):
+    """Current of a pull resistor from the output pin to a rail, with its gradient."""
+    current[output] -= conductance * (voltages[output] - rail)
+    jacobian[output, output] -= conductance
+
+
+@njit(cache=True)
+def _dc_state(packed, pin, settings, hold, pull_conductance, pull_volts):
     """Settled state for a fixed input, by backward Euler with growing steps.
 
     A stack has several unknowns and a node between two off devices is set
@@ -575,12 +583,18 @@ def _dc_state(packed, pin, settings):
     Every node gets the same fixed capacitance there instead of the model's
     charge matrix, which does not move the settled state and keeps a model
     whose matrix is far from diagonal from throwing the settling off.
+    A hold that is not NaN keeps the output pin at those volts while every
+    other state settles; a pull conductance joins the output to pull volts.
     Returns the state and a fault that stops the solve.
     """
     size = packed.size
+    output = packed.output_slot
+    held = not np.isnan(hold)
     fault = np.zeros(4)
     last_cells, position, reading, cube_last, cube_reading = _work(packed)
     voltages = np.full(size, 0.5 * settings.vdd)
+    if held:
+        voltages[output] = hold
     current, matrix, coupling, jacobian, system, right, delta = _newton_arrays(size)
     old = np.empty(size)
     step = 1e-13
@@ -592,6 +606,8 @@ def _dc_state(packed, pin, settings):
             if not _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_cells, position,
                              reading, cube_last, cube_reading, fault):
                 return voltages, fault
+            if pull_conductance > 0.0:
+                _add_pull(voltages, current, jacobian, output, pull_conductance, pull_volts)
 
             # solve C (V - V_old) - h F = 0 for the update
             for i in range(size):
@@ -599,6 +615,13 @@ def _dc_state(packed, pin, settings):
                 for j in range(size):
                     system[i, j] = -step * jacobian[i, j]
                 system[i, i] += DC_CAPACITANCE
+
+            # a held output does not move
+            if held:
+                for j in range(size):
+                    system[output, j] = 0.0
+                system[output, output] = 1.0
+                right[output] = 0.0
             _linear_solve(system, right, delta)
 
             # keep the iterate inside the tables; a smaller step follows if it had to be held
@@ -668,12 +691,13 @@ def _add_resistor(voltages, current, jacobian, output, far_node, conductance):
 
 @njit(cache=True)
 def _transient(packed, times, volts, load, conductance, far_load, stop_time, settings, start_state,
-               final_state):
+               final_state, pull_conductance, pull_volts):
     """One waveform into its load, from its start state until the output pin settles.
 
     A lumped load is load at the output pin.  A pi load has one more state
     after the model's, the far node, with far_load on it and the conductance
-    between it and the output pin.  Returns the accepted times, states and
+    between it and the output pin.  A pull conductance joins the output pin
+    to pull volts.  Returns the accepted times, states and
     input voltages, the step count, the failure with its node, time and volts,
     and a fault that stops the solve outright.
     """
@@ -714,6 +738,8 @@ def _transient(packed, times, volts, load, conductance, far_load, stop_time, set
         return kept_times[:1], kept_states[:1], kept_pins[:1], 0, 0, 0, 0.0, 0.0, fault
     if far_node >= 0:
         _add_resistor(voltages, current, jacobian, output, far_node, conductance)
+    if pull_conductance > 0.0:
+        _add_pull(voltages, current, jacobian, output, pull_conductance, pull_volts)
 
     step = settings.first_step
     steps = 0
@@ -751,6 +777,8 @@ def _transient(packed, times, volts, load, conductance, far_load, stop_time, set
                         exit_node, exit_time, exit_volts, fault)
             if far_node >= 0:
                 _add_resistor(new, current_next, jacobian, output, far_node, conductance)
+            if pull_conductance > 0.0:
+                _add_pull(new, current_next, jacobian, output, pull_conductance, pull_volts)
             converged = True
             for i in range(size):
                 total = (0.5 * (coupling[i] + coupling_next[i]) * (pin_next - pin)
@@ -873,15 +901,21 @@ def _settings(options, vdd):
                     float(options.settle_fraction * vdd), float(low), float(high), float(vdd))
 
 
-def _settled(model, packing, settings, pin_volts):
-    """Settled state at a fixed input, solved once a model and input level."""
-    pin_volts = float(pin_volts)
-    if pin_volts not in packing.settled:
-        state, fault = _dc_state(packing.packed, pin_volts, settings)
+def _settled(model, packing, settings, pin_volts, hold=None, pull=None):
+    """Settled state at a fixed input, solved once a model, input level, held output and pull.
+
+    hold is the output's volts while the rest settle, or None; pull is the
+    pull resistor's (conductance, rail volts), or None.
+    """
+    key = (float(pin_volts), hold, pull)
+    if key not in packing.settled:
+        conductance, rail = pull or (0.0, 0.0)
+        state, fault = _dc_state(packing.packed, float(pin_volts), settings,
+                                 math.nan if hold is None else float(hold), float(conductance), float(rail))
         if fault[0] != NO_FAULT:
             _raise_fault(model, fault)
-        packing.settled[pin_volts] = state
-    return packing.settled[pin_volts]
+        packing.settled[key] = state
+    return packing.settled[key]
 
 
 def _raise_fault(model, fault):
@@ -915,14 +949,30 @@ def _load_list(loads, count):
     return loads
 
 
-def solve(model, waveforms, loads, stop_times, options=None):
+def settled(model, pin_volts, hold=None, options=None):
+    """The settled state at a fixed input in the order of model.nodes, the output held at hold volts if given."""
+    packing = _pack(model)
+    return _settled(model, packing, _settings(options or Options(), model.vdd), pin_volts, hold)
+
+
+def rule_terms(rule):
+    """A three-state rule's held output volts and its pull as (conductance, rail volts), each None if absent."""
+    if rule is None:
+        return None, None
+    pull = (1.0 / PULL_OHMS, float(rule.pull)) if rule.pull is not None else None
+    return rule.hold, pull
+
+
+def solve(model, waveforms, loads, stop_times, options=None, rule=None):
     """Integrate every waveform into its load at the arc's output pin.
 
     A load is a lumped capacitance in farads or a PiLoad.  Each waveform runs
     on its own until it is past its stop time and the output pin, and a pi
     load's far node, have settled at their final DC value, or until the step
     limit, which is a failure, so a result does not depend on the other
-    waveforms of the call.
+    waveforms of the call.  A three-state rule (kopath.tristate) starts an
+    enable arc with its output held at the opposite rail while the other
+    states settle, and gives a disable arc its pull resistor throughout.
     """
     options = options or Options()
     packing = _pack(model)
@@ -931,13 +981,15 @@ def solve(model, waveforms, loads, stop_times, options=None):
     loads = _load_list(loads, count)
     stop_times = np.broadcast_to(np.asarray(stop_times, dtype=float), (count,))
     output = packing.packed.output_slot
+    hold, pull = rule_terms(rule)
+    pull_conductance, pull_volts = pull or (0.0, 0.0)
 
     results = []
     for waveform, load, stop_time in zip(waveforms, loads, stop_times):
         times = np.ascontiguousarray(waveform.times, dtype=np.float64)
         volts = np.ascontiguousarray(waveform.volts, dtype=np.float64)
-        final_state = _settled(model, packing, settings, volts[-1])
-        start_state = _settled(model, packing, settings, volts[0])
+        final_state = _settled(model, packing, settings, volts[-1], pull=pull)
+        start_state = _settled(model, packing, settings, volts[0], hold, pull)
 
         # give a pi load's far node the output pin's settled voltage
         if isinstance(load, PiLoad):
@@ -949,7 +1001,7 @@ def solve(model, waveforms, loads, stop_times, options=None):
 
         (kept_times, states, pins, steps, failure_code, exit_node, exit_time, exit_volts,
          fault) = _transient(packing.packed, times, volts, near, conductance, far_load, float(stop_time),
-                             settings, start_state, final_state)
+                             settings, start_state, final_state, pull_conductance, pull_volts)
         if fault[0] != NO_FAULT:
             _raise_fault(model, fault)
 
