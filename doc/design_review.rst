@@ -43,7 +43,10 @@ Review of the plan
      - Enable solves start Z at the opposite rail. The disable delay is taken
        at a 10% move of Z against a 10 kOhm pull to the opposite rail, its
        transitions are written as zero, and the ngspice runs use the same rule
-     - ebufn_2 stage tests, ``todo:ebufn2``
+     - ``tests/test_ebufn2.py::test_enable_starts_at_the_opposite_rail``,
+       ``tests/test_ebufn2.py::test_disable_delay_against_its_own_deck``,
+       ``tests/test_tristate.py``; ``kopath check ramps``, ``check stages``
+       and ``check playback`` on every ebufn_2 arc
    * - The dfrtp_1 stored state is left to a bistable operating point and can
        come out opposite to D
      - high
@@ -198,14 +201,16 @@ accepted.
      - The driver-off capacitance is taken from the assembled model with every
        state solved, for both A values, and compared once with a transistor AC
        run
-     - ebufn_2, ``todo:ebufn2``
+     - ``tests/test_ebufn2.py::test_driver_off_capacitance_counts_the_node_that_follows_z``,
+       ``tests/test_ebufn2.py::test_z_capacitance_against_a_transistor_ac_run``
    * - The pseudo-transient start settles a floating Z where ngspice's
        operating point does (1.344 V with A high), already past 50% for the
        enable arc
      - medium
      - On enable arcs Z is held at the opposite rail while the other states
        settle, and the direct runs get the same ``.ic``
-     - ebufn_2, ``todo:ebufn2``
+     - ``tests/test_ebufn2.py::test_enable_starts_at_the_opposite_rail``
+       (Z left to settle starts at 1.344 V with A high and 0.448 V with A low)
    * - The o21ai_2 swap fault has no pair of tables to exchange, because the
        rise and fall currents at Y come from branches of different shapes
      - low
@@ -258,8 +263,11 @@ list.
      - high
      - The 10% move is measured from the level Z settles at with the pull
        attached, and only a crossing after the TE_B edge counts
-     - not built yet: ebufn_2, ``todo:ebufn2``; the rule is written into the
-       pending row
+     - fixed: the own netlist settles Z at 1.027 V with A high and 0.250 V
+       with A low against the pull, further off than the case says, and the
+       move is counted from there (``kopath/crossings.py``,
+       ``tests/test_tristate.py``,
+       ``tests/test_ebufn2.py::test_disable_delay_against_its_own_deck``)
 
 Review of the device-table change
 ---------------------------------
@@ -437,8 +445,8 @@ own runs while the cell was built.
      - low
      - Cube charges now use 50 mV (last row). Slice drains stay at 100 mV,
        which the reviewer estimated leaves a 9% error on that node at 2.5 V;
-       it is to be measured with ebufn_2, which is not built yet
-     - ``kopath check ramps`` and ``check stages`` on ebufn_2 (not built yet)
+       it is measured with ebufn_2 by the ramp and stage checks
+     - ``kopath check ramps`` and ``check stages`` on ebufn_2
    * - The plan's cost factor of 1.7 holds only for DC cube points: counted
        from the grids, DC cube points grow 1.68 times and slice points 1.38
        times, and the reviewer measured cube AC work near 1.95 times and
@@ -652,3 +660,56 @@ stage figure by up to 0.05 ps.
      - 0.172 ps
      - 0.325 ps
      - 0.349 ps
+
+Findings of the ebufn_2 work
+----------------------------
+
+The cases below were found in the project's own runs while ebufn_2 was built,
+and each was fixed before the cell landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - With a_27 held ideal at the level of !A on TE_B->Z, the first
+       ``kopath check ramps`` run on ebufn_2 missed 110 of 1014 points: the
+       Z-falling enable up to 5.75 ps (4.7%) fast in delay and 4.6 ps in
+       slew, the Z-rising enable 3.4 ps fast. In the transistor cell Z's
+       falling edge pulls a_27 down to 1.64 V through the gate charge of the
+       output stack, and the same cell with a_27 on an ideal source gave the
+       model's figures to 0.05 ps
+     - high
+     - A stage off the chain whose output gates the chain and whose own
+       gates are all side inputs is solved with the model, its output a
+       state and its gates held. The next run passed every point, worst
+       delay error 0.422 ps. mux2_4's data arcs get the S inverter the same
+       way
+     - ``tests/test_ebufn2.py::test_te_b_models_keep_a27_as_a_state_with_its_inverter``,
+       ``tests/test_chains.py::test_every_mux_edge_finds_its_chain``;
+       ``kopath check ramps`` on ebufn_2 and mux2_4
+   * - On a slow TE_B edge the 1Z disable delay is negative (-780 ps at
+       1.5 ns into 3.25 fF), and the ramp check set the transistor run's
+       window from the model's delay plus transition, which ended the run
+       before TE_B crossed its threshold
+     - medium
+     - The window counts a negative delay as zero
+     - ``kopath check ramps`` on ebufn_2
+   * - Against the 10 kOhm pull the own netlist's driver holds Z at 1.027 V
+       with A high and 0.250 V with A low, so a move of 10% from the rail is
+       already passed before TE_B moves
+     - high
+     - The move is counted from Z's first sample, the level it settles at
+       with the pull, in the solver, the crossing code and ngspice's
+       ``.meas``
+     - ``tests/test_tristate.py``,
+       ``tests/test_ebufn2.py::test_disable_delay_against_its_own_deck``
+   * - A device list ordered by the arcs' stages renumbered the devices of
+       ebufn_2 and mux2_4 when a side stage was added, which changed the
+       sweep decks and threw away their cached sweeps
+     - low
+     - Distinct devices are taken in netlist order
+     - ``kopath characterize`` read every cached sweep after the change

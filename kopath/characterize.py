@@ -199,6 +199,9 @@ def plan_devices(plan):
             if device not in used:
                 used.append(device)
 
+    # take devices in netlist order, so that the decks do not change with the order of the arcs' stages
+    used.sort(key=lambda device: device.line)
+
     groups = {}
     for device in used:
         check_symmetric(device, plan.netlist)
@@ -257,7 +260,7 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
             model_index = len(plan.arcs)
             plan.arcs.append((arc, side))
             moving_nodes = [arc.related_pin]
-            for stage in chain.stages:
+            for stage in side_stages(chain, stages, branches, side_values) + chain.stages:
                 for branch in (item for item in branches if item.stage is stage):
                     moving = [gate for gate in branch.gates if gate in moving_nodes]
                     held = {}
@@ -276,6 +279,28 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
                 moving_nodes += stage.outputs + stage.internal
     plan_devices(plan)
     return plan
+
+
+def side_stages(chain, stages, branches, side_values):
+    """Stages off the chain whose outputs gate a chain branch and whose own gates are all side inputs.
+
+    Such an output does not move on the arc, but the chain's edge kicks it
+    through the gate charge of the branches it drives, and its own stage pulls
+    it back. Each one is a state of the model with its stage, rather than a
+    gate held at its level: with ebufn_2's a_27 held ideal on TE_B->Z, the
+    Z-falling enable came out up to 5% fast against the transistor cell, in
+    which Z's edge pulls a_27 down to 1.64 V.
+    """
+    gates = {gate for branch in branches if any(branch.stage is stage for stage in chain.stages)
+             for gate in branch.gates}
+    found = []
+    for stage in stages:
+        if any(stage is other for other in chain.stages) or not set(stage.outputs) & gates:
+            continue
+        own = {gate for branch in branches if branch.stage is stage for gate in branch.gates}
+        if own <= set(side_values):
+            found.append(stage)
+    return found
 
 
 def side_label(side):

@@ -96,7 +96,9 @@ def test_inv2_pin_charge_matches_the_source_current(model, direct):
     # the source's branch current flows into its + node, so the pin draws -i
     drawn = -np.trapezoid(data[:, 3], data[:, 0])
     truth = abs(drawn) / header.nom_voltage
-    charge = pin_charge(header, model, input_edge, SLEW / header.time_scale, LOAD / header.capacitive_load_scale)
+    output_edge = "fall" if input_edge == "rise" else "rise"
+    charge = pin_charge(header, model, input_edge, output_edge, SLEW / header.time_scale,
+                        LOAD / header.capacitive_load_scale)
     print(f"test: inv_2 pin charge over swing, input {input_edge}: {charge * 1e15:.3f} fF "
           f"against {truth * 1e15:.3f} fF")
     assert charge == pytest.approx(truth, rel=0.02)

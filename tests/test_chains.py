@@ -104,13 +104,14 @@ def test_every_mux_edge_finds_its_chain():
     select = {key: outputs for key, outputs in chains.items() if key[0] == "S"}
     assert len(select) == 2 and all(outputs == {"a_27", "a_396", "X"} for outputs in select.values())
     data = {key: outputs for key, outputs in chains.items() if key[0] != "S"}
-    assert len(data) == 4 and all(outputs == {"a_396", "X"} for outputs in data.values())
+    assert len(data) == 4 and all(outputs == {"a_27", "a_396", "X"} for outputs in data.values())
 
-    # a_27 held at the level of !S on the data arcs
+    # a_27 solved with its inverter on the data arcs, S held at its side value
     for use in plan.uses:
         arc, side = plan.arcs[use.model_index]
-        if "a_27" in use.held:
-            assert use.held["a_27"] == pytest.approx(VDD * (1 - dict(side)["S"]), abs=1e-3)
+        assert "a_27" not in use.held
+        if arc.related_pin != "S" and "a_27" in use.branch.channel:
+            assert use.moving == [] and use.held == {"S": VDD * dict(side)["S"]}
 
 
 def test_a_garbled_cache_file_fails_with_its_path(mux, tmp_path):

@@ -133,7 +133,7 @@ def test_a_cell_with_a_miss_is_left_out_whole(tmp_path):
     assert "capacitance : 0.004;" in text
 
 
-def written_cell(tmp_path, name, offset):
+def written_cell(tmp_path, name, offset, output_capacitance=None):
     """The library text of one cell whose delay tables are TABLE plus offset(arc number, side state)."""
     cells = cellfile.load_cells("cells/cells.toml")
     result = write.CellResult(name)
@@ -143,6 +143,7 @@ def written_cell(tmp_path, name, offset):
             result.tables.append(write.ArcTables(arc, tuple(sensitisation.side), sensitisation.input_edge,
                                                  sensitisation.output_edge, SLEWS, LOADS, delay, TABLE))
     result.capacitance = {(pin, edge): 4e-15 for pin in cells[name].inputs() for edge in ("rise", "fall")}
+    result.output_capacitance = output_capacitance or {}
     path = tmp_path / "test.lib"
     assert write.write_library(HEADER, cells, [result], path, "test") == []
     return path.read_text()
@@ -182,3 +183,34 @@ def test_a_select_with_both_senses_gets_one_group_a_sense(tmp_path):
 
     # A0 and A1: a default and two when groups each
     assert len(groups) == 2 + 3 + 3
+
+
+def test_a_three_state_output_is_written_as_the_kit_writes_it(tmp_path):
+    text = written_cell(tmp_path, "sky130_fd_sc_hd__ebufn_2", lambda number, side: 0.01 * number,
+                        {"Z": 3.2e-15})
+    z = text.split('pin ("Z") {')[1]
+    print("test: ebufn_2 written with", text.count("timing ()"), "timing groups")
+    assert 'three_state : "TE_B";' in z
+    assert f"capacitance : {3.2e-15 / HEADER.capacitive_load_scale:.7g};" in z
+
+    # A a single group, TE_B a default and a when group for each A state on each arc type
+    groups = z.split("timing () {")[1:]
+    kinds = [(group.split('related_pin : "')[1].split('"')[0], group.split('timing_type : "')[1].split('"')[0],
+              group.split('when : "')[1].split('"')[0] if "when" in group else None) for group in groups]
+    assert kinds == [("A", "combinational", None),
+                     ("TE_B", "three_state_disable", None), ("TE_B", "three_state_disable", "!A"),
+                     ("TE_B", "three_state_disable", "A"),
+                     ("TE_B", "three_state_enable", None), ("TE_B", "three_state_enable", "!A"),
+                     ("TE_B", "three_state_enable", "A")]
+
+    # disable transitions are a scalar zero, enable transitions full tables
+    disable, enable = groups[1], groups[4]
+    assert 'timing_sense : "positive_unate"' in disable and 'timing_sense : "negative_unate"' in enable
+    assert disable.count('("scalar")') == 2 and 'values ("0")' in disable
+    assert "scalar" not in enable and "rise_transition (\"kopath_delay" in enable
+    assert 'when : "A"' in groups[3] and "cell_fall" in groups[3] and "cell_rise" not in groups[3]
+
+
+def test_a_three_state_output_without_its_capacitance_is_refused(tmp_path):
+    with pytest.raises(write.LibertyError, match="driver-off capacitance"):
+        written_cell(tmp_path, "sky130_fd_sc_hd__ebufn_2", lambda number, side: 0.0)

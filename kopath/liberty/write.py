@@ -7,9 +7,10 @@ import numpy as np
 
 from kopath import cells as cellfile
 from kopath import kit
-from kopath.crossings import CrossingError, edge_figures
+from kopath.crossings import CrossingError
 from kopath.csm.model import load_models
-from kopath.csm.solve import Waveform, solve
+from kopath.csm.solve import Waveform, settled, solve
+from kopath.tristate import edge_figures, output_rule
 
 INTERPOLATION_PCT = 1.0
 INTERPOLATION_PS = 0.4
@@ -43,6 +44,7 @@ class CellResult:
     tables: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    output_capacitance: dict = field(default_factory=dict)
 
 
 def input_wave(header, slew, edge, start):
@@ -58,9 +60,9 @@ def input_wave(header, slew, edge, start):
 
 
 def measure(header, model, results, waves, input_edge, output_edge):
-    """Delay and transition in library time units, by the header's thresholds."""
+    """Delay and transition in library time units, by the header's thresholds and the arc's rule."""
     scale = header.time_scale
-    levels = header.thresholds(input_edge, output_edge)
+    rule = output_rule(model.timing_type, output_edge, header.nom_voltage)
     delays, slews, failures = [], [], []
     for result, wave in zip(results, waves):
         if not result.ok:
@@ -69,8 +71,8 @@ def measure(header, model, results, waves, input_edge, output_edge):
             slews.append(np.nan)
             continue
         try:
-            found, width = edge_figures(wave.times, wave.volts, result.times, result.nodes[model.pin], levels,
-                                        input_edge, output_edge)
+            found, width = edge_figures(header, rule, wave.times, wave.volts, result.times,
+                                        result.nodes[model.pin], input_edge, output_edge)
         except CrossingError as error:
             failures.append({"reason": str(error)})
             delays.append(np.nan)
@@ -120,14 +122,16 @@ def _play_points(header, model, input_edge, output_edge, pairs):
         waves.append(wave)
         caps.append(load * header.capacitive_load_scale)
         stops.append(wave.times[-1])
-    results = solve(model, waves, caps, stops)
+    rule = output_rule(model.timing_type, output_edge, header.nom_voltage)
+    results = solve(model, waves, caps, stops, rule=rule)
     return measure(header, model, results, waves, input_edge, output_edge)
 
 
-def pin_charge(header, model, input_edge, slew, load):
+def pin_charge(header, model, input_edge, output_edge, slew, load):
     """Charge drawn at the input pin over one full swing, in farads per volt."""
     wave = input_wave(header, slew, input_edge, 10e-12)
-    result = solve(model, [wave], [load * header.capacitive_load_scale], [wave.times[-1]])[0]
+    rule = output_rule(model.timing_type, output_edge, header.nom_voltage)
+    result = solve(model, [wave], [load * header.capacitive_load_scale], [wave.times[-1]], rule=rule)[0]
     if not result.ok:
         raise LibertyError(f"{model.key}: pin charge solve failed ({result.failure})")
     charge = 0.0
@@ -144,6 +148,40 @@ def pin_charge(header, model, input_edge, slew, load):
         steps = np.diff(points, axis=0)
         charge += float(np.sum(caps[:, row, :] * steps))
     return abs(charge) / header.nom_voltage
+
+
+# Levels of the output on the driver-off path, the supply split this many times
+OFF_STEPS = 36
+
+
+def driver_off_capacitance(model, off_volts, steps=OFF_STEPS):
+    """A three-state output's capacitance with its driver off, in farads.
+
+    The related pin sits at off_volts, which turns the driver off; the
+    output is held at each of steps + 1 levels from 0 V to the supply while
+    every other state settles, and the charge drawn along that path over the
+    supply is the capacitance. The charge counts every state of the output's
+    stage, not the output's rows alone, because an inner node of the stack
+    that follows the output through a conducting device draws its charge
+    through the pin.
+    """
+    vdd = model.vdd
+    levels = np.linspace(0.0, vdd, steps + 1)
+    states = np.stack([settled(model, off_volts, hold=level) for level in levels])
+    nodes = model.nodes
+    stage = {branch.stage for branch in model.branches if model.pin in branch.channel}
+    stage_nodes = {name for branch in model.branches if branch.stage in stage for name in branch.channel}
+    charge = 0.0
+    for branch in model.branches:
+        rows = [number for number, name in enumerate(branch.nodes) if name in stage_nodes]
+        if not rows:
+            continue
+        columns = [np.full(len(levels), off_volts) if name == model.related_pin
+                   else states[:, nodes.index(name)] for name in branch.nodes]
+        points = np.stack(columns, axis=-1)
+        caps = branch.charges(0.5 * (points[1:] + points[:-1]))
+        charge += float(np.sum(caps[:, rows, :] * np.diff(points, axis=0)[:, None, :]))
+    return charge / vdd
 
 
 _MODELS = {}
@@ -253,9 +291,15 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
     # pin capacitance from charge over a full swing, the larger over side states
     middle = (slews[len(slews) // 2], loads[len(loads) // 2])
     for name, arc, sensitisation, model in jobs:
-        charge = pin_charge(header, model, sensitisation.input_edge, *middle)
+        charge = pin_charge(header, model, sensitisation.input_edge, sensitisation.output_edge, *middle)
         key = (arc.related_pin, sensitisation.input_edge)
         result.capacitance[key] = max(result.capacitance.get(key, 0.0), charge)
+
+        # a three-state output's, with the driver off, the larger over side states
+        if arc.timing_type == "three_state_disable":
+            off = header.nom_voltage if sensitisation.input_edge == "rise" else 0.0
+            found = driver_off_capacitance(model, off)
+            result.output_capacitance[arc.pin] = max(result.output_capacitance.get(arc.pin, 0.0), found)
     return result
 
 
@@ -404,6 +448,14 @@ def cell_text(header, cell, result, area):
             f'    pin ("{pin_name}") {{',
             '      direction : "output";',
             f'      function : "{_function_text(pin.function)}";',
+        ]
+        if pin.three_state is not None:
+            off = result.output_capacitance.get(pin_name)
+            if off is None:
+                raise LibertyError(f"{cell.name}: three-state output {pin_name} has no driver-off capacitance")
+            lines += [f'      three_state : "{_function_text(pin.three_state)}";',
+                      f"      capacitance : {off / header.capacitive_load_scale:.7g};"]
+        lines += [
             f"      max_capacitance : {loads[-1]:.7g};",
             f"      max_transition : {slews[-1]:.7g};",
             f'      related_power_pin : "{power}";',
@@ -469,7 +521,12 @@ def _timing_text(group):
         delay_name = TABLE_NAMES["delay"][0 if edge == "rise" else 1]
         width_name = TABLE_NAMES["transition"][0 if edge == "rise" else 1]
         text += _table(8, delay_name, template, slews, loads, delay)
-        text += _table(8, width_name, template, slews, loads, width)
+
+        # a disable arc leaves its output floating, so its transition is written as zero
+        if arc.timing_type == "three_state_disable":
+            text += f'        {width_name} ("scalar") {{\n          values ("0");\n        }}\n'
+        else:
+            text += _table(8, width_name, template, slews, loads, width)
     return [text.rstrip("\n"), "      }"]
 
 

@@ -19,7 +19,7 @@ Each cell is one SPICE file, `cells/NAME.spice`, with the kit's cell name and po
 
 The netlist is split into stages (channel-connected components) and each stage into branches. A branch is the set of devices of a stage that share one gate net and join the same two channel nodes, so parallel fingers merge and a transmission gate splits in two. Every channel node, including a node inside a series stack, is a state of the model.
 
-An arc's stage chain comes from a short transistor-level transient of the whole cell, with one instance for every arc, side state and input edge: the pin ramps in 20 ps, the side inputs are tied and the output drives 2 fF. A stage whose output moves by more than half the supply between the start of the edge and 1 ns is on the chain, in the stages' order from the inputs, and both input edges must move the same nodes. A gate that does not move is held at its side value, or at its level before the edge if it is the output of a stage off the chain. On mux2_4 the chain of S->X is S->a_27->a_396->X, and that of A0->X and A1->X is a_396->X with a_27 held at the level of !S. The transient's node levels are kept under `build/tables/CELL/` by the SHA-256 of its deck, the netlist's text and ngspice's version line.
+An arc's stage chain comes from a short transistor-level transient of the whole cell, with one instance for every arc, side state and input edge: the pin ramps in 20 ps, the side inputs are tied and the output drives 2 fF. A stage whose output moves by more than half the supply between the start of the edge and 1 ns is on the chain, in the stages' order from the inputs, and both input edges must move the same nodes. A side input that gates the chain is held at its side value. A stage off the chain whose output gates the chain, and whose own gates are all side inputs, is solved with the model: its output does not move on the arc, but the chain's edge kicks it through the gate charge of the devices it drives, and its own stage pulls it back. Any other gate is held at its level before the edge. On mux2_4 the chain of S->X is S->a_27->a_396->X, and that of A0->X and A1->X is a_396->X with the S inverter solved beside it. On ebufn_2 the chain of A->Z is A->a_27->Z with the TE_B inverter (a_214) beside it, and that of TE_B->Z is TE_B->a_214->Z with the A inverter (a_27) beside it. With a_27 held ideal instead, the TE_B->Z enable came out up to 5% fast, because in the transistor cell Z's falling edge pulls a_27 down to 1.64 V. A three-state probe carries its arc's output rule (below): an enable edge starts Z at the opposite rail, and a disable edge pulls Z through 10 kOhm, so the enable and disable edges of one A state form the rising and falling pair that must move the same nodes. The transient's node levels are kept under `build/tables/CELL/` by the SHA-256 of its deck, the netlist's text and ngspice's version line.
 
 A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one DC session and one charge session, run side by side. In both, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube; every other device gets a slice with one end on its rail.
 
@@ -36,13 +36,24 @@ Every `.dc` point and every `ac` solves every instance in the circuit, so no fan
 
 A session's sweep (each fan's values along the path, as ngspice gave them) is kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
-The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one ramp of nand3_1 A->Y and one of mux2_4 S->X (three stages) against ngspice's transient of the transistor cell and writes `reports/performance.md`. The goal is 10 times faster than ngspice on every cell; mux2_4 misses it and stands in `signoff/pending`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default. The state before an edge is settled by a pseudo-transient in which every node has the same fixed capacitance instead of the model's charge matrix, since the settled state does not depend on the charges and a matrix far from diagonal would throw the settling off.
+The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one ramp of nand3_1 A->Y and one of mux2_4 S->X (three stages) against ngspice's transient of the transistor cell and writes `reports/performance.md`. The goal is 10 times faster than ngspice on every cell; mux2_4 misses it and stands in `signoff/pending`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
+
+ebufn_2's Z floats while TE_B is high, at a level set by leakage (1.344 V with A high and 0.448 V with A low on 10 fF), which may already lie past the output threshold. Its enable and disable arcs therefore follow two rules, which the solver, the transistor runs of every check, the playback and the chain transient all apply in the same way.
+
+| arc | Z before the edge | load | delay ends when | transition |
+|---|---|---|---|---|
+| `three_state_enable` | held at the opposite rail while every other state settles, then released (`.ic` in ngspice) | the lumped or pi load | Z crosses the output threshold | measured |
+| `three_state_disable` | settled with the pull attached | the load and 10 kOhm to the opposite rail | Z has moved 10% of the supply from its settled level towards the pull | written as zero |
+
+Against the pull, the driver holds Z well off its rail (1.027 V with A high and 0.250 V with A low), so the 10% move is counted from the settled level, not from the rail. A disable delay runs from TE_B's last threshold crossing to Z's last crossing of that level, and the crossing counts only after the TE_B edge begins, which is where TE_B has moved 10% of the supply from its own first level. On a slow TE_B edge Z can pass its level before TE_B reaches its threshold, so a disable delay can be negative, as the kit's disable tables are. An output that never moves 10% after the edge begins has no delay and fails the point. In ngspice the level is taken from the run itself (`meas ... find v(z) at=0`), and the crossing code holds the same rule. The state before an edge is settled by a pseudo-transient in which every node has the same fixed capacitance instead of the model's charge matrix, since the settled state does not depend on the charges and a matrix far from diagonal would throw the settling off.
 
 ## The Liberty
 
 Thresholds, slew derate, units, operating conditions, the voltage map and the driver waveform are read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, and cell areas from the kit's LEF. The tables start on the kit's index for each cell and gain midpoints until the model, played between index points, agrees with the table's bilinear interpolation within 1% or 0.4 ps. Pin capacitance is the charge drawn over a full swing, rise and fall apart.
 
 An arc with more than one side state gets one `timing` group for each, with its `when` and `sdf_cond`, and a default group that holds the slowest side state at each index point. An input whose side states give both senses gets one arc a sense, as the kit writes mux2_4's S: positive unate with A0 low and A1 high, negative unate with A0 high and A1 low.
+
+ebufn_2's Z carries `three_state : "TE_B"` and its capacitance with the driver off. TE_B has a `three_state_enable` arc (negative unate) and a `three_state_disable` arc (positive unate), each with a default group and a `when` group for A high and for A low. Each A state fills one table of each arc: with A high the enable drives Z up (`cell_rise`) and the disable lets it go from high (`cell_fall`, the 1Z table), and with A low the other way round. The disable transitions are written as a scalar zero. The driver-off capacitance is taken from the TE_B->Z model of each A state with TE_B high: Z is held at 37 levels from 0 V to the supply while every other state settles, and the charge drawn by every state of Z's stage along that path, over the supply, is the capacitance, the larger of the two A states being written. The whole stage counts because an inner node of the output stack follows Z through a conducting device and draws its charge through the pin. `tests/test_ebufn2.py` compares it with the 1 MHz capacitance of the transistor cell averaged over the supply. Sign-off's arcs check does not simulate `three_state_disable` entries (its note says "entry types that are not simulated: three_state_disable"), so the disable tables rest on the project's own ramp, stage and playback checks, and `tests/test_ebufn2.py` also compares one disable delay with the same disable in a deck of its own, whose level comes from an operating point with the pull attached.
 
 A cell is written whole or not at all. If any arc or side state of a cell fails (a range exit, a failed crossing, or an index that cannot meet the interpolation share), the whole cell is left out, so that no default arc loses its slowest state and no pin loses its arcs. The miss is written to `build/lib/left_out.txt` and must stand in `signoff/pending` with its measured error.
 
@@ -90,7 +101,7 @@ A check that finds a point past its bound prints the point and exits 1, unless `
 
 ### Deliberate faults
 
-Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows. `mux2_4_miller.patch` multiplies every gate-to-drain and gate-to-source entry of the mux2_4 devices' charge matrices by 1000, both ways, where the models are made, so every gate couples to its stage's channel nodes, the output among them, a thousand times too strongly. Its build step rebuilds the mux2_4 models from the clean sweeps, and the S->X stage item must fail, which it does on a range exit. Each fault's command runs `kopath check stages CELL --waveform upstream_inv2`, the stage check on that one unseen waveform, because sign-off runs every command twice (clean and patched) and the build has already run the whole check; a run limited to some waveforms writes no results.
+Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows. `mux2_4_miller.patch` multiplies every gate-to-drain and gate-to-source entry of the mux2_4 devices' charge matrices by 1000, both ways, where the models are made, so every gate couples to its stage's channel nodes, the output among them, a thousand times too strongly. Its build step rebuilds the mux2_4 models from the clean sweeps, and the S->X stage item must fail, which it does on a range exit. `ebufn2_enable_sense.patch` inverts the timing sense of the ebufn_2 enable where the models are made: on the `three_state_enable` models, every table of a branch that TE_B drives is flipped along the TE_B axis, so the model takes TE_B rising as the enabling edge. Its build step rebuilds ebufn_2 from the clean sweeps, and the enable item with Z rising must fail. Each fault's command runs `kopath check stages CELL --waveform upstream_inv2`, the stage check on that one unseen waveform, because sign-off runs every command twice (clean and patched) and the build has already run the whole check; a run limited to some waveforms writes no results.
 
 ## Commands
 
