@@ -108,7 +108,8 @@ def write_report(build, path, log=print):
     lines += ["", "## Errors by stage class", "",
               "Each row counts the points of one cell, arc, side state and output edge by their larger error "
               "(delay or slew) as a share of the bound. The bar shows the share of points past a "
-              "quarter of the bound.", ""]
+              "quarter of the bound. A `:disable` arc's delay is Z's 10% move against the 10 kOhm pull, "
+              "and its transition is written as zero and not measured, so its slew errors are zero.", ""]
     for kind in CHECK_KINDS:
         items = [item for (mine, _), (_, group) in found.items() if mine == kind for item in group]
         if not items:
