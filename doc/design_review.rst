@@ -689,6 +689,7 @@ and each was fixed before the cell landed.
        delay error 0.422 ps. mux2_4's data arcs get the S inverter the same
        way
      - ``tests/test_ebufn2.py::test_te_b_models_keep_a27_as_a_state_with_its_inverter``,
+       ``tests/test_characterize.py::test_side_stages_take_only_stages_driven_from_side_inputs``,
        ``tests/test_chains.py::test_every_mux_edge_finds_its_chain``;
        ``kopath check ramps`` on ebufn_2 and mux2_4
    * - On a slow TE_B edge the 1Z disable delay is negative (-780 ps at

@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -528,3 +529,18 @@ def test_a_cache_file_of_the_wrong_shape_fails_with_its_path(tmp_path, monkeypat
     np.savez(cache, **values)
     with pytest.raises(ch.CharacterizeError, match=f"{cache}: the cached sweep of dev0 has shape"):
         ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+
+
+def test_side_stages_take_only_stages_driven_from_side_inputs():
+    stages = [SimpleNamespace(name=f"stage{number}", outputs=[f"n{number}"]) for number in range(4)]
+    branches = [SimpleNamespace(stage=stages[0], gates=["B"]),
+                SimpleNamespace(stage=stages[1], gates=["B", "n3"]),
+                SimpleNamespace(stage=stages[2], gates=["A", "n0", "n1"]),
+                SimpleNamespace(stage=stages[3], gates=["B"])]
+    chain = SimpleNamespace(stages=[stages[2]])
+
+    # stage0 drives the chain from B alone; stage1 also needs n3, and stage3 gates nothing on the chain
+    found = ch.side_stages(chain, stages, branches, {"B": 1})
+    print(f"test: side stages {[stage.name for stage in found]}")
+    assert found == [stages[0]]
+    assert ch.side_stages(chain, stages, branches, {}) == []

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kopath.csm.model import VOLTAGE_RANGE, inside_cells
-from kopath.csm.solve import Options, _pack, _settings, _settled, rule_terms
+from kopath.csm.solve import rule_terms, settled
 from kopath.ngspice import run_deck
 
 # The charge tables come out of their code models in fF as volts, so that
@@ -412,9 +412,8 @@ def write_playback(model, folder):
 
 def settled_state(model, volts, options=None, rule=None):
     """The solver's settled state at a fixed input, by node name, with a three-state rule's hold and pull."""
-    packing = _pack(model)
-    state = _settled(model, packing, _settings(options or Options(), model.vdd), volts, *rule_terms(rule))
-    return {node: float(value) for node, value in zip(packing.nodes, state)}
+    state = settled(model, volts, *rule_terms(rule), options=options)
+    return {node: float(value) for node, value in zip(model.nodes, state)}
 
 
 def range_exit(times, nodes):

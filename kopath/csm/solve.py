@@ -949,10 +949,14 @@ def _load_list(loads, count):
     return loads
 
 
-def settled(model, pin_volts, hold=None, options=None):
-    """The settled state at a fixed input in the order of model.nodes, the output held at hold volts if given."""
+def settled(model, pin_volts, hold=None, pull=None, options=None):
+    """The settled state at a fixed input in the order of model.nodes.
+
+    hold is the output's volts while the rest settle, or None; pull is the
+    pull resistor's (conductance, rail volts), or None.
+    """
     packing = _pack(model)
-    return _settled(model, packing, _settings(options or Options(), model.vdd), pin_volts, hold)
+    return _settled(model, packing, _settings(options or Options(), model.vdd), pin_volts, hold, pull)
 
 
 def rule_terms(rule):
