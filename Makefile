@@ -6,6 +6,8 @@ BIN := $(VENV)/bin
 LIBRARY := build/lib/kopath__tt_025C_1v80.lib
 MODELS := build/csm/.built
 CHECKS := build/checks/.done
+STEP := .ci/step
+CORES := $(shell nproc)
 
 # Models and Liberty are rebuilt only when one of their inputs is newer
 INPUTS := $(wildcard cells/*.spice) cells/cells.toml $(wildcard decks/*.sp) \
@@ -16,27 +18,28 @@ INPUTS := $(wildcard cells/*.spice) cells/cells.toml $(wildcard decks/*.sp) \
 run: models
 	$(BIN)/kopath summary
 
+# Test files go one a worker, so that a module's fixtures are built once
 test: models
-	$(BIN)/python -m pytest -q
-	signoff run signoff/kopath.toml
+	$(STEP) $(BIN)/python -m pytest -q -n $(CORES) --dist loadfile
+	$(STEP) signoff run signoff/kopath.toml
 
 models: $(LIBRARY)
 
 $(MODELS): $(INPUTS) | venv
-	$(BIN)/kopath characterize
+	$(STEP) $(BIN)/kopath characterize
 	touch $@
 
 # The checks come first, because a cell that misses one is left out of the Liberty
 checks: $(CHECKS)
 
 $(CHECKS): $(MODELS) $(wildcard tests/cases/waveforms/*)
-	$(BIN)/kopath check ramps
-	$(BIN)/kopath check stages
-	$(BIN)/kopath check playback
+	$(STEP) $(BIN)/kopath check ramps
+	$(STEP) $(BIN)/kopath check stages
+	$(STEP) $(BIN)/kopath check playback
 	touch $@
 
 $(LIBRARY): $(CHECKS)
-	$(BIN)/kopath liberty
+	$(STEP) $(BIN)/kopath liberty
 
 report: $(CHECKS)
 	$(BIN)/kopath report
@@ -46,7 +49,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(STEP) $(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
 clean:
