@@ -1,16 +1,11 @@
-* kopath device current tables: {cell}
+* kopath device tables: {cell}, {circuit} fans
 .lib "{models}" {section}
 .temp {temperature}
 
 * every distinct device as a fan of gate values, drains and sources on buses
 {fans}
 
-.control
-set wr_singlescale
-set appendwrite
-shell 'date +%s.%N >> stamps.txt'
-{sweeps}
-shell 'date +%s.%N >> stamps.txt'
-quit
-.endc
+{buses}
+
+{control}
 .end

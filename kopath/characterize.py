@@ -14,8 +14,11 @@ from kopath import kit
 from kopath.chains import ChainError, find_chains
 from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
                               save_models)
+from kopath.lint import lint_deck
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
 from kopath.ngspice import core_count, deck_digest, run_deck
+from kopath.opcharge import (BODY_RESISTORS, QUANTITIES, OpChargeError, Resistors, check_against_ac, check_biases,
+                             instance_name, read_resistors, terminal_matrix)
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
@@ -28,12 +31,12 @@ GATE_STEP = 0.05
 GATE_ZONE = (0.2, 1.6)
 GATE_ZONE_STEP = 0.025
 CHARGE_GATE_STEP = 0.1
-SOURCE_STEP = {"dc": 0.025, "ac": 0.1}
-CHANNEL_ZONES = {"dc": [(0.6, 0.025), (1.4, 0.05), (None, 0.1)],
-                 "ac": [(0.001, 0.001), (0.3, 0.05), (1.0, 0.1), (None, 0.2)]}
+SOURCE_STEP = {"current": 0.025, "charge": 0.1}
+CHANNEL_ZONES = {"current": [(0.6, 0.025), (1.4, 0.05), (None, 0.1)],
+                 "charge": [(0.001, 0.001), (0.3, 0.05), (1.0, 0.1), (None, 0.2)]}
 
 # A slice's far end, a full axis over the range
-SLICE_STEP = {"dc": 0.025, "ac": 0.1}
+SLICE_STEP = {"current": 0.025, "charge": 0.1}
 
 # The charge line V_ch = 0 holds the forward-side values, swept with the ends
 # this far apart: at V_ds = 0 BSIM4 gives the channel charge to drain and
@@ -42,7 +45,13 @@ SLICE_STEP = {"dc": 0.025, "ac": 0.1}
 # order changed.
 FORWARD_VOLTS = 0.001
 
-# Entry of a cache file holding the seconds its sweep took
+# AC check points of every circuit: V_ch at two values on each source end,
+# the gate at both ends of the charge axis and at half the supply, and one
+# point in reverse mode with the far end this far past its rail
+CHECK_CHANNELS = (0.001, 0.9)
+REVERSE_VOLTS = 0.3
+
+# Entry of a cache file holding the seconds of its sweeps, in stamp order
 SWEEP_SECONDS = "sweep_seconds"
 
 
@@ -90,13 +99,13 @@ def charge_gate_axis():
 
 
 def cube_axes(kind):
-    """Gate, source end and V_ch of a cube's current (dc) or charge (ac) table."""
-    return [gate_axis() if kind == "dc" else charge_gate_axis(), source_axis(kind), channel_axis(kind)]
+    """Gate, source end and V_ch of a cube's current or charge table."""
+    return [gate_axis() if kind == "current" else charge_gate_axis(), source_axis(kind), channel_axis(kind)]
 
 
 def slice_axes(kind):
-    """Gate and far end of a slice's current (dc) or charge (ac) table."""
-    return [gate_axis() if kind == "dc" else charge_gate_axis(), slice_axis(kind)]
+    """Gate and far end of a slice's current or charge table."""
+    return [gate_axis() if kind == "current" else charge_gate_axis(), slice_axis(kind)]
 
 
 def swept_cells(sources, channels, polarity):
@@ -320,7 +329,7 @@ def _frame(polarity, vdd, source):
 
 def _charge_channel(kind, channel):
     """The V_ch a table point is swept at: the line V_ch = 0 of the charge tables on its forward side."""
-    return FORWARD_VOLTS if kind == "ac" and abs(channel) < 1e-9 else channel
+    return FORWARD_VOLTS if kind == "charge" and abs(channel) < 1e-9 else channel
 
 
 def slice_points(device, kind, vdd):
@@ -340,8 +349,8 @@ def slice_points(device, kind, vdd):
     return points
 
 
-def shared_path(plan, kind):
-    """Every channel point that some fan of the cell needs, as (source end, V_ch) in NMOS terms, in sweep order.
+def shared_path(plan, kind, devices=None):
+    """Every channel point that some fan of a circuit needs, as (source end, V_ch) in NMOS terms, in sweep order.
 
     A PMOS rides the same path mirrored about half the supply, which maps the
     range onto itself, so both polarities' in-range cells are the same
@@ -354,7 +363,7 @@ def shared_path(plan, kind):
                                 f"{plan.vdd:g} V, so a PMOS cannot ride the NMOS path")
     points = set()
     sources, channels = source_axis(kind), channel_axis(kind)
-    for device in plan.devices:
+    for device in plan.devices if devices is None else devices:
         if device.kind == "cube":
             for i, j in zip(*np.nonzero(swept_cells(sources, channels, device.polarity))):
                 points.add(_key(_frame(device.polarity, plan.vdd, sources[i]), _charge_channel(kind, channels[j])))
@@ -365,6 +374,31 @@ def shared_path(plan, kind):
         column = sorted(channel for first, channel in points if first == source)
         path += [(source, channel) for channel in (column if number % 2 == 0 else column[::-1])]
     return np.array(path)
+
+
+def check_points(plan, devices):
+    """The AC check's bus points of a circuit, as (source end, V_ch) in path terms.
+
+    A cube circuit takes the source end one charge step inside each rail, a
+    slice circuit its devices' rails. The last point of each rail puts the
+    drain bus 0.3 V past the rail on the far side, so that every instance
+    runs in reverse mode there.
+    """
+    rails = sorted({_key(0.0 if device.kind == "cube" else _frame(device.polarity, plan.vdd, device.rail), 0)[0]
+                    for device in devices})
+    step = SOURCE_STEP["charge"]
+    if all(device.kind == "cube" for device in devices):
+        sources = [step, plan.vdd - step]
+    else:
+        sources = rails
+    points = [(source, channel) for source in sources for channel in CHECK_CHANNELS]
+    return np.array(points + [(rail, -REVERSE_VOLTS) for rail in rails])
+
+
+def check_gates(plan):
+    """Gate values of the AC check: both ends of the charge axis and half the supply."""
+    axis = charge_gate_axis()
+    return [float(axis[0]), round(plan.vdd / 2, 6), float(axis[-1])]
 
 
 def path_index(path):
@@ -379,26 +413,36 @@ def bus_volts(path, polarity, vdd):
     return vdd - source, vdd - source - channel
 
 
+def instance_numbers(values):
+    """Numbers of the fan's instances at the given gate values, each of which the gate axis must hold."""
+    axis = gate_axis()
+    numbers = []
+    for value in values:
+        number = int(np.argmin(np.abs(axis - value)))
+        if abs(axis[number] - value) > 1e-9:
+            raise CharacterizeError(f"gate {value:g} V is not on the current gate axis")
+        numbers.append(number)
+    return numbers
+
+
 # Decks
 
-def polarities(plan):
-    return [polarity for polarity in ("n", "p") if any(device.polarity == polarity for device in plan.devices)]
+def polarities(devices):
+    return [polarity for polarity in ("n", "p") if any(device.polarity == polarity for device in devices)]
 
 
-def fan(device, kind):
+def fan(device):
     """The device once a gate value, its drain and source in series with zero-volt sources on the buses.
 
-    A charge fan takes the charge grid's gate values, each gate in series with
-    the one AC source of the gates, so that every gate is excited at once.
+    Every gate returns through the one AC source of the gates, so that the
+    check's AC analyses excite every gate at once.
     """
-    gates = gate_axis() if kind == "dc" else charge_gate_axis()
-    gate_return = "0" if kind == "dc" else "gac"
     bus = device.polarity
     lines = [f"* {device.name}: {device.model} {device.kind}, used by "
              + " ".join(item.name for item in device.users)]
-    for number, value in enumerate(gates):
+    for number, value in enumerate(gate_axis()):
         lines.append(device.instance(number))
-        lines.append(f"v{device.name}_g{number} {device.name}_g{number} {gate_return} dc {value:.4f}")
+        lines.append(f"v{device.name}_g{number} {device.name}_g{number} gac dc {value:.4f}")
         lines.append(f"v{device.name}_d{number} {device.name}_d{number} {bus}drn 0")
         lines.append(f"v{device.name}_s{number} {device.name}_s{number} {bus}src 0")
     lines.append(f"v{device.name}_b {device.name}_b 0 dc {device.body:g}")
@@ -414,77 +458,110 @@ def _pwl(name, node, index, values):
     return lines
 
 
-def dc_buses(plan, path):
-    """Every polarity's source and drain buses as pwl functions of one swept index along the path."""
-    lines = ["* the shared path: one index, each polarity's buses as functions of it",
-             "vindex index 0 dc 0"]
-    for polarity in polarities(plan):
+def buses(plan, devices, path):
+    """Every polarity's source and drain buses as pwl functions of one swept index along the path.
+
+    Each bus reaches its fans through a zero-volt source that carries the
+    check's AC excitation, since a behavioural source takes none.
+    """
+    lines = ["* the buses: pwl functions of one index, each behind a source for the AC check",
+             "vindex index 0 dc 0", "vgac gac 0 dc 0 ac 0"]
+    for polarity in polarities(devices):
         source, drain = bus_volts(path, polarity, plan.vdd)
-        lines += _pwl(f"{polarity}src", f"{polarity}src", "index", source)
-        lines += _pwl(f"{polarity}drn", f"{polarity}drn", "index", drain)
+        for end, values in (("src", source), ("drn", drain)):
+            lines += _pwl(f"{polarity}{end}", f"{polarity}{end}_path", "index", values)
+            lines.append(f"v{polarity}{end} {polarity}{end} {polarity}{end}_path dc 0 ac 0")
     return "\n".join(lines)
 
 
-def dc_sweep(plan, path):
-    """One .dc along the path, which solves every fan at every point; each fan's currents to its own file.
+def _save(vectors):
+    """save cards of at most 40 vectors each, so that no control line grows long."""
+    return [f"save {' '.join(vectors[start:start + 40])}" for start in range(0, len(vectors), 40)]
 
-    Stepping an index along the path starts every point from its neighbour's
-    solution (a .dc a source value started each one from scratch and cost a
-    third more).
+
+def op_vector(device, number, quantity):
+    """The saved vector of one operating-point quantity, or of the drain or source current."""
+    if quantity == "idrain":
+        return f"i(v{device.name}_d{number})"
+    if quantity == "isource":
+        return f"i(v{device.name}_s{number})"
+    return f"@{instance_name(f'x{device.name}_{number}', device.model)}[{quantity}]"
+
+
+# Quantities of an operating-point file, the saved currents last
+OP_COLUMNS = QUANTITIES + ["idrain", "isource"]
+
+
+def circuit_commands(plan, circuit, offsets):
+    """Control lines of one circuit: the current path, the charge path, the listings, and the AC check.
+
+    offsets gives the index of the first current, charge and check point
+    along the circuit's buses. Each analysis saves only what is written, and
+    every plot is destroyed once written.
     """
-    count = len(gate_axis())
-    lines = [f"dc vindex 0 {len(path) - 1} 1"]
-    for device in plan.devices:
-        currents = " ".join(f"i(v{device.name}_d{number}) i(v{device.name}_s{number})" for number in range(count))
-        lines.append(f"wrdata dc_{device.name}.txt {currents}")
-    return "\n".join(lines + ["destroy all"])
+    first_current, first_charge, first_check = offsets
+    devices = circuit.devices
+    current_count, charge_count, check_count = (len(circuit.current_path()), len(circuit.charge_path()),
+                                                len(circuit.checks()))
+    gates = range(len(gate_axis()))
+    charges = instance_numbers(charge_gate_axis())
+
+    # current path
+    currents = [f"i(v{device.name}_{end}{number})" for device in devices for number in gates for end in "ds"]
+    lines = _save(currents) + [f"dc vindex {first_current} {first_current + current_count - 1} 1"]
+    for device in devices:
+        vectors = " ".join(f"i(v{device.name}_d{number}) i(v{device.name}_s{number})" for number in gates)
+        lines.append(f"wrdata dc_{device.name}.txt {vectors}")
+    lines += ["destroy all", "delete all", STAMP]
+
+    # charge path and check points, the operating point of the charge grid's instances
+    saved = [op_vector(device, number, quantity) for device in devices for number in charges
+             for quantity in OP_COLUMNS]
+    lines += _save(saved) + [f"dc vindex {first_charge} {first_check + check_count - 1} 1"]
+    for device in devices:
+        for quantity in OP_COLUMNS:
+            vectors = " ".join(op_vector(device, number, quantity) for number in charges)
+            lines.append(f"wrdata op_{device.name}_{quantity}.txt {vectors}")
+    lines += ["destroy all", "delete all"]
+
+    # listings of one instance a device, for its resistors and model
+    for device in devices:
+        name = instance_name(f"x{device.name}_0", device.model)
+        lines += [f"show {name} > show_{device.name}.txt", f"showmod {name} > showmod_{device.name}.txt"]
+    lines.append(STAMP)
+
+    # AC check: gates, drains, then sources excited in turn
+    checked = instance_numbers(check_gates(plan))
+    sources = {"g": ["vgac"], "d": [f"v{polarity}drn" for polarity in polarities(devices)],
+               "s": [f"v{polarity}src" for polarity in polarities(devices)]}
+    every = [source for group in sources.values() for source in group]
+    read = [f"i(v{device.name}_{terminal}{number})" for device in devices for number in checked
+            for terminal in "gds"]
+    lines += _save(read)
+    for point in range(check_count):
+        lines.append(f"alter vindex dc = {first_check + point}")
+        for excited, terminal in enumerate("gds"):
+            lines += [f"alter {source} ac = {1 if source in sources[terminal] else 0}" for source in every]
+            lines.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+            for device in devices:
+                vectors = " ".join(f"i(v{device.name}_{read_terminal}{number})" for number in checked
+                                   for read_terminal in "gds")
+                lines.append(f"wrdata check_{device.name}_{point}_{excited}.txt {vectors}")
+            lines.append("destroy all")
+    lines += [f"alter {source} ac = 0" for source in every] + ["delete all", STAMP]
+    return lines
 
 
-def ac_buses(plan):
-    lines = ["* the shared path: buses set point by point, and one AC source for every gate",
-             "vgac gac 0 dc 0 ac 0"]
-    for polarity in polarities(plan):
-        lines += [f"v{polarity}src {polarity}src 0 dc 0 ac 0", f"v{polarity}drn {polarity}drn 0 dc 0 ac 0"]
-    return "\n".join(lines)
+STAMP = "shell 'date +%s.%N >> stamps.txt'"
 
 
-def ac_sweep(plan, path):
-    """At every path point, the gates, then the drains, then the sources of every fan excited in turn.
-
-    The bus voltages of the points are vectors of the const plot, and one
-    loop steps through them, so the deck does not repeat the analyses.
-    """
-    count = len(charge_gate_axis())
-    buses = {"g": ["vgac"], "d": [f"v{polarity}drn" for polarity in polarities(plan)],
-             "s": [f"v{polarity}src" for polarity in polarities(plan)]}
-    every = [bus for group in buses.values() for bus in group]
-    lines = []
-    volts = {polarity: bus_volts(path, polarity, plan.vdd) for polarity in polarities(plan)}
-    for polarity, pair in volts.items():
-        for end, values in zip(("src", "drn"), pair):
-            lines.append(f"let path_{polarity}{end} = vector({len(path)})")
-            lines += [f"let path_{polarity}{end}[{number}] = {value:.4f}" for number, value in enumerate(values)]
-    lines += ["let point = 0", f"while point < {len(path)}"]
-    for polarity in volts:
-        for end in ("src", "drn"):
-            lines += [f"  let bus = const.path_{polarity}{end}[const.point]",
-                      f"  alter v{polarity}{end} dc = $&bus"]
-    for excited, terminal in enumerate("gds"):
-        lines += [f"  alter {bus} ac = {1 if bus in buses[terminal] else 0}" for bus in every]
-        lines.append(f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-        for device in plan.devices:
-            currents = " ".join(f"i(v{device.name}_{read}{number})" for number in range(count) for read in "gds")
-            lines.append(f"  wrdata ac_{device.name}_{excited}.txt {currents}")
-        lines.append("  destroy all")
-    lines += ["  let point = const.point + 1", "end"]
-    return "\n".join(lines + [f"alter {bus} ac = 0" for bus in every])
-
-
-def render(template_name, plan, fans, sweeps):
+def render(plan, circuit, path, control):
     paths = kit.kit_paths()
-    template = (ROOT / "decks" / template_name).read_text()
-    return template.format(cell=plan.cell, models=paths.models, section=paths.model_section,
-                           temperature=f"{plan.temperature:g}", fans=fans, sweeps=sweeps)
+    template = (ROOT / "decks" / "csm_dc.sp").read_text()
+    fans = "\n\n".join(fan(device) for device in circuit.devices)
+    return template.format(cell=plan.cell, circuit=circuit.kind, models=paths.models, section=paths.model_section,
+                           temperature=f"{plan.temperature:g}", fans=fans,
+                           buses=buses(plan, circuit.devices, path), control=control)
 
 
 # Sweep output
@@ -500,31 +577,59 @@ def read_rows(path, columns, rows):
     return data
 
 
-def read_dc(device, run_dir, path):
+def read_dc(device, run_dir, path, first=0):
     """Current each instance delivers out of its drain and its source into the buses, at every path point."""
     count = len(gate_axis())
     file = Path(run_dir) / f"dc_{device.name}.txt"
     data = read_rows(file, 1 + 2 * count, len(path))
-    if not np.array_equal(data[:, 0], np.arange(len(path))):
+    if not np.array_equal(data[:, 0], np.arange(first, first + len(path))):
         raise CharacterizeError(f"{file}: the index sweep is not the expected path")
 
     # a series source's current flows into its + node, which is the device terminal
     return data[:, 1:].reshape(len(path), count, 2)
 
 
-def read_ac(device, run_dir, path):
-    """Charge matrix dQ_i/dV_j over (gate, drain, source) of every instance at every path point."""
+def read_op(device, run_dir, rows, first):
+    """Operating-point quantities of the charge grid's instances at each point, as (point, gate, OP_COLUMNS)."""
     count = len(charge_gate_axis())
+    values = np.zeros((rows, count, len(OP_COLUMNS)))
+    for column, quantity in enumerate(OP_COLUMNS):
+        file = Path(run_dir) / f"op_{device.name}_{quantity}.txt"
+        data = read_rows(file, 1 + count, rows)
+        if not np.array_equal(data[:, 0], np.arange(first, first + rows)):
+            raise CharacterizeError(f"{file}: the index sweep is not the expected path")
+        values[:, :, column] = data[:, 1:]
+    return values
+
+
+def read_check(device, run_dir, points):
+    """AC matrix dQ_i/dV_j over (gate, drain, source) of the check instances, as (point, gate, i, j)."""
+    count = 3
     omega = 2 * math.pi * AC_FREQUENCY
-    matrix = np.zeros((len(path), count, 3, 3))
-    for excited in range(3):
-        file = Path(run_dir) / f"ac_{device.name}_{excited}.txt"
-        data = read_rows(file, 1 + 2 * 3 * count, len(path))
-        if not np.allclose(data[:, 0], AC_FREQUENCY):
-            raise CharacterizeError(f"{file}: the AC frequency column is wrong")
-        imaginary = data[:, 2::2].reshape(len(path), count, 3)
-        matrix[:, :, :, excited] = -imaginary / omega
+    matrix = np.zeros((points, count, 3, 3))
+    for point in range(points):
+        for excited in range(3):
+            file = Path(run_dir) / f"check_{device.name}_{point}_{excited}.txt"
+            data = read_rows(file, 1 + 2 * 3 * count, 1)
+            if not np.allclose(data[:, 0], AC_FREQUENCY):
+                raise CharacterizeError(f"{file}: the AC frequency column is wrong")
+            matrix[point, :, :, excited] = -data[0, 2::2].reshape(count, 3) / omega
     return matrix
+
+
+def read_listing(device, run_dir):
+    """Series and body resistors of a device from its `show` and `showmod` files; a model not BSIM4 4.5 stops."""
+    texts = []
+    for kind in ("show", "showmod"):
+        file = Path(run_dir) / f"{kind}_{device.name}.txt"
+        try:
+            texts.append(file.read_text(errors="replace"))
+        except OSError as error:
+            raise CharacterizeError(f"{file}: no {kind} listing of {device.name} ({error})") from None
+    try:
+        return read_resistors(f"{device.name} ({device.model})", *texts)
+    except OpChargeError as error:
+        raise CharacterizeError(str(error)) from None
 
 
 def device_table(device, kind, path, swept, vdd):
@@ -547,7 +652,7 @@ def device_table(device, kind, path, swept, vdd):
         return values
     points = slice_points(device, kind, vdd)
     rows = [where[_key(source, channel)] for source, channel, _ in points]
-    if kind == "dc":
+    if kind == "current":
         return np.stack([swept[row, :, far] for row, (_, _, far) in zip(rows, points)], axis=1)[..., None]
     terminals = [[0, 1], [0, 2]]
     return np.stack([swept[row][:, terminals[far]][:, :, terminals[far]]
@@ -638,7 +743,7 @@ def branch_tables(use, plan, swept):
         return None, None
     if len(use.branch.channel) != 1:
         raise CharacterizeError(f"{use.label}: slice devices on a branch whose two ends are off the rails")
-    current_axes, charge_axes = slice_axes("dc"), slice_axes("ac")
+    current_axes, charge_axes = slice_axes("current"), slice_axes("charge")
     current_grid = [current_axes[0]] * len(use.moving) + [current_axes[1]]
     charge_grid = [charge_axes[0]] * len(use.moving) + [charge_axes[1]]
 
@@ -679,113 +784,287 @@ def branch_tables(use, plan, swept):
 
 # Sessions
 
-def session_seconds(run_dir):
-    stamps = (Path(run_dir) / "stamps.txt").read_text().split()
-    if len(stamps) != 2:
-        raise CharacterizeError(f"{run_dir}/stamps.txt: expected two time stamps")
-    return float(stamps[1]) - float(stamps[0])
+def session_stamps(run_dir, count):
+    """The session's time stamps, which must be count in number."""
+    try:
+        stamps = [float(word) for word in (Path(run_dir) / "stamps.txt").read_text().split()]
+    except (OSError, ValueError) as error:
+        raise CharacterizeError(f"{run_dir}/stamps.txt: unreadable time stamps ({error})") from None
+    if len(stamps) != count:
+        raise CharacterizeError(f"{run_dir}/stamps.txt: {len(stamps)} time stamps, expected {count}")
+    return np.array(stamps)
 
 
-def read_cache(path, devices, shape):
-    """Every fan's values along the path from a cache file, which must read back whole, and the sweep's seconds."""
+def read_cache(path, shapes):
+    """Every named array of a cache file, which must read back whole with the given shapes."""
     try:
         with np.load(path) as data:
-            swept = {device.name: np.array(data[device.name]) for device in devices}
-            seconds = float(data[SWEEP_SECONDS])
+            values = {name: np.array(data[name]) for name in shapes}
     except Exception as error:
         raise CharacterizeError(f"{path}: the cached sweep does not read back whole ({error})") from None
-    for name, values in swept.items():
-        if values.shape != shape:
-            raise CharacterizeError(f"{path}: the cached sweep of {name} has shape {values.shape}, not {shape}")
-    return swept, seconds
+    for name, shape in shapes.items():
+        if values[name].shape != shape:
+            raise CharacterizeError(f"{path}: the cached sweep of {name} has shape {values[name].shape}, "
+                                    f"not {shape}")
+        if not np.all(np.isfinite(values[name])):
+            raise CharacterizeError(f"{path}: the cached sweep of {name} holds a value that is not a number")
+    return values
 
 
-def write_cache(path, tables, seconds):
+def write_cache(path, arrays):
     """Write a cache file whole under a temporary name, then give it its own, leaving no older one of its kind."""
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with open(partial, "wb") as handle:
-        np.savez(handle, **tables, **{SWEEP_SECONDS: np.array(seconds)})
+        np.savez(handle, **arrays)
     for older in path.parent.glob(path.name.split("-")[0] + "-*.npz"):
         older.unlink()
     partial.rename(path)
 
 
+# Stamps a circuit writes: after its current path, after its charge path and listings, after its AC check
+CIRCUIT_STAMPS = 3
+
+
 @dataclass
-class Session:
-    """One ngspice session of a cell: every fan along the shared path, for currents or charges."""
+class Circuit:
+    """One circuit of a cell's session: its fans, their paths and the figures of its run."""
 
     plan: CellPlan
     kind: str
+    devices: list
+    seconds: dict = field(default_factory=dict)
+    worst: tuple = None
+
+    def current_path(self):
+        if getattr(self, "_current", None) is None:
+            self._current = shared_path(self.plan, "current", self.devices)
+        return self._current
+
+    def charge_path(self):
+        if getattr(self, "_charge", None) is None:
+            self._charge = shared_path(self.plan, "charge", self.devices)
+        return self._charge
+
+    def checks(self):
+        return check_points(self.plan, self.devices)
+
+    def bus_path(self):
+        """Current points, then charge points, then check points, along one index."""
+        return np.concatenate([self.current_path(), self.charge_path(), self.checks()])
+
+    def offsets(self):
+        current, charge = len(self.current_path()), len(self.charge_path())
+        return 0, current, current + charge
+
+    def points(self):
+        """Device-points of the two .dc analyses: path points times every instance of the circuit."""
+        instances = len(gate_axis()) * len(self.devices)
+        return (len(self.current_path()) * instances,
+                (len(self.charge_path()) + len(self.checks())) * instances)
+
+    def shapes(self):
+        """Shape of each cached array of the circuit."""
+        rows = len(self.charge_path()) + len(self.checks())
+        shapes = {}
+        for device in self.devices:
+            shapes[f"{device.name}.current"] = (len(self.current_path()), len(gate_axis()), 2)
+            shapes[f"{device.name}.op"] = (rows, len(charge_gate_axis()), len(OP_COLUMNS))
+            shapes[f"{device.name}.resistors"] = (2 + len(BODY_RESISTORS),)
+            shapes[f"{device.name}.check"] = (len(self.checks()), 3, 3, 3)
+        return shapes
+
+    def read(self, run_dir):
+        """The circuit's sweep files as cache arrays."""
+        rows = len(self.charge_path()) + len(self.checks())
+        _, first_charge, _ = self.offsets()
+        arrays = {}
+        for device in self.devices:
+            arrays[f"{device.name}.current"] = read_dc(device, run_dir, self.current_path())
+            arrays[f"{device.name}.op"] = read_op(device, run_dir, rows, first_charge)
+            resistors = read_listing(device, run_dir)
+            arrays[f"{device.name}.resistors"] = np.array(
+                [resistors.drain, resistors.source] + [resistors.body[name] for name in BODY_RESISTORS])
+            arrays[f"{device.name}.check"] = read_check(device, run_dir, len(self.checks()))
+        return arrays
+
+    def outputs(self):
+        files = []
+        for device in self.devices:
+            files += [f"dc_{device.name}.txt", f"show_{device.name}.txt", f"showmod_{device.name}.txt"]
+            files += [f"op_{device.name}_{quantity}.txt" for quantity in OP_COLUMNS]
+            files += [f"check_{device.name}_{point}_{excited}.txt" for point in range(len(self.checks()))
+                      for excited in range(3)]
+        return files
+
+    def tables(self, arrays):
+        """Each device's current and charge tables, after the stale-state guard and the AC check.
+
+        The charge matrices are formed from the operating points, and at the
+        check points they must agree with the AC analyses within 0.5% of the
+        largest entry.
+        """
+        charge_path, checks = self.charge_path(), self.checks()
+        points = np.concatenate([charge_path, checks])
+        charges = charge_gate_axis()
+        checked = [int(np.argmin(np.abs(charges - value))) for value in check_gates(self.plan)]
+        swept, worst = {}, (0.0, None)
+        for device in self.devices:
+            op = arrays[f"{device.name}.op"]
+            values = arrays[f"{device.name}.resistors"]
+            resistors = Resistors(values[0], values[1], dict(zip(BODY_RESISTORS, values[2:])))
+            quantities = {name: op[..., column] for column, name in enumerate(OP_COLUMNS)}
+
+            # stale operating points
+            source, drain = (np.round(values, 4)[:, None] for values in bus_volts(points, device.polarity,
+                                                                                   self.plan.vdd))
+
+            def where(index, device=device):
+                row, gate = index
+                return (f"{self.plan.cell} {device.name} ({device.model}) at source end {points[row][0]:.4f} V, "
+                        f"V_ch {points[row][1]:.4f} V (path terms), gate {charges[gate]:.4f} V")
+
+            try:
+                check_biases(quantities, charges[None, :], drain, source, device.body, -quantities["idrain"],
+                             -quantities["isource"], resistors, device.polarity, where)
+                matrices = terminal_matrix(quantities, resistors, AC_FREQUENCY)
+            except OpChargeError as error:
+                raise CharacterizeError(str(error)) from None
+
+            # the AC check
+            measured = arrays[f"{device.name}.check"]
+            for point in range(len(checks)):
+                for slot, gate in enumerate(checked):
+                    built = matrices[len(charge_path) + point, gate]
+                    what = where((len(charge_path) + point, gate)) + " in the AC check"
+                    try:
+                        share = check_against_ac(built, measured[point, slot], what)
+                    except OpChargeError as error:
+                        raise CharacterizeError(str(error)) from None
+                    if share >= worst[0]:
+                        worst = (share, what)
+            swept[device.name] = Swept(
+                device_table(device, "current", self.current_path(), arrays[f"{device.name}.current"],
+                             self.plan.vdd),
+                device_table(device, "charge", charge_path, matrices[:len(charge_path)], self.plan.vdd))
+        self.worst = worst
+        return swept
+
+
+@dataclass
+class Session:
+    """One ngspice session of a cell: a circuit of cube fans, a circuit of slice fans, or both in turn."""
+
+    plan: CellPlan
     folder: Path
     tables: Path
+    circuits: list = None
     seconds: float = None
     wall: float = None
     cached: Path = None
     swept: dict = None
 
-    def path(self):
-        if getattr(self, "_path", None) is None:
-            self._path = shared_path(self.plan, self.kind)
-        return self._path
+    def __post_init__(self):
+        if self.circuits is None:
+            self.circuits = [Circuit(self.plan, kind, [device for device in self.plan.devices if device.kind == kind])
+                             for kind in ("cube", "slice")]
+            self.circuits = [circuit for circuit in self.circuits if circuit.devices]
 
-    def points(self):
-        """Device-points: path points times every instance, times the three excitations of a charge point."""
-        gates = len(gate_axis()) if self.kind == "dc" else 3 * len(charge_gate_axis())
-        return len(self.path()) * gates * len(self.plan.devices)
+    def decks(self):
+        """The session's deck, whose control block runs every circuit, and the deck of its second circuit.
 
-    def deck(self):
-        path = self.path()
-        fans = "\n\n".join(fan(device, self.kind) for device in self.plan.devices)
-        if self.kind == "dc":
-            return render("csm_dc.sp", self.plan, dc_buses(self.plan, path) + "\n\n" + fans,
-                          dc_sweep(self.plan, path))
-        return render("csm_ac.sp", self.plan, ac_buses(self.plan) + "\n\n" + fans, ac_sweep(self.plan, path))
+        A second circuit is loaded by `source`, which reads the tt models once
+        more, and then swept over its own path.
+        """
+        control = [".control", "set wr_singlescale", STAMP]
+        for number, circuit in enumerate(self.circuits):
+            if number:
+                control += [f"source {SECOND_DECK}", STAMP]
+            control += circuit_commands(self.plan, circuit, circuit.offsets())
+        control += ["quit", ".endc"]
+        texts = [render(self.plan, self.circuits[0], self.circuits[0].bus_path(), "\n".join(control))]
+        for circuit in self.circuits[1:]:
+            texts.append(render(self.plan, circuit, circuit.bus_path(), ""))
+        return texts
 
-    def cache_path(self, deck):
-        return self.tables / self.plan.cell / f"{self.kind}-{deck_digest(deck)}.npz"
+    def stamp_count(self):
+        return 1 + CIRCUIT_STAMPS * len(self.circuits) + (len(self.circuits) - 1)
+
+    def cache_path(self, decks):
+        return self.tables / self.plan.cell / f"sweep-{deck_digest(*decks)}.npz"
+
+    def shapes(self):
+        shapes = {SWEEP_SECONDS: (self.stamp_count() - 1,)}
+        for circuit in self.circuits:
+            shapes.update(circuit.shapes())
+        return shapes
 
     def run(self):
-        """Read the sweep of an unchanged deck from the cache, or run the deck and cache its sweep.
+        """Read the sweeps of unchanged decks from the cache, or run them and cache what they gave.
 
-        The cache holds each fan's values along the path as ngspice gave
-        them, so the tables are always made from them by the code of the run.
+        The cache holds each fan's values along the path as ngspice gave them,
+        so the tables are always made from them by the code of the run, and the
+        stale-state guard and the AC check run on a cached sweep too.
         """
         started = time.time()
-        deck = self.deck()
-        cache = self.cache_path(deck)
-        gates = len(gate_axis()) if self.kind == "dc" else len(charge_gate_axis())
-        shape = (len(self.path()), gates) + ((2,) if self.kind == "dc" else (3, 3))
+        decks = self.decks()
+        cache = self.cache_path(decks)
         if cache.is_file():
-            swept, self.seconds = read_cache(cache, self.plan.devices, shape)
+            arrays = read_cache(cache, self.shapes())
             self.cached = cache
         else:
-            if self.kind == "dc":
-                outputs = [f"dc_{device.name}.txt" for device in self.plan.devices]
-            else:
-                outputs = [f"ac_{device.name}_{number}.txt" for device in self.plan.devices for number in range(3)]
-            run_deck(deck, self.folder, f"csm_{self.kind}", outputs + ["stamps.txt"])
-            self.seconds = session_seconds(self.folder)
-            read = read_dc if self.kind == "dc" else read_ac
-            swept = {device.name: read(device, self.folder, self.path()) for device in self.plan.devices}
+            self.folder.mkdir(parents=True, exist_ok=True)
+            if len(decks) > 1:
+                second = self.folder / SECOND_DECK
+                lint_deck(decks[1], str(second))
+                second.write_text(decks[1])
+            outputs = [output for circuit in self.circuits for output in circuit.outputs()]
+            (self.folder / "stamps.txt").unlink(missing_ok=True)
+            run_deck(decks[0], self.folder, "csm", outputs + ["stamps.txt"])
+            arrays = {SWEEP_SECONDS: np.diff(session_stamps(self.folder, self.stamp_count()))}
+            for circuit in self.circuits:
+                arrays.update(circuit.read(self.folder))
 
             # the sweep's text files are read, so only the cache keeps their values
             for output in outputs:
                 (self.folder / output).unlink()
-            write_cache(cache, swept, self.seconds)
-        self.swept = {device.name: device_table(device, self.kind, self.path(), swept[device.name], self.plan.vdd)
-                      for device in self.plan.devices}
+            write_cache(cache, arrays)
+        self._timings(arrays[SWEEP_SECONDS])
+        self.swept = {}
+        for circuit in self.circuits:
+            self.swept.update(circuit.tables(arrays))
         self.wall = time.time() - started
         return self
 
+    def _timings(self, intervals):
+        """Each circuit's current, charge and check seconds from the stamp intervals; a model load is left out."""
+        position = 0
+        for number, circuit in enumerate(self.circuits):
+            if number:
+                position += 1
+            circuit.seconds = dict(zip(("current", "charge", "check"), intervals[position:position + 3]))
+            position += 3
+        self.seconds = float(sum(sum(circuit.seconds.values()) for circuit in self.circuits))
+
     def describe(self):
-        points = self.points()
-        if self.cached is not None:
-            return (f"{self.plan.cell}: {self.kind.upper()} session, deck unchanged, {points} device-points "
-                    f"read from {self.cached} in {self.wall:.1f} s (swept in {self.seconds:.1f} s when cached)")
-        return (f"{self.plan.cell}: {self.kind.upper()} session, {len(self.path())} path points, {points} "
-                f"device-points in {self.seconds:.1f} s of sweeps ({1e3 * self.seconds / points:.4f} ms a "
-                f"device-point), {self.wall:.1f} s wall with model load")
+        lines = []
+        for circuit in self.circuits:
+            current, charge = circuit.points()
+            share, _ = circuit.worst
+            lines.append(f"{self.plan.cell}: {circuit.kind} circuit ({', '.join(d.name for d in circuit.devices)}), "
+                         f"current {current} device-points in {circuit.seconds['current']:.1f} s, charge {charge} "
+                         f"device-points in {circuit.seconds['charge']:.1f} s, AC check at "
+                         f"{len(circuit.checks())} points in {circuit.seconds['check']:.1f} s, worst difference "
+                         f"{100 * share:.4f}% of the largest entry")
+        how = (f"deck unchanged, read from {self.cached} in {self.wall:.1f} s (figures of the run that swept it)"
+               if self.cached is not None else f"{self.wall:.1f} s wall with model loads")
+        lines.append(f"{self.plan.cell}: session of {len(self.circuits)} circuit"
+                     f"{'s' if len(self.circuits) > 1 else ''}, {self.seconds:.1f} s of sweeps, {how}")
+        return "\n".join(lines)
+
+
+# The second circuit's deck, which the session's control block loads
+SECOND_DECK = "csm_slices.sp"
 
 
 def describe(plan):
@@ -799,7 +1078,7 @@ def describe(plan):
 
 def cube_devices(plan, swept):
     """Each cube device's current and charge tables, shared by every branch that holds it."""
-    current_axes, charge_axes = cube_axes("dc"), cube_axes("ac")
+    current_axes, charge_axes = cube_axes("current"), cube_axes("charge")
     return {device.name: CubeDevice(device.name, device.polarity,
                                     Table(current_axes, swept[device.name].current),
                                     Table(charge_axes, swept[device.name].charge))
@@ -830,18 +1109,17 @@ class Swept:
 
 
 def characterize_cells(names, build_dir=None, workers=None, log=print, plans=None):
-    """Characterise cells with every session in one pool, one thread a run."""
+    """Characterise cells with one session a cell, the sessions in one pool, one thread a run."""
     build_dir = Path(build_dir or ROOT / "build")
     workers = workers or core_count()
     plans = plans or [plan_cell(name) for name in names]
     sessions = []
     for plan in plans:
         log(describe(plan))
-        for kind in ("dc", "ac"):
-            sessions.append(Session(plan, kind, build_dir / "runs" / f"{plan.cell}-{kind}", build_dir / "tables"))
+        sessions.append(Session(plan, build_dir / "runs" / f"{plan.cell}-csm", build_dir / "tables"))
 
-    # longest sessions first, a charge point costing about ten current points, so the pool ends together
-    order = sorted(sessions, key=lambda session: -session.points() * (10 if session.kind == "ac" else 1))
+    # longest sessions first, so the pool ends together
+    order = sorted(sessions, key=lambda session: -sum(sum(circuit.points()) for circuit in session.circuits))
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(session.run) for session in order]
@@ -852,24 +1130,36 @@ def characterize_cells(names, build_dir=None, workers=None, log=print, plans=Non
 
     results = {}
     costs = {}
-    for plan in plans:
-        mine = {session.kind: session for session in sessions if session.plan is plan}
-        swept = {device.name: Swept(mine["dc"].swept[device.name], mine["ac"].swept[device.name])
-                 for device in plan.devices}
-        models = assemble(plan, swept)
+    for plan, session in zip(plans, sessions):
+        models = assemble(plan, session.swept)
         path = build_dir / "csm" / f"{plan.cell}.npz"
         save_models(path, models)
         log(f"{plan.cell}: {len(models)} arc models from {len(plan.uses)} branch uses written to {path}")
         results[plan.cell] = models
-        costs[plan.cell] = {
-            "devices": [{"name": device.name, "model": device.model, "cube": device.kind == "cube"}
-                        for device in plan.devices],
-            "sessions": [{"kind": session.kind, "points": session.points(), "seconds": session.seconds,
-                          "ms_per_point": 1e3 * session.seconds / session.points(),
-                          "wall_seconds": session.wall, "cached": session.cached is not None}
-                         for session in mine.values()]}
+        costs[plan.cell] = session_costs(plan, session)
     _merge_costs(build_dir / "csm" / "costs.json", costs)
     return results
+
+
+def session_costs(plan, session):
+    """A cell's entry of costs.json: its devices, and each circuit's analyses with their device-points."""
+    rows = []
+    for circuit in session.circuits:
+        for analysis, points in zip(("current", "charge"), circuit.points()):
+            seconds = float(circuit.seconds[analysis])
+            rows.append({"kind": f"{circuit.kind} {analysis}", "points": points, "seconds": seconds,
+                         "ms_per_point": 1e3 * seconds / points, "wall_seconds": session.wall,
+                         "cached": session.cached is not None})
+    return {
+        "devices": [{"name": device.name, "model": device.model, "cube": device.kind == "cube"}
+                    for device in plan.devices],
+        "sessions": rows,
+        "circuits": [{"kind": circuit.kind, "devices": [device.name for device in circuit.devices],
+                      "current_points": circuit.points()[0], "charge_points": circuit.points()[1],
+                      "seconds": {key: float(value) for key, value in circuit.seconds.items()},
+                      "check_points": len(circuit.checks()), "check_worst_percent": 100 * circuit.worst[0]}
+                     for circuit in session.circuits],
+        "sweep_seconds": session.seconds, "wall_seconds": session.wall, "cached": session.cached is not None}
 
 
 def _merge_costs(path, costs):
