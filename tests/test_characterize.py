@@ -29,7 +29,7 @@ def uneven_plan():
 
 
 def every_axis():
-    return [ch.gate_axis(), ch.charge_gate_axis()] + [axis(kind) for kind in ("dc", "ac")
+    return [ch.gate_axis(), ch.charge_gate_axis()] + [axis(kind) for kind in ("current", "charge")
                                                       for axis in (ch.source_axis, ch.slice_axis)]
 
 
@@ -40,7 +40,7 @@ def test_axes_span_every_node_range():
     for axis in every_axis():
         assert axis[0] == pytest.approx(low) and axis[-1] == pytest.approx(high)
         assert np.all(np.diff(axis) > 0)
-    for kind in ("dc", "ac"):
+    for kind in ("current", "charge"):
         channel = ch.channel_axis(kind)
         assert channel[0] == 0.0 and channel[-1] == pytest.approx(high - low) and np.all(np.diff(channel) > 0)
 
@@ -50,16 +50,16 @@ def test_gate_is_fine_only_where_devices_turn_on():
     steps = np.diff(gate)
     inside = (gate[:-1] >= ch.GATE_ZONE[0] - 1e-9) & (gate[1:] <= ch.GATE_ZONE[1] + 1e-9)
     assert np.allclose(steps[inside], 0.025) and np.allclose(steps[~inside], 0.05)
-    assert len(gate) == 97 and len(ch.source_axis("dc")) == 137 and len(ch.charge_gate_axis()) == 35
+    assert len(gate) == 97 and len(ch.source_axis("current")) == 137 and len(ch.charge_gate_axis()) == 35
 
 
 def test_channel_voltage_is_finest_near_zero():
-    current = ch.channel_axis("dc")
+    current = ch.channel_axis("current")
     assert len(current) == 61
     assert np.allclose(np.diff(current[current <= 0.6 + 1e-9]), 0.025)
     assert np.allclose(np.diff(current[(current >= 0.6 - 1e-9) & (current <= 1.4 + 1e-9)]), 0.05)
     assert np.allclose(np.diff(current[current >= 1.4 - 1e-9]), 0.1)
-    charge = ch.channel_axis("ac")
+    charge = ch.channel_axis("charge")
     assert list(charge[:4]) == [0.0, 0.001, 0.05, 0.1] and len(charge) == 27
     assert np.allclose(np.diff(charge[charge >= 1.0 - 1e-9]), 0.2)
 
@@ -71,13 +71,13 @@ def test_every_axis_holds_both_rails():
 
 
 def test_charge_grid_lines_lie_on_the_current_grid():
-    for fine, coarse in [(ch.gate_axis(), ch.charge_gate_axis()), (ch.source_axis("dc"), ch.source_axis("ac")),
-                         (ch.slice_axis("dc"), ch.slice_axis("ac"))]:
+    for fine, coarse in [(ch.gate_axis(), ch.charge_gate_axis()), (ch.source_axis("current"), ch.source_axis("charge")),
+                         (ch.slice_axis("current"), ch.slice_axis("charge"))]:
         for value in coarse:
             assert np.min(np.abs(fine - value)) < 1e-9
 
 
-@pytest.mark.parametrize("kind", ["dc", "ac"])
+@pytest.mark.parametrize("kind", ["current", "charge"])
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_every_in_range_point_lies_in_a_cell_whose_corners_were_swept(kind, polarity):
     low, high = VOLTAGE_RANGE
@@ -176,12 +176,12 @@ def test_equal_geometry_given_on_both_ends_is_taken():
 # The shared path
 
 def test_path_holds_every_swept_cube_point_and_slice_point(nand3_plan):
-    for kind in ("dc", "ac"):
+    for kind in ("current", "charge"):
         path = ch.shared_path(nand3_plan, kind)
         where = ch.path_index(path)
         assert len(where) == len(path)
         cube = nand3_plan.device_of["XMNA"]
-        tables = [ch.device_table(device, kind, path, np.zeros((len(path), 1, 2 if kind == "dc" else 3)),
+        tables = [ch.device_table(device, kind, path, np.zeros((len(path), 1, 2 if kind == "current" else 3)),
                                   nand3_plan.vdd) for device in (cube,)]
         swept = ch.swept_cells(ch.source_axis(kind), ch.channel_axis(kind), "n")
         assert np.array_equal(np.isfinite(tables[0][0, ..., 0]), swept)
@@ -191,7 +191,7 @@ def test_path_holds_every_swept_cube_point_and_slice_point(nand3_plan):
 
 
 def test_path_moves_the_buses_by_small_steps(nand3_plan):
-    path = ch.shared_path(nand3_plan, "dc")
+    path = ch.shared_path(nand3_plan, "current")
     for polarity in ("n", "p"):
         for bus in ch.bus_volts(path, polarity, nand3_plan.vdd):
             assert np.max(np.abs(np.diff(bus))) <= 0.2 + 1e-9
@@ -206,64 +206,111 @@ def test_pmos_rides_the_path_mirrored_about_half_the_supply():
 def test_a_range_off_centre_is_refused(nand3_plan, monkeypatch):
     monkeypatch.setattr(ch, "VOLTAGE_RANGE", (-0.8, 2.7))
     with pytest.raises(ch.CharacterizeError, match="not centred"):
-        ch.shared_path(nand3_plan, "dc")
+        ch.shared_path(nand3_plan, "current")
 
 
 def test_slice_far_end_past_the_rail_sits_on_the_source_bus(nand3_plan):
     pullup = nand3_plan.device_of["XMPA"]
-    points = {round(far, 4): point for far, point in zip(ch.slice_axis("dc"), ch.slice_points(pullup, "dc", 1.8))}
+    points = {round(far, 4): point for far, point in zip(ch.slice_axis("current"), ch.slice_points(pullup, "current", 1.8))}
 
     # a PMOS slice on 1.8 V: below the rail the far end is the drain, above it the source
     assert points[1.0] == pytest.approx((0.0, 0.8, 0))
     assert points[2.0] == pytest.approx((1.8 - 2.0, 0.2, 1))
 
     # on the rail, the charge point is taken 1 mV into the forward side
-    charge = {round(far, 4): point for far, point in zip(ch.slice_axis("ac"), ch.slice_points(pullup, "ac", 1.8))}
+    charge = {round(far, 4): point for far, point in zip(ch.slice_axis("charge"), ch.slice_points(pullup, "charge", 1.8))}
     assert charge[1.8] == pytest.approx((0.0, 0.001, 0))
 
 
 # Decks
 
-def test_dc_deck_steps_one_index_along_the_path(nand3_plan):
-    path = ch.shared_path(nand3_plan, "dc")
-    sweep = ch.dc_sweep(nand3_plan, path)
-    assert sweep.splitlines()[0] == f"dc vindex 0 {len(path) - 1} 1"
-    for device in nand3_plan.devices:
-        assert sweep.count(f"i(v{device.name}_s") == 97
-    buses = ch.dc_buses(nand3_plan, path)
-    drain_text = buses.split("bndrn ndrn 0 v = pwl(v(index),")[1].split(")")[0]
+def test_a_cell_with_cubes_and_slices_has_two_circuits_and_no_cube_point_solves_a_slice(nand3_plan):
+    session = ch.Session(nand3_plan, Path("unused"), Path("unused"))
+    assert [circuit.kind for circuit in session.circuits] == ["cube", "slice"]
+    cube, slices = session.circuits
+    assert [device.kind for device in cube.devices] == ["cube"] and [d.kind for d in slices.devices] == ["slice"]
+
+    # the slice circuit's own drain axis, not the cube path
+    assert len(slices.current_path()) == len(ch.slice_axis("current"))
+    assert len(cube.current_path()) < len(ch.shared_path(nand3_plan, "current"))
+    first, second = session.decks()
+    assert f"source {ch.SECOND_DECK}" in first and ".control" not in second
+    assert "xdev1_0 " not in first and "xdev0_0 " not in second
+    print(f"test: nand3_1 cube path {len(cube.current_path())} points, slice path {len(slices.current_path())}")
+
+
+def test_a_cell_of_one_kind_has_one_circuit():
+    plan = ch.plan_cell(INV2)
+    session = ch.Session(plan, Path("unused"), Path("unused"))
+    assert [circuit.kind for circuit in session.circuits] == ["slice"]
+    deck, = session.decks()
+    assert f"source {ch.SECOND_DECK}" not in deck
+
+
+def test_circuit_steps_one_index_along_current_charge_and_check_points(nand3_plan):
+    cube = ch.Session(nand3_plan, Path("unused"), Path("unused")).circuits[0]
+    lines = ch.circuit_commands(nand3_plan, cube, cube.offsets())
+    current, charge, checks = len(cube.current_path()), len(cube.charge_path()), len(cube.checks())
+    sweeps = [line for line in lines if line.startswith("dc ")]
+    assert sweeps == [f"dc vindex 0 {current - 1} 1", f"dc vindex {current} {current + charge + checks - 1} 1"]
+    written = [line for line in lines if line.startswith("wrdata dc_")]
+    assert len(written) == 1 and written[0].count("i(vdev0_s") == 97
+
+    # one file a quantity, each with the 35 charge-grid instances
+    quantities = [line for line in lines if line.startswith("wrdata op_dev0_")]
+    assert len(quantities) == len(ch.OP_COLUMNS) and all(line.count("@m.xdev0_") == 35 for line in quantities[:-2])
+    assert "@m.xdev0_4.msky130_fd_pr__nfet_01v8[cgg]" in quantities[0]
+
+    # the buses: every current point, then every charge point, then the check points, along one index
+    path = cube.bus_path()
+    buses = ch.buses(nand3_plan, cube.devices, path)
+    drain_text = buses.split("bndrn ndrn_path 0 v = pwl(v(index),")[1].split(")")[0]
     numbers = [float(word) for word in drain_text.replace("+", " ").replace(",", " ").split()]
     assert numbers[0::2] == list(range(len(path)))
     assert numbers[1::2] == pytest.approx(path[:, 0] + path[:, 1], abs=1e-4)
+    assert "vndrn ndrn ndrn_path dc 0 ac 0" in buses
+
+
+def test_check_points_lie_one_step_inside_each_rail_and_one_in_reverse(nand3_plan):
+    cube = ch.check_points(nand3_plan, [nand3_plan.device_of["XMNA"]])
+    assert np.allclose(cube, [[0.1, 0.001], [0.1, 0.9], [1.7, 0.001], [1.7, 0.9], [0.0, -0.3]])
+    slices = ch.check_points(nand3_plan, [nand3_plan.device_of["XMPA"]])
+    assert np.allclose(slices, [[0.0, 0.001], [0.0, 0.9], [0.0, -0.3]])
+    assert ch.check_gates(nand3_plan) == [-0.8, 0.9, 2.6]
+
+    # the reverse point puts an NMOS drain below its source and a PMOS drain above it
+    for polarity, below in (("n", True), ("p", False)):
+        source, drain = ch.bus_volts(cube[-1:], polarity, 1.8)
+        assert (drain[0] < source[0]) == below and abs(drain[0] - source[0]) == pytest.approx(0.3)
+
+
+def test_the_check_excites_gates_drains_and_sources_at_every_check_point(nand3_plan):
+    cube = ch.Session(nand3_plan, Path("unused"), Path("unused")).circuits[0]
+    lines = ch.circuit_commands(nand3_plan, cube, cube.offsets())
+    assert sum(line.startswith("ac lin 1") for line in lines) == 3 * len(cube.checks())
+    assert sum(line == "alter vndrn ac = 1" for line in lines) == len(cube.checks())
+    assert sum(line == "alter vgac ac = 1" for line in lines) == len(cube.checks())
+    first_check = cube.offsets()[2]
+    assert f"alter vindex dc = {first_check + len(cube.checks()) - 1}" in lines
 
 
 def test_fans_have_one_instance_a_gate_value_on_their_polarity_buses(nand3_plan):
     cube = nand3_plan.device_of["XMNA"]
-    dc_lines = [line for line in ch.fan(cube, "dc").splitlines() if line.startswith("x")]
-    ac_lines = [line for line in ch.fan(cube, "ac").splitlines() if line.startswith("x")]
-    assert len(dc_lines) == 97 and len(ac_lines) == 35
-    assert all("w=0.65" in line.split() for line in dc_lines)
-    assert f"v{cube.name}_d0 {cube.name}_d0 ndrn 0" in ch.fan(cube, "dc")
+    lines = [line for line in ch.fan(cube).splitlines() if line.startswith("x")]
+    assert len(lines) == 97
+    assert all("w=0.65" in line.split() for line in lines)
+    assert f"v{cube.name}_d0 {cube.name}_d0 ndrn 0" in ch.fan(cube)
+    assert f"v{cube.name}_g0 {cube.name}_g0 gac dc -0.8000" in ch.fan(cube)
     pullup = nand3_plan.device_of["XMPA"]
-    assert f"v{pullup.name}_s3 {pullup.name}_s3 psrc 0" in ch.fan(pullup, "ac")
-
-
-def test_charge_deck_excites_every_fan_three_times_a_point(nand3_plan):
-    path = ch.shared_path(nand3_plan, "ac")
-    sweep = ch.ac_sweep(nand3_plan, path)
-    assert sweep.count("ac lin 1") == 3 and f"while point < {len(path)}" in sweep
-    assert f"let path_ndrn[{len(path) - 1}] = " in sweep
-    body = sweep.split("while point")[1]
-    drains = [line for line in body.splitlines() if "vndrn ac = 1" in line or "vpdrn ac = 1" in line]
-    assert len(drains) == 2
+    assert f"v{pullup.name}_s3 {pullup.name}_s3 psrc 0" in ch.fan(pullup)
 
 
 def test_a_fan_whose_device_has_no_model_fails_with_the_deck_named(tmp_path):
     plan = ch.plan_cell(INV2)
     plan.devices[0].model = "nokit_nfet_01v8"
-    session = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables")
+    session = ch.Session(plan, tmp_path / "run", tmp_path / "tables")
     print("test: running a fan deck with an unknown device model")
-    with pytest.raises(NgspiceError, match="csm_dc.sp.*unknown subckt.*nokit_nfet_01v8"):
+    with pytest.raises(NgspiceError, match="csm.sp.*unknown subckt.*nokit_nfet_01v8"):
         session.run()
     assert not (tmp_path / "tables").exists()
 
@@ -286,10 +333,10 @@ def dc_rows(path):
 
 def test_cube_table_takes_each_point_from_the_path(nand3_plan, tmp_path):
     device = nand3_plan.device_of["XMNA"]
-    path = ch.shared_path(nand3_plan, "dc")
+    path = ch.shared_path(nand3_plan, "current")
     write_rows(tmp_path / f"dc_{device.name}.txt", dc_rows(path))
-    table = ch.device_table(device, "dc", path, ch.read_dc(device, tmp_path, path), nand3_plan.vdd)
-    gates, sources, channels = ch.cube_axes("dc")
+    table = ch.device_table(device, "current", path, ch.read_dc(device, tmp_path, path), nand3_plan.vdd)
+    gates, sources, channels = ch.cube_axes("current")
     assert table.shape == (97, 137, 61, 2)
     g, i, j = 10, 40, 20
     assert table[g, i, j, 0] == pytest.approx(gates[g] + 3 * sources[i] - 5 * channels[j])
@@ -300,10 +347,10 @@ def test_cube_table_takes_each_point_from_the_path(nand3_plan, tmp_path):
 def test_pmos_cube_table_is_read_in_its_own_frame(tmp_path):
     plan = ch.plan_cell(O21AI)
     device = plan.device_of["XMPA21"]
-    path = ch.shared_path(plan, "dc")
+    path = ch.shared_path(plan, "current")
     write_rows(tmp_path / f"dc_{device.name}.txt", dc_rows(path))
-    table = ch.device_table(device, "dc", path, ch.read_dc(device, tmp_path, path), plan.vdd)
-    gates, sources, channels = ch.cube_axes("dc")
+    table = ch.device_table(device, "current", path, ch.read_dc(device, tmp_path, path), plan.vdd)
+    gates, sources, channels = ch.cube_axes("current")
 
     # the PMOS source end s' is path source 1.8 - s'
     g, i, j = 5, 100, 7
@@ -312,10 +359,10 @@ def test_pmos_cube_table_is_read_in_its_own_frame(tmp_path):
 
 def test_slice_table_reads_the_far_end_on_either_bus(nand3_plan, tmp_path):
     device = nand3_plan.device_of["XMPA"]
-    path = ch.shared_path(nand3_plan, "dc")
+    path = ch.shared_path(nand3_plan, "current")
     write_rows(tmp_path / f"dc_{device.name}.txt", dc_rows(path))
-    table = ch.device_table(device, "dc", path, ch.read_dc(device, tmp_path, path), nand3_plan.vdd)
-    gates, drains = ch.slice_axes("dc")
+    table = ch.device_table(device, "current", path, ch.read_dc(device, tmp_path, path), nand3_plan.vdd)
+    gates, drains = ch.slice_axes("current")
     assert table.shape == (97, 137, 1)
     g = 12
     below, above = list(np.round(drains, 4)).index(1.0), list(np.round(drains, 4)).index(2.0)
@@ -326,7 +373,7 @@ def test_slice_table_reads_the_far_end_on_either_bus(nand3_plan, tmp_path):
 @pytest.mark.parametrize("damage", ["short", "columns", "index", "missing", "garbled"])
 def test_dc_reader_refuses_bad_data(nand3_plan, tmp_path, damage):
     device = nand3_plan.device_of["XMPA"]
-    path = ch.shared_path(nand3_plan, "dc")
+    path = ch.shared_path(nand3_plan, "current")
     file = tmp_path / f"dc_{device.name}.txt"
     rows = dc_rows(path)
     if damage == "short":
@@ -343,27 +390,17 @@ def test_dc_reader_refuses_bad_data(nand3_plan, tmp_path, damage):
         ch.read_dc(device, tmp_path, path)
 
 
-def test_charge_reader_turns_source_current_into_charge_and_keeps_the_forward_side(nand3_plan, tmp_path):
+def test_charge_table_keeps_the_forward_side_on_the_zero_line(nand3_plan):
     device = nand3_plan.device_of["XMNA"]
-    path = ch.shared_path(nand3_plan, "ac")
-    count = len(ch.charge_gate_axis())
-    omega = 2 * math.pi * ch.AC_FREQUENCY
+    path = ch.shared_path(nand3_plan, "charge")
 
     # every entry a different function: C_ij = (1 + i + 3 j)(g + 2 s - 5 c + 9) fF
-    def entry(row, column, gate):
-        return 1e-15 * (1 + row + 3 * column) * (gate + 2 * path[:, 0] - 5 * path[:, 1] + 9)
-
-    # a source's current flows into its + node, so the terminal draws -i
-    for excited in range(3):
-        columns = [np.full(len(path), ch.AC_FREQUENCY)]
-        for gate in ch.charge_gate_axis():
-            for terminal in range(3):
-                columns += [np.zeros(len(path)), -omega * entry(terminal, excited, gate)]
-        write_rows(tmp_path / f"ac_{device.name}_{excited}.txt", np.column_stack(columns))
-    swept = ch.read_ac(device, tmp_path, path)
-    assert swept.shape == (len(path), count, 3, 3)
-    table = ch.device_table(device, "ac", path, swept, nand3_plan.vdd)
-    gates, sources, channels = ch.cube_axes("ac")
+    gates = ch.charge_gate_axis()
+    weights = 1 + np.arange(3)[:, None] + 3 * np.arange(3)[None, :]
+    level = gates[None, :] + 2 * path[:, :1] - 5 * path[:, 1:] + 9
+    swept = 1e-15 * level[..., None, None] * weights
+    table = ch.device_table(device, "charge", path, swept, nand3_plan.vdd)
+    _, sources, channels = ch.cube_axes("charge")
     g, i = 12, 10
 
     # the line V_ch = 0 holds the values swept 1 mV into the forward side
@@ -373,16 +410,115 @@ def test_charge_reader_turns_source_current_into_charge_and_keeps_the_forward_si
     assert table[g, i, 5, 2, 0] == pytest.approx(expected)
 
 
-def test_session_stamps_must_be_two(tmp_path):
-    (tmp_path / "stamps.txt").write_text("1797719870.9\n")
-    with pytest.raises(ch.CharacterizeError):
-        ch.session_seconds(tmp_path)
+def write_check(folder, device, points, matrix):
+    """AC check files of given matrices (point, gate, i, j), a source's current flowing into its + node."""
+    omega = 2 * math.pi * ch.AC_FREQUENCY
+    for point in range(points):
+        for excited in range(3):
+            columns = [ch.AC_FREQUENCY]
+            for gate in range(3):
+                for terminal in range(3):
+                    columns += [0.0, -omega * matrix[point, gate, terminal, excited]]
+            write_rows(folder / f"check_{device.name}_{point}_{excited}.txt", [columns])
+
+
+def test_check_reader_turns_source_current_into_charge(nand3_plan, tmp_path):
+    device = nand3_plan.device_of["XMNA"]
+    matrix = 1e-15 * np.arange(2 * 3 * 9).reshape(2, 3, 3, 3)
+    write_check(tmp_path, device, 2, matrix)
+    assert ch.read_check(device, tmp_path, 2) == pytest.approx(matrix, rel=1e-9)
+    (tmp_path / f"check_{device.name}_1_2.txt").unlink()
+    with pytest.raises(ch.CharacterizeError, match=f"check_{device.name}_1_2.txt"):
+        ch.read_check(device, tmp_path, 2)
+
+
+def write_op(folder, device, rows, first, values=None):
+    """Operating-point files, one a quantity, with the charge grid's 35 instances as columns."""
+    count = len(ch.charge_gate_axis())
+    for column, quantity in enumerate(ch.OP_COLUMNS):
+        data = values[:, :, column] if values is not None else np.full((rows, count), column + 1.0)
+        write_rows(folder / f"op_{device.name}_{quantity}.txt", np.column_stack([first + np.arange(rows), data]))
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "index"])
+def test_an_operating_point_vector_missing_cut_short_or_garbled_fails_with_its_name(nand3_plan, tmp_path, damage):
+    device = nand3_plan.device_of["XMNA"]
+    write_op(tmp_path, device, 6, 40)
+    assert ch.read_op(device, tmp_path, 6, 40)[2, 3, ch.OP_COLUMNS.index("gm")] == ch.OP_COLUMNS.index("gm") + 1
+    file = tmp_path / f"op_{device.name}_cgd.txt"
+    if damage == "missing":
+        file.unlink()
+    elif damage == "short":
+        file.write_text("\n".join(file.read_text().splitlines()[:-1]) + "\n")
+    elif damage == "garbled":
+        file.write_text(file.read_text().replace("2.", "x.", 1))
+    else:
+        rows = np.loadtxt(file)
+        rows[:, 0] += 1
+        write_rows(file, rows)
+    print(f"test: operating-point vector cgd {damage}")
+    with pytest.raises(ch.CharacterizeError, match=f"op_{device.name}_cgd.txt"):
+        ch.read_op(device, tmp_path, 6, 40)
+
+
+def test_a_listing_of_a_model_that_is_not_bsim4_4_5_stops_with_the_device(nand3_plan, tmp_path):
+    device = nand3_plan.device_of["XMNA"]
+    (tmp_path / f"show_{device.name}.txt").write_text(FAKE_SHOW.replace("BSIM4v5:", "BSIM4:"))
+    (tmp_path / f"showmod_{device.name}.txt").write_text(FAKE_SHOWMOD)
+    with pytest.raises(ch.CharacterizeError, match=f"{device.name} \\({device.model}\\): the instance is not BSIM4 4.5"):
+        ch.read_listing(device, tmp_path)
+    (tmp_path / f"show_{device.name}.txt").unlink()
+    with pytest.raises(ch.CharacterizeError, match=f"no show listing of {device.name}"):
+        ch.read_listing(device, tmp_path)
+
+
+def test_session_stamps_must_be_as_many_as_the_session_writes(tmp_path):
+    (tmp_path / "stamps.txt").write_text("1797719870.9\n1797719871.9\n")
+    assert ch.session_stamps(tmp_path, 2).tolist() == pytest.approx([1797719870.9, 1797719871.9])
+    with pytest.raises(ch.CharacterizeError, match="2 time stamps, expected 4"):
+        ch.session_stamps(tmp_path, 4)
 
 
 # Cached sweeps
 
+FAKE_SHOW = """BSIM4v5: Berkeley Short Channel IGFET Model-4
+        nrd                  0.2
+        nrs                  0.2
+       rbdb                   50
+       rbsb                   50
+       rbpb                   50
+       rbps                   50
+       rbpd                   50
+   trnqsmod                    0
+   acnqsmod                    0
+   rbodymod                    1
+   rgatemod                    0
+"""
+FAKE_SHOWMOD = """BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
+     rdsmod                    0
+    version                  4.5
+        rsh                  500
+"""
+
+
+def fake_op(plan, device, points):
+    """An off instance at each point with the charge grid's gates: biases from its nodes, small capacitances."""
+    gates = ch.charge_gate_axis()
+    source, drain = (values[:, None] for values in ch.bus_volts(points, device.polarity, plan.vdd))
+    sign = 1.0 if device.polarity == "n" else -1.0
+    op = {name: np.zeros((len(points), len(gates))) for name in ch.OP_COLUMNS}
+    op.update(vgs=sign * (gates[None, :] - source), vds=sign * (drain - source),
+              vbs=sign * (device.body - source) + 0 * gates[None, :])
+    op.update(cgg=np.full_like(op["vgs"], 1e-15), cgs=np.full_like(op["vgs"], -0.6e-15),
+              cgd=np.full_like(op["vgs"], -0.4e-15), capbd=np.full_like(op["vgs"], 0.2e-15),
+              capbs=np.full_like(op["vgs"], 0.2e-15), gds=np.full_like(op["vgs"], 1e-9))
+    for name in ("vgs", "vds", "vbs"):
+        op[name] = np.round(np.broadcast_to(op[name], (len(points), len(gates))), 4)
+    return op
+
+
 class FakeSweeps:
-    """Stands in for ngspice: writes the sweep files a deck asks for and counts the runs."""
+    """Stands in for ngspice: writes the files a session's deck asks for and counts the runs."""
 
     def __init__(self, plan):
         self.plan = plan
@@ -391,12 +527,22 @@ class FakeSweeps:
     def __call__(self, deck, folder, name, outputs):
         self.runs += 1
         folder.mkdir(parents=True, exist_ok=True)
-        path = ch.shared_path(self.plan, "dc")
-        for output in outputs:
-            if output == "stamps.txt":
-                (folder / output).write_text("1.0\n2.5\n")
-            else:
-                write_rows(folder / output, dc_rows(path))
+        session = ch.Session(self.plan, folder, folder)
+        for circuit in session.circuits:
+            points = np.concatenate([circuit.charge_path(), circuit.checks()])
+            resistors = ch.Resistors(100.0, 100.0, {key: 50.0 for key in ch.BODY_RESISTORS})
+            for device in circuit.devices:
+                write_rows(folder / f"dc_{device.name}.txt", dc_rows(circuit.current_path()))
+                op = fake_op(self.plan, device, points)
+                write_op(folder, device, len(points), circuit.offsets()[1],
+                         np.stack([op[name] for name in ch.OP_COLUMNS], axis=-1))
+                (folder / f"show_{device.name}.txt").write_text(FAKE_SHOW)
+                (folder / f"showmod_{device.name}.txt").write_text(FAKE_SHOWMOD)
+                built = ch.terminal_matrix(op, resistors, ch.AC_FREQUENCY)
+                gates = [list(np.round(ch.charge_gate_axis(), 6)).index(value)
+                         for value in ch.check_gates(self.plan)]
+                write_check(folder, device, len(circuit.checks()), built[len(circuit.charge_path()):][:, gates])
+        (folder / "stamps.txt").write_text("\n".join(str(1.0 + number) for number in range(session.stamp_count())))
         return folder / f"{name}.log"
 
 
@@ -404,33 +550,35 @@ def test_an_unchanged_deck_reads_its_tables_and_a_changed_one_runs(tmp_path, mon
     plan = ch.plan_cell(INV2)
     fake = FakeSweeps(plan)
     monkeypatch.setattr(ch, "run_deck", fake)
-    first = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    first = ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
     assert fake.runs == 1 and first.cached is None
-    assert not list((tmp_path / "run").glob("dc_*.txt"))
+    assert not list((tmp_path / "run").glob("*_dev*.txt"))
+    print("test:", first.describe())
 
     # the same deck again
-    second = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    second = ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
     print("test:", second.describe())
     assert fake.runs == 1 and second.cached is not None and "deck unchanged" in second.describe()
     for name, table in first.swept.items():
-        assert np.array_equal(table, second.swept[name])
+        assert np.array_equal(table.current, second.swept[name].current)
+        assert np.array_equal(table.charge, second.swept[name].charge)
 
     # one character of the deck changed
     plan.temperature = 26.0
-    third = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    third = ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
     assert fake.runs == 2 and third.cached is None
-    assert len(list((tmp_path / "tables" / INV2).glob("dc-*.npz"))) == 1
+    assert len(list((tmp_path / "tables" / INV2).glob("sweep-*.npz"))) == 1
 
 
 def test_a_cache_file_cut_short_fails_with_its_path(tmp_path, monkeypatch):
     plan = ch.plan_cell(INV2)
     monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
-    session = ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables")
+    session = ch.Session(plan, tmp_path / "run", tmp_path / "tables")
     session.run()
-    cache = next((tmp_path / "tables" / INV2).glob("dc-*.npz"))
+    cache = next((tmp_path / "tables" / INV2).glob("sweep-*.npz"))
     cache.write_bytes(cache.read_bytes()[:-200])
     with pytest.raises(ch.CharacterizeError, match=f"{cache}: the cached sweep does not read back whole"):
-        ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+        ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
 
 
 # Branch tables from device tables
@@ -482,11 +630,11 @@ def synthetic_tables(plan):
     for number, device in enumerate(plan.devices):
         scale = 1 + number + 10 * dict(device.params)["w"]
         axes = ch.cube_axes if device.kind == "cube" else ch.slice_axes
-        grid = np.meshgrid(*axes("dc"), indexing="ij")
+        grid = np.meshgrid(*axes("current"), indexing="ij")
         current = scale * (grid[0] + 2 * grid[1])[..., None]
         if device.kind == "cube":
             current = np.concatenate([current, -current], axis=-1)
-        charge_grid = np.meshgrid(*axes("ac"), indexing="ij")
+        charge_grid = np.meshgrid(*axes("charge"), indexing="ij")
         count = 3 if device.kind == "cube" else 2
         charge = np.zeros(charge_grid[0].shape + (count, count))
         for row in range(count):
@@ -521,14 +669,27 @@ def test_unequal_fingers_sum_both(uneven_plan):
 def test_a_cache_file_of_the_wrong_shape_fails_with_its_path(tmp_path, monkeypatch):
     plan = ch.plan_cell(INV2)
     monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
-    ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
-    cache = next((tmp_path / "tables" / INV2).glob("dc-*.npz"))
+    ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
+    cache = next((tmp_path / "tables" / INV2).glob("sweep-*.npz"))
     with np.load(cache) as data:
         values = {name: data[name] for name in data.files}
-    values[plan.devices[0].name] = values[plan.devices[0].name][:-1]
+    values["dev0.op"] = values["dev0.op"][:-1]
     np.savez(cache, **values)
-    with pytest.raises(ch.CharacterizeError, match=f"{cache}: the cached sweep of dev0 has shape"):
-        ch.Session(plan, "dc", tmp_path / "run", tmp_path / "tables").run()
+    with pytest.raises(ch.CharacterizeError, match=rf"{cache}: the cached sweep of dev0\.op has shape"):
+        ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
+
+
+def test_a_cache_file_with_a_value_that_is_not_a_number_fails_with_its_path(tmp_path, monkeypatch):
+    plan = ch.plan_cell(INV2)
+    monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
+    ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
+    cache = next((tmp_path / "tables" / INV2).glob("sweep-*.npz"))
+    with np.load(cache) as data:
+        values = {name: data[name] for name in data.files}
+    values["dev1.check"][0, 0, 0, 0] = np.nan
+    np.savez(cache, **values)
+    with pytest.raises(ch.CharacterizeError, match=rf"{cache}: the cached sweep of dev1\.check holds a value"):
+        ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
 
 
 def test_side_stages_take_only_stages_driven_from_side_inputs():
