@@ -16,7 +16,7 @@ from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, 
                               save_models)
 from kopath.lint import lint_deck
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
-from kopath.ngspice import core_count, deck_digest, run_deck
+from kopath.ngspice import NgspiceError, core_count, deck_digest, run_deck
 from kopath.opcharge import (BODY_RESISTORS, QUANTITIES, OpChargeError, Resistors, check_against_ac, check_biases,
                              instance_name, read_resistors, terminal_matrix)
 
@@ -53,6 +53,10 @@ REVERSE_VOLTS = 0.3
 
 # Entry of a cache file holding the seconds of its sweeps, in stamp order
 SWEEP_SECONDS = "sweep_seconds"
+STAMP = "shell 'date +%s.%N >> stamps.txt'"
+
+# The deck of a session's second circuit, which its control block loads
+SECOND_DECK = "csm_slices.sp"
 
 
 class CharacterizeError(Exception):
@@ -384,13 +388,10 @@ def check_points(plan, devices):
     drain bus 0.3 V past the rail on the far side, so that every instance
     runs in reverse mode there.
     """
-    rails = sorted({_key(0.0 if device.kind == "cube" else _frame(device.polarity, plan.vdd, device.rail), 0)[0]
+    rails = sorted({0.0 if device.kind == "cube" else round(_frame(device.polarity, plan.vdd, device.rail), 6)
                     for device in devices})
     step = SOURCE_STEP["charge"]
-    if all(device.kind == "cube" for device in devices):
-        sources = [step, plan.vdd - step]
-    else:
-        sources = rails
+    sources = [step, plan.vdd - step] if all(device.kind == "cube" for device in devices) else rails
     points = [(source, channel) for source in sources for channel in CHECK_CHANNELS]
     return np.array(points + [(rail, -REVERSE_VOLTS) for rail in rails])
 
@@ -493,7 +494,7 @@ OP_COLUMNS = QUANTITIES + ["idrain", "isource"]
 
 
 def circuit_commands(plan, circuit, offsets):
-    """Control lines of one circuit: the current path, the charge path, the listings, and the AC check.
+    """Control lines of one circuit: the current path, the listings, the charge path and the AC check.
 
     offsets gives the index of the first current, charge and check point
     along the circuit's buses. Each analysis saves only what is written, and
@@ -514,6 +515,11 @@ def circuit_commands(plan, circuit, offsets):
         lines.append(f"wrdata dc_{device.name}.txt {vectors}")
     lines += ["destroy all", "delete all", STAMP]
 
+    # listings of one instance a device, for its resistors and model, which a solved circuit gives in full
+    for device in devices:
+        name = instance_name(f"x{device.name}_0", device.model)
+        lines += [f"show {name} > show_{device.name}.txt", f"showmod {name} > showmod_{device.name}.txt"]
+
     # charge path and check points, the operating point of the charge grid's instances
     saved = [op_vector(device, number, quantity) for device in devices for number in charges
              for quantity in OP_COLUMNS]
@@ -522,22 +528,15 @@ def circuit_commands(plan, circuit, offsets):
         for quantity in OP_COLUMNS:
             vectors = " ".join(op_vector(device, number, quantity) for number in charges)
             lines.append(f"wrdata op_{device.name}_{quantity}.txt {vectors}")
-    lines += ["destroy all", "delete all"]
-
-    # listings of one instance a device, for its resistors and model
-    for device in devices:
-        name = instance_name(f"x{device.name}_0", device.model)
-        lines += [f"show {name} > show_{device.name}.txt", f"showmod {name} > showmod_{device.name}.txt"]
-    lines.append(STAMP)
+    lines += ["destroy all", "delete all", STAMP]
 
     # AC check: gates, drains, then sources excited in turn
     checked = instance_numbers(check_gates(plan))
     sources = {"g": ["vgac"], "d": [f"v{polarity}drn" for polarity in polarities(devices)],
                "s": [f"v{polarity}src" for polarity in polarities(devices)]}
     every = [source for group in sources.values() for source in group]
-    read = [f"i(v{device.name}_{terminal}{number})" for device in devices for number in checked
-            for terminal in "gds"]
-    lines += _save(read)
+    lines += _save([f"i(v{device.name}_{terminal}{number})" for device in devices for number in checked
+                    for terminal in "gds"])
     for point in range(check_count):
         lines.append(f"alter vindex dc = {first_check + point}")
         for excited, terminal in enumerate("gds"):
@@ -550,9 +549,6 @@ def circuit_commands(plan, circuit, offsets):
             lines.append("destroy all")
     lines += [f"alter {source} ac = 0" for source in every] + ["delete all", STAMP]
     return lines
-
-
-STAMP = "shell 'date +%s.%N >> stamps.txt'"
 
 
 def render(plan, circuit, path, control):
@@ -577,12 +573,12 @@ def read_rows(path, columns, rows):
     return data
 
 
-def read_dc(device, run_dir, path, first=0):
+def read_dc(device, run_dir, path):
     """Current each instance delivers out of its drain and its source into the buses, at every path point."""
     count = len(gate_axis())
     file = Path(run_dir) / f"dc_{device.name}.txt"
     data = read_rows(file, 1 + 2 * count, len(path))
-    if not np.array_equal(data[:, 0], np.arange(first, first + len(path))):
+    if not np.array_equal(data[:, 0], np.arange(len(path))):
         raise CharacterizeError(f"{file}: the index sweep is not the expected path")
 
     # a series source's current flows into its + node, which is the device terminal
@@ -822,7 +818,7 @@ def write_cache(path, arrays):
     partial.rename(path)
 
 
-# Stamps a circuit writes: after its current path, after its charge path and listings, after its AC check
+# Stamps a circuit writes: after its current path, after its listings and charge path, after its AC check
 CIRCUIT_STAMPS = 3
 
 
@@ -911,13 +907,12 @@ class Circuit:
         swept, worst = {}, (0.0, None)
         for device in self.devices:
             op = arrays[f"{device.name}.op"]
-            values = arrays[f"{device.name}.resistors"]
-            resistors = Resistors(values[0], values[1], dict(zip(BODY_RESISTORS, values[2:])))
+            ohms = arrays[f"{device.name}.resistors"]
+            resistors = Resistors(ohms[0], ohms[1], dict(zip(BODY_RESISTORS, ohms[2:])))
             quantities = {name: op[..., column] for column, name in enumerate(OP_COLUMNS)}
 
-            # stale operating points
-            source, drain = (np.round(values, 4)[:, None] for values in bus_volts(points, device.polarity,
-                                                                                   self.plan.vdd))
+            # stale operating points, against the buses as the deck writes them
+            source, drain = (np.round(bus, 4)[:, None] for bus in bus_volts(points, device.polarity, self.plan.vdd))
 
             def where(index, device=device):
                 row, gate = index
@@ -1020,7 +1015,11 @@ class Session:
                 second.write_text(decks[1])
             outputs = [output for circuit in self.circuits for output in circuit.outputs()]
             (self.folder / "stamps.txt").unlink(missing_ok=True)
-            run_deck(decks[0], self.folder, "csm", outputs + ["stamps.txt"])
+            try:
+                run_deck(decks[0], self.folder, "csm", outputs + ["stamps.txt"])
+            except NgspiceError:
+                self._listed_models()
+                raise
             arrays = {SWEEP_SECONDS: np.diff(session_stamps(self.folder, self.stamp_count()))}
             for circuit in self.circuits:
                 arrays.update(circuit.read(self.folder))
@@ -1035,6 +1034,17 @@ class Session:
             self.swept.update(circuit.tables(arrays))
         self.wall = time.time() - started
         return self
+
+    def _listed_models(self):
+        """Stop with the device's name if a failed run listed a model that is not BSIM4 4.5.
+
+        Such a model may not have the operating-point quantities that the
+        charge path saves, so ngspice stops on them first.
+        """
+        for circuit in self.circuits:
+            for device in circuit.devices:
+                if (self.folder / f"show_{device.name}.txt").is_file():
+                    read_listing(device, self.folder)
 
     def _timings(self, intervals):
         """Each circuit's current, charge and check seconds from the stamp intervals; a model load is left out."""
@@ -1061,10 +1071,6 @@ class Session:
         lines.append(f"{self.plan.cell}: session of {len(self.circuits)} circuit"
                      f"{'s' if len(self.circuits) > 1 else ''}, {self.seconds:.1f} s of sweeps, {how}")
         return "\n".join(lines)
-
-
-# The second circuit's deck, which the session's control block loads
-SECOND_DECK = "csm_slices.sp"
 
 
 def describe(plan):

@@ -211,14 +211,16 @@ def test_a_range_off_centre_is_refused(nand3_plan, monkeypatch):
 
 def test_slice_far_end_past_the_rail_sits_on_the_source_bus(nand3_plan):
     pullup = nand3_plan.device_of["XMPA"]
-    points = {round(far, 4): point for far, point in zip(ch.slice_axis("current"), ch.slice_points(pullup, "current", 1.8))}
+    points = {round(far, 4): point
+              for far, point in zip(ch.slice_axis("current"), ch.slice_points(pullup, "current", 1.8))}
 
     # a PMOS slice on 1.8 V: below the rail the far end is the drain, above it the source
     assert points[1.0] == pytest.approx((0.0, 0.8, 0))
     assert points[2.0] == pytest.approx((1.8 - 2.0, 0.2, 1))
 
     # on the rail, the charge point is taken 1 mV into the forward side
-    charge = {round(far, 4): point for far, point in zip(ch.slice_axis("charge"), ch.slice_points(pullup, "charge", 1.8))}
+    charge = {round(far, 4): point
+              for far, point in zip(ch.slice_axis("charge"), ch.slice_points(pullup, "charge", 1.8))}
     assert charge[1.8] == pytest.approx((0.0, 0.001, 0))
 
 
@@ -465,11 +467,36 @@ def test_a_listing_of_a_model_that_is_not_bsim4_4_5_stops_with_the_device(nand3_
     device = nand3_plan.device_of["XMNA"]
     (tmp_path / f"show_{device.name}.txt").write_text(FAKE_SHOW.replace("BSIM4v5:", "BSIM4:"))
     (tmp_path / f"showmod_{device.name}.txt").write_text(FAKE_SHOWMOD)
-    with pytest.raises(ch.CharacterizeError, match=f"{device.name} \\({device.model}\\): the instance is not BSIM4 4.5"):
+    message = f"{device.name} \\({device.model}\\): the instance is not BSIM4 4.5"
+    with pytest.raises(ch.CharacterizeError, match=message):
         ch.read_listing(device, tmp_path)
     (tmp_path / f"show_{device.name}.txt").unlink()
     with pytest.raises(ch.CharacterizeError, match=f"no show listing of {device.name}"):
         ch.read_listing(device, tmp_path)
+
+
+def failing_run(show):
+    """Stands in for an ngspice run that listed its devices and then stopped."""
+    def run(deck, folder, name, outputs):
+        folder.mkdir(parents=True, exist_ok=True)
+        for device in ("dev0", "dev1"):
+            (folder / f"show_{device}.txt").write_text(show if device == "dev1" else FAKE_SHOW)
+            (folder / f"showmod_{device}.txt").write_text(FAKE_SHOWMOD)
+        raise NgspiceError(f"ngspice reported 'no such vector' on {folder / name}.sp")
+    return run
+
+
+def test_a_failed_run_that_listed_a_model_other_than_bsim4_4_5_stops_with_the_device(tmp_path, monkeypatch):
+    plan = ch.plan_cell(INV2)
+    monkeypatch.setattr(ch, "run_deck", failing_run(FAKE_SHOW.replace("BSIM4v5:", "BSIM4:")))
+    message = r"dev1 \(sky130_fd_pr__pfet_01v8_hvt\): the instance is not BSIM4 4\.5"
+    with pytest.raises(ch.CharacterizeError, match=message):
+        ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
+
+    # with every listing of BSIM4 4.5, the run's own error stands
+    monkeypatch.setattr(ch, "run_deck", failing_run(FAKE_SHOW))
+    with pytest.raises(NgspiceError, match="no such vector"):
+        ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
 
 
 def test_session_stamps_must_be_as_many_as_the_session_writes(tmp_path):
@@ -705,3 +732,51 @@ def test_side_stages_take_only_stages_driven_from_side_inputs():
     print(f"test: side stages {[stage.name for stage in found]}")
     assert found == [stages[0]]
     assert ch.side_stages(chain, stages, branches, {}) == []
+
+
+# One device in both circuits of a session
+
+def coarse_grids(monkeypatch):
+    """Grids of 0.1 V gates and 0.2 V ends, so that a whole session runs in seconds."""
+    monkeypatch.setattr(ch, "GATE_STEP", 0.1)
+    monkeypatch.setattr(ch, "GATE_ZONE_STEP", 0.1)
+    monkeypatch.setattr(ch, "SOURCE_STEP", {"current": 0.2, "charge": 0.2})
+    monkeypatch.setattr(ch, "SLICE_STEP", {"current": 0.2, "charge": 0.2})
+    monkeypatch.setattr(ch, "CHANNEL_ZONES", {"current": [(None, 0.2)], "charge": [(0.001, 0.001), (None, 0.2)]})
+
+
+def test_a_device_swept_in_the_cube_and_the_slice_circuit_gives_the_same_table(tmp_path, monkeypatch):
+    coarse_grids(monkeypatch)
+    params = (("l", 0.15), ("w", 0.65))
+    plan = ch.CellPlan("kopath_test__pair", CASES / "kopath_test__pair.spice", 1.8, 25.0, [], [])
+    plan.devices = [ch.DeviceTable("dev0", "sky130_fd_pr__nfet_01v8", params, 0.0),
+                    ch.DeviceTable("dev1", "sky130_fd_pr__nfet_01v8", params, 0.0, 0.0)]
+    session = ch.Session(plan, tmp_path / "run", tmp_path / "tables")
+    assert [circuit.kind for circuit in session.circuits] == ["cube", "slice"]
+    print("test: one nfet_01v8 as a cube and as a slice in one session on coarse grids")
+    session.run()
+    print("test:", session.describe())
+    cube, slices = session.swept["dev0"], session.swept["dev1"]
+
+    # the slice's far end is the cube's drain at a source on the rail, or its source past the rail
+    for kind in ("current", "charge"):
+        _, sources, channels = ch.cube_axes(kind)
+        rail = int(np.argmin(np.abs(sources)))
+        compared = 0
+        for number, far in enumerate(ch.slice_axis(kind)):
+            if far >= 0:
+                where, terminal = (slice(None), rail, int(np.argmin(np.abs(channels - far)))), 1
+            else:
+                where, terminal = (slice(None), int(np.argmin(np.abs(sources - far))),
+                                   int(np.argmin(np.abs(channels + far)))), 2
+            if kind == "current":
+                expected, found = cube.current[where][:, terminal - 1], slices.current[:, number, 0]
+                assert found == pytest.approx(expected, rel=1e-6, abs=1e-12), far
+            else:
+                pair = [0, terminal]
+                expected = cube.charge[where][:, pair][:, :, pair]
+                found = slices.charge[:, number]
+                assert found == pytest.approx(expected, rel=1e-6, abs=1e-21), far
+            compared += 1
+        print(f"test: {kind}: {compared} far-end values agree between the circuits")
+        assert compared == len(ch.slice_axis(kind))
