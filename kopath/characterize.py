@@ -136,8 +136,9 @@ class DeviceTable:
     """One distinct device of a cell (model, parameters, body rail) and how it is tabled.
 
     A cube covers the gate, the source end and V_ch; a slice has one end on a
-    rail and covers the gate and the far end only. Both are swept as fans
-    along the cell's one shared path of channel points.
+    rail and covers the gate and the far end only. Both are swept as fans,
+    the cubes along one shared path of channel points and the slices in a
+    circuit of their own over their far end.
     """
 
     name: str
