@@ -748,7 +748,7 @@ def coarse_grids(monkeypatch):
 def test_a_device_swept_in_the_cube_and_the_slice_circuit_gives_the_same_table(tmp_path, monkeypatch):
     coarse_grids(monkeypatch)
     params = (("l", 0.15), ("w", 0.65))
-    plan = ch.CellPlan("kopath_test__pair", CASES / "kopath_test__pair.spice", 1.8, 25.0, [], [])
+    plan = ch.CellPlan("kopath_test__pair", Path("kopath_test__pair.spice"), 1.8, 25.0, [], [])
     plan.devices = [ch.DeviceTable("dev0", "sky130_fd_pr__nfet_01v8", params, 0.0),
                     ch.DeviceTable("dev1", "sky130_fd_pr__nfet_01v8", params, 0.0, 0.0)]
     session = ch.Session(plan, tmp_path / "run", tmp_path / "tables")
