@@ -970,14 +970,12 @@ class Session:
         """The session's deck, whose control block runs every circuit, and the deck of its second circuit.
 
         A second circuit is loaded by `source`, which reads the tt models once
-        more, and then swept over its own path. The first circuit is removed
-        before, which took the second read of nand3_1's session from 30 s to
-        24 s.
+        more, and then swept over its own path.
         """
         control = [".control", "set wr_singlescale", STAMP]
         for number, circuit in enumerate(self.circuits):
             if number:
-                control += ["remcirc", f"source {SECOND_DECK}", STAMP]
+                control += [f"source {SECOND_DECK}", STAMP]
             control += circuit_commands(self.plan, circuit, circuit.offsets())
         control += ["quit", ".endc"]
         texts = [render(self.plan, self.circuits[0], self.circuits[0].bus_path(), "\n".join(control))]
