@@ -147,11 +147,13 @@ def measure_levels(cell, subckt, stages, arcs, vdd, netlist, run_dir, cache_dir)
     measured = run_session(title, circuit, [run], run_dir, "chains", [netlist])[0]
     levels = _levels(measured.plot, found, nodes, subckt.ports)
 
-    # keep one cache file of this kind a cell
+    # keep one cache file of this kind a cell, written whole before it takes its name
     cache.parent.mkdir(parents=True, exist_ok=True)
+    partial = cache.with_name(cache.name + ".partial")
+    partial.write_text(json.dumps({"levels": levels}, indent=1) + "\n")
     for older in cache.parent.glob("chains-*.json"):
         older.unlink()
-    cache.write_text(json.dumps({"levels": levels}, indent=1) + "\n")
+    partial.rename(cache)
     return found, levels, None
 
 

@@ -23,9 +23,10 @@ def nand3_plan():
     return ch.plan_cell(NAND3)
 
 
+# Test cells run their chain transients in the worker's own folders
 @pytest.fixture(scope="module")
-def uneven_plan():
-    return ch.plan_cell(UNEVEN, CASES / "cells.toml", CASES)
+def uneven_plan(tmp_path_factory):
+    return ch.plan_cell(UNEVEN, CASES / "cells.toml", CASES, build_dir=tmp_path_factory.mktemp("build"))
 
 
 def every_axis():
@@ -163,13 +164,13 @@ def test_unequal_fingers_are_two_devices(uneven_plan):
     assert all(device.kind == "slice" for device in uneven_plan.devices)
 
 
-def test_a_device_with_unequal_drain_and_source_geometry_is_refused():
+def test_a_device_with_unequal_drain_and_source_geometry_is_refused(tmp_path):
     with pytest.raises(ch.CharacterizeError, match=r"kopath_test__asymmetric\.spice:3: XMN1 has ad=0\.1755 and as=0\.091"):
-        ch.plan_cell("kopath_test__asymmetric", CASES / "cells.toml", CASES)
+        ch.plan_cell("kopath_test__asymmetric", CASES / "cells.toml", CASES, build_dir=tmp_path)
 
 
-def test_equal_geometry_given_on_both_ends_is_taken():
-    plan = ch.plan_cell("kopath_test__symmetric", CASES / "cells.toml", CASES)
+def test_equal_geometry_given_on_both_ends_is_taken(tmp_path):
+    plan = ch.plan_cell("kopath_test__symmetric", CASES / "cells.toml", CASES, build_dir=tmp_path)
     assert [device.kind for device in plan.devices] == ["slice", "slice"]
 
 
