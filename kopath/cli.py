@@ -180,7 +180,7 @@ def main(argv=None):
     parser.add_argument("--cells", dest="cells_dir", default=str(ROOT / "cells"),
                         help="folder of cells.toml and the cell netlists")
     commands = parser.add_subparsers(dest="command", required=True)
-    characterize = commands.add_parser("characterize", help="DC and AC sweeps of cells")
+    characterize = commands.add_parser("characterize", help="device sweeps of cells in ngspice, one session a cell")
     characterize.add_argument("cells", nargs="*")
     characterize.set_defaults(run=command_characterize)
     liberty = commands.add_parser("liberty", help="NLDM Liberty from the models")

@@ -21,20 +21,24 @@ The netlist is split into stages (channel-connected components) and each stage i
 
 An arc's stage chain comes from a short transistor-level transient of the whole cell, with one instance for every arc, side state and input edge: the pin ramps in 20 ps, the side inputs are tied and the output drives 2 fF. A stage whose output moves by more than half the supply between the start of the edge and 1 ns is on the chain, in the stages' order from the inputs, and both input edges must move the same nodes. A side input that gates the chain is held at its side value. A stage off the chain whose output gates the chain, and whose own gates are all side inputs, is solved with the model: its output does not move on the arc, but the chain's edge kicks it through the gate charge of the devices it drives, and its own stage pulls it back. Any other gate is held at its level before the edge. On mux2_4 the chain of S->X is S->a_27->a_396->X, and that of A0->X and A1->X is a_396->X with the S inverter solved beside it. On ebufn_2 the chain of A->Z is A->a_27->Z with the TE_B inverter (a_214) beside it, and that of TE_B->Z is TE_B->a_214->Z with the A inverter (a_27) beside it. With a_27 held ideal instead, the TE_B->Z enable came out up to 5% fast, because in the transistor cell Z's falling edge pulls a_27 down to 1.64 V. A three-state probe carries its arc's output rule (below): an enable edge starts Z at the opposite rail, and a disable edge pulls Z through 10 kOhm, so the enable and disable edges of one A state form the rising and falling pair that must move the same nodes. The transient's node levels are kept under `build/tables/CELL/` by the SHA-256 of its deck, the netlist's text and ngspice's version line.
 
-A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one DC session and one charge session, run side by side. In both, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube; every other device gets a slice with one end on its rail.
+A branch's current and charge are the sums of its devices' own, so every table of a cell comes from one table a distinct device (model, W, L and body rail). Each cell has one ngspice session, and the cells' sessions run side by side. In it, every distinct device is instanced as a fan, one instance a gate value, with zero-volt sources in series with its drain and source, so each instance is read from its own sources. A device that some branch uses with both channel ends off the rails (inside a stack) gets a cube; every other device gets a slice with one end on its rail.
 
 A cube is tabled over the gate, the source end and the channel voltage V_ch = |V_d - V_s|. The source end is the lower channel end of an NMOS and the upper one of a PMOS, so the gate-to-source voltage runs along a grid axis. The kit's devices are equal in drain and source, so the half with the channel reversed is the mirror image, and a lookup takes the ends either way round by their voltages. Characterisation stops with the device's name and netlist line if a device has unequal `ad` and `as`, `pd` and `ps`, or `nrd` and `nrs`. BSIM4 splits the channel charge between drain and source by its own partition, so the charge matrix jumps where V_ch passes zero and is smooth on either side. With V_ch as an axis, that jump lies on the grid line V_ch = 0, which holds the forward-side values swept 1 mV apart, and no grid cell straddles it.
 
 | table | gate | source end (cube) or far end (slice) | V_ch (cube) |
 |---|---|---|---|
 | current into drain and source (DC) | 25 mV from 0.2 V to 1.6 V, 50 mV elsewhere (97 values) | 25 mV | 0, then 25 mV to 0.6 V, 50 mV to 1.4 V, 100 mV beyond |
-| charge matrix dQ_i/dV_j (AC at 1 MHz, each terminal excited in turn) | 100 mV | 100 mV | 0 and 1 mV, then 50 mV to 0.3 V, 100 mV to 1 V, 200 mV beyond |
+| charge matrix dQ_i/dV_j at 1 MHz (from the DC operating point) | 100 mV | 100 mV | 0 and 1 mV, then 50 mV to 0.3 V, 100 mV to 1 V, 200 mV beyond |
 
 Every axis is counted from 0 V, so both rails are grid lines, and the gate and source axes span -0.8 V to 2.6 V, because nodes overshoot the rails on fast edges. In the transistor runs of the design review's section on the o21ai_2 change, o21ai_2's output reached 2.414 V on a 10 ps A2 edge into 0.5 fF, and every node of the six kit cells stayed inside the range on full-swing input ramps of 5 ps and slower, so a faster edge can leave it. A cube sweeps every corner of a grid cell that holds a point with both ends inside the range, and no other point, so the tables hold NaN only where no lookup inside the range reads. A 50 mV source end was tried and rejected, because nand3_1 and o21ai_2 then missed the ramp bound (see the design review).
 
-Every `.dc` point and every `ac` solves every instance in the circuit, so no fan may sit idle while another is swept. All fans of a cell ride one shared path of channel points: each point is a source end and a V_ch, an NMOS's buses sit at the source end and V_ch above it, and a PMOS's are mirrored about half the supply, which maps the range onto itself. The path holds every cube point and every slice point of the cell, so a slice fan sweeps the cube points too. One `.dc` steps an index along the path, with the buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. The charge session steps through the same points in a `.control` loop and excites the gates, then the drains, then the sources of every fan at once. A branch's slice devices are summed into one table over its nodes, and a held gate between two gate values is interpolated. Its cube devices stay in their own tables, which the solver and the playback read device by device. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches.
+Every `.dc` point and every `ac` solves every instance in the circuit, so no fan may sit idle while another is swept. The cube fans of a cell ride one shared path of channel points: each point is a source end and a V_ch, an NMOS's buses sit at the source end and V_ch above it, and a PMOS's are mirrored about half the supply, which maps the range onto itself. One `.dc` steps an index along the path, with the buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A cell that also has slice devices sweeps their fans in a second circuit of the same session over their own far-end axis, so that no cube point solves a slice instance. The second circuit reads the tt models again, which costs tens of seconds, while on the cube path ebufn_2's three slice fans took three quarters of its sweep. A cell with only cubes or only slices has one circuit.
 
-A session's sweep (each fan's values along the path, as ngspice gave them) is kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
+Each circuit runs two `.dc` analyses: the current path at the current grid, then the charge path at the charge grid. On the charge path, the instances at the charge grid's gate values save the operating point of the BSIM4 instance inside the kit's subcircuit (its capacitances, overlap and junction capacitances, conductances and its own `vgs`, `vds` and `vbs`), and `kopath/opcharge.py` forms the 3 x 3 charge matrix at the subcircuit's terminals from them. The instance sits behind the series drain and source resistors (`rsh` times `nrd` and `nrs`, since the kit's models have `rdsmod = 0`) and the body resistor network of `rbodymod = 1`, so those are stamped with the instance at 1 MHz and the inner nodes eliminated, as an AC analysis at that frequency would see them. The resistor values come from ngspice's `show` and `showmod` in the same session. In reverse mode (the instance's own `vds` negative) BSIM4 reports every quantity in the exchanged frame, conductances included, so drain and source are exchanged and `gm` and `gmbs` are stamped between the exchanged nodes. Characterisation stops with the device and point if an instance's `vgs`, `vds` or `vbs` is more than 10 mV off its node voltages less the series drops, which happens where ngspice's voltage limiting leaves an off device unsolved, and with the device's name if its model is not BSIM4 4.5, whose capacitances BSIM4 4.6 leaves at zero in `.dc`.
+
+Each circuit ends with three AC analyses (the gates, the drains, then the sources of every fan excited at once) at fixed check points: the source end one charge step inside each rail (a slice on its rail), V_ch at 1 mV and at 0.9 V, one point in reverse mode with the far end 0.3 V past its rail, and the gate at both ends of the charge axis and at half the supply. Characterisation stops if any entry of the matrix built from the operating point differs from AC by more than 0.5% of that point's largest entry, and the log prints the worst difference of each circuit. A branch's slice devices are summed into one table over its nodes, and a held gate between two gate values is interpolated. Its cube devices stay in their own tables, which the solver and the playback read device by device. The rise current at a node is the sum over its PMOS branches and the fall current the sum over its NMOS branches.
+
+A session's sweeps (each fan's currents and operating points along its paths and the AC check, as ngspice gave them) are kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. The stale-state guard and the AC comparison run on a cached sweep too. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
 The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one ramp of nand3_1 A->Y and one of mux2_4 S->X (three stages) against ngspice's transient of the transistor cell and writes `reports/performance.md`. The goal is 10 times faster than ngspice on every cell; mux2_4 misses it and stands in `signoff/pending`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
