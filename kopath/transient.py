@@ -1,8 +1,10 @@
 # Transient runs measured twice
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import numpy as np
 
 from kopath import crossings, kit, rawfile
 from kopath.ngspice import NgspiceError, run_deck
@@ -95,6 +97,51 @@ class Slew:
                               self.edge)
 
 
+# Variable that names a run's own plot while its windows are cut out
+RUN_PLOT = "run_plot"
+
+
+def window_rows(times, start, stop):
+    """The samples ngspice's cutout keeps: from the first past start up to, not including, the first past stop."""
+    times = np.asarray(times, dtype=float)
+    last = len(times) - 1
+
+    def past(bound):
+        later = np.flatnonzero(times[:last] > bound)
+        return int(later[0]) if len(later) else last
+
+    return slice(past(level(start)), past(level(stop)))
+
+
+@dataclass(frozen=True)
+class Windowed:
+    """A figure measured only on the stretch of a transient from start to stop.
+
+    ngspice's .meas has no end to its window, so the stretch is cut into a
+    plot of its own and measured there, and the run's plot is made current
+    again for the next figure and the raw file.
+    """
+
+    measure: object
+    start: float
+    stop: float
+
+    @property
+    def name(self):
+        return self.measure.name
+
+    def meas(self):
+        return "\n".join([f"let cut-tstart = {level(self.start):.9g}", f"let cut-tstop = {level(self.stop):.9g}",
+                          "cutout", self.measure.meas(), f"setplot ${RUN_PLOT}"])
+
+    def compute(self, plot):
+        rows = window_rows(plot.scale, self.start, self.stop)
+        if rows.stop - rows.start < 2:
+            raise crossings.CrossingError(f"fewer than two samples from {self.start:.4e} s to {self.stop:.4e} s")
+        cut = replace(plot, values={name: values[rows] for name, values in plot.values.items()})
+        return self.measure.compute(cut)
+
+
 @dataclass
 class Run:
     """One transient of a session: control lines ahead of it, its window and what it measures."""
@@ -109,6 +156,8 @@ class Run:
     def control(self, raw_name):
         lines = list(self.setup)
         lines.append(f"tran {self.max_step:.6g} {self.stop:.6g} 0 {self.max_step:.6g}")
+        if any(isinstance(measure, Windowed) for measure in self.measures):
+            lines.append(f"set {RUN_PLOT} = $curplot")
         lines += [measure.meas() for measure in self.measures]
         lines.append(f"write {raw_name} " + " ".join(f"v({node})" for node in self.vectors))
         lines.append("destroy all")
