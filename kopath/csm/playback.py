@@ -62,6 +62,7 @@ class Playback:
     ports: list
     states: list
     tables: dict = field(default_factory=dict)
+    written: list = field(default_factory=list)
 
     def instance(self, name, input_node, output_node):
         return f"{name} {input_node} {output_node} {self.subckt}"
@@ -81,6 +82,29 @@ class Playback:
         values += [f"v({self.node(instance, name)})={float(state[name])!r}" for name in self.states]
         return ".nodeset " + " ".join(values)
 
+    def written_exit(self, times, volts):
+        """The first sample at which a table's coordinates leave the range it was written over.
+
+        volts holds every state and the input pin by name. The code models
+        hold their edge value past the written grid as they do past the full
+        one, so a run must look for the exit itself. Returns None when every
+        table stays inside.
+        """
+        times = np.asarray(times, dtype=float)
+        first = None
+        for table in self.written:
+            points = coordinates(table.terminals, table.polarity, volts, len(times))
+            outside = (points < np.array(table.low) - 1e-12) | (points > np.array(table.high) + 1e-12)
+            outside |= ~np.isfinite(points)
+            rows = np.flatnonzero(outside.any(axis=1))
+            if len(rows) and (first is None or times[rows[0]] < first["time"]):
+                row = rows[0]
+                axis = int(np.flatnonzero(outside[row])[0])
+                first = {"reason": "written range", "table": table.title,
+                         "node": table.axis_node(axis, volts, row), "time": float(times[row]),
+                         "volts": float(points[row, axis])}
+        return first
+
     def verify(self):
         """Every table is present and unchanged since it was written."""
         for path, digest in self.tables.items():
@@ -88,6 +112,130 @@ class Playback:
                 raise PlaybackError(f"{path}: table of {self.subckt} is missing")
             if _digest(path) != digest:
                 raise PlaybackError(f"{path}: table of {self.subckt} changed after it was written")
+
+
+@dataclass
+class Written:
+    """One table as written: whose it is, the terminals its coordinates come from and the volts it spans.
+
+    A slice table's coordinates are its branch's nodes; a cube table's are
+    the gate, the source end and V_ch of its device use (polarity n or p).
+    """
+
+    title: str
+    terminals: list
+    polarity: str
+    low: list
+    high: list
+
+    def axis_node(self, axis, volts, row):
+        """The node that sets one coordinate at one sample, by name."""
+        if self.polarity is None or axis == 0:
+            return _terminal_name(self.terminals[axis])
+        first, second = self.terminals[1:]
+        if axis == 2:
+            return f"{_terminal_name(first)} to {_terminal_name(second)}"
+        values = [float(volts[item][row]) if isinstance(item, str) else float(item) for item in (first, second)]
+        first_is_source = values[0] <= values[1] if self.polarity == "n" else values[0] >= values[1]
+        return _terminal_name(first if first_is_source else second)
+
+
+def _terminal_name(item):
+    return item if isinstance(item, str) else f"{float(item):g} V"
+
+
+def coordinates(terminals, polarity, volts, count):
+    """A table's coordinates at every sample: a slice's nodes, or a cube use's gate, source end and V_ch.
+
+    The source end is the lower channel end of an NMOS and the upper one of
+    a PMOS, taken by voltage as the solver takes it.
+    """
+    values = []
+    for item in terminals:
+        if isinstance(item, str):
+            if item not in volts:
+                raise PlaybackError(f"no samples of node {item}")
+            column = np.asarray(volts[item], dtype=float)
+            if column.shape != (count,):
+                raise PlaybackError(f"node {item} has {column.shape} samples for {count} times")
+            values.append(column)
+        else:
+            values.append(np.full(count, float(item)))
+    if polarity is None:
+        return np.stack(values, axis=1)
+    gate, first, second = values
+    source = np.minimum(first, second) if polarity == "n" else np.maximum(first, second)
+    return np.stack([gate, source, np.abs(first - second)], axis=1)
+
+
+def table_reads(model):
+    """Every table a playback of the model reads, in writing order, as (key, terminals, polarity, table).
+
+    A key names a branch's slice tables or one cube device use, and its
+    current or its charge table.
+    """
+    uses = 0
+    for number, branch in enumerate(model.branches):
+        for use in branch.cubes:
+            device = branch.devices.get(use.device)
+            if device is not None:
+                terminals = [use.gate] + list(use.ends)
+                for kind, table in (("current", device.current), ("cap", device.cap)):
+                    yield ("cube", uses, kind), terminals, device.polarity, table
+            uses += 1
+        if branch.current is not None:
+            for kind, table in (("current", branch.current), ("cap", branch.cap)):
+                yield ("slice", number, kind), list(branch.nodes), None, table
+
+
+def visited_ranges(model, results, margin=1):
+    """Grid lines of every table around the cells that solver results visit, margin cells more on every side.
+
+    Each result's samples are read at its times, with the input pin's volts
+    among them. A straight move between two samples stays inside the box
+    of cells its ends lie in, so the box over all samples holds every cell
+    the solver passes through. Returns (first, last) grid indices an axis
+    by table key.
+    """
+    if not results:
+        raise PlaybackError(f"{model.key}: no solver results to take the visited cells from")
+    ranges = {}
+    for key, terminals, polarity, table in table_reads(model):
+        lowest = [None] * table.ndim
+        highest = [None] * table.ndim
+        for result in results:
+            volts = dict(result.nodes)
+            volts[model.related_pin] = result.input
+            points = coordinates(terminals, polarity, volts, len(result.times))
+            for axis, grid in enumerate(table.axes):
+                cells = np.clip(np.searchsorted(grid, points[:, axis], side="right") - 1, 0, len(grid) - 2)
+                low, high = int(cells.min()), int(cells.max())
+                lowest[axis] = low if lowest[axis] is None else min(lowest[axis], low)
+                highest[axis] = high if highest[axis] is None else max(highest[axis], high)
+
+        # a cell spans grid lines i and i + 1
+        ranges[key] = tuple((max(low - margin, 0), min(high + 1 + margin, len(grid) - 1))
+                            for low, high, grid in zip(lowest, highest, table.axes))
+    return ranges
+
+
+def _cut(axes, values, span, title):
+    """Axes and values cut to (first, last) grid indices an axis; the whole table without a span."""
+    if span is None:
+        return list(axes), values
+    if len(span) != len(axes):
+        raise PlaybackError(f"{title}: a written range of {len(span)} axes for a table of {len(axes)}")
+    for (first, last), grid in zip(span, axes):
+        if not 0 <= first < last < len(grid):
+            raise PlaybackError(f"{title}: written range {first} to {last} does not fit an axis of "
+                                f"{len(grid)} lines")
+    index = tuple(slice(first, last + 1) for first, last in span)
+    return [grid[part] for grid, part in zip(axes, index)], values[index]
+
+
+def _written(title, terminals, polarity, axes):
+    return Written(title, list(terminals), polarity, [float(grid[0]) for grid in axes],
+                   [float(grid[-1]) for grid in axes])
 
 
 def _digest(path):
@@ -191,8 +339,13 @@ def _filled(device, table, title):
     return filled
 
 
-def _write_device(device, number, folder, name, title, tables, lines):
-    """Write a cube device's tables and .model cards, and name the model of each entry and the input order."""
+def _write_device(device, number, folder, name, title, tables, lines, spans=None):
+    """Write a cube device's tables and .model cards, and name the model of each entry and the input order.
+
+    spans cuts the current and the charge table to their written ranges by
+    kind; without it both are written whole. Returns the models, the input
+    order and the axes written of each kind.
+    """
     if device.polarity not in ("n", "p"):
         raise PlaybackError(f"{title}: polarity {device.polarity!r} is neither n nor p")
     for table in (device.current, device.cap):
@@ -202,20 +355,23 @@ def _write_device(device, number, folder, name, title, tables, lines):
         raise PlaybackError(f"{title}: values of {device.current.shape_extra} currents and "
                             f"{device.cap.shape_extra} charges a point, not (2,) and (3, 3)")
     models = {}
+    spans = spans or {}
 
     # currents into the drain and the source
-    current = _filled(device, device.current, f"{title} current")
+    current_axes, current = _cut(device.current.axes, _filled(device, device.current, f"{title} current"),
+                                 spans.get("current"), f"{title} current")
     for entry, terminal in enumerate(TERMINALS[1:]):
         key = f"current_{terminal}"
         path = folder / f"{name}_cube_{number}_{key}.table"
-        kind, order = _write_table(path, device.current.axes, current[..., entry],
+        kind, order = _write_table(path, current_axes, current[..., entry],
                                    f"{title} current into the {terminal}")
         models[key] = f"cubetable_{number}_{key}"
         lines.append(_model_card(models[key], kind, path, CURRENT_GAIN))
         tables[path] = _digest(path)
 
     # charge entries over (gate, drain, source)
-    cap = _filled(device, device.cap, f"{title} charge")
+    cap_axes, cap = _cut(device.cap.axes, _filled(device, device.cap, f"{title} charge"), spans.get("cap"),
+                         f"{title} charge")
     for row, row_terminal in enumerate(TERMINALS):
         for column, column_terminal in enumerate(TERMINALS):
             values = cap[..., row, column]
@@ -223,12 +379,11 @@ def _write_device(device, number, folder, name, title, tables, lines):
                 continue
             key = f"cap_{row_terminal}_{column_terminal}"
             path = folder / f"{name}_cube_{number}_{key}.table"
-            kind, _ = _write_table(path, device.cap.axes, values,
-                                   f"{title} dQ({row_terminal})/dV({column_terminal})")
+            kind, _ = _write_table(path, cap_axes, values, f"{title} dQ({row_terminal})/dV({column_terminal})")
             models[key] = f"cubetable_{number}_{key}"
             lines.append(_model_card(models[key], kind, path, CAP_GAIN))
             tables[path] = _digest(path)
-    return models, order
+    return models, order, {"current": current_axes, "cap": cap_axes}
 
 
 def _cube_lines(model, branch, use, tag, written, spice, number, charges, slopes):
@@ -238,7 +393,7 @@ def _cube_lines(model, branch, use, tag, written, spice, number, charges, slopes
     on a tie the first end is the source, as in CubeDevice.lookup.
     """
     device = branch.devices[use.device]
-    models, order = written
+    models, order, _ = written
     terminals = [use.gate] + list(use.ends)
     if len(terminals) != 3:
         raise PlaybackError(f"{model.key} {branch.name}: cube {use.device} has {len(use.ends)} ends, not 2")
@@ -303,7 +458,7 @@ def _cube_lines(model, branch, use, tag, written, spice, number, charges, slopes
     return lines
 
 
-def write_playback(model, folder):
+def write_playback(model, folder, ranges=None):
     """Write the arc's tables and a .subckt that plays them back into folder.
 
     Each branch current is a table code model injecting into its channel node.
@@ -312,6 +467,10 @@ def write_playback(model, folder):
     entries times the slopes of their nodes j. A cube device is read device by
     device from its own tables over its gate, its source end and V_ch, which
     behavioural sources work out from its terminals.
+
+    ranges, from visited_ranges, cuts every table to its written range, and
+    each cube device use then gets tables of its own; without it every table
+    is written whole and a cube device's tables serve all its uses.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -334,6 +493,8 @@ def write_playback(model, folder):
     slopes = set()
     charges = {node: [] for node in states}
     devices = {}
+    named = {}
+    written = []
     uses = 0
 
     for branch_number, branch in enumerate(model.branches):
@@ -349,23 +510,37 @@ def write_playback(model, folder):
             device = branch.devices.get(use.device)
             if device is None:
                 raise PlaybackError(f"{model.key} {branch.name}: no cube table {use.device}")
-            if device.name not in devices:
-                title = f"{model.cell} {model.key} cube {device.name}"
-                devices[device.name] = (device, _write_device(device, len(devices), folder, name, title,
-                                                              tables, lines))
-            elif devices[device.name][0] is not device:
+            if named.setdefault(device.name, device) is not device:
                 raise PlaybackError(f"{model.key}: two cube tables named {device.name}")
-            lines += _cube_lines(model, branch, use, uses, devices[device.name][1], spice, number,
-                                 charges, slopes)
+            key = device.name if ranges is None else (device.name, uses)
+            if key not in devices:
+                title = f"{model.cell} {model.key} cube {device.name}"
+                spans = None if ranges is None else {kind: _range(ranges, ("cube", uses, kind), title)
+                                                     for kind in ("current", "cap")}
+                devices[key] = _write_device(device, len(devices), folder, name, title, tables, lines, spans)
+            terminals = [use.gate] + list(use.ends)
+            for kind in ("current", "cap"):
+                written.append(_written(f"{model.key} {branch.name} cube {use.device} use {uses} {kind}",
+                                        terminals, device.polarity, devices[key][2][kind]))
+            lines += _cube_lines(model, branch, use, uses, devices[key], spice, number, charges, slopes)
             uses += 1
         if branch.current is None:
             continue
 
         # channel currents into their nodes
+        title = f"{model.cell} {model.key} {branch.name}"
+        current_axes, current = _cut(branch.current.axes, branch.current.values,
+                                     None if ranges is None else _range(ranges, ("slice", branch_number, "current"),
+                                                                        title), f"{title} current")
+        cap_axes, cap = _cut(branch.cap.axes, branch.cap.values,
+                             None if ranges is None else _range(ranges, ("slice", branch_number, "cap"), title),
+                             f"{title} charge")
+        written += [_written(f"{model.key} {branch.name} current", branch.nodes, None, current_axes),
+                    _written(f"{model.key} {branch.name} cap", branch.nodes, None, cap_axes)]
         for slot, node in enumerate(branch.channel):
             tag = f"{branch_number}_{number[node]}"
             path = folder / f"{name}_current_{tag}.table"
-            kind, order = _write_table(path, branch.current.axes, branch.current.values[..., slot],
+            kind, order = _write_table(path, current_axes, current[..., slot],
                                        f"{model.cell} {model.key} {branch.name} current into {node}")
             wired = ["0" if axis is None else inputs[axis] for axis in order]
             lines += _table_lines(f"acurrent_{tag}", kind, wired, f"%id(0 {spice[node]})", path)
@@ -376,12 +551,12 @@ def write_playback(model, folder):
             if row_node not in charges:
                 continue
             for column, column_node in enumerate(branch.nodes):
-                values = branch.cap.values[..., row, column]
+                values = cap[..., row, column]
                 if not np.any(values):
                     continue
                 tag = f"{branch_number}_{number[row_node]}_{number[column_node]}"
                 path = folder / f"{name}_cap_{tag}.table"
-                kind, order = _write_table(path, branch.cap.axes, values,
+                kind, order = _write_table(path, cap_axes, values,
                                            f"{model.cell} {model.key} {branch.name} "
                                            f"dQ({row_node})/dV({column_node})")
                 wired = ["0" if axis is None else inputs[axis] for axis in order]
@@ -407,7 +582,13 @@ def write_playback(model, folder):
 
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    return Playback(name, path, [related, pin], [node for node in states if node != pin], tables)
+    return Playback(name, path, [related, pin], [node for node in states if node != pin], tables, written)
+
+
+def _range(ranges, key, title):
+    if key not in ranges:
+        raise PlaybackError(f"{title}: no written range for its {key[-1]} table")
+    return ranges[key]
 
 
 def settled_state(model, volts, options=None, rule=None):
