@@ -5,15 +5,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kopath import kit
 from kopath.characterize import characterize_cells
-from kopath.crossings import last_crossing, transition
+from kopath.checks import playback as check
+from kopath.checks.common import cell_under_test
+from kopath.crossings import CrossingError, last_crossing, transition
 from kopath.csm.model import ArcModel, BranchModel, CubeDevice, CubeUse, Table, load_models
-from kopath.csm.playback import (PlaybackError, range_exit, run_playback, settled_state,
+from kopath.csm.playback import (PlaybackError, range_exit, run_playback, settled_state, visited_ranges,
                                  write_playback)
-from kopath.csm.solve import Waveform, solve
-from kopath.ngspice import run_deck
-from kopath.rawfile import read_raw
-from kopath.transient import Delay, Run, Slew, compare, meas_values
+from kopath.csm.solve import Result, Waveform, solve
+from kopath.ngspice import NgspiceError, run_deck
+from kopath.rawfile import Plot, read_raw
+from kopath.transient import Delay, Run, Slew, Windowed, compare, meas_values, run_session
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "csm"
@@ -599,3 +602,164 @@ def test_the_earliest_exit_is_named_in_either_node_order():
 def test_a_node_with_too_few_samples_is_refused():
     with pytest.raises(PlaybackError, match="node Y has"):
         range_exit([0.0, 1e-12], {"Y": [0.0]})
+
+
+# Tables written over the visited cells
+
+def test_a_node_just_past_its_written_range_is_an_exit(tmp_path):
+    model = cube_model("n")
+    ranges = {("cube", 0, "current"): ((1, 2), (1, 3), (0, 2)), ("cube", 0, "cap"): ((0, 2), (0, 2), (0, 1))}
+    playback = write_playback(model, tmp_path / "tables", ranges)
+    times = np.array([0.0, 1e-12, 2e-12])
+
+    # the current table spans gate 0.6 to 1.4 V, source end 0.2 to 1.5 V, V_ch 0 to 0.8 V
+    inside = {"A": [0.6, 1.4, 1.0], "Y": [0.2, 1.0, 1.5], "mid": [0.2, 0.2, 0.7]}
+    assert playback.written_exit(times, inside) is None
+    for node, row, volts, named in [("A", 1, 1.4 + 1e-9, "A"), ("A", 2, 0.6 - 1e-9, "A"),
+                                    ("Y", 1, 0.2 - 1e-9, "Y"), ("mid", 2, 1.5 + 0.8 + 1e-9, "Y to mid")]:
+        past = {name: list(values) for name, values in inside.items()}
+        past[node][row] = volts
+        found = playback.written_exit(times, past)
+        print(f"test: {node} at {volts!r} V: {found}")
+        assert found is not None and found["reason"] == "written range"
+        assert found["time"] == times[row] and found["node"] == named
+
+
+def test_the_written_range_holds_every_visited_cell_and_one_more(tmp_path):
+    model = random_model()
+    times = np.linspace(0.0, 3e-12, 4)
+    result = Result(times, {"Y": np.array([1.0, 0.95, 0.25, 0.3]), "mid": np.array([0.6, 0.6, 0.6, 0.6])},
+                    np.array([0.0, 0.45, 1.2, 1.2]))
+    ranges = visited_ranges(model, [result])
+
+    # stack: A from 0.0 to 1.2 lies in cells 1 to 3 of its axis, Y in cells 1 to 2, mid in cell 1
+    assert ranges[("slice", 0, "current")] == ((0, 5), (0, 4), (0, 3))
+    assert ranges[("slice", 1, "current")] == ((0, 4), (0, 3))
+    assert visited_ranges(model, [result], margin=0)[("slice", 0, "current")] == ((1, 4), (1, 3), (1, 2))
+    playback = write_playback(model, tmp_path / "tables", visited_ranges(model, [result], margin=0))
+    volts = {"A": result.input, **result.nodes}
+    assert playback.written_exit(times, volts) is None
+
+
+def test_the_earliest_written_range_exit_is_named_in_either_table_order(tmp_path):
+    model = cube_model("n")
+    ranges = {("cube", 0, "current"): ((1, 2), (1, 3), (0, 2)), ("cube", 0, "cap"): ((0, 2), (0, 2), (0, 1))}
+    playback = write_playback(model, tmp_path / "tables", ranges)
+    times = np.array([0.0, 1e-12, 2e-12])
+
+    # the gate leaves the current table first, the source end leaves the charge table later
+    volts = {"A": [0.6, 1.5, 1.0], "Y": [0.2, 1.0, -0.6], "mid": [0.2, 0.2, 0.7]}
+    for order in (playback.written, playback.written[::-1]):
+        playback.written = order
+        found = playback.written_exit(times, volts)
+        assert found["node"] == "A" and found["time"] == 1e-12 and found["table"].endswith("current")
+
+
+def test_garbled_written_ranges_are_refused(tmp_path):
+    model = cube_model("n")
+    with pytest.raises(PlaybackError, match="no solver results"):
+        visited_ranges(model, [])
+    with pytest.raises(PlaybackError, match="no written range for its cap table"):
+        write_playback(model, tmp_path / "missing", {("cube", 0, "current"): ((1, 2), (1, 3), (0, 2))})
+    with pytest.raises(PlaybackError, match="written range 2 to 9 does not fit an axis of 4 lines"):
+        write_playback(model, tmp_path / "wide", {("cube", 0, "current"): ((2, 9), (1, 3), (0, 2)),
+                                                  ("cube", 0, "cap"): ((0, 2), (0, 2), (0, 1))})
+    playback = write_playback(model, tmp_path / "short", {("cube", 0, "current"): ((1, 2), (1, 3), (0, 2)),
+                                                          ("cube", 0, "cap"): ((0, 2), (0, 2), (0, 1))})
+    with pytest.raises(PlaybackError, match="node mid has"):
+        playback.written_exit([0.0, 1e-12], {"A": [0.6, 0.6], "Y": [0.2, 0.2], "mid": [0.2]})
+
+
+def sequence_plot(out_second):
+    """Three rising input edges with falls between; the output crosses 40, 60 and 80 ps after each input does."""
+    edges = [(100e-12, 30e-12), (600e-12, 50e-12), (1100e-12, 70e-12)]
+    inputs, outputs = [(0.0, 0.0)], [(0.0, 0.0)]
+    for number, (start, delay) in enumerate(edges):
+        inputs += [(start, 0.0), (start + 20e-12, 1.8), (start + 250e-12, 1.8), (start + 270e-12, 0.0)]
+        rise = 1.8 if number != 1 or out_second else 0.0
+        outputs += [(start + delay, 0.0), (start + delay + 40e-12, rise), (start + 300e-12, rise),
+                    (start + 340e-12, 0.0)]
+    return inputs, outputs
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time!r} {volts!r}" for time, volts in points) + ")"
+
+
+@pytest.mark.parametrize("out_second", [True, False])
+def test_a_windowed_edge_takes_no_crossing_of_an_earlier_or_later_edge(tmp_path, out_second):
+    inputs, outputs = sequence_plot(out_second)
+    circuit = f"vin in 0 {pwl(inputs)}\nvout out 0 {pwl(outputs)}"
+    delay = Delay("second", "in", 0.9, "rise", "out", 0.9, "rise")
+    windowed = Windowed(delay, 500e-12, 1000e-12)
+    whole = Delay("whole", "in", 0.9, "rise", "out", 0.9, "rise")
+    run = Run("sequence", 1.5e-9, 1e-12, [windowed, whole], ["in", "out"])
+    if out_second:
+        # the second edge's own 60 ps, where the whole run's last edge gives 80 ps
+        measured = run_session("windows", circuit, [run], tmp_path, "windows", [], devices=False)[0]
+        print(f"test: windowed {measured.spice['second'] * 1e12:.4f} ps by .meas, "
+              f"{measured.values['second'] * 1e12:.4f} ps by the crossing code, whole run "
+              f"{measured.values['whole'] * 1e12:.4f} ps")
+        assert measured.values["second"] == pytest.approx(60e-12, abs=1e-17)
+        assert measured.spice["second"] == pytest.approx(60e-12, abs=1e-17)
+        assert measured.values["whole"] == pytest.approx(80e-12, abs=1e-17)
+    else:
+        # the second output edge is missing, and the first one's crossing must not stand in for it
+        with pytest.raises(NgspiceError, match=r"measure\s+second"):
+            run_session("windows", circuit, [run], tmp_path, "windows", [], devices=False)
+        times = np.array(sorted({time for time, _ in inputs} | {time for time, _ in outputs}))
+        plot = Plot("windows", "tran", False, ["time", "v(in)", "v(out)"],
+                    {"time": times, "v(in)": np.interp(times, *zip(*inputs)),
+                     "v(out)": np.interp(times, *zip(*outputs))})
+        with pytest.raises(CrossingError, match="no rise crossing"):
+            windowed.compute(plot)
+        assert Windowed(delay, 0.0, 500e-12).compute(plot) == pytest.approx(40e-12, abs=1e-17)
+
+
+@pytest.fixture(scope="module")
+def inverter_cases(builds):
+    models = load_models(builds[INVERTER] / f"{INVERTER}.npz")
+    slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, INVERTER)
+    cases = check.playback_cases(cell_under_test(INVERTER).cell, models, slews, loads)
+    return models, cases, loads
+
+
+def test_the_first_edge_of_a_sequence_matches_the_same_ramp_alone(inverter_cases, tmp_path):
+    models, cases, loads = inverter_cases
+    header = kit.read_header(kit.kit_paths().liberty)
+    sequence = [case for case in cases if case.load == loads[-1]]
+    model = models[sequence[0].model_index]
+    played, _, _ = check.play_load(header, model, sequence, tmp_path / "sequence")
+    first = check._sequence(sequence)[0]
+    alone, _, _ = check.play_load(header, model, [first], tmp_path / "alone")
+    print(f"test: {len(sequence)} edges at {loads[-1]:g} pF, the first {first.input_edge} at {first.slew:g} ns")
+    in_sequence = played[sequence.index(first)]
+    for number, figure in enumerate(("delay", "slew")):
+        for side, label in ((0, "playback"), (1, "solver")):
+            print(f"test: {label} {figure}: {in_sequence[side][number] * 1e12:.5f} ps in the sequence, "
+                  f"{alone[0][side][number] * 1e12:.5f} ps alone")
+            assert abs(in_sequence[side][number] - alone[0][side][number]) < 0.01e-12
+    assert not in_sequence[2] and not alone[0][2]
+
+
+def test_a_playback_past_its_written_range_fails_the_point(inverter_cases, tmp_path, monkeypatch):
+    models, cases, loads = inverter_cases
+    header = kit.read_header(kit.kit_paths().liberty)
+    case = next(case for case in cases if case.load == loads[0])
+    model = models[case.model_index]
+
+    # the output's axis one visited cell short on either side, so that Y settles past it
+    def short(model, results, margin):
+        ranges = visited_ranges(model, results, margin)
+        for key, span in ranges.items():
+            axis = model.branches[key[1]].nodes.index("Y")
+            first, last = span[axis]
+            ranges[key] = span[:axis] + ((first + margin + 1, last - margin - 1),) + span[axis + 1:]
+        return ranges
+
+    answers, _, _ = check.play_load(header, model, [case], tmp_path / "whole")
+    assert not answers[0][2]
+    monkeypatch.setattr(check, "visited_ranges", short)
+    answers, _, _ = check.play_load(header, model, [case], tmp_path / "short")
+    print(f"test: {answers[0][2]}")
+    assert "playback past the written range" in answers[0][2] and "at node Y," in answers[0][2]
