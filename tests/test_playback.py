@@ -741,6 +741,10 @@ def test_the_first_edge_of_a_sequence_matches_the_same_ramp_alone(inverter_cases
             assert abs(in_sequence[side][number] - alone[0][side][number]) < 0.01e-12
     assert not in_sequence[2] and not alone[0][2]
 
+    # only the first edge starts from the settled state
+    assert in_sequence[3] and alone[0][3]
+    assert not any(answer[3] for case, answer in zip(sequence, played) if case is not first)
+
 
 def test_a_playback_past_its_written_range_fails_the_point(inverter_cases, tmp_path, monkeypatch):
     models, cases, loads = inverter_cases

@@ -105,13 +105,13 @@ def _sequence(cases):
 def _alone(header, model, case, rule, sequenced):
     """One ramp solved from its settled state, and the window and step limit it asks for.
 
-    An edge run alone keeps the window of the transistor runs and a step of
-    a hundredth of its input ramp or output transition. An edge of a
-    sequence is given the time the solver's output takes to settle, and its
-    step follows its output transition alone. One step limit holds a whole
-    transient, and a hundredth of a fast ramp held every edge of a sequence
-    into a large load to it; the corners of a ramp are breakpoints, at which
-    ngspice cuts its step anyway.
+    Every edge keeps the window of the transistor runs, so that it has
+    settled before the next edge of a sequence starts. An edge run alone
+    takes a step of a hundredth of its input ramp or output transition, and
+    an edge of a sequence follows its output transition alone. One step
+    limit holds a whole transient, and a hundredth of a fast ramp held every
+    edge of a sequence into a large load to it; the corners of a ramp are
+    breakpoints, at which ngspice cuts its step anyway.
     """
     wave = input_wave(header, case.slew, case.input_edge, START)
     result = solve(model, [wave], [case.load * header.capacitive_load_scale], [wave.times[-1]], rule=rule)[0]
@@ -120,14 +120,11 @@ def _alone(header, model, case, rule, sequenced):
     ramp_time = wave.times[-1] - START
     if failure:
         span, step = 2e-9, STEP_RANGE[0] * 4
-    elif sequenced:
-        span = max(result.times[-1] - wave.times[-1], 0.0) + SETTLE_FLOOR
-        step = width * SEQUENCE_STEP_SHARE
     else:
         # a disable arc has no transition and a slow edge gives it a negative delay, which the
         # window must not shorten
         span = SETTLE_SPANS * (max(delay, 0.0) + width) + SETTLE_FLOOR
-        step = min(ramp_time, width) * STEP_SHARE
+        step = width * SEQUENCE_STEP_SHARE if sequenced else min(ramp_time, width) * STEP_SHARE
     edge.stop = wave.times[-1] + span
     return edge, min(max(step, STEP_RANGE[0]), SEQUENCE_STEP_LIMIT if sequenced else STEP_RANGE[1])
 
@@ -162,8 +159,10 @@ def play_load(header, model, cases, run_dir):
     Driven combinational cases run in sequence in one transient, each
     measured in its own window, and the solver plays the same sequence as
     one waveform. Any other case runs alone. The tables are written over
-    the cells the solver visits. Returns (played, solved, failure) a case in
-    the order given, the .meas agreement and the megabytes of tables read.
+    the cells the solver visits. Returns (played, solved, failure, settled)
+    a case in the order given, settled being true for the first edge of a
+    transient, which starts from the settled state as a transistor run does;
+    then the .meas agreement and the megabytes of tables read.
     """
     run_dir = Path(run_dir)
     rules = {output_rule(model.timing_type, case.output_edge, header.nom_voltage) for case in cases}
@@ -240,15 +239,15 @@ def play_load(header, model, cases, run_dir):
                 past = "tables" if exit["reason"] == "range" else f"written range of {exit['table']}"
                 reason = (f"playback past the {past} at node {exit['node']}, {exit['volts']:.3f} V, "
                           f"t = {exit['time'] * 1e12:.1f} ps")
-            answers[id(edge.case)] = played, reason
+            answers[id(edge.case)] = played, reason, edge is edges[0]
 
     # answers in the order given
     figures = {id(case): figures for case, figures in zip(ordered, solved)}
     results = []
     for case in cases:
-        played, reason = answers[id(case)]
+        played, reason, settled = answers[id(case)]
         delay, width, failure = figures[id(case)]
-        results.append((played, (delay, width), failure or reason))
+        results.append((played, (delay, width), failure or reason, settled))
     return results, max(item.agreement for item in measured), size
 
 
@@ -293,21 +292,22 @@ def check_playback(names, build, pending_path, log=print):
                 answers, session_agreement, session_size = future.result()
                 agreement = max(agreement, session_agreement)
                 size += session_size
-                for case, (played, solved, failure) in zip(group, answers):
+                for case, (played, solved, failure, settled) in zip(group, answers):
                     labels = (name, arc_label(case.arc), side_label(case.side), case.output_edge, case.label)
                     items.append(make_item(BOUND, *labels, played, solved, failure))
+
+                    # a later edge of a sequence carries the history of the edges before it
                     truth = ramps.get(labels)
-                    if truth is not None and not failure:
+                    if truth is not None and settled and not failure:
                         against.append(make_item(Bound(3.5, 1.5e-12), *labels, truth, played))
             log(f"playback: {name}: {size:.1f} MB of tables written over the visited cells")
             log(f"playback: {name}: .meas and the crossing code agree within {agreement * 1e15:.3f} fs")
-            if len(against) != len(items):
-                log(f"playback: {name}: {len(items) - len(against)} of {len(items)} points have no transistor "
-                    "run in the ramp results")
-            if against:
-                log(f"playback: {name}: the playback against transistor runs on {len(against)} points: worst "
-                    f"delay error {worst_error(against, 'delay') * 1e12:.3f} ps, worst slew error "
-                    f"{worst_error(against, 'slew') * 1e12:.3f} ps")
+            if not ramps:
+                log(f"playback: {name}: no ramp results to set the playback against transistor runs")
+            elif against:
+                log(f"playback: {name}: the playback against transistor runs on the {len(against)} points that "
+                    f"start from the settled state: worst delay error {worst_error(against, 'delay') * 1e12:.3f} ps, "
+                    f"worst slew error {worst_error(against, 'slew') * 1e12:.3f} ps")
             write_items(build / "checks" / "playback" / f"{name}.json", "playback", items,
                         {"bound": BOUND.text(), "agreement": agreement})
             passed = report_cell("playback", name, items, pending_path, BOUND, log) and passed
