@@ -31,7 +31,7 @@ SETTLE_FLOOR = 100e-12
 # A sequence's step follows its output transitions alone, and the inner
 # stages of a fast edge move faster than the output, so its limit is lower
 SEQUENCE_STEP_SHARE = 1 / 50
-SEQUENCE_STEP_LIMIT = 0.5e-12
+SEQUENCE_STEP_LIMIT = 1e-12
 
 # Arcs whose ramps of one load run in sequence in one transient. A three-state
 # enable starts from its held output only before its first edge, a disable
