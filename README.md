@@ -89,7 +89,9 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
 
-The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. The tables are deleted once the run has read them. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point that leaves the range. Each playback starts from `.nodeset` cards at the solver's settled state.
+The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. Each table is written only over the grid cells that the Python solver visits on the same stimuli, plus one cell on every side, which holds every value that a multilinear lookup there reads, and the tables are deleted once the run has read them. ngspice reads every table file again at the start of each analysis, so the reading, not the integration, used to set the cost: one mux2_4 model's full tables took 23 s to read against 1.6 s of integration. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point, and every later point of its transient, once a node leaves the full tables or the range written for that run. Each playback starts from `.nodeset` cards at the solver's settled state.
+
+The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the same window as the ramp check's transistor runs (four times delay plus transition, plus 100 ps). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
 
 ### Measurement
 
