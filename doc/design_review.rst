@@ -714,3 +714,88 @@ and each was fixed before the cell landed.
      - low
      - Distinct devices are taken in netlist order
      - ``kopath characterize`` read every cached sweep after the change
+
+Review of the cost change
+-------------------------
+
+On a clean clone of 70a6123 pinned to two cores of a 2.0 GHz Xeon of the
+project's machine kind, CI took 86 min 6 s: characterisation 775 s (the charge
+sessions 1,060 core-seconds), the ramp check about 16 min, the stage check
+12 min and the playback check 27 min. The plan was changed so that the charge
+matrix comes from BSIM4's operating point in the DC session, with AC kept at
+fixed check points, slice fans move to a second circuit of the session, the
+playback runs one transient a model and load, every truth step limit comes
+from a convergence study, and the unit tests use every core. One reviewer,
+given only the requirements and the plan, reviewed the change and reported the
+first five rows. The rows after them come from the project's own runs while
+the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - dfrtp_1's stored state is set by ``.ic`` only at the start, so in a
+       sequenced playback every CLK edge after the first finds Q already
+       held, gives no crossing and fails its ``.meas``, and the cell would
+       leave the Liberty
+     - high
+     - Only combinational arcs are played in sequence. Enable and disable
+       arcs keep one transient an edge, and so will dfrtp_1's CLK->Q arcs
+     - ``kopath check playback`` on ebufn_2's TE_B arcs; the dfrtp_1 playback
+       once the cell is built (``todo:dfrtp1``)
+   * - The characterisation budget of 3 minutes on two cores lay below the
+       plan's own measurements. The five cells' DC sessions alone took 491
+       core-seconds, and every charge point solves all 97 gate instances of a
+       fan, not the 35 saved, so the charge sweep solves about 1.36 million
+       device-points
+     - high
+     - The budget counts solved instances. Slice fans leave the cube path for
+       a second circuit of the session, which took a 600-point slice of
+       ebufn_2's DC sweep from 9.7 s to 2.4 s, and each circuit's current and
+       charge device-points, its AC check and the session's wall time are
+       printed
+     - The characterisation log in CI;
+       ``tests/test_characterize.py::test_a_cell_with_cubes_and_slices_has_two_circuits_and_no_cube_point_solves_a_slice``,
+       ``::test_a_device_swept_in_the_cube_and_the_slice_circuit_gives_the_same_table``
+   * - The playback budget of 3 minutes did not hold: mux2_4's six models at
+       three to seven loads each, at 23 s a table read, cost 7 to 16 minutes
+       on two cores alone, and enable arcs add one read an edge
+     - high
+     - The playback points are the index corners and middle, three loads a
+       model, one session a load. Each device use's tables are written over
+       the cells the solver visits on the same stimuli plus one cell on every
+       side, and a node past the written range fails its point
+     - The playback check's time in the CI log;
+       ``tests/test_playback.py::test_a_node_just_past_its_written_range_is_an_exit``,
+       ``::test_a_playback_past_its_written_range_fails_the_point``,
+       ``::test_the_written_range_holds_every_visited_cell_and_one_more``
+   * - Reverse-mode conductances would be stamped wrongly: an nfet_01v8 at a
+       0.9 V gate and a -0.5 V drain reports ``gm`` +0.278 mS while its drain
+       current moves by -0.261 mS a volt of gate, so the exchanged frame
+       holds for the conductances too, and no AC check point lay in reverse
+       mode
+     - medium
+     - Drain and source are exchanged in every operating-point quantity, and
+       ``gm`` and ``gmbs`` are stamped between the exchanged nodes. One AC
+       check point of every circuit lies in reverse mode, with the far end
+       0.3 V past its rail
+     - The AC check points of every session;
+       ``tests/test_opcharge.py::test_reverse_mode_exchanges_drain_and_source_in_every_quantity``,
+       ``::test_gm_is_stamped_between_the_exchanged_nodes``;
+       ``tests/test_characterize.py::test_check_points_lie_one_step_inside_each_rail_and_one_in_reverse``
+   * - A distributed executor (a Dask cluster behind ``--scheduler``) starts a
+       scheduler and, with bokeh installed, a web dashboard, which the
+       requirements exclude, and workers on other machines would write their
+       tables under their own ``build/``
+     - low
+     - Dropped. Each ``kopath characterize CELL`` runs its own session and
+       writes its sweeps, run folders and model under its cell's own names,
+       so a cluster's own batch scheduler can run one cell a job on a shared
+       filesystem, and kopath starts no server. The one shared file is
+       ``build/csm/costs.json``, which every run reads and rewrites, so jobs
+       that end together can lose each other's cost rows
+     - None needed: kopath has no scheduler or server of its own

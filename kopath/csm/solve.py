@@ -5,11 +5,41 @@ import time
 from collections import namedtuple
 from dataclasses import dataclass, field
 
+from pathlib import Path
+
 import numpy as np
 from numba import njit
+from numba.core.caching import CacheImpl, InTreeCacheLocator
 
 from kopath.csm.model import VOLTAGE_RANGE, ArcModel, BranchModel, RangeExit, Table
 from kopath.tristate import PULL_OHMS
+
+# Project checkout whose build folder holds the compiled core
+CHECKOUT = Path(__file__).resolve().parent.parent.parent
+
+
+class BuildCacheLocator(InTreeCacheLocator):
+    """numba's cache of the compiled core under the checkout's build/numba instead of __pycache__.
+
+    Sign-off's fault copies of the project carry build/ but no __pycache__,
+    and numba keys its cache by the source's text, not its path, so a copy
+    finds the core its original compiled instead of spending about 20 s on
+    it in every command. An installed package has no checkout and keeps
+    numba's own places.
+    """
+
+    def __init__(self, py_func, py_file):
+        super().__init__(py_func, py_file)
+        self._cache_path = str(CHECKOUT / "build" / "numba")
+
+    @classmethod
+    def from_function(cls, py_func, py_file):
+        if not (CHECKOUT / "pyproject.toml").is_file() or Path(py_file).resolve() != Path(__file__).resolve():
+            return None
+        return super().from_function(py_func, py_file)
+
+
+CacheImpl._locator_classes.insert(0, BuildCacheLocator)
 
 # Faults the compiled core hands back instead of raising, as [code, branch, axis, volts]
 NO_FAULT = 0

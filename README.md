@@ -40,7 +40,7 @@ Each circuit ends with three AC analyses (the gates, the drains, then the source
 
 A session's sweeps (each fan's currents and operating points along its paths and the AC check, as ngspice gave them) are kept under `build/tables/CELL/` in a file named by the SHA-256 of its deck text and ngspice's version line. The stale-state guard and the AC comparison run on a cached sweep too. A session whose deck is unchanged reads it instead of running and says so in the log, and a cache file that does not read back whole stops the run with its path. The tables are always made from the sweep by the code of the run, so a change to how tables or models are made needs no fresh sweep, while a change to a netlist or a deck template does. The sweep's text output is deleted once read, and so is every raw file of the checks, so `build/` keeps tables, models and logs.
 
-The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. The compiled core is cached beside the source in `kopath/csm/__pycache__`; `kopath liberty` loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one ramp of nand3_1 A->Y and one of mux2_4 S->X (three stages) against ngspice's transient of the transistor cell and writes `reports/performance.md`. The goal is 10 times faster than ngspice on every cell; mux2_4 misses it and stands in `signoff/pending`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
+The solver integrates the branch currents and the charge matrices with implicit trapezoidal steps in charge form, into a lumped load or a pi (C_near at the pin, a resistor and C_far), with step control on the local truncation error (0.05 mV) and a step-count limit. Its inner loop (table lookup with gradients, Newton, step control) is compiled with numba and solves one waveform a call, so a waveform's result does not depend on the others solved with it. numba caches the compiled core in `build/numba/` of the checkout rather than in `kopath/csm/__pycache__`, because sign-off's fault copies carry `build/` but not `__pycache__`, and numba keys the cache by the source's text, so a copy loads the core instead of compiling it again (about 20 s). Every command that solves loads or compiles it once before its workers start and prints the time. `bench/solver.py` times one ramp of nand3_1 A->Y and one of mux2_4 S->X (three stages) against ngspice's transient of the transistor cell and writes `reports/performance.md`. The goal is 10 times faster than ngspice on every cell; mux2_4 misses it and stands in `signoff/pending`. A solve that leaves the table range returns a failed result with the node, time and voltage. Such an arc is never clamped or given a default.
 
 ebufn_2's Z floats while TE_B is high, at a level set by leakage (1.344 V with A high and 0.448 V with A low on 10 fF), which may already lie past the output threshold. Its enable and disable arcs therefore follow two rules, which the solver, the transistor runs of every check, the playback and the chain transient all apply in the same way.
 
