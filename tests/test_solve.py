@@ -8,6 +8,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from kopath.crossings import last_crossing, transition
+from kopath.csm import solve as solver
 from kopath.csm.model import ArcModel, BranchModel, CubeDevice, CubeUse, Table
 from kopath.csm.solve import (TABLE_EDGE, Options, PiLoad, Waveform, _assemble, _newton_arrays, _pack, _work, ramp,
                               solve, warm_up)
@@ -370,3 +371,10 @@ def test_compiled_core_stops_on_an_unswept_cube_corner():
     assert not _assemble(packing.packed, np.array([2.59, -0.78]), 1.0, current, matrix, coupling, jacobian,
                          *work, fault)
     assert fault[0] == TABLE_EDGE
+
+
+def test_compiled_core_is_cached_under_the_checkout_build_folder():
+    locator = solver.BuildCacheLocator.from_function(solver._cell.py_func, solver.__file__)
+    print(f"test: numba cache at {locator.get_cache_path()}")
+    assert locator.get_cache_path() == str(solver.CHECKOUT / "build" / "numba")
+    assert solver.BuildCacheLocator.from_function(solver._cell.py_func, __file__) is None
