@@ -1,6 +1,7 @@
-# Transistor runs of the checks: halving the step limit moves no figure by more than 0.1 ps
+# Truth step limits: the study's rule, and the chosen limits against a quarter of them
 
-import dataclasses
+import importlib.util
+import math
 
 import pytest
 
@@ -10,9 +11,101 @@ from kopath.checks import common, ramps, stages
 from kopath.csm.model import load_models
 
 CELL = "sky130_fd_sc_hd__inv_2"
-MOVE = 0.1e-12
+MOVE = 0.05e-12
+PS = 1e-12
 
 
+def load_study():
+    spec = importlib.util.spec_from_file_location("truth_steps", common.ROOT / "bench" / "truth_steps.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+study = load_study()
+
+
+class Ladder:
+    """Synthetic rung figures that record which rungs were asked for."""
+
+    def __init__(self, figures):
+        self.figures = figures
+        self.asked = []
+
+    def __call__(self, rung):
+        self.asked.append(rung)
+        return self.figures[rung]
+
+
+def figures(a_delay=0.0, a_slew=0.0, b_delay=0.0, b_slew=0.0):
+    base = {"a": (100 * PS, 40 * PS), "b": (50 * PS, 20 * PS)}
+    return {"a": (base["a"][0] + a_delay, base["a"][1] + a_slew),
+            "b": (base["b"][0] + b_delay, base["b"][1] + b_slew)}
+
+
+# Unit: the study's rule on synthetic figures
+def test_rule_takes_the_largest_passing_rung():
+    # rung 3 moves 0.0501 ps against rung 1, just past; rung 2 moves 0.0499 ps against rung 0
+    ladder = Ladder({3: figures(b_slew=0.0501 * PS), 2: figures(a_delay=0.0499 * PS, b_slew=0.03 * PS),
+                     1: figures(), 0: figures(), -1: figures()})
+    chosen, rows = study.largest_passing(3, -1, ladder)
+    for rung, move, key, figure, passed in rows:
+        print(f"test: rung {rung:+d} moves {move / PS:.4f} ps on {key} {figure}, {'pass' if passed else 'fail'}")
+    assert chosen == 2
+    assert [(row[0], row[2], row[3], row[4]) for row in rows] == [(3, "b", "slew", False), (2, "a", "delay", True)]
+    assert rows[0][1] == pytest.approx(0.0501 * PS, abs=1e-18)
+    assert rows[1][1] == pytest.approx(0.0499 * PS, abs=1e-18)
+    assert -1 not in ladder.asked
+
+
+def test_rule_takes_the_top_rung_when_it_passes():
+    ladder = Ladder({2: figures(a_slew=0.01 * PS), 1: figures(), 0: figures()})
+    chosen, rows = study.largest_passing(2, 0, ladder)
+    print(f"test: chose rung {chosen} after asking for rungs {ladder.asked}")
+    assert chosen == 2 and len(rows) == 1 and sorted(ladder.asked) == [0, 2]
+
+
+def test_rule_finds_no_rung_when_every_candidate_moves_too_far():
+    ladder = Ladder({2: figures(a_delay=0.2 * PS), 1: figures(b_delay=-0.06 * PS), 0: figures(), -1: figures()})
+    chosen, rows = study.largest_passing(2, -1, ladder)
+    print(f"test: no rung passes, moves {[round(row[1] / PS, 4) for row in rows]} ps")
+    assert chosen is None and [row[4] for row in rows] == [False, False]
+
+
+@pytest.mark.parametrize("upper, lower, key, figure", [
+    (figures(a_delay=0.02 * PS, b_slew=0.03 * PS), figures(), "b", "slew"),
+    (figures(a_delay=0.03 * PS, b_slew=0.02 * PS), figures(), "a", "delay"),
+    (figures(a_slew=-0.04 * PS, b_delay=0.01 * PS), figures(), "a", "slew"),
+    (figures(a_slew=0.01 * PS, b_delay=-0.04 * PS), figures(), "b", "delay"),
+])
+def test_worst_move_is_the_largest_in_either_order(upper, lower, key, figure):
+    move, found_key, found_figure = study.worst_move(upper, lower)
+    print(f"test: worst move {move / PS:.4f} ps on {found_key} {found_figure}")
+    assert (found_key, found_figure) == (key, figure)
+    assert study.worst_move(lower, upper)[1:] == (key, figure)
+
+
+@pytest.mark.parametrize("upper, lower, message", [
+    (figures(), {"a": (1.0, 1.0)}, "same items"),
+    ({"a": (math.nan, 0.0)}, {"a": (0.0, 0.0)}, "not a number"),
+    ({}, {}, "no items"),
+])
+def test_garbled_rungs_stop_the_study(upper, lower, message):
+    with pytest.raises(study.StudyError, match=message) as error:
+        study.worst_move(upper, lower)
+    print(f"test: refused: {error.value}")
+
+
+def test_step_rule_clips_to_its_floor_and_ceiling():
+    rule = ramps.StepRule(1 / 10, 1 * PS, 4 * PS)
+    assert rule.limit(20 * PS, 30 * PS) == pytest.approx(2 * PS)
+    assert rule.limit(300 * PS, 5 * PS) == pytest.approx(1 * PS)
+    assert rule.limit(300 * PS, 100 * PS) == pytest.approx(4 * PS)
+    assert rule.scaled(0.25).limit(20 * PS, 30 * PS) == pytest.approx(0.5 * PS)
+    print(f"test: {rule.text()}, a quarter is {rule.scaled(0.25).text()}")
+
+
+# The chosen limits against a quarter of them, on inv_2
 @pytest.fixture(scope="module")
 def header():
     return kit.read_header(kit.kit_paths().liberty)
@@ -24,35 +117,36 @@ def model_path():
     return path
 
 
-def test_ramp_runs_hold_under_half_the_step(header, tmp_path):
+def test_ramp_runs_hold_at_a_quarter_of_the_step(header, tmp_path):
     slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, CELL)
     cell = cellfile.load_cells(common.ROOT / "cells" / "cells.toml")[CELL]
+    corners = {(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])}
     cases = [case for case in ramps.ramp_cases(cell, load_models(model_path()), slews, loads)
-             if (case.slew, case.load) in {(slews[0], loads[0]), (slews[-1], loads[-1]), (slews[0], loads[-1])}]
+             if (case.slew, case.load) in corners]
     answers = ramps.solve_cases(str(model_path()), header, cases)
     under = common.cell_under_test(CELL)
-    runs = ramps.truth_runs(header, cases, answers, "a")
-    halved = [dataclasses.replace(run, name=f"h{run.name}", max_step=run.max_step / 2,
-                                  measures=[dataclasses.replace(measure, name=f"h{measure.name}")
-                                            for measure in run.measures])
-              for run in ramps.truth_runs(header, cases, answers, "a")]
+    runs = ramps.truth_runs(header, cases, answers, "a", ramps.STEP)
+    quarter = ramps.truth_runs(header, cases, answers, "q", ramps.STEP.scaled(0.25))
     circuit = ramps.cell_circuit(header, under, cases[0].arc.pin, common.case_rule(header, cases[0]))
-    measured = ramps.run_session("halving", circuit, runs + halved, tmp_path, "halving", [under.netlist])
-    for full, half in zip(measured[:len(runs)], measured[len(runs):]):
+    measured = ramps.run_session("quarter", circuit, runs + quarter, tmp_path, "quarter", [under.netlist])
+    for case, full, small in zip(cases, measured[:len(runs)], measured[len(runs):]):
         for name, value in full.values.items():
-            moved = abs(half.values[f"h{name}"] - value)
-            print(f"test: {name} {value * 1e12:.4f} ps moves {moved * 1e15:.2f} fs at half the step")
+            moved = abs(small.values["q" + name[1:]] - value)
+            print(f"test: {case.label} {case.output_edge} {name} {value / PS:.4f} ps moves {moved * 1e15:.2f} fs "
+                  f"at a quarter of the step")
             assert moved <= MOVE
 
 
-def test_stage_runs_hold_under_half_the_step(header, tmp_path, monkeypatch):
+def test_stage_runs_hold_at_a_quarter_of_the_step(header, tmp_path):
     under = common.cell_under_test(CELL)
     cases = stages.stage_cases(under.cell, load_models(model_path()), stages.read_stimuli(), stages.read_loads())
-    full = stages.run_truth(header, CELL, cases, tmp_path / "full")
-    monkeypatch.setattr(stages, "MAX_STEP", stages.MAX_STEP / 2)
-    half = stages.run_truth(header, CELL, cases, tmp_path / "half")
-    for case, (delay, width, _, _), (half_delay, half_width, _, _) in zip(cases, full[1:], half[1:]):
-        print(f"test: {case.label} {case.output_edge} delay moves {abs(half_delay - delay) * 1e15:.2f} fs, "
-              f"slew {abs(half_width - width) * 1e15:.2f} fs")
-        assert abs(half_delay - delay) <= MOVE
-        assert abs(half_width - width) <= MOVE
+    full, quarter = [], []
+    for number, group in enumerate(stages.model_groups(cases)):
+        full += stages.run_truth(header, CELL, group, tmp_path / f"full-{number}")[1:]
+        quarter += stages.run_truth(header, CELL, group, tmp_path / f"quarter-{number}", stages.MAX_STEP / 4)[1:]
+    cases = [case for group in stages.model_groups(cases) for case in group]
+    for case, (delay, width, _, _), (quarter_delay, quarter_width, _, _) in zip(cases, full, quarter):
+        print(f"test: {case.label} {case.output_edge} delay moves {abs(quarter_delay - delay) * 1e15:.2f} fs, "
+              f"slew {abs(quarter_width - width) * 1e15:.2f} fs at a quarter of the step")
+        assert abs(quarter_delay - delay) <= MOVE
+        assert abs(quarter_width - width) <= MOVE

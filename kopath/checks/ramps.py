@@ -20,13 +20,34 @@ from kopath.tristate import measured_figures, measures, output_lines
 # Design share of the arcs bound for the model on ramps
 BOUND = Bound(3.5, 1.5e-12)
 
-# Transients a session, and the window and step the truth runs use
+# Transients a session, and the window the truth runs use
 SESSION_RUNS = 360
 START = 10e-12
-STEP_SHARE = 1 / 40
-STEP_RANGE = (0.1e-12, 5e-12)
 SETTLE_SPANS = 4
 SETTLE_FLOOR = 100e-12
+
+
+@dataclass(frozen=True)
+class StepRule:
+    """Largest time step of a truth run: a share of the shorter of the ramp and the output width, clipped."""
+
+    share: float
+    floor: float
+    ceiling: float
+
+    def limit(self, ramp_time, width):
+        return min(max(min(ramp_time, width) * self.share, self.floor), self.ceiling)
+
+    def scaled(self, factor):
+        return StepRule(self.share * factor, self.floor * factor, self.ceiling * factor)
+
+    def text(self):
+        return (f"1/{1 / self.share:.4g} of min(ramp, width) within {self.floor * 1e12:.4g} ps "
+                f"to {self.ceiling * 1e12:.4g} ps")
+
+
+# From the truth-step convergence study, bench/truth_steps.py
+STEP = StepRule(1 / 40, 0.1e-12, 5e-12)
 
 
 @dataclass
@@ -76,19 +97,20 @@ def solve_cases(model_path, header, cases):
             for case in cases]
 
 
-def truth_runs(header, cases, answers, prefix):
+def truth_runs(header, cases, answers, prefix, rule=STEP):
     """One transient a case: the same ramp on the transistor cell, its window from the model's figures."""
     runs = []
     for number, (case, (delay, width, failure)) in enumerate(zip(cases, answers)):
         wave = input_wave(header, case.slew, case.input_edge, START)
         ramp_time = wave.times[-1] - START
         if failure:
-            span, step = 2e-9, 0.5e-12
+            # take the step from the ramp alone, since a failed solve has no width
+            span, step = 2e-9, rule.limit(ramp_time, ramp_time)
         else:
             # a disable arc has no transition and a slow edge gives it a negative delay, which the
             # window must not shorten
             span = SETTLE_SPANS * (max(delay, 0.0) + width) + SETTLE_FLOOR
-            step = min(max(min(ramp_time, width) * STEP_SHARE, STEP_RANGE[0]), STEP_RANGE[1])
+            step = rule.limit(ramp_time, width)
 
         # drive the pin, hold the side inputs, set the load
         vdd = header.nom_voltage
@@ -121,7 +143,7 @@ def cell_circuit(header, under, output, rule):
     return "\n".join(lines)
 
 
-def run_truth(header, cell_name, cases, answers, run_dir, name):
+def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP):
     """Delay and width of each case on the transistor cell, with the session's .meas agreement.
 
     The cases of a session share one output pin and one three-state rule,
@@ -131,11 +153,26 @@ def run_truth(header, cell_name, cases, answers, run_dir, name):
     rule = case_rule(header, cases[0])
     if any(case.arc.pin != cases[0].arc.pin or case_rule(header, case) != rule for case in cases):
         raise CheckError(f"{cell_name}: one ramp session takes one output pin and one three-state rule")
-    runs = truth_runs(header, cases, answers, "r")
+    runs = truth_runs(header, cases, answers, "r", step)
     circuit = cell_circuit(header, under, cases[0].arc.pin, rule)
     measured = run_session(f"{cell_name} ramps", circuit, runs, run_dir, name, [under.netlist])
     figures = [measured_figures(rule, item.values, item.run.name) for item in measured]
     return figures, (max(item.agreement for item in measured), sum(len(item.values) for item in measured))
+
+
+def session_parts(header, cases, answers):
+    """The cases and answers of each session: one a three-state rule and output pin, split to SESSION_RUNS."""
+    groups = {}
+    for case, answer in zip(cases, answers):
+        groups.setdefault((case.arc.pin, case_rule(header, case)), []).append((case, answer))
+    parts = []
+    for group in groups.values():
+        count = max(1, math.ceil(len(group) / SESSION_RUNS))
+        size = math.ceil(len(group) / count)
+        for number in range(count):
+            part = group[number * size:(number + 1) * size]
+            parts.append(([case for case, _ in part], [answer for _, answer in part]))
+    return parts
 
 
 def check_ramps(names, build, pending_path, log=print):
@@ -164,22 +201,12 @@ def check_ramps(names, build, pending_path, log=print):
         for name, model_path, cases, futures in plans:
             answers = [answer for future in futures for answer in future.result()]
 
-            # a session a three-state rule and output pin, split to SESSION_RUNS
-            groups = {}
-            for case, answer in zip(cases, answers):
-                groups.setdefault((case.arc.pin, case_rule(header, case)), []).append((case, answer))
-            ordered, parts = [], []
-            for group in groups.values():
-                count = max(1, math.ceil(len(group) / SESSION_RUNS))
-                size = math.ceil(len(group) / count)
-                for number in range(count):
-                    part = group[number * size:(number + 1) * size]
-                    run_dir = build / "runs" / "ramps" / f"{name}-{len(parts)}"
-                    parts.append(pool.submit(run_truth, header, name, [case for case, _ in part],
-                                             [answer for _, answer in part], run_dir, "ramps"))
-                    ordered += part
-            cases = [case for case, _ in ordered]
-            answers = [answer for _, answer in ordered]
+            parts, cases, answers = [], [], []
+            for number, (part_cases, part_answers) in enumerate(session_parts(header, cases, answers)):
+                run_dir = build / "runs" / "ramps" / f"{name}-{number}"
+                parts.append(pool.submit(run_truth, header, name, part_cases, part_answers, run_dir, "ramps"))
+                cases += part_cases
+                answers += part_answers
             sessions.append((name, cases, answers, parts))
 
         for name, cases, answers, parts in sessions:

@@ -22,6 +22,8 @@ BOUND = Bound(5.0, 2e-12)
 
 WAVEFORMS = ROOT / "tests" / "cases" / "waveforms"
 STOP = 3e-9
+
+# From the truth-step convergence study, bench/truth_steps.py
 MAX_STEP = 0.5e-12
 
 
@@ -152,7 +154,7 @@ def netlists_for(under, cases):
     return paths
 
 
-def run_truth(header, cell_name, cases, run_dir):
+def run_truth(header, cell_name, cases, run_dir, max_step=MAX_STEP):
     """One transient of every case; each case's pin waveform, delay and width."""
     under = cell_under_test(cell_name)
     found = []
@@ -162,7 +164,7 @@ def run_truth(header, cell_name, cases, run_dir):
         found += measures(header, case_rule(header, case), f"c{k}", f"i{k}", f"o{k}", case.input_edge,
                           case.output_edge)
         vectors += [f"i{k}", f"o{k}"]
-    run = Run("stages", STOP, MAX_STEP, found, vectors)
+    run = Run("stages", STOP, max_step, found, vectors)
     measured = run_session(f"{cell_name} unseen waveforms", stage_circuit(header, under, cases), [run],
                            run_dir, "stages", netlists_for(under, cases))[0]
     times = measured.plot.scale
@@ -205,6 +207,15 @@ def chosen_stimuli(stimuli, only):
     return [known[name] for name in dict.fromkeys(only)]
 
 
+def model_groups(cases):
+    """The cases of each model, one transient each, so that the sessions share the cores and each circuit
+    stays small."""
+    groups = {}
+    for case in cases:
+        groups.setdefault(case.model_index, []).append(case)
+    return list(groups.values())
+
+
 def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS, only=None):
     """Model against transistor runs on every unseen waveform and load; False when a miss is unlisted.
 
@@ -228,14 +239,12 @@ def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS, only=N
             under = cell_under_test(name)
             cases = stage_cases(under.cell, load_models(model_path), stimuli, loads)
 
-            # one transient a model, so that the sessions share the cores and each circuit stays small
-            groups = {}
-            for case in cases:
-                groups.setdefault(case.model_index, []).append(case)
+            groups = model_groups(cases)
             log(f"stages: {name}: {len(cases)} cases in {len(groups)} transients, one a model")
-            futures = [pool.submit(run_truth, header, name, group, build / "runs" / "stages" / f"{name}-{index}")
-                       for index, group in groups.items()]
-            plans.append((name, model_path, [case for group in groups.values() for case in group], futures))
+            futures = [pool.submit(run_truth, header, name, group,
+                                   build / "runs" / "stages" / f"{name}-{group[0].model_index}")
+                       for group in groups]
+            plans.append((name, model_path, [case for group in groups for case in group], futures))
 
         for name, model_path, cases, futures in plans:
             agreement, count, truth = 0.0, 0, []
