@@ -17,7 +17,8 @@ from kopath.checks import ramps, stages
 from kopath.checks.common import arc_label, cell_under_test, model_file
 from kopath.csm.model import load_models
 from kopath.csm.solve import warm_up
-from kopath.ngspice import core_count, deck_digest
+from kopath.ngspice import NgspiceError, core_count, deck_digest
+from kopath.transient import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,15 +26,26 @@ ROOT = Path(__file__).resolve().parent.parent
 MOVE = 0.05e-12
 QUARTER = 2
 
-# Ladders: rung k runs at the base limit times 2**k, from the top down
+# Ladders: rung k runs at the base limit times 2**k, from the top down. The ramp ladder starts at +2, since
+# rung +3 stopped ngspice with "timestep too small" where a 1.5 ns ramp of ebufn_2's TE_B ends
 RAMP_BASE = ramps.StepRule(1 / 40, 0.1e-12, 5e-12)
-RAMP_RUNGS = (5, -2)
+RAMP_RUNGS = (2, -3)
 STAGE_BASE = 0.5e-12
 STAGE_RUNGS = (5, -2)
+
+# Rungs from the full bottom up run every case; lower rungs run the items that moved at least WORST_SHARE of
+# the largest move between the two lowest of those, since each rung down doubles the cost of the whole check
+RAMP_FULL_BOTTOM = 1
+STAGE_FULL_BOTTOM = -1
+WORST_SHARE = 1 / 8
 
 
 class StudyError(Exception):
     pass
+
+
+class RungFailed(Exception):
+    """A rung whose transistor runs stopped, which fails every candidate that needs it."""
 
 
 def log(text):
@@ -57,21 +69,41 @@ def worst_move(upper, lower):
     return best
 
 
-def largest_passing(top, bottom, figures):
+def largest_passing(top, bottom, pair):
     """The largest rung whose figures move no more than MOVE against the rung QUARTER below it.
 
     Candidates are tried from the top, so that the costly low rungs run only
-    when every larger limit fails; figures(k) gives rung k's figures by item.
-    Returns the chosen rung (None when none passes) and a row a candidate.
+    when every larger limit fails; pair(k) gives the figures by item of rung k
+    and of the rung QUARTER below it. Returns the chosen rung (None when none
+    passes) and a row a candidate.
     """
     rows = []
     for rung in range(top, bottom + QUARTER - 1, -1):
-        move, key, figure = worst_move(figures(rung), figures(rung - QUARTER))
+        try:
+            move, key, figure = worst_move(*pair(rung))
+        except RungFailed as error:
+            rows.append((rung, math.inf, str(error), "no figures", False))
+            continue
         passed = move <= MOVE
         rows.append((rung, move, key, figure, passed))
         if passed:
             return rung, rows
     return None, rows
+
+
+def item_moves(upper, lower):
+    """Each item's larger move of delay and slew between two rungs."""
+    worst_move(upper, lower)
+    return {key: max(abs(high - low) for high, low in zip(upper[key], lower[key])) for key in upper}
+
+
+def worst_set(upper, lower, share):
+    """Items that move at least share of the largest move, and the largest move of any other item."""
+    moves = item_moves(upper, lower)
+    largest = max(moves.values())
+    chosen = {key for key, move in moves.items() if move >= share * largest}
+    rest = max((move for key, move in moves.items() if key not in chosen), default=0.0)
+    return chosen, rest
 
 
 def arguments():
@@ -92,7 +124,11 @@ def file_digest(path):
 
 
 class Rungs:
-    """Figures of each rung of one check, run once and kept under build/truth_steps/ by the decks' inputs."""
+    """Figures of each rung of one check, run once and kept under build/truth_steps/ by the decks' inputs.
+
+    A rung runs every case of the check, or only the items of a subset when
+    its full run is not at hand.
+    """
 
     def __init__(self, kind, build, pool, plans, runner, limit_text):
         self.kind = kind
@@ -101,34 +137,49 @@ class Rungs:
         self.pool = pool
         self.plans = plans
         self.runner = runner
-        self.figures = {}
-        self.seconds = {}
-        self.runs = {}
+        self.results = {}
 
-    def __call__(self, rung):
-        if rung not in self.figures:
-            self.load_or_run(rung)
-        return self.figures[rung]
+    def __call__(self, rung, subset=None):
+        if (rung, None) in self.results and "failure" not in self.results[(rung, None)]:
+            figures = self.results[(rung, None)]["figures"]
+            return figures if subset is None else {key: figures[key] for key in subset}
+        name = None if subset is None else hashlib.sha256("\n".join(sorted(subset)).encode()).hexdigest()[:16]
+        if (rung, name) not in self.results:
+            self.results[(rung, name)] = self.load_or_run(rung, subset, name)
+        data = self.results[(rung, name)]
+        if "failure" in data:
+            raise RungFailed(f"rung {rung:+d} stopped: {data['failure']}")
+        return data["figures"]
 
-    def load_or_run(self, rung):
-        digest = deck_digest(self.kind, self.limit_text(rung), *(plan["digest"] for plan in self.plans))
+    def load_or_run(self, rung, subset, name):
+        texts = [self.kind, self.limit_text(rung), *(plan["digest"] for plan in self.plans)]
+        digest = deck_digest(*texts) if subset is None else deck_digest(*texts, *sorted(subset))
+        label = "every case" if subset is None else f"{len(subset)} items of set {name}"
         path = self.folder / f"rung{rung:+d}-{digest[:16]}.json"
         if path.is_file():
             data = json.loads(path.read_text())
-            figures = {key: tuple(value) for key, value in data["figures"].items()}
-            log(f"{self.kind} rung {rung:+d}: read from {path}")
+            log(f"{self.kind} rung {rung:+d}, {label}: read from {path}")
         else:
             began = time.perf_counter()
-            figures, runs = self.runner(self.pool, self.plans, rung, self.folder)
-            data = {"seconds": time.perf_counter() - began, "runs": runs,
-                    "figures": {key: list(value) for key, value in figures.items()}}
+            data = {"subset": name}
+            try:
+                figures, runs = self.runner(self.pool, self.plans, rung, self.folder / f"rung{rung:+d}", subset)
+                data.update(runs=runs, figures={key: list(value) for key, value in figures.items()})
+                log(f"{self.kind} rung {rung:+d}, {label}: {len(figures)} items in {runs} transients, "
+                    f"{time.perf_counter() - began:.1f} s wall")
+            except (NgspiceError, MeasureError) as error:
+                data.update(runs=0, figures={}, failure=str(error).replace(str(ROOT) + "/", ""))
+                log(f"{self.kind} rung {rung:+d}, {label}: stopped: {data['failure']}")
+            data["seconds"] = time.perf_counter() - began
             self.folder.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data))
-            log(f"{self.kind} rung {rung:+d}: {len(figures)} items in {runs} transients, "
-                f"{data['seconds']:.1f} s wall")
-        self.figures[rung] = figures
-        self.seconds[rung] = data["seconds"]
-        self.runs[rung] = data["runs"]
+        data["figures"] = {key: tuple(value) for key, value in data["figures"].items()}
+        return data
+
+    def rows(self):
+        """Rung, item count, transients and wall seconds of every run, largest rung first."""
+        return sorted(((rung, len(data["figures"]), data["runs"], data["seconds"], name)
+                       for (rung, name), data in self.results.items()), key=lambda row: (-row[0], row[4] or ""))
 
 
 def item_key(name, case):
@@ -143,7 +194,7 @@ def unique(keys, kind, name):
 
 
 def ramp_plans(header, names, build, pool):
-    """Every ramp case of each cell, split into the check's sessions, with the model's answers."""
+    """Every ramp case of each cell with the model's answers, which set each run's window and step."""
     paths = kit.kit_paths()
     plans = []
     for name in names:
@@ -151,29 +202,44 @@ def ramp_plans(header, names, build, pool):
         under = cell_under_test(name)
         slews, loads = kit.kit_cell_index(paths.liberty, name)
         cases = ramps.ramp_cases(under.cell, load_models(model_path), slews, loads)
-        chunks = [cases[start:start + 64] for start in range(0, len(cases), 64)]
-        answers = [answer for future in [pool.submit(ramps.solve_cases, str(model_path), header, chunk)
-                                         for chunk in chunks] for answer in future.result()]
-        parts = ramps.session_parts(header, cases, answers)
-        keys = unique([item_key(name, case) for part_cases, _ in parts for case in part_cases], "ramps", name)
+        keys = unique([item_key(name, case) for case in cases], "ramps", name)
         digest = deck_digest(under.netlist.read_text(), file_digest(model_path), *keys)
+
+        # solve the model once for its windows, kept beside the rungs
+        saved = Path(build) / "truth_steps" / "ramps" / f"answers-{name}-{digest[:16]}.json"
+        if saved.is_file():
+            answers = [tuple(answer) for answer in json.loads(saved.read_text())]
+        else:
+            chunks = [cases[start:start + 64] for start in range(0, len(cases), 64)]
+            answers = [answer for future in [pool.submit(ramps.solve_cases, str(model_path), header, chunk)
+                                             for chunk in chunks] for answer in future.result()]
+            saved.parent.mkdir(parents=True, exist_ok=True)
+            saved.write_text(json.dumps([list(answer) for answer in answers]))
         failed = sum(1 for _, _, failure in answers if failure)
-        log(f"ramps: {name}: {len(cases)} cases in {len(parts)} sessions, {failed} failed model solves")
-        plans.append({"name": name, "parts": parts, "keys": keys, "digest": digest})
+        log(f"ramps: {name}: {len(cases)} cases, {failed} failed model solves")
+        plans.append({"name": name, "cases": cases, "answers": answers, "keys": keys, "digest": digest})
     return plans
 
 
-def run_ramp_rung(pool, plans, rung, folder):
+def run_ramp_rung(pool, plans, rung, folder, subset):
+    """The rung's figures by item, run in the check's sessions over the chosen cases."""
     rule = RAMP_BASE.scaled(2.0 ** rung)
     header = kit.read_header(kit.kit_paths().liberty)
-    futures = []
+    futures, keys = [], []
     for plan in plans:
-        for number, (cases, answers) in enumerate(plan["parts"]):
-            run_dir = folder / f"rung{rung:+d}" / f"{plan['name']}-{number}"
+        chosen = [(case, answer) for key, case, answer in zip(plan["keys"], plan["cases"], plan["answers"])
+                  if subset is None or key in subset]
+        if not chosen:
+            continue
+        parts = ramps.session_parts(header, [case for case, _ in chosen], [answer for _, answer in chosen])
+        for number, (cases, answers) in enumerate(parts):
+            run_dir = folder / f"{plan['name']}-{number}"
             futures.append(pool.submit(ramps.run_truth, header, plan["name"], cases, answers, run_dir, "steps",
                                        rule))
-    keys = [key for plan in plans for key in plan["keys"]]
+            keys += [item_key(plan["name"], case) for case in cases]
     figures = [figure for future in futures for figure in future.result()[0]]
+    if subset is not None and set(keys) != set(subset):
+        raise StudyError(f"ramps rung {rung:+d}: the set names items that no case has")
     return dict(zip(keys, figures)), len(keys)
 
 
@@ -195,33 +261,87 @@ def stage_plans(header, names, build):
     return plans
 
 
-def run_stage_rung(pool, plans, rung, folder):
+def transient_items(plans, keys):
+    """Every item of the stage transients that hold any of the keys."""
+    grown = set()
+    for plan in plans:
+        for group in plan["groups"]:
+            names = {item_key(plan["name"], case) for case in group}
+            if names & set(keys):
+                grown |= names
+    return grown
+
+
+def run_stage_rung(pool, plans, rung, folder, subset):
+    """The rung's figures by item, one transient a model as the check runs them; a subset runs whole
+    transients."""
     step = STAGE_BASE * 2.0 ** rung
     header = kit.read_header(kit.kit_paths().liberty)
-    futures = [pool.submit(stages.run_truth, header, plan["name"], group,
-                           folder / f"rung{rung:+d}" / f"{plan['name']}-{number}", step)
-               for plan in plans for number, group in enumerate(plan["groups"])]
-    keys = [key for plan in plans for key in plan["keys"]]
+    futures, keys = [], []
+    for plan in plans:
+        for number, group in enumerate(plan["groups"]):
+            names = [item_key(plan["name"], case) for case in group]
+            if subset is not None and not set(names) <= set(subset):
+                continue
+            futures.append(pool.submit(stages.run_truth, header, plan["name"], group,
+                                       folder / f"{plan['name']}-{number}", step))
+            keys += names
+    if subset is not None and set(keys) != set(subset):
+        raise StudyError(f"stages rung {rung:+d}: the set is not made of whole transients")
     figures = [(delay, width) for future in futures for delay, width, _, _ in future.result()[1:]]
     return dict(zip(keys, figures)), len(futures)
 
 
-def study(kind, rungs, top, bottom, limit_text):
-    """The chosen rung of one check and its report lines."""
-    chosen, rows = largest_passing(top, bottom, rungs)
-    lines = ["| rung | limit | transients | wall s | largest move against the rung two below | item that moved most | |",
-             "|---|---|---|---|---|---|---|"]
+def subset_pair(rungs, full_bottom, share, notes, grow=None):
+    """Pairs of rung figures: every case while both rungs are at or above full_bottom, then the worst-moving
+    set between full_bottom and the rung above it, grown by grow to whole transients where a transient holds
+    many items."""
+    found = {}
+
+    def pair(rung):
+        if rung - QUARTER >= full_bottom:
+            return rungs(rung), rungs(rung - QUARTER)
+        if "set" not in found:
+            upper, lower = rungs(full_bottom + 1), rungs(full_bottom)
+            worst, rest = worst_set(upper, lower, share)
+            found["set"] = worst if grow is None else grow(worst)
+            moves = item_moves(upper, lower)
+            rest = max((move for key, move in moves.items() if key not in found["set"]), default=0.0)
+            notes.append(f"Rungs below {full_bottom:+d} run only the {len(found['set'])} items "
+                         + ("" if grow is None else f"of the transients holding the {len(worst)} items ")
+                         + f"that moved at least {share:g} of the largest move ({max(moves.values()) * 1e12:.4f} ps) "
+                         f"between rungs {full_bottom + 1:+d} and {full_bottom:+d} over every case. The largest move "
+                         f"of any other item there was {rest * 1e12:.4f} ps.")
+            log(notes[-1])
+        return rungs(rung, found["set"]), rungs(rung - QUARTER, found["set"])
+
+    return pair
+
+
+def study(kind, rungs, ladder, limit_text, full_bottom, share, grow=None):
+    """The chosen rung of one check, its report lines and its candidates' rows."""
+    top, bottom = ladder
+    notes = []
+    pair = subset_pair(rungs, full_bottom, share, notes, grow)
+    chosen, rows = largest_passing(top, bottom, pair)
+    lines = ["| candidate | limit | items compared | largest move against the rung two below | item that moved most "
+             "| |", "|---|---|---|---|---|---|"]
     for rung, move, key, figure, passed in rows:
-        lines.append(f"| {rung:+d} | {limit_text(rung)} | {rungs.runs[rung]} | {rungs.seconds[rung]:.0f} | "
-                     f"{move * 1e12:.4f} ps | {key}, {figure} | {'pass' if passed else 'fail'} |")
-        log(f"{kind} rung {rung:+d} ({limit_text(rung)}): largest move {move * 1e12:.4f} ps on {key} {figure}, "
-            f"{'pass' if passed else 'fail'}")
-    lower = sorted(set(rungs.figures) - {row[0] for row in rows}, reverse=True)
-    if lower:
-        lines += ["", "Runs that served only as the quarter of a candidate: " + ", ".join(
-            f"rung {rung:+d} ({limit_text(rung)}, {rungs.runs[rung]} transients, {rungs.seconds[rung]:.0f} s wall)"
-            for rung in lower) + "."]
-    return chosen, lines
+        if math.isinf(move):
+            lines.append(f"| {rung:+d} | {limit_text(rung)} | none | none | {key} | fail |")
+            log(f"{kind} candidate {rung:+d} ({limit_text(rung)}): {key}, fail")
+            continue
+        compared = len(pair(rung)[0])
+        lines.append(f"| {rung:+d} | {limit_text(rung)} | {compared} | {move * 1e12:.4f} ps | {key}, {figure} | "
+                     f"{'pass' if passed else 'fail'} |")
+        log(f"{kind} candidate {rung:+d} ({limit_text(rung)}): largest move {move * 1e12:.4f} ps over {compared} "
+            f"items, on {key} {figure}, {'pass' if passed else 'fail'}")
+    lines += ["", "| rung | limit | items | transients | wall s |", "|---|---|---|---|---|"]
+    lines += [f"| {rung:+d} | {limit_text(rung)} | {items if runs else 'stopped'} | {runs} | {seconds:.0f} |"
+              for rung, items, runs, seconds, _ in rungs.rows()]
+    if notes:
+        lines += ["", *notes]
+    return chosen, lines, rows
 
 
 def main():
@@ -245,16 +365,22 @@ def main():
             if kind == "ramps":
                 plans = ramp_plans(header, names, options.build, pool)
                 rungs = Rungs(kind, options.build, pool, plans, run_ramp_rung, ramp_text)
-                chosen[kind], lines = study(kind, rungs, *RAMP_RUNGS, ramp_text)
+                chosen[kind], lines, rows = study(kind, rungs, RAMP_RUNGS, ramp_text, RAMP_FULL_BOTTOM, WORST_SHARE)
                 text = ramp_text
             else:
                 plans = stage_plans(header, names, options.build)
                 rungs = Rungs(kind, options.build, pool, plans, run_stage_rung, stage_text)
-                chosen[kind], lines = study(kind, rungs, *STAGE_RUNGS, stage_text)
+                chosen[kind], lines, rows = study(kind, rungs, STAGE_RUNGS, stage_text, STAGE_FULL_BOTTOM, WORST_SHARE,
+                                            lambda keys: transient_items(plans, keys))
                 text = stage_text
             items = sum(len(plan["keys"]) for plan in plans)
-            result = ("No rung passes." if chosen[kind] is None else
-                      f"The largest passing rung is {chosen[kind]:+d}: {text(chosen[kind])}.")
+            if chosen[kind] is None:
+                least = min(rows, key=lambda row: row[1])
+                result = (f"No candidate from rung {rows[0][0]:+d} down to {rows[-1][0]:+d} passes, so "
+                          f"the check keeps its limit. The smallest largest move is {least[1] * 1e12:.4f} ps, at "
+                          f"rung {least[0]:+d}.")
+            else:
+                result = f"The largest passing rung is {chosen[kind]:+d}: {text(chosen[kind])}."
             sections += [f"## {'Ramp' if kind == 'ramps' else 'Stage'} check", "",
                          f"{items} items (every case of the check on {len(names)} cells), each with a delay and "
                          "a slew.", "", *lines, "", result, ""]
@@ -273,7 +399,10 @@ def main():
              "it, at a quarter of its limit, and the largest passing candidate is the limit. Candidates are tried "
              "from the top of the ladder, so the lower rungs run only while every larger one fails. The ramp "
              "ladder scales the share, the floor and the ceiling together from "
-             f"{RAMP_BASE.text()}, and the stage ladder scales the fixed limit from {STAGE_BASE * 1e12:g} ps.", "",
+             f"{RAMP_BASE.text()} at rung 0, and the stage ladder scales the fixed limit from "
+             f"{STAGE_BASE * 1e12:g} ps. The ramp ladder starts at rung {RAMP_RUNGS[0]:+d}, because rung "
+             f"{RAMP_RUNGS[0] + 1:+d} stopped ngspice with \"timestep too small\" where a 1.5 ns ramp of "
+             "ebufn_2's TE_B ends.", "",
              *sections]
     options.report.parent.mkdir(parents=True, exist_ok=True)
     options.report.write_text("\n".join(lines).rstrip() + "\n")

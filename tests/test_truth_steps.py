@@ -9,9 +9,14 @@ from kopath import cells as cellfile
 from kopath import kit
 from kopath.checks import common, ramps, stages
 from kopath.csm.model import load_models
+from kopath.liberty.write import midpoints
 
 CELL = "sky130_fd_sc_hd__inv_2"
 MOVE = 0.05e-12
+
+# The kinds of inv_2 that moved most in the study: ramps of 0.28 ns to 0.65 ns into the middle loads and a
+# 1.5 ns ramp into the smallest, and the coupled bump, the driven RC tail and the upstream nand3_1
+STAGE_CASES = ("bump_coupled/lumped", "rc_tail_driven/pi", "upstream_nand3/lumped")
 PS = 1e-12
 
 
@@ -36,6 +41,9 @@ class Ladder:
         self.asked.append(rung)
         return self.figures[rung]
 
+    def pair(self, rung):
+        return self(rung), self(rung - 2)
+
 
 def figures(a_delay=0.0, a_slew=0.0, b_delay=0.0, b_slew=0.0):
     base = {"a": (100 * PS, 40 * PS), "b": (50 * PS, 20 * PS)}
@@ -48,7 +56,7 @@ def test_rule_takes_the_largest_passing_rung():
     # rung 3 moves 0.0501 ps against rung 1, just past; rung 2 moves 0.0499 ps against rung 0
     ladder = Ladder({3: figures(b_slew=0.0501 * PS), 2: figures(a_delay=0.0499 * PS, b_slew=0.03 * PS),
                      1: figures(), 0: figures(), -1: figures()})
-    chosen, rows = study.largest_passing(3, -1, ladder)
+    chosen, rows = study.largest_passing(3, -1, ladder.pair)
     for rung, move, key, figure, passed in rows:
         print(f"test: rung {rung:+d} moves {move / PS:.4f} ps on {key} {figure}, {'pass' if passed else 'fail'}")
     assert chosen == 2
@@ -60,14 +68,14 @@ def test_rule_takes_the_largest_passing_rung():
 
 def test_rule_takes_the_top_rung_when_it_passes():
     ladder = Ladder({2: figures(a_slew=0.01 * PS), 1: figures(), 0: figures()})
-    chosen, rows = study.largest_passing(2, 0, ladder)
+    chosen, rows = study.largest_passing(2, 0, ladder.pair)
     print(f"test: chose rung {chosen} after asking for rungs {ladder.asked}")
     assert chosen == 2 and len(rows) == 1 and sorted(ladder.asked) == [0, 2]
 
 
 def test_rule_finds_no_rung_when_every_candidate_moves_too_far():
     ladder = Ladder({2: figures(a_delay=0.2 * PS), 1: figures(b_delay=-0.06 * PS), 0: figures(), -1: figures()})
-    chosen, rows = study.largest_passing(2, -1, ladder)
+    chosen, rows = study.largest_passing(2, -1, ladder.pair)
     print(f"test: no rung passes, moves {[round(row[1] / PS, 4) for row in rows]} ps")
     assert chosen is None and [row[4] for row in rows] == [False, False]
 
@@ -96,6 +104,17 @@ def test_garbled_rungs_stop_the_study(upper, lower, message):
     print(f"test: refused: {error.value}")
 
 
+@pytest.mark.parametrize("upper, chosen", [
+    (figures(a_delay=0.08 * PS, b_slew=0.0201 * PS), {"a", "b"}),
+    (figures(a_delay=0.0199 * PS, b_slew=0.08 * PS), {"b"}),
+])
+def test_worst_set_takes_items_past_the_share(upper, chosen):
+    found, rest = study.worst_set(upper, figures(), 1 / 4)
+    print(f"test: set {sorted(found)}, largest move outside it {rest / PS:.4f} ps")
+    assert found == chosen
+    assert rest == (0.0 if len(chosen) == 2 else pytest.approx(0.0199 * PS, abs=1e-18))
+
+
 def test_step_rule_clips_to_its_floor_and_ceiling():
     rule = ramps.StepRule(1 / 10, 1 * PS, 4 * PS)
     assert rule.limit(20 * PS, 30 * PS) == pytest.approx(2 * PS)
@@ -120,9 +139,10 @@ def model_path():
 def test_ramp_runs_hold_at_a_quarter_of_the_step(header, tmp_path):
     slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, CELL)
     cell = cellfile.load_cells(common.ROOT / "cells" / "cells.toml")[CELL]
-    corners = {(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])}
+    middle = midpoints(list(loads))
+    points = {(slews[4], middle[4]), (slews[5], loads[4]), (slews[-1], loads[0])}
     cases = [case for case in ramps.ramp_cases(cell, load_models(model_path()), slews, loads)
-             if (case.slew, case.load) in corners]
+             if (case.slew, case.load) in points]
     answers = ramps.solve_cases(str(model_path()), header, cases)
     under = common.cell_under_test(CELL)
     runs = ramps.truth_runs(header, cases, answers, "a", ramps.STEP)
@@ -139,12 +159,11 @@ def test_ramp_runs_hold_at_a_quarter_of_the_step(header, tmp_path):
 
 def test_stage_runs_hold_at_a_quarter_of_the_step(header, tmp_path):
     under = common.cell_under_test(CELL)
-    cases = stages.stage_cases(under.cell, load_models(model_path()), stages.read_stimuli(), stages.read_loads())
-    full, quarter = [], []
-    for number, group in enumerate(stages.model_groups(cases)):
-        full += stages.run_truth(header, CELL, group, tmp_path / f"full-{number}")[1:]
-        quarter += stages.run_truth(header, CELL, group, tmp_path / f"quarter-{number}", stages.MAX_STEP / 4)[1:]
-    cases = [case for group in stages.model_groups(cases) for case in group]
+    cases = [case for case in stages.stage_cases(under.cell, load_models(model_path()), stages.read_stimuli(),
+                                                 stages.read_loads()) if case.label in STAGE_CASES]
+    assert len(cases) == 2 * len(STAGE_CASES)
+    full = stages.run_truth(header, CELL, cases, tmp_path / "full")[1:]
+    quarter = stages.run_truth(header, CELL, cases, tmp_path / "quarter", stages.MAX_STEP / 4)[1:]
     for case, (delay, width, _, _), (quarter_delay, quarter_width, _, _) in zip(cases, full, quarter):
         print(f"test: {case.label} {case.output_edge} delay moves {abs(quarter_delay - delay) * 1e15:.2f} fs, "
               f"slew {abs(quarter_width - width) * 1e15:.2f} fs at a quarter of the step")

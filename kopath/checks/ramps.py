@@ -46,7 +46,7 @@ class StepRule:
                 f"to {self.ceiling * 1e12:.4g} ps")
 
 
-# From the truth-step convergence study, bench/truth_steps.py
+# Kept, since the convergence study of bench/truth_steps.py finds no passing rung from 1/10 down to 1/80
 STEP = StepRule(1 / 40, 0.1e-12, 5e-12)
 
 

@@ -23,7 +23,7 @@ BOUND = Bound(5.0, 2e-12)
 WAVEFORMS = ROOT / "tests" / "cases" / "waveforms"
 STOP = 3e-9
 
-# From the truth-step convergence study, bench/truth_steps.py
+# Kept, since the convergence study of bench/truth_steps.py finds no passing limit from 16 ps down to 0.5 ps
 MAX_STEP = 0.5e-12
 
 
