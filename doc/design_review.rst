@@ -799,3 +799,120 @@ the change was built.
        ``build/csm/costs.json``, which every run reads and rewrites, so jobs
        that end together can lose each other's cost rows
      - None needed: kopath has no scheduler or server of its own
+   * - (found in the project's own runs) Re-reading the tt models for the
+       second circuit took 28 s to 39 s on a loaded machine, against the
+       plan's 16 s. For nand3_1, whose only slice device is one fan, that is
+       more than riding the cube path would cost (about 24 s), while ebufn_2
+       saves about 70 s
+     - low
+     - None: every cell with both kinds keeps its second circuit, so that no
+       cube point solves a slice instance. Each circuit's sweep seconds and
+       the session's wall time with model loads are printed, so the cost
+       stays visible
+     - The characterisation log in CI
+   * - (found in the project's own runs) The matrices built from the
+       operating point leave out impact ionisation, GIDL and gate tunnelling,
+       which the stamp does not take. Against the AC-swept tables of the
+       session before, nfet_01v8's cube differed by at most 0.323% of a
+       point's largest entry (99th percentile 0.143%), at V_ds of 3.4 V, which
+       no check point reaches, pfet_01v8_hvt's by 0.000% and the slices by
+       0.027%. The current tables were equal to 1e-11 A
+     - low
+     - None needed: the AC check points agree to 0.00002%, and no Liberty
+       value moved by more than 0.030 ps
+     - The AC check points of every session; ``kopath check ramps`` and
+       ``check stages``
+   * - (found in the project's own runs) ngspice's ``.meas`` has no end to
+       its window, so an edge of a sequenced playback would take the last
+       crossing of a later edge
+     - medium
+     - Each edge's window is cut into a plot of its own with ``cutout``, and
+       the crossing code takes the same samples
+     - ``tests/test_playback.py::test_a_windowed_edge_takes_no_crossing_of_an_earlier_or_later_edge``,
+       ``::test_the_first_edge_of_a_sequence_matches_the_same_ramp_alone``
+   * - (found in the project's own runs) A later edge of a playback sequence
+       starts from the state that the edge before it left on the inner nodes
+       of a stack, so its figures differ from a single ramp's by up to 7.2 ps
+       (nand3_1, o21ai_2) and 3.0 ps (mux2_4)
+     - low
+     - None needed: the solver plays the same sequence and agrees with the
+       playback within the 0.2 ps bound. Only first edges, which start from
+       the settled state, are set against the ramp check's transistor runs
+     - ``kopath check playback``
+   * - (found in the project's own runs) No truth step limit meets the rule
+       that no delay or slew moves by more than 0.05 ps against a quarter of
+       the limit. The moves stop shrinking with the step (0.0902 ps at the
+       ramp check's 1/40 and 0.0949 ps at 1/80, 0.1254 ps at the stage
+       check's 0.5 ps), because ngspice's default ``reltol`` sets a floor:
+       with ``reltol=1e-4``, nand3_1's slow-ramp moves fell from 0.091 ps to
+       0.047 ps at 1/40 against 1/640
+     - medium
+     - Both checks keep their limits, and the unmet rule stands in the
+       pending list as ``todo:truth-steps`` with its figures. A study with
+       tighter ngspice tolerances is the next step
+     - ``bench/truth_steps.py`` and ``reports/truth_steps.md``;
+       ``tests/test_truth_steps.py`` (the ramp case is a listed miss)
+
+Truth step study
+~~~~~~~~~~~~~~~~
+
+``bench/truth_steps.py`` runs each check's own transistor transients on a
+ladder of step limits in factors of two, and a candidate passes when no delay
+or slew moves by more than 0.05 ps against the rung two below it, at a quarter
+of its limit. The figures below come from its run of 2026-12-21 on this
+change's working tree, two workers on a shared machine, and are written in
+full in ``reports/truth_steps.md``. The whole ramp check ran at 1/10 and 1/20,
+and the lower rungs ran the 1,656 items that moved at least an eighth of the
+largest move between those two (the largest move of any other item was
+0.173 ps). The stage check ran whole down to 0.25 ps, and the 0.125 ps rung
+ran the 17 of 20 transients that hold the worst movers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Ramp limit (share of min(ramp, width), floor, ceiling)
+     - Largest move
+     - Item that moved most
+   * - 1/10, 0.4 ps, 20 ps
+     - 1.593 ps
+     - mux2_4 S->X, 0.088 ns, 0.168 pF, delay
+   * - 1/20, 0.2 ps, 10 ps
+     - 0.432 ps
+     - mux2_4 S->X, 0.122 ns, 0.168 pF, delay
+   * - 1/40, 0.1 ps, 5 ps (kept)
+     - 0.090 ps
+     - nand3_1 A->Y, 1.5 ns, 0.00089 pF, slew
+   * - 1/80, 0.05 ps, 2.5 ps
+     - 0.095 ps
+     - mux2_4 S->X, 1.075 ns, 0.052 pF, delay
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Stage limit
+     - Largest move
+     - Item that moved most
+   * - 16 ps
+     - 2.688 ps
+     - mux2_4 A0->X, rc_tail_ideal, lumped, slew
+   * - 8 ps
+     - 0.712 ps
+     - mux2_4 A1->X, rc_tail_ideal, lumped, slew
+   * - 4 ps
+     - 0.269 ps
+     - o21ai_2 B1->Y, rc_tail_driven, pi, slew
+   * - 2 ps
+     - 0.169 ps
+     - mux2_4 S->X, rc_tail_driven, lumped, delay
+   * - 1 ps
+     - 0.166 ps
+     - o21ai_2 B1->Y, rc_tail_driven, pi, slew
+   * - 0.5 ps (kept)
+     - 0.125 ps
+     - mux2_4 S->X, rc_tail_driven, lumped, delay
+
+On the multi-stage cells the ramp rule takes its step from the output's
+transition, while on mux2_4 S->X into large loads the inner stages switch much
+faster than the output, which is why the larger ramp limits fail there.
