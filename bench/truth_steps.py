@@ -255,7 +255,7 @@ def stage_plans(header, names, build):
         groups = stages.model_groups(stages.stage_cases(under.cell, load_models(model_path), stimuli, loads))
         keys = unique([item_key(name, case) for group in groups for case in group], "stages", name)
         netlists = [path.read_text() for group in groups for path in stages.netlists_for(under, group)]
-        digest = deck_digest(*netlists, *waveforms, *keys)
+        digest = deck_digest(stages.TRUTH_OPTIONS, *netlists, *waveforms, *keys)
         log(f"stages: {name}: {len(keys)} cases in {len(groups)} transients")
         plans.append({"name": name, "groups": groups, "keys": keys, "digest": digest})
     return plans

@@ -848,8 +848,12 @@ the change was built.
        0.047 ps at 1/40 against 1/640
      - medium
      - Both checks keep their limits, and the unmet rule stands in the
-       pending list as ``todo:truth-steps`` with its figures. A study with
-       tighter ngspice tolerances is the next step
+       pending list as ``todo:truth-steps`` with its figures. The stage
+       ladder run again with ``reltol=1e-4`` and KLU still moved 0.1476 ps
+       at 2 ps and 0.1189 ps at 1 ps (o21ai_2 B1->Y on the driven RC tail,
+       slew), so that tolerance was not taken; the slew of a slow tail needs
+       a tighter one. The stage check took KLU alone, which gave the same
+       figures to 0.1 fs on mux2_4's first model in 88 s against 109 s
      - ``bench/truth_steps.py`` and ``reports/truth_steps.md``;
        ``tests/test_truth_steps.py`` (the ramp case is a listed miss)
 
@@ -915,4 +919,5 @@ ran the 17 of 20 transients that hold the worst movers.
 
 On the multi-stage cells the ramp rule takes its step from the output's
 transition, while on mux2_4 S->X into large loads the inner stages switch much
-faster than the output, which is why the larger ramp limits fail there.
+faster than the output, which is why the larger ramp limits fail there. The
+stage rungs above ran with SPARSE, before the stage check took KLU.

@@ -26,6 +26,10 @@ STOP = 3e-9
 # Kept, since the convergence study of bench/truth_steps.py finds no passing limit from 16 ps down to 0.5 ps
 MAX_STEP = 0.5e-12
 
+# Solve the transistor runs with KLU, since the one transient of a model's every case is a large circuit:
+# on mux2_4's first model it took 88 s against 109 s with SPARSE, to the same figures
+TRUTH_OPTIONS = ".options klu"
+
 
 @dataclass(frozen=True)
 class Stimulus:
@@ -126,7 +130,7 @@ def stage_cases(cell, models, stimuli, loads):
 def stage_circuit(header, under, cases):
     """Every case side by side: its stimulus, the cell with side inputs tied, and its load."""
     vdd = header.nom_voltage
-    lines = [f"vvpwr vpwr 0 {vdd:g}"]
+    lines = [TRUTH_OPTIONS, f"vvpwr vpwr 0 {vdd:g}"]
     for stimulus in dict.fromkeys(case.stimulus for case in cases):
         lines.append(f'.include "{stimulus.path}"')
     for case in cases:

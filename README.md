@@ -75,7 +75,7 @@ Before the Liberty is written, every model is compared with transistor-level run
 
 Each bound is the larger of the share and the floor, and it holds at the worst point, not the median. A solve that leaves the table range counts as an error past the bound. The ramp bound is the design share of sign-off's 5% that leaves 1% for table interpolation and 0.5% for solver truncation.
 
-The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each with the ports `out vpwr` and the parameters `v0` and `v1` for the pin's start and end levels. The models are built from DC and AC sweeps only, so no transient waveform enters them.
+The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each with the ports `out vpwr` and the parameters `v0` and `v1` for the pin's start and end levels. The models are built from DC sweeps only, with AC analyses at a few points to check the charge matrices, so no transient waveform enters them.
 
 | file | waveform at the pin |
 |---|---|
@@ -88,6 +88,8 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 | `upstream_mux2.sp` | the transistor-level output of mux2_4, switched on S with A0 low and A1 high, through its three stages |
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
+
+The transistor runs of the ramp check take their largest time step as 1/40 of the shorter of the input ramp and the model's output transition, within 0.1 ps to 5 ps, and those of the stage check 0.5 ps, solved with KLU because all cases of a model share one large transient. `bench/truth_steps.py` runs each check's own transients on a ladder of limits in factors of two and writes `reports/truth_steps.md`. A limit passes when no delay or slew moves by more than 0.05 ps against a run at a quarter of it. No limit on either ladder passes yet, because the moves stop shrinking near 0.1 ps where ngspice's tolerances take over, so both checks keep these limits and the unmet rule stands in the pending list.
 
 The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. Each table is written only over the grid cells that the Python solver visits on the same stimuli, plus one cell on every side, which holds every value that a multilinear lookup there reads, and the tables are deleted once the run has read them. ngspice reads every table file again at the start of each analysis, so the reading, not the integration, used to set the cost: one mux2_4 model's full tables took 23 s to read against 1.6 s of integration. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point, and every later point of its transient, once a node leaves the full tables or the range written for that run. Each playback starts from `.nodeset` cards at the solver's settled state.
 
