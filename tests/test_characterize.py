@@ -509,24 +509,8 @@ def test_session_stamps_must_be_as_many_as_the_session_writes(tmp_path):
 
 # Cached sweeps
 
-FAKE_SHOW = """BSIM4v5: Berkeley Short Channel IGFET Model-4
-        nrd                  0.2
-        nrs                  0.2
-       rbdb                   50
-       rbsb                   50
-       rbpb                   50
-       rbps                   50
-       rbpd                   50
-   trnqsmod                    0
-   acnqsmod                    0
-   rbodymod                    1
-   rgatemod                    0
-"""
-FAKE_SHOWMOD = """BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
-     rdsmod                    0
-    version                  4.5
-        rsh                  500
-"""
+FAKE_SHOW = (CASES / "nfet_show.txt").read_text()
+FAKE_SHOWMOD = (CASES / "nfet_showmod.txt").read_text()
 
 
 def fake_op(plan, device, points):
@@ -558,7 +542,7 @@ class FakeSweeps:
         session = ch.Session(self.plan, folder, folder)
         for circuit in session.circuits:
             points = np.concatenate([circuit.charge_path(), circuit.checks()])
-            resistors = ch.Resistors(100.0, 100.0, {key: 50.0 for key in ch.BODY_RESISTORS})
+            resistors = ch.read_resistors("dev0", FAKE_SHOW, FAKE_SHOWMOD)
             for device in circuit.devices:
                 write_rows(folder / f"dc_{device.name}.txt", dc_rows(circuit.current_path()))
                 op = fake_op(self.plan, device, points)

@@ -1,6 +1,7 @@
 # Charge matrices from operating points, their guards and the AC comparison
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,27 +10,11 @@ from kopath import opcharge as oc
 
 FREQUENCY = 1e6
 OMEGA = 2 * math.pi * FREQUENCY
-SHOW = """BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xdev0_0.msky130_fd_pr__n
-      model    xdev0_0:nshort_model.40
-        nrd              0.215385
-        nrs              0.215385
-       rbdb                    50
-       rbsb                    50
-       rbpb                    50
-       rbps                    50
-       rbpd                    50
-   trnqsmod                     0
-   acnqsmod                     0
-   rbodymod                     1
-   rgatemod                     0
-"""
-SHOWMOD = """BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
-      model    xdev0_0:nshort_model.40
-     rdsmod                     0
-    version                   4.5
-        rsh               580.577
-"""
+
+# Listings of one nfet_01v8 fan instance, as ngspice's show and showmod print them
+CASES = Path(__file__).resolve().parent / "cases" / "characterize"
+SHOW = (CASES / "nfet_show.txt").read_text()
+SHOWMOD = (CASES / "nfet_showmod.txt").read_text()
 
 
 def instance(**given):
