@@ -678,13 +678,18 @@ def test_unequal_fingers_sum_both(uneven_plan):
     assert charge([[gate, drain]])[0, 1, 0] == pytest.approx(sum(scale.values()) * 2 * (1 + gate ** 2))
 
 
-def test_a_cache_file_of_the_wrong_shape_fails_with_its_path(tmp_path, monkeypatch):
+def cached_sweep(tmp_path, monkeypatch):
+    """A session of inv_2 run on fake sweeps, its cache file and the arrays the file holds."""
     plan = ch.plan_cell(INV2)
     monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
     ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
     cache = next((tmp_path / "tables" / INV2).glob("sweep-*.npz"))
     with np.load(cache) as data:
-        values = {name: data[name] for name in data.files}
+        return plan, cache, {name: data[name] for name in data.files}
+
+
+def test_a_cache_file_of_the_wrong_shape_fails_with_its_path(tmp_path, monkeypatch):
+    plan, cache, values = cached_sweep(tmp_path, monkeypatch)
     values["dev0.op"] = values["dev0.op"][:-1]
     np.savez(cache, **values)
     with pytest.raises(ch.CharacterizeError, match=rf"{cache}: the cached sweep of dev0\.op has shape"):
@@ -692,12 +697,7 @@ def test_a_cache_file_of_the_wrong_shape_fails_with_its_path(tmp_path, monkeypat
 
 
 def test_a_cache_file_with_a_value_that_is_not_a_number_fails_with_its_path(tmp_path, monkeypatch):
-    plan = ch.plan_cell(INV2)
-    monkeypatch.setattr(ch, "run_deck", FakeSweeps(plan))
-    ch.Session(plan, tmp_path / "run", tmp_path / "tables").run()
-    cache = next((tmp_path / "tables" / INV2).glob("sweep-*.npz"))
-    with np.load(cache) as data:
-        values = {name: data[name] for name in data.files}
+    plan, cache, values = cached_sweep(tmp_path, monkeypatch)
     values["dev1.check"][0, 0, 0, 0] = np.nan
     np.savez(cache, **values)
     with pytest.raises(ch.CharacterizeError, match=rf"{cache}: the cached sweep of dev1\.check holds a value"):
