@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from kopath import kit
-from kopath.checks import common, report, stages
+from kopath.checks import common, ramps, report, stages
 from kopath.checks.common import Bound, CheckError, Item, make_item, worst
 from kopath.crossings import edge_figures
 from kopath.checks.ramps import index_points
@@ -274,6 +274,25 @@ def test_a_check_on_some_waveforms_writes_no_results(tmp_path):
     assert any(f"{name}: 4 points" in line for line in lines)
     assert any("results not written, since only 1 waveforms ran" in line for line in lines)
     assert not (tmp_path / "checks").exists()
+
+
+def test_ramp_check_writes_every_case_in_the_order_it_ran(tmp_path, monkeypatch):
+    name = "sky130_fd_sc_hd__inv_2"
+    (tmp_path / "csm").mkdir()
+    shutil.copy(common.ROOT / "build" / "csm" / f"{name}.npz", tmp_path / "csm")
+
+    # keep the fastest and slowest ramps into the smallest load, both edges
+    every_case = ramps.ramp_cases
+    monkeypatch.setattr(ramps, "ramp_cases", lambda *given: [
+        case for case in every_case(*given) if case.slew in (given[2][0], given[2][-1]) and case.load == given[3][0]])
+    lines = []
+    assert ramps.check_ramps([name], tmp_path, tmp_path / "pending", log=lines.append)
+    print("test:", "\n".join(lines))
+    _, items = common.read_items(tmp_path / "checks" / "ramps" / f"{name}.json")
+    assert len(items) == 4
+    assert all(abs(item.delay_error) < item.delay_limit for item in items)
+    assert {(item.edge, item.case.split()[0]) for item in items} == {
+        (edge, slew) for edge in ("rise", "fall") for slew in ("0.01", "1.5")}
 
 
 def test_empty_waveform_folder_fails(tmp_path):

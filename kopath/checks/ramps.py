@@ -201,13 +201,14 @@ def check_ramps(names, build, pending_path, log=print):
         for name, model_path, cases, futures in plans:
             answers = [answer for future in futures for answer in future.result()]
 
-            parts, cases, answers = [], [], []
+            # the cases and answers in the order of the sessions that run them
+            parts, ordered, ordered_answers = [], [], []
             for number, (part_cases, part_answers) in enumerate(session_parts(header, cases, answers)):
                 run_dir = build / "runs" / "ramps" / f"{name}-{number}"
                 parts.append(pool.submit(run_truth, header, name, part_cases, part_answers, run_dir, "ramps"))
-                cases += part_cases
-                answers += part_answers
-            sessions.append((name, cases, answers, parts))
+                ordered += part_cases
+                ordered_answers += part_answers
+            sessions.append((name, ordered, ordered_answers, parts))
 
         for name, cases, answers, parts in sessions:
             done = [part.result() for part in parts]
