@@ -921,3 +921,65 @@ On the multi-stage cells the ramp rule takes its step from the output's
 transition, while on mux2_4 S->X into large loads the inner stages switch much
 faster than the output, which is why the larger ramp limits fail there. The
 stage rungs above ran with SPARSE, before the stage check took KLU.
+
+Worst errors before and after the cost change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures before come from the two-core clean-clone CI run of 40c0c5c,
+those after from the two-core clean-clone CI run of da5d1c0, both as
+``reports/stages.md`` gives them. The ramp and stage figures are the same to
+the last printed digit, and the largest growth is 0.037 ps, the playback delay
+of inv_2, whose later edges now run in sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Cell
+     - Check
+     - Delay before
+     - Delay after
+     - Slew before
+     - Slew after
+   * - inv_2
+     - playback
+     - 0.046 ps
+     - 0.083 ps
+     - 0.144 ps
+     - 0.118 ps
+   * - nand3_1
+     - playback
+     - 0.039 ps
+     - 0.041 ps
+     - 0.116 ps
+     - 0.118 ps
+   * - o21ai_2
+     - playback
+     - 0.054 ps
+     - 0.063 ps
+     - 0.121 ps
+     - 0.129 ps
+   * - mux2_4
+     - playback
+     - 0.051 ps
+     - 0.069 ps
+     - 0.060 ps
+     - 0.062 ps
+   * - ebufn_2
+     - playback
+     - 0.112 ps
+     - 0.112 ps
+     - 0.077 ps
+     - 0.062 ps
+
+The two-core clean-clone CI run of da5d1c0 took 50 min 14 s, against 86 min
+6 s for 70a6123 on a machine of the same kind: characterisation 189 s (the
+five sessions 153 s), the ramp check 978 s, the stage check 726 s, the
+playback check 338 s, the Liberty 261 s, the unit tests 171 s on two workers
+and sign-off 309 s, its faults check 295 s. A second CI run shared the machine
+for most of it. The run of cdeb053, before the truth step study and KLU, took
+46 min 49 s with characterisation 208 s, the ramp check 886 s, the stage check
+720 s, the playback check 223 s, the Liberty 206 s, the unit tests 250 s and
+sign-off 275 s. Neither meets the 25 minutes this change aimed at, because the
+ramp and stage checks' transistor runs now set the time and the study gave
+them no larger limit, and both figures stand in the pending list.
