@@ -1066,7 +1066,7 @@ class Session:
                          f"current {current} device-points in {circuit.seconds['current']:.1f} s, charge {charge} "
                          f"device-points in {circuit.seconds['charge']:.1f} s, AC check at "
                          f"{len(circuit.checks())} points in {circuit.seconds['check']:.1f} s, worst difference "
-                         f"{100 * share:.4f}% of the largest entry")
+                         f"{100 * share:.2g}% of the largest entry")
         how = (f"deck unchanged, read from {self.cached} in {self.wall:.1f} s (figures of the run that swept it)"
                if self.cached is not None else f"{self.wall:.1f} s wall with model loads")
         lines.append(f"{self.plan.cell}: session of {len(self.circuits)} circuit"
