@@ -1,5 +1,5 @@
 * kopath device tables: {cell}, {circuit} fans
-.lib "{models}" {section}
+{library}
 .temp {temperature}
 
 * every distinct device as a fan of gate values, drains and sources on buses

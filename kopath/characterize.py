@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kopath import cells as cellfile
-from kopath import kit
+from kopath import devicelib, kit
 from kopath.chains import ChainError, find_chains
 from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
                               save_models)
@@ -556,7 +556,7 @@ def render(plan, circuit, path, control):
     paths = kit.kit_paths()
     template = (ROOT / "decks" / "csm_dc.sp").read_text()
     fans = "\n\n".join(fan(device) for device in circuit.devices)
-    return template.format(cell=plan.cell, circuit=circuit.kind, models=paths.models, section=paths.model_section,
+    return template.format(cell=plan.cell, circuit=circuit.kind, library=devicelib.library_line([fans], paths),
                            temperature=f"{plan.temperature:g}", fans=fans,
                            buses=buses(plan, circuit.devices, path), control=control)
 

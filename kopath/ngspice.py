@@ -72,8 +72,12 @@ def deck_digest(*texts):
     return hashlib.sha256("".join(text + "\n" for text in (*texts, ngspice_version())).encode()).hexdigest()
 
 
-def run_deck(deck, run_dir, name, outputs=()):
-    """Run one deck in batch mode in its own folder; every output file must appear."""
+def run_deck(deck, run_dir, name, outputs=(), allowed=()):
+    """Run one deck in batch mode in its own folder; every output file must appear.
+
+    A log line that matches one of the allowed patterns does not void the run;
+    a caller that allows a line must find its effect itself.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
@@ -94,7 +98,8 @@ def run_deck(deck, run_dir, name, outputs=()):
 
     text = log_path.read_text(errors="replace")
     reported = next((line.strip() for line in text.splitlines()
-                     if any(pattern.search(line) for pattern in ERROR_PATTERNS)), None)
+                     if any(pattern.search(line) for pattern in ERROR_PATTERNS)
+                     and not any(pattern.search(line) for pattern in allowed)), None)
     if result.returncode != 0:
         said = f", first error '{reported}'" if reported else ""
         raise NgspiceError(f"ngspice exited {result.returncode} on {deck_path}{said}", log_path)

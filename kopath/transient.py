@@ -6,13 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
-from kopath import crossings, kit, rawfile
+from kopath import crossings, devicelib, kit, rawfile
 from kopath.ngspice import NgspiceError, run_deck
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "tran.sp"
 
 # Largest difference between a .meas result and the crossing code
 AGREEMENT = 0.1e-12
+
+# The two lines ngspice prints for a .meas whose crossing is not in the run, which a session that
+# tolerates measurement errors allows, since the figure is then missing and the run measured again
+MEAS_FAILURES = (re.compile(r"^Error: measure\s+[a-z][a-z0-9_]*\s+(?:trig|targ)\((?:TRIG|TARG)\)\s*:\s*out of interval\s*$",
+                            re.IGNORECASE),
+                 re.compile(r"^\s*meas tran [a-z][a-z0-9_]* .* failed!\s*$", re.IGNORECASE))
 
 MEAS_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
@@ -166,12 +172,17 @@ class Run:
 
 @dataclass
 class Measured:
-    """A run's figures by the crossing code, the .meas figures, and its waveforms."""
+    """A run's figures by the crossing code, the .meas figures, and its waveforms.
+
+    A run of a session that tolerates measurement errors carries its error
+    instead of values.
+    """
 
     run: Run
     values: dict
     spice: dict
     plot: object
+    error: str = ""
 
     @property
     def agreement(self):
@@ -186,7 +197,10 @@ def session_deck(title, circuit, runs, raw_name, includes, devices=True):
     names = [measure.name.lower() for run in runs for measure in run.measures]
     if len(set(names)) != len(names):
         raise MeasureError(f"{title}: two meas lines of one session share a name")
-    library = f'.lib "{paths.models}" {paths.model_section}' if devices else "* no device models"
+    if devices:
+        library = devicelib.library_line([circuit] + [Path(path).read_text() for path in includes], paths)
+    else:
+        library = "* no device models"
     return DECK.read_text().format(
         title=title, library=library, temperature=f"{header.nom_temperature:g}",
         includes="\n".join(f'.include "{path}"' for path in includes), circuit=circuit,
@@ -223,11 +237,17 @@ def compare(run, plot, spice):
     return values
 
 
-def run_session(title, circuit, runs, run_dir, name, includes, devices=True, runner=run_deck):
-    """Run every transient in one ngspice session and measure each figure twice."""
+def run_session(title, circuit, runs, run_dir, name, includes, devices=True, runner=run_deck, tolerate=False):
+    """Run every transient in one ngspice session and measure each figure twice.
+
+    With tolerate, a run whose figures cannot be measured or do not agree
+    comes back with its error and no values, for a caller that runs it again
+    in a longer window; otherwise the error stops the session.
+    """
     raw_name = f"{name}.raw"
     deck = session_deck(title, circuit, runs, raw_name, includes, devices)
-    log = runner(deck, run_dir, name, outputs=[raw_name])
+    options = {"allowed": MEAS_FAILURES} if tolerate else {}
+    log = runner(deck, run_dir, name, outputs=[raw_name], **options)
     plots = rawfile.read_raw(Path(run_dir) / raw_name)
 
     # drop the raw file once read, so build/ keeps tables and logs only
@@ -235,4 +255,12 @@ def run_session(title, circuit, runs, run_dir, name, includes, devices=True, run
     if len(plots) != len(runs):
         raise NgspiceError(f"{run_dir}/{raw_name} holds {len(plots)} plots for {len(runs)} runs", log)
     spice = meas_values(log)
-    return [Measured(run, compare(run, plot, spice), spice, plot) for run, plot in zip(runs, plots)]
+    measured = []
+    for run, plot in zip(runs, plots):
+        try:
+            measured.append(Measured(run, compare(run, plot, spice), spice, plot))
+        except MeasureError as error:
+            if not tolerate:
+                raise
+            measured.append(Measured(run, None, spice, plot, str(error)))
+    return measured

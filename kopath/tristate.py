@@ -1,5 +1,6 @@
 # Rules for a three-state output on its enable and disable arcs
 
+import math
 from dataclasses import dataclass
 
 from kopath import crossings
@@ -8,6 +9,10 @@ from kopath.transient import Delay, DisableDelay, Slew
 # Disable delay: a pull to the rail opposite the driven level, and a move of this share of the supply
 PULL_OHMS = 10e3
 DISABLE_SHARE = 0.1
+
+# A truth run's window is long enough once, at its end, a driven node lies within this share of the
+# supply of the rail it moves to, and a disable arc's output has moved twice the measured move
+SETTLE_SHARE = 0.05
 
 # Timing types whose output is driven on both sides of the edge
 DRIVEN_TYPES = ("combinational", "rising_edge", "falling_edge")
@@ -89,3 +94,32 @@ def output_lines(rule, node, suffix):
     if rule.pull is not None:
         return [f"vpull{suffix} pull{suffix} 0 {rule.pull:g}", f"rpull{suffix} {node} pull{suffix} {PULL_OHMS:g}"]
     return []
+
+
+def unsettled(header, rule, volts, edge):
+    """Why a node has not settled by the end of its run's window, or an empty text.
+
+    volts is the node's waveform over the window; a driven node must end
+    within SETTLE_SHARE of the supply of the rail its edge moves to, and a
+    disable arc's output must have moved twice the measured move from its
+    first value towards its pull, so that no later crossing of a measured
+    level can follow.
+    """
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if len(volts) < 2:
+        return f"{len(volts)} samples"
+    vdd = header.nom_voltage
+    first, end = float(volts[0]), float(volts[-1])
+    if not (math.isfinite(first) and math.isfinite(end)):
+        return f"the waveform runs from {first} V to {end} V"
+    if rule.disable:
+        moved = end - first if edge == "rise" else first - end
+        need = 2 * DISABLE_SHARE * vdd
+        if moved < need:
+            return f"output moved {moved:.4g} V of {need:.4g} V towards its pull"
+        return ""
+    rail = vdd if edge == "rise" else 0.0
+    if abs(end - rail) > SETTLE_SHARE * vdd:
+        return f"ends at {end:.4g} V, more than {SETTLE_SHARE * vdd:.4g} V from {rail:g} V"
+    return ""

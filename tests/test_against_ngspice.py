@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kopath import kit
+from kopath import devicelib, kit
 from kopath.characterize import characterize
 from kopath.crossings import last_crossing, transition
 from kopath.csm.model import load_models
@@ -22,7 +22,7 @@ LOAD = 10e-15
 START = 20e-12
 
 DECK = """* inv_2 direct transient
-.lib "{models}" {section}
+{library}
 .include "{netlist}"
 .temp {temperature}
 x1 a 0 0 vdd vdd y {cell}
@@ -51,21 +51,39 @@ def model(tmp_path_factory):
     return built_models(CELL, tmp_path_factory)[0]
 
 
+def direct_deck(header, input_edge, library):
+    vdd = header.nom_voltage
+    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    return (low, high), DECK.format(library=library, netlist=ROOT / "cells" / f"{CELL}.spice",
+                                    temperature=header.nom_temperature, cell=CELL, vdd=vdd, low=low, high=high,
+                                    start=START, end=START + SLEW / 0.6, load=LOAD)
+
+
 @pytest.fixture(scope="module", params=["rise", "fall"])
 def direct(request, tmp_path_factory):
-    """One transistor-level transient for each input edge, shared by the tests below."""
+    """One transistor-level transient for each input edge on the kit's whole model section, shared by the
+    tests below."""
     input_edge = request.param
     paths = kit.kit_paths()
     header = kit.read_header(paths.liberty)
-    vdd = header.nom_voltage
-    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    deck = DECK.format(models=paths.models, section=paths.model_section,
-                       netlist=ROOT / "cells" / f"{CELL}.spice", temperature=header.nom_temperature,
-                       cell=CELL, vdd=vdd, low=low, high=high, start=START, end=START + SLEW / 0.6,
-                       load=LOAD)
+    levels, deck = direct_deck(header, input_edge, f'.lib "{paths.models}" {paths.model_section}')
     folder = tmp_path_factory.mktemp(f"direct_{input_edge}")
     run_deck(deck, folder, "direct", ["wave.txt"])
-    return header, input_edge, (low, high), np.loadtxt(folder / "wave.txt")
+    return header, input_edge, levels, np.loadtxt(folder / "wave.txt")
+
+
+def test_the_cut_model_library_gives_the_whole_sections_samples(direct, tmp_path):
+    """The same inv_2 transient on the cut library: every sample of the output and the input current equal."""
+    header, input_edge, _, data = direct
+    library = devicelib.library_line([(ROOT / "cells" / f"{CELL}.spice").read_text()])
+    assert "models_fet" not in library
+    _, deck = direct_deck(header, input_edge, library)
+    run_deck(deck, tmp_path, "cut", ["wave.txt"])
+    cut = np.loadtxt(tmp_path / "wave.txt")
+    print(f"test: {input_edge}: {len(cut)} samples on the cut library, {len(data)} on the whole section, "
+          f"largest difference {np.max(np.abs(cut - data)) if cut.shape == data.shape else 'n/a'}")
+    assert cut.shape == data.shape
+    assert np.array_equal(cut, data)
 
 
 def test_inv2_delay_and_slew_match_a_direct_transient(model, direct):
@@ -105,7 +123,7 @@ def test_inv2_pin_charge_matches_the_source_current(model, direct):
 
 
 BRANCH_DECK = """* one branch alone at one bias
-.lib "{models}" {section}
+{library}
 .temp {temperature}
 {subckt}
 x1 {ports} {name}
@@ -144,7 +162,7 @@ def test_branch_from_device_tables_matches_the_branch_alone(cell, related_pin, b
     levels = {**bias, "VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
     sources = "\n".join(f"v_{port} n_{port} 0 dc {levels[port]:g}" + (" ac 1" if port == column else "")
                         for port in ports)
-    deck = BRANCH_DECK.format(models=paths.models, section=paths.model_section, temperature=25, subckt=text,
+    deck = BRANCH_DECK.format(library=devicelib.library_line([text]), temperature=25, subckt=text,
                               ports=" ".join(f"n_{port}" for port in ports), name=branch.name, sources=sources,
                               currents=" ".join(f"i(v_{node})" for node in branch_model.nodes))
     folder = tmp_path_factory.mktemp("branch")
@@ -169,7 +187,7 @@ def test_branch_from_device_tables_matches_the_branch_alone(cell, related_pin, b
 
 
 DEVICE_DECK = """* one device alone at one bias
-.lib "{models}" {section}
+{library}
 .temp {temperature}
 x1 n_d n_g n_s n_b {model} {params}
 v_d n_d 0 dc {drain} ac 1
@@ -203,9 +221,8 @@ def test_cube_lookup_off_every_grid_line_matches_the_device_alone(polarity, gate
     models = built_models("sky130_fd_sc_hd__o21ai_2", tmp_path_factory)
     cube = next(branch.devices[device.name] for model in models for branch in model.branches
                 if device.name in branch.devices)
-    paths = kit.kit_paths()
     params = " ".join(f"{key}={value:g}" for key, value in device.params)
-    deck = DEVICE_DECK.format(models=paths.models, section=paths.model_section, temperature=plan.temperature,
+    deck = DEVICE_DECK.format(library=devicelib.library_line([device.model]), temperature=plan.temperature,
                               model=device.model, params=params, drain=drain, gate=gate, source=source,
                               body=device.body)
     run_deck(deck, tmp_path, "device", ["op.txt", "ac.txt"])

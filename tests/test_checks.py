@@ -391,3 +391,84 @@ def test_histogram_keeps_side_states_apart():
         assert len(lines) == 4
         assert lines[2].startswith("| cell | B1->Y | A1&!A2 | fall | 0 | 1 | 0 | 0 | 0 | 50% | 1.000 ps | 0.000 ps |")
         assert lines[3].startswith("| cell | B1->Y | A1&A2 | fall | 0 | 0 | 0 | 0 | 1 | 150% | 0.000 ps | 3.000 ps |")
+
+
+# Truth windows: the short one first, the long one for a run that has not settled
+
+INV2 = "sky130_fd_sc_hd__inv_2"
+
+
+def inv2_ramp_cases():
+    """inv_2's two edges at the fastest slew into the largest load, and the model's figures."""
+    from kopath import cells as cellfile
+
+    header = kit.read_header(kit.kit_paths().liberty)
+    model_path = common.ROOT / "build" / "csm" / f"{INV2}.npz"
+    cell = cellfile.load_cells(common.ROOT / "cells" / "cells.toml")[INV2]
+    slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, INV2)
+    cases = [case for case in ramps.ramp_cases(cell, ramps.load_models(model_path), slews, loads)
+             if case.slew == slews[0] and case.load == loads[-1]]
+    assert len(cases) == 2
+    return header, cases, ramps.solve_cases(str(model_path), header, cases)
+
+
+def test_a_ramp_run_that_has_not_settled_runs_again_in_the_long_window(tmp_path):
+    header, cases, answers = inv2_ramp_cases()
+    figures, (_, _, again) = ramps.run_truth(header, INV2, cases, answers, tmp_path / "model", "ramps")
+    assert again == 0
+
+    # figures at three tenths of the model's end the short window before the output has settled, and
+    # the long one after
+    short = [(delay * 0.3, width * 0.3, failure) for delay, width, failure in answers]
+    assert ramps.SHORT.span(*short[0][:2]) < 0.5 * ramps.SHORT.span(*answers[0][:2])
+    rerun, (_, _, again) = ramps.run_truth(header, INV2, cases, short, tmp_path / "short", "ramps")
+    assert again == len(cases)
+    print(f"test: first window {figures}, long window {rerun}")
+    for (delay, slew), (long_delay, long_slew) in zip(figures, rerun):
+        assert long_delay == pytest.approx(delay, abs=0.1e-12)
+        assert long_slew == pytest.approx(slew, abs=0.1e-12)
+
+
+def test_a_ramp_run_that_has_not_settled_in_the_long_window_stops_the_check(tmp_path):
+    header, cases, answers = inv2_ramp_cases()
+    tiny = [(0.0, 1e-13, failure) for _, _, failure in answers]
+    with pytest.raises(CheckError, match="in the long window"):
+        ramps.run_truth(header, INV2, cases, tiny, tmp_path, "ramps")
+
+
+def inv2_stage_cases():
+    header = kit.read_header(kit.kit_paths().liberty)
+    under = common.cell_under_test(INV2)
+    models = ramps.load_models(common.ROOT / "build" / "csm" / f"{INV2}.npz")
+    stimuli = stages.chosen_stimuli(stages.read_stimuli(), ["rc_tail_driven"])
+    cases = stages.stage_cases(under.cell, models, stimuli, stages.read_loads()[:1])
+    assert len(cases) == 2
+    return header, cases
+
+
+def test_a_stage_transient_that_has_not_settled_runs_to_the_long_stop(tmp_path, monkeypatch):
+    header, cases = inv2_stage_cases()
+    first = stages.run_truth(header, INV2, cases, tmp_path / "short")
+    assert first[0][2] == stages.SHORT_STOP
+
+    # the RC tail's pin is still 0.5 V from its rail at 0.4 ns
+    monkeypatch.setattr(stages, "SHORT_STOP", 0.4e-9)
+    again = stages.run_truth(header, INV2, cases, tmp_path / "long")
+    assert again[0][2] == stages.LONG_STOP
+    for (delay, slew, _, _), (long_delay, long_slew, _, _) in zip(first[1:], again[1:]):
+        assert long_delay == pytest.approx(delay, abs=1e-15)
+        assert long_slew == pytest.approx(slew, abs=1e-15)
+
+
+@pytest.mark.parametrize("stop, words", [
+    # the output has not crossed yet
+    (0.4e-9, "at 0.4 ns: stages: ngspice printed no value for meas c0_delay"),
+    # every figure is measured, but the RC tail's pin is still 0.35 V from its rail
+    (0.8e-9, "at 0.8 ns: rc_tail_driven/lumped i0 ends at 1.4"),
+])
+def test_a_stage_transient_that_has_not_settled_at_the_long_stop_stops_the_check(tmp_path, monkeypatch, stop, words):
+    header, cases = inv2_stage_cases()
+    monkeypatch.setattr(stages, "SHORT_STOP", 0.3e-9)
+    monkeypatch.setattr(stages, "LONG_STOP", stop)
+    with pytest.raises(CheckError, match=words):
+        stages.run_truth(header, INV2, cases, tmp_path)

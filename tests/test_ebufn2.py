@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kopath import cells as cellfile
-from kopath import kit
+from kopath import devicelib, kit
 from kopath.characterize import plan_cell
 from kopath.csm.model import ArcModel, BranchModel, Table
 from kopath.csm.solve import solve
@@ -67,7 +67,7 @@ def test_enable_starts_at_the_opposite_rail(models, header, a_value, edge, start
 # Disable delay against its own deck
 
 DISABLE_DECK = """* ebufn_2 TE_B rising with A high: Z pulled down through 10 kOhm
-.lib "{models}" {section}
+{library}
 .include "{netlist}"
 .temp {temperature}
 vvpwr vpwr 0 {vdd}
@@ -90,7 +90,6 @@ quit
 
 def test_disable_delay_against_its_own_deck(models, header, tmp_path):
     """The model's 1Z delay, taken from Z's settled level, and the same disable in a deck of its own."""
-    paths = kit.kit_paths()
     model = find_model(models, "three_state_disable", 1)
     slew, load = 0.05, 0.01
     wave = input_wave(header, slew, "rise", START)
@@ -102,7 +101,7 @@ def test_disable_delay_against_its_own_deck(models, header, tmp_path):
     delay, width = edge_figures(header, rule, wave.times, wave.volts, result.times, result.nodes["Z"],
                                       "rise", "fall")
 
-    deck = DISABLE_DECK.format(models=paths.models, section=paths.model_section,
+    deck = DISABLE_DECK.format(library=devicelib.library_line([(ROOT / "cells" / f"{CELL}.spice").read_text()]),
                                netlist=ROOT / "cells" / f"{CELL}.spice", temperature=f"{header.nom_temperature:g}",
                                vdd=VDD, pwl=" ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts)),
                                cell=CELL, load=f"{capacitance:.9g}", pull=f"{PULL_OHMS:g}",
@@ -157,7 +156,7 @@ def test_driver_off_capacitance_counts_the_node_that_follows_z():
 
 
 ZAC_DECK = """* ebufn_2 Z capacitance with TE_B high, at 1 MHz over the supply
-.lib "{models}" {section}
+{library}
 .include "{netlist}"
 .temp {temperature}
 vvpwr vpwr 0 {vdd}
@@ -183,11 +182,10 @@ quit
 @pytest.mark.parametrize("a_value", [0, 1])
 def test_z_capacitance_against_a_transistor_ac_run(models, header, tmp_path, a_value):
     """The model's driver-off Z capacitance against the 1 MHz capacitance averaged over the supply."""
-    paths = kit.kit_paths()
     model = find_model(models, "three_state_disable", a_value)
     found = driver_off_capacitance(model, VDD)
     count, step = 37, VDD / 36
-    deck = ZAC_DECK.format(models=paths.models, section=paths.model_section,
+    deck = ZAC_DECK.format(library=devicelib.library_line([(ROOT / "cells" / f"{CELL}.spice").read_text()]),
                            netlist=ROOT / "cells" / f"{CELL}.spice", temperature=f"{header.nom_temperature:g}",
                            vdd=VDD, a="vpwr" if a_value else "0", cell=CELL, count=count, step=f"{step:.9g}")
     run_deck(deck, tmp_path, "zcap", ["zcap.txt"])

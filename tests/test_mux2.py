@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kopath import kit
+from kopath import devicelib, kit
 from kopath.csm.model import VOLTAGE_RANGE
 from kopath.csm.solve import solve
 from kopath.liberty.write import input_wave
@@ -21,7 +21,7 @@ OVERSHOOT = 0.1
 PEAK_AGREEMENT = 0.02
 
 DECK = """* mux2_4 S edges at the fastest slew into the smallest load
-.lib "{models}" {section}
+{library}
 .include "{netlist}"
 .temp {temperature}
 vdd vdd 0 {vdd}
@@ -59,7 +59,8 @@ def fastest(tmp_path_factory):
                       f"0 0 vdd vdd x{number} {CELL}",
                       f"cl{number} x{number} 0 {load:.9g}"]
     run_dir = tmp_path_factory.mktemp("a27")
-    deck = DECK.format(models=paths.models, section=paths.model_section, netlist=ROOT / "cells" / f"{CELL}.spice",
+    deck = DECK.format(library=devicelib.library_line([(ROOT / "cells" / f"{CELL}.spice").read_text()]),
+                       netlist=ROOT / "cells" / f"{CELL}.spice",
                        temperature=f"{header.nom_temperature:g}", vdd=vdd, instances="\n".join(instances),
                        stop="300p", vectors=" ".join(f"v(x{number}.a_27)" for number in range(len(SENSES))))
     run_deck(deck, run_dir, "a27", ["a27.txt"])

@@ -46,3 +46,40 @@ def test_a_stale_output_is_removed_before_the_run(tmp_path):
     (tmp_path / "old.txt").write_text("1 2\n")
     with pytest.raises(NgspiceError, match="left no old.txt"):
         run_deck(CLEAN, tmp_path, "stale", ["old.txt"])
+
+
+# A failed .meas, which a session that measures again allows, and nothing else
+
+MEASURED = """* rc edge
+v1 a 0 pwl(0 0 10p 1.8)
+r1 a b 1k
+c1 b 0 10f
+.control
+tran 1p {stop}
+meas tran late trig v(b) val=0.9 rise=1 targ v(b) val=1.7 rise=last
+write out.raw v(b)
+quit
+.endc
+.end
+"""
+
+
+def test_a_failed_meas_is_allowed_only_where_asked(tmp_path):
+    from kopath.transient import MEAS_FAILURES
+
+    deck = MEASURED.format(stop="20p")
+    with pytest.raises(NgspiceError, match="failed"):
+        run_deck(deck, tmp_path / "strict", "meas", ["out.raw"])
+    log = run_deck(deck, tmp_path / "allowed", "meas", ["out.raw"], allowed=MEAS_FAILURES)
+    assert not any(line.startswith("late") for line in log.read_text().splitlines())
+    # a long enough run measures
+    log = run_deck(MEASURED.format(stop="100p"), tmp_path / "long", "meas", ["out.raw"], allowed=MEAS_FAILURES)
+    assert any(line.startswith("late") for line in log.read_text().splitlines())
+
+
+def test_an_allowed_meas_failure_leaves_every_other_error(tmp_path):
+    from kopath.transient import MEAS_FAILURES
+
+    deck = MEASURED.format(stop="20p").replace("r1 a b 1k", "r1 a b 1k\nx2 b 0 nokit_divider")
+    with pytest.raises(NgspiceError, match="unknown subckt"):
+        run_deck(deck, tmp_path, "meas", ["out.raw"], allowed=MEAS_FAILURES)

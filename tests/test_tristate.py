@@ -5,8 +5,8 @@ import pytest
 from kopath import crossings, kit
 from kopath.crossings import CrossingError, disable_delay
 from kopath.transient import Delay, DisableDelay, Run, Slew, run_session
-from kopath.tristate import (DISABLE_SHARE, PULL_OHMS, OutputRule, edge_figures, measured_figures, measures,
-                             output_lines, output_rule)
+from kopath.tristate import (DISABLE_SHARE, PULL_OHMS, SETTLE_SHARE, OutputRule, edge_figures, measured_figures,
+                             measures, output_lines, output_rule, unsettled)
 
 VDD = 1.8
 MOVE = 0.18
@@ -229,3 +229,44 @@ def test_edge_figures_by_rule(header):
 def test_unknown_timing_type_has_no_rule():
     with pytest.raises(ValueError):
         output_rule("three_state_disabled", "rise", VDD)
+
+
+# The settled end of a truth run's window
+
+BAND = SETTLE_SHARE * VDD
+TINY = 1e-6
+
+
+@pytest.mark.parametrize("edge, start, inside, past", [
+    ("rise", 0.0, VDD - BAND + TINY, VDD - BAND - TINY),
+    ("fall", VDD, BAND - TINY, BAND + TINY),
+])
+def test_a_driven_node_settles_within_its_band_of_the_rail(header, edge, start, inside, past):
+    driven = OutputRule("driven")
+    assert unsettled(header, driven, [start, inside], edge) == ""
+    assert "more than 0.09 V from" in unsettled(header, driven, [start, past], edge)
+
+    # an overshoot past the rail is as far from it as an undershoot
+    over = VDD + BAND + TINY if edge == "rise" else -BAND - TINY
+    assert unsettled(header, driven, [start, over], edge)
+
+
+@pytest.mark.parametrize("edge, start, sign", [("rise", 0.0, 1), ("fall", VDD, -1)])
+def test_a_disable_output_settles_once_it_has_moved_twice_the_measured_move(header, edge, start, sign):
+    rule = output_rule("three_state_disable", edge, VDD)
+    need = 2 * DISABLE_SHARE * VDD
+    assert unsettled(header, rule, [start, start + sign * (need + TINY)], edge) == ""
+    assert "towards its pull" in unsettled(header, rule, [start, start + sign * (need - TINY)], edge)
+    # moving the other way is no settling
+    assert unsettled(header, rule, [start, start - sign * need * 2], edge)
+
+
+@pytest.mark.parametrize("volts", [[], [VDD], [0.0, float("nan")], [float("nan"), VDD]])
+def test_a_short_or_garbled_waveform_is_not_settled(header, volts):
+    assert unsettled(header, OutputRule("driven"), volts, "rise")
+    assert unsettled(header, output_rule("three_state_disable", "rise", VDD), volts, "rise")
+
+
+def test_a_settle_edge_must_be_rise_or_fall(header):
+    with pytest.raises(ValueError, match="rise"):
+        unsettled(header, OutputRule("driven"), [0.0, VDD], "up")

@@ -15,16 +15,31 @@ from kopath.csm.solve import warm_up
 from kopath.liberty.write import input_wave, midpoints
 from kopath.ngspice import core_count
 from kopath.transient import Run, run_session
-from kopath.tristate import measured_figures, measures, output_lines
+from kopath.tristate import measured_figures, measures, output_lines, unsettled
 
 # Design share of the arcs bound for the model on ramps
 BOUND = Bound(3.5, 1.5e-12)
 
-# Transients a session, and the window the truth runs use
+# Transients a session
 SESSION_RUNS = 360
 START = 10e-12
-SETTLE_SPANS = 4
-SETTLE_FLOOR = 100e-12
+
+
+@dataclass(frozen=True)
+class Window:
+    """How long a truth run goes on after its ramp: spans of the model's delay and width, and a floor."""
+
+    spans: float
+    floor: float
+
+    def span(self, delay, width):
+        return self.spans * (max(delay, 0.0) + width) + self.floor
+
+
+# Every case first runs in the short window; one whose output has not settled at its end, or whose
+# figures cannot be measured there, runs again in the long one, and must have settled there
+SHORT = Window(1.5, 20e-12)
+LONG = Window(4, 100e-12)
 
 
 @dataclass(frozen=True)
@@ -97,10 +112,14 @@ def solve_cases(model_path, header, cases):
             for case in cases]
 
 
-def truth_runs(header, cases, answers, prefix, rule=STEP):
-    """One transient a case: the same ramp on the transistor cell, its window from the model's figures."""
+def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=None):
+    """One transient a case: the same ramp on the transistor cell, its window from the model's figures.
+
+    numbers gives each run's number in its name, by default its place in cases.
+    """
     runs = []
-    for number, (case, (delay, width, failure)) in enumerate(zip(cases, answers)):
+    numbers = range(len(cases)) if numbers is None else numbers
+    for number, case, (delay, width, failure) in zip(numbers, cases, answers):
         wave = input_wave(header, case.slew, case.input_edge, START)
         ramp_time = wave.times[-1] - START
         if failure:
@@ -109,7 +128,7 @@ def truth_runs(header, cases, answers, prefix, rule=STEP):
         else:
             # a disable arc has no transition and a slow edge gives it a negative delay, which the
             # window must not shorten
-            span = SETTLE_SPANS * (max(delay, 0.0) + width) + SETTLE_FLOOR
+            span = window.span(delay, width)
             step = rule.limit(ramp_time, width)
 
         # drive the pin, hold the side inputs, set the load
@@ -153,11 +172,31 @@ def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP):
     rule = case_rule(header, cases[0])
     if any(case.arc.pin != cases[0].arc.pin or case_rule(header, case) != rule for case in cases):
         raise CheckError(f"{cell_name}: one ramp session takes one output pin and one three-state rule")
-    runs = truth_runs(header, cases, answers, "r", step)
     circuit = cell_circuit(header, under, cases[0].arc.pin, rule)
-    measured = run_session(f"{cell_name} ramps", circuit, runs, run_dir, name, [under.netlist])
+    target = f"p_{cases[0].arc.pin.lower()}"
+
+    def why(item, case):
+        """Why a run's figures cannot stand: its measurement error or its unsettled output."""
+        if item.error:
+            return item.error
+        text = unsettled(header, rule, item.plot.vector(target), case.output_edge)
+        return f"{target} {text}" if text else ""
+
+    runs = truth_runs(header, cases, answers, "r", step, SHORT)
+    measured = run_session(f"{cell_name} ramps", circuit, runs, run_dir, name, [under.netlist], tolerate=True)
+    again = [number for number, (item, case) in enumerate(zip(measured, cases)) if why(item, case)]
+    if again:
+        runs = truth_runs(header, [cases[n] for n in again], [answers[n] for n in again], "r", step, LONG, again)
+        longer = run_session(f"{cell_name} ramps in the long window", circuit, runs, run_dir, f"{name}-long",
+                             [under.netlist], tolerate=True)
+        for number, item in zip(again, longer):
+            text = why(item, cases[number])
+            if text:
+                raise CheckError(f"{cell_name} ramps {cases[number].label}: {text} in the long window")
+            measured[number] = item
     figures = [measured_figures(rule, item.values, item.run.name) for item in measured]
-    return figures, (max(item.agreement for item in measured), sum(len(item.values) for item in measured))
+    return figures, (max(item.agreement for item in measured), sum(len(item.values) for item in measured),
+                     len(again))
 
 
 def session_parts(header, cases, answers):
@@ -213,10 +252,12 @@ def check_ramps(names, build, pending_path, log=print):
         for name, cases, answers, parts in sessions:
             done = [part.result() for part in parts]
             truth = [figures for figures_list, _ in done for figures in figures_list]
-            agreement = max(figure for _, (figure, _) in done)
-            count = sum(count for _, (_, count) in done)
+            agreement = max(figure for _, (figure, _, _) in done)
+            count = sum(count for _, (_, count, _) in done)
+            longer = sum(again for _, (_, _, again) in done)
             log(f"ramps: {name}: .meas and the crossing code agree within {agreement * 1e15:.3f} fs "
-                f"on {count} figures of {len(done)} sessions")
+                f"on {count} figures of {len(done)} sessions; {longer} of {len(cases)} runs took the long "
+                "window")
             items = [make_item(BOUND, name, arc_label(case.arc), side_label(case.side), case.output_edge,
                                case.label, reference, (delay, width), failure)
                      for case, reference, (delay, width, failure) in zip(cases, truth, answers)]

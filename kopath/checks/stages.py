@@ -15,16 +15,23 @@ from kopath.csm.model import load_models
 from kopath.csm.solve import PiLoad, Waveform, warm_up
 from kopath.ngspice import core_count
 from kopath.transient import Run, run_session
-from kopath.tristate import measured_figures, measures, output_lines
+from kopath.tristate import OutputRule, measured_figures, measures, output_lines, unsettled
 
 # Worst-case bound on waveforms the fit never saw
 BOUND = Bound(5.0, 2e-12)
 
 WAVEFORMS = ROOT / "tests" / "cases" / "waveforms"
-STOP = 3e-9
+
+# A model's transient first runs to SHORT_STOP; when any case's pin or output has not settled there, or its
+# figures cannot be measured there, the transient runs again to LONG_STOP, where all must have settled
+SHORT_STOP = 1.5e-9
+LONG_STOP = 3e-9
 
 # Kept, since the convergence study of bench/truth_steps.py finds no passing limit from 16 ps down to 0.5 ps
 MAX_STEP = 0.5e-12
+
+# The rule of a stimulus pin, which a stimulus drives on both sides of its edge
+DRIVEN = OutputRule("driven")
 
 # Solve the transistor runs with KLU, since the one transient of a model's every case is a large circuit:
 # on mux2_4's first model it took 88 s against 109 s with SPARSE, to the same figures
@@ -158,8 +165,23 @@ def netlists_for(under, cases):
     return paths
 
 
+def unsettled_nodes(header, cases, measured):
+    """Why a stage transient's figures cannot stand: its measurement error or each node not settled."""
+    if measured.error:
+        return [measured.error]
+    found = []
+    for case in cases:
+        k = case.number
+        for node, rule, edge in ((f"i{k}", DRIVEN, case.input_edge),
+                                 (f"o{k}", case_rule(header, case), case.output_edge)):
+            text = unsettled(header, rule, measured.plot.vector(node), edge)
+            if text:
+                found.append(f"{case.label} {node} {text}")
+    return found
+
+
 def run_truth(header, cell_name, cases, run_dir, max_step=MAX_STEP):
-    """One transient of every case; each case's pin waveform, delay and width."""
+    """One transient of every case; each case's pin waveform, delay and width, and the stop it took."""
     under = cell_under_test(cell_name)
     found = []
     vectors = []
@@ -168,11 +190,19 @@ def run_truth(header, cell_name, cases, run_dir, max_step=MAX_STEP):
         found += measures(header, case_rule(header, case), f"c{k}", f"i{k}", f"o{k}", case.input_edge,
                           case.output_edge)
         vectors += [f"i{k}", f"o{k}"]
-    run = Run("stages", STOP, max_step, found, vectors)
-    measured = run_session(f"{cell_name} unseen waveforms", stage_circuit(header, under, cases), [run],
-                           run_dir, "stages", netlists_for(under, cases))[0]
+    circuit = stage_circuit(header, under, cases)
+    for stop in (SHORT_STOP, LONG_STOP):
+        last = stop == LONG_STOP
+        measured = run_session(f"{cell_name} unseen waveforms", circuit, [Run("stages", stop, max_step, found, vectors)],
+                               run_dir, "stages-long" if last else "stages", netlists_for(under, cases),
+                               tolerate=True)[0]
+        why = unsettled_nodes(header, cases, measured)
+        if not why:
+            break
+        if last:
+            raise CheckError(f"{cell_name} unseen waveforms at {stop * 1e9:g} ns: " + "; ".join(why[:3]))
     times = measured.plot.scale
-    answers = [(measured.agreement, len(measured.values))]
+    answers = [(measured.agreement, len(measured.values), stop)]
     for case in cases:
         k = case.number
         answers.append(measured_figures(case_rule(header, case), measured.values, f"c{k}")
@@ -251,13 +281,14 @@ def check_stages(names, build, pending_path, log=print, folder=WAVEFORMS, only=N
             plans.append((name, model_path, [case for group in groups for case in group], futures))
 
         for name, model_path, cases, futures in plans:
-            agreement, count, truth = 0.0, 0, []
+            agreement, count, truth, stops = 0.0, 0, [], []
             for future in futures:
-                (group_agreement, group_count), *group_truth = future.result()
+                (group_agreement, group_count, stop), *group_truth = future.result()
                 agreement, count = max(agreement, group_agreement), count + group_count
                 truth += group_truth
+                stops.append(f"{stop * 1e9:g}")
             log(f"stages: {name}: .meas and the crossing code agree within {agreement * 1e15:.3f} fs "
-                f"on {count} figures")
+                f"on {count} figures; transients stopped at {', '.join(stops)} ns")
             solved = [pool.submit(solve_case, str(model_path), header, case, times, volts)
                       for case, (_, _, times, volts) in zip(cases, truth)]
             items = []
