@@ -14,6 +14,7 @@ to ngspice, which fails the run.
 import hashlib
 import os
 import re
+import tempfile
 from pathlib import Path
 
 from kopath import kit
@@ -99,13 +100,14 @@ def _fet_subcircuits(path):
 
 
 def _write_once(path, text):
-    """Write a file unless it holds the text already, through a temporary name, so workers may race."""
+    """Write a file unless it holds the text already, through a temporary file of its own, so that
+    processes and threads may race."""
     if path.is_file() and path.read_text() == text:
         return
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False) as stream:
+        stream.write(text)
+    os.replace(stream.name, path)
 
 
 def library_line(texts, paths=None, folder=FOLDER):

@@ -111,3 +111,18 @@ def test_a_device_the_cut_leaves_out_fails_the_run(tmp_path, device, runs):
     else:
         with pytest.raises(NgspiceError, match="unknown subckt"):
             run_deck(deck, tmp_path / "run", "device")
+
+
+def test_threads_and_processes_writing_the_same_cut_at_once_all_get_it(tmp_path):
+    """Characterisation plans its cells on threads of one process, and the checks on processes."""
+    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+
+    paths = small_kit(tmp_path)
+    for executor, round_number in [(ThreadPoolExecutor, n) for n in range(10)] + [(ProcessPoolExecutor, 0)]:
+        folder = tmp_path / f"{executor.__name__}-{round_number}"
+        with executor(max_workers=8) as pool:
+            lines = list(pool.map(devicelib.library_line, [["fet_a"]] * 32, [paths] * 32, [folder] * 32))
+        assert len(set(lines)) == 1
+        assert ".subckt fet_core" in cut_files(lines[0])[1]
+        assert sorted(path.name for path in folder.iterdir()) == sorted(
+            [Path(lines[0].split('"')[1]).name, Path(lines[0].split('"')[1]).stem + "-fets.spice"])
