@@ -1,6 +1,7 @@
 # Model playback in ngspice against the tables and the solver
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -17,6 +18,7 @@ from kopath.csm.solve import Result, Waveform, solve
 from kopath.ngspice import NgspiceError, run_deck
 from kopath.rawfile import Plot, read_raw
 from kopath.transient import Delay, Run, Slew, Windowed, compare, meas_values, run_session
+from kopath.tristate import OutputRule
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "csm"
@@ -767,3 +769,43 @@ def test_a_playback_past_its_written_range_fails_the_point(inverter_cases, tmp_p
     answers, _, _ = check.play_load(header, model, [case], tmp_path / "short")
     print(f"test: {answers[0][2]}")
     assert "playback past the written range" in answers[0][2] and "at node Y," in answers[0][2]
+
+
+def test_a_sequence_whose_solver_output_has_not_settled_takes_the_long_windows(inverter_cases, tmp_path,
+                                                                               monkeypatch):
+    """The short windows end an edge before the solver's output has settled, so the whole sequence is
+    laid out again in the long ones."""
+    from kopath.checks import ramps
+
+    models, cases, loads = inverter_cases
+    header = kit.read_header(kit.kit_paths().liberty)
+    sequence = [case for case in cases if case.load == loads[-1]]
+    model = models[sequence[0].model_index]
+    windows = []
+    alone = check._alone
+    monkeypatch.setattr(check, "_alone", lambda *given: windows.append(given[-1]) or alone(*given))
+
+    check.play_load(header, model, sequence, tmp_path / "short")
+    assert set(windows) == {ramps.SHORT}
+    windows.clear()
+    monkeypatch.setattr(check, "SHORT", ramps.Window(0.0, 1e-12))
+    played, _, _ = check.play_load(header, model, sequence, tmp_path / "long")
+    assert windows == [check.SHORT] * len(sequence) + [ramps.LONG] * len(sequence)
+    assert not any(answer[2] for answer in played)
+
+
+@pytest.mark.parametrize("edge, end, settled", [("fall", 0.089, True), ("fall", 0.091, False),
+                                                ("rise", 1.711, True), ("rise", 1.709, False)])
+def test_the_solver_output_at_a_window_end_within_its_band_counts_as_settled(edge, end, settled):
+    header = kit.read_header(kit.kit_paths().liberty)
+    times = np.array([0.0, 1e-12, 2e-12, 3e-12])
+    start = 1.8 if edge == "fall" else 0.0
+    result = SimpleNamespace(ok=True, failure=None, times=times, nodes={"Y": np.array([start, start, end, 0.5])})
+    case = SimpleNamespace(output_edge=edge)
+    window = check.Edge(case, None, 0.0, 2.5e-12)
+    text = check._unsettled(header, SimpleNamespace(pin="Y"), result, window, OutputRule("driven"))
+    assert (text == "") == settled
+
+    # a solve that failed inside the window fails the edge there, and needs no settling
+    failed = SimpleNamespace(ok=False, failure={"time": 2e-12}, times=times, nodes=result.nodes)
+    assert check._unsettled(header, SimpleNamespace(pin="Y"), failed, window, OutputRule("driven")) == ""

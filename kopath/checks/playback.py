@@ -9,7 +9,7 @@ from pathlib import Path
 from kopath import kit
 from kopath.checks.common import (Bound, CheckError, arc_label, cell_under_test, make_item, model_file,
                                   read_items, report_cell, side_label, worst_error, write_items)
-from kopath.checks.ramps import START, ramp_cases
+from kopath.checks.ramps import LONG, SHORT, START, ramp_cases
 from kopath.crossings import CrossingError
 from kopath.csm.model import load_models
 from kopath.csm.playback import range_exit, run_playback, settled_state, visited_ranges, write_playback
@@ -17,7 +17,7 @@ from kopath.csm.solve import Waveform, solve, warm_up
 from kopath.liberty.write import input_wave, midpoints
 from kopath.ngspice import core_count
 from kopath.transient import Run, Windowed, run_session, window_rows
-from kopath.tristate import edge_figures, measured_figures, measures, output_lines, output_rule
+from kopath.tristate import edge_figures, measured_figures, measures, output_lines, output_rule, unsettled
 
 # Largest difference between the solver and the playback of one model
 BOUND = Bound(0.0, 0.2e-12)
@@ -25,8 +25,6 @@ BOUND = Bound(0.0, 0.2e-12)
 # Finer steps than the transistor runs, since the bound is tight
 STEP_SHARE = 1 / 100
 STEP_RANGE = (0.05e-12, 2e-12)
-SETTLE_SPANS = 4
-SETTLE_FLOOR = 100e-12
 
 # A sequence's step follows its output transitions alone, and the inner
 # stages of a fast edge move faster than the output, so its limit is lower
@@ -102,11 +100,11 @@ def _sequence(cases):
     return ordered
 
 
-def _alone(header, model, case, rule, sequenced):
+def _alone(header, model, case, rule, sequenced, window=LONG):
     """One ramp solved from its settled state, and the window and step limit it asks for.
 
-    Every edge keeps the window of the transistor runs, so that it has
-    settled before the next edge of a sequence starts. An edge run alone
+    Every edge takes a window of the transistor runs, which play_load holds
+    to the solver's settling before the next edge of a sequence starts. An edge run alone
     takes a step of a hundredth of its input ramp or output transition, and
     an edge of a sequence follows its output transition alone. One step
     limit holds a whole transient, and a hundredth of a fast ramp held every
@@ -123,10 +121,19 @@ def _alone(header, model, case, rule, sequenced):
     else:
         # a disable arc has no transition and a slow edge gives it a negative delay, which the
         # window must not shorten
-        span = SETTLE_SPANS * (max(delay, 0.0) + width) + SETTLE_FLOOR
+        span = window.span(delay, width)
         step = width * SEQUENCE_STEP_SHARE if sequenced else min(ramp_time, width) * STEP_SHARE
     edge.stop = wave.times[-1] + span
     return edge, min(max(step, STEP_RANGE[0]), SEQUENCE_STEP_LIMIT if sequenced else STEP_RANGE[1])
+
+
+def _unsettled(header, model, result, edge, rule):
+    """Why the solver's output has not settled at the end of an edge's window; empty when it has, or when
+    the solve failed before the window ended, which fails the edge anyway."""
+    if not result.ok and result.failure["time"] <= edge.stop:
+        return ""
+    rows = window_rows(result.times, edge.start, edge.stop)
+    return unsettled(header, rule, result.nodes[model.pin][rows], edge.case.output_edge)
 
 
 def _chained(edges):
@@ -175,20 +182,24 @@ def play_load(header, model, cases, run_dir):
     if not sequenced and len({case.input_edge for case in cases}) != 1:
         raise CheckError(f"{model.key}: edges that run alone share one session only with one input edge")
 
-    # each ramp alone sets its window and step
+    # each ramp alone sets its window and step; a sequence takes the short windows unless the solver's
+    # output has not settled at the end of one of them, and then the long ones
     ordered = _sequence(cases) if sequenced else list(cases)
-    alone = [_alone(header, model, case, rule, sequenced) for case in ordered]
-    if sequenced:
-        transients = [(_chained([edge for edge, _ in alone]), min(step for _, step in alone))]
-    else:
-        transients = [([edge], step) for edge, step in alone]
+    for window in (SHORT, LONG) if sequenced else (LONG,):
+        alone = [_alone(header, model, case, rule, sequenced, window) for case in ordered]
+        if sequenced:
+            transients = [(_chained([edge for edge, _ in alone]), min(step for _, step in alone))]
+        else:
+            transients = [([edge], step) for edge, step in alone]
 
-    # the solver runs on to the end of each transient, so that it visits every cell the playback may reach
-    groups, solved = [], []
-    for edges, step in transients:
-        result = solve(model, [_joined(edges)], [load], [edges[-1].stop], rule=rule)[0]
-        solved += [_solver_figures(header, model, result, edge, rule) for edge in edges]
-        groups.append((edges, step, result))
+        # the solver runs on to the end of each transient, so that it visits every cell the playback may reach
+        groups, solved = [], []
+        for edges, step in transients:
+            result = solve(model, [_joined(edges)], [load], [edges[-1].stop], rule=rule)[0]
+            solved += [_solver_figures(header, model, result, edge, rule) for edge in edges]
+            groups.append((edges, step, result))
+        if not any(_unsettled(header, model, result, edge, rule) for edges, _, result in groups for edge in edges):
+            break
 
     # tables over the visited cells, and the circuit from the solver's settled state
     playback = write_playback(model, run_dir / "tables",

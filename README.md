@@ -32,7 +32,7 @@ A cube is tabled over the gate, the source end and the channel voltage V_ch = |V
 
 Every axis is counted from 0 V, so both rails are grid lines, and the gate and source axes span -0.8 V to 2.6 V, because nodes overshoot the rails on fast edges. In the transistor runs of the design review's section on the o21ai_2 change, o21ai_2's output reached 2.414 V on a 10 ps A2 edge into 0.5 fF, and every node of the six kit cells stayed inside the range on full-swing input ramps of 5 ps and slower, so a faster edge can leave it. A cube sweeps every corner of a grid cell that holds a point with both ends inside the range, and no other point, so the tables hold NaN only where no lookup inside the range reads. A 50 mV source end was tried and rejected, because nand3_1 and o21ai_2 then missed the ramp bound (see the design review).
 
-Every `.dc` point and every `ac` solves every instance in the circuit, so no fan may sit idle while another is swept. The cube fans of a cell ride one shared path of channel points: each point is a source end and a V_ch, an NMOS's buses sit at the source end and V_ch above it, and a PMOS's are mirrored about half the supply, which maps the range onto itself. One `.dc` steps an index along the path, with the buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A cell that also has slice devices sweeps their fans in a second circuit of the same session over their own far-end axis, so that no cube point solves a slice instance. The second circuit reads the tt models again, which costs tens of seconds, while on the cube path ebufn_2's three slice fans took three quarters of its sweep. A cell with only cubes or only slices has one circuit.
+Every `.dc` point and every `ac` solves every instance in the circuit, so no fan may sit idle while another is swept. The cube fans of a cell ride one shared path of channel points: each point is a source end and a V_ch, an NMOS's buses sit at the source end and V_ch above it, and a PMOS's are mirrored about half the supply, which maps the range onto itself. One `.dc` steps an index along the path, with the buses as `pwl` functions of the index, so that every point starts from its neighbour's solution. A cell that also has slice devices sweeps their fans in a second circuit of the same session over their own far-end axis, so that no cube point solves a slice instance. The second circuit reads the tt models again, which cost tens of seconds with the kit's whole model section and costs well under a second with the cut one (below), while on the cube path ebufn_2's three slice fans took three quarters of its sweep. A cell with only cubes or only slices has one circuit.
 
 Each circuit runs two `.dc` analyses: the current path at the current grid, then the charge path at the charge grid. On the charge path, the instances at the charge grid's gate values save the operating point of the BSIM4 instance inside the kit's subcircuit (its capacitances, overlap and junction capacitances, conductances and its own `vgs`, `vds` and `vbs`), and `kopath/opcharge.py` forms the 3 x 3 charge matrix at the subcircuit's terminals from them. The instance sits behind the series drain and source resistors (`rsh` times `nrd` and `nrs`, since the kit's models have `rdsmod = 0`) and the body resistor network of `rbodymod = 1`, so those are stamped with the instance at 1 MHz and the inner nodes eliminated, as an AC analysis at that frequency would see them. The resistor values come from ngspice's `show` and `showmod` in the same session. In reverse mode (the instance's own `vds` negative) BSIM4 reports every quantity in the exchanged frame, conductances included, so drain and source are exchanged and `gm` and `gmbs` are stamped between the exchanged nodes. Characterisation stops with the device and point if an instance's `vgs`, `vds` or `vbs` is more than 10 mV off its node voltages less the series drops, which happens where ngspice's voltage limiting leaves an off device unsolved, and with the device's name if its model is not BSIM4 4.5, whose capacitances BSIM4 4.6 leaves at zero in `.dc`.
 
@@ -89,11 +89,15 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
 
+Each transistor run of the ramp check first runs in a short window, which ends 1.5 times the model's delay plus transition, plus 20 ps, after the input ramp. A run whose output has not settled at the window's end, that is, does not lie within 5% of the supply of the rail it moves to, or whose figures cannot be measured there, runs again in a session of its own in the long window (four times delay plus transition, plus 100 ps), where it must have settled or the check stops. A disable arc's output counts as settled once it has moved twice the measured move towards its pull. The stage check runs each model's transient to 1.5 ns, and again to 3 ns if any case's pin or output has not settled by the same rule; the latest crossing of any stage case lay at 0.87 ns and the RC-tail pins settle between 1.2 ns and 1.5 ns. The windows came from the runs of 2026-12-21: ramps before the change spent 76% of their time points after the output's last crossing (o21ai_2's first session), and a shorter first window of once delay plus transition, plus 10 ps, sent 14% of o21ai_2's and 10% of mux2_4's runs to the long window and took 449 s against 345 s for the two cells on two cores. On the five cells no ramp run took the long window, and every figure of the ramp check came out equal to the last digit to those of the long window alone; the stage check's transistor figures moved by at most 5e-7 ps and its model figures by at most 0.004 ps, since the model now plays the pin waveform up to 1.5 ns (`kopath check ramps` and `kopath check stages` of 2026-12-21 on two cores, against the results of the last build of 41b0c6d).
+
+Every deck with devices reads the kit's tt section through a copy of the section that kopath writes to `build/models/` (`kopath/devicelib.py`): the same lines with their includes made absolute, except that the kit's FET file (`continuous/models_fet.spice`, every FET subcircuit of the kit, 2 MB) is replaced by a file holding only the FET subcircuits that the deck and its included netlists name, and any they instance, copied whole. ngspice took 10.7 s to read the whole section and 0.38 s to read the cut one for o21ai_2, so the cut saves about 10 s a session in characterisation, in both checks and in the unit tests. A device the cut leaves out is an unknown subcircuit to ngspice, which fails the run, and a statement of the FET file outside a subcircuit stops the cut. `tests/test_against_ngspice.py` runs the same inv_2 transient on the whole section and on the cut, and every sample of both edges is equal; the models built on the cut were equal to the last bit to those built on the whole section.
+
 The transistor runs of the ramp check take their largest time step as 1/40 of the shorter of the input ramp and the model's output transition, within 0.1 ps to 5 ps, and those of the stage check 0.5 ps, solved with KLU because all cases of a model share one large transient. `bench/truth_steps.py` runs each check's own transients on a ladder of limits in factors of two and writes `reports/truth_steps.md`. A limit passes when no delay or slew moves by more than 0.05 ps against a run at a quarter of it. No limit on either ladder passes yet, because the moves stop shrinking near 0.1 ps where ngspice's tolerances take over, so both checks keep these limits and the unmet rule stands in the pending list.
 
 The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. Each table is written only over the grid cells that the Python solver visits on the same stimuli, plus one cell on every side, which holds every value that a multilinear lookup there reads, and the tables are deleted once the run has read them. ngspice reads every table file again at the start of each analysis, so the reading, not the integration, used to set the cost: one mux2_4 model's full tables took 23 s to read against 1.6 s of integration. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point, and every later point of its transient, once a node leaves the full tables or the range written for that run. Each playback starts from `.nodeset` cards at the solver's settled state.
 
-The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the same window as the ramp check's transistor runs (four times delay plus transition, plus 100 ps). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
+The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the ramp check's short window (1.5 times the solver's delay plus transition, plus 20 ps, after the ramp). If the solver's output has not settled at the end of any window of a sequence, by the ramp check's rule, the whole sequence is laid out again in the long windows (four times delay plus transition, plus 100 ps); an edge run alone keeps the long window. With the short windows the o21ai_2 playback spent 57 s in ngspice against 85 s (one core, 2026-12-21), and no cell's worst playback error moved by more than 0.02 ps (o21ai_2 delay 0.063 ps to 0.083 ps). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
 
 ### Measurement
 
