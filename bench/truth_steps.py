@@ -235,7 +235,7 @@ def run_ramp_rung(pool, plans, rung, folder, subset):
         for number, (cases, answers) in enumerate(parts):
             run_dir = folder / f"{plan['name']}-{number}"
             futures.append(pool.submit(ramps.run_truth, header, plan["name"], cases, answers, run_dir, "steps",
-                                       rule))
+                                       rule, ramps.DISABLE_STEP.scaled(2.0 ** rung)))
             keys += [item_key(plan["name"], case) for case in cases]
     figures = [figure for future in futures for figure in future.result()[0]]
     if subset is not None and set(keys) != set(subset):

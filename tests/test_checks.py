@@ -472,3 +472,30 @@ def test_a_stage_transient_that_has_not_settled_at_the_long_stop_stops_the_check
     monkeypatch.setattr(stages, "LONG_STOP", stop)
     with pytest.raises(CheckError, match=words):
         stages.run_truth(header, INV2, cases, tmp_path)
+
+
+def test_a_disable_run_takes_its_step_from_the_ramp_and_a_driven_run_from_the_shorter_of_ramp_and_width():
+    from kopath import cells as cellfile
+
+    header = kit.read_header(kit.kit_paths().liberty)
+    cells = cellfile.load_cells(common.ROOT / "cells" / "cells.toml")
+    name = "sky130_fd_sc_hd__ebufn_2"
+    slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, name)
+    cases = ramps.ramp_cases(cells[name], ramps.load_models(common.ROOT / "build" / "csm" / f"{name}.npz"),
+                             slews, loads)
+    disable = next(case for case in cases if case.arc.timing_type == "three_state_disable" and case.slew == slews[-1])
+    driven = next(case for case in cases if case.arc.timing_type == "combinational" and case.slew == slews[-1])
+    ramp = ramps.input_wave(header, slews[-1], "rise", ramps.START).times[-1] - ramps.START
+
+    # a slow ramp: the disable run takes the disable ceiling, the driven one a fortieth of its width
+    width = 40e-12
+    runs = ramps.truth_runs(header, [disable, driven], [(50e-12, 0.0, ""), (50e-12, width, "")], "t")
+    assert runs[0].max_step == pytest.approx(ramps.DISABLE_STEP.ceiling)
+    assert ramps.DISABLE_STEP.ceiling < ramp / 40
+    assert runs[1].max_step == pytest.approx(width / 40)
+
+    # a ceiling just under a fortieth of the ramp holds the step, one just over it leaves the fortieth
+    for ceiling, expected in ((ramp / 40 * 0.999, ramp / 40 * 0.999), (ramp / 40 * 1.001, ramp / 40)):
+        rule = ramps.StepRule(1 / 40, 0.1e-12, ceiling)
+        step = ramps.truth_runs(header, [disable], [(50e-12, 0.0, "")], "t", disable_rule=rule)[0].max_step
+        assert step == pytest.approx(expected)

@@ -64,6 +64,12 @@ class StepRule:
 # Kept, since the convergence study of bench/truth_steps.py finds no passing rung from 1/10 down to 1/80
 STEP = StepRule(1 / 40, 0.1e-12, 5e-12)
 
+# A disable arc writes no output transition, so its runs take their step from the ramp alone, 1/40 of it
+# within 0.1 ps and a ceiling. On the 338 disable runs of ebufn_2 (bench/disable_steps.py, 2026-12-21) the
+# largest delay move against a run at a quarter of the ceiling was 0.0164 ps at 1 ps, 0.0313 ps at 2 ps,
+# 0.110 ps at 4 ps and 0.181 ps at 5 ps, so 2 ps is the largest ceiling that meets the 0.05 ps rule
+DISABLE_STEP = StepRule(1 / 40, 0.1e-12, 2e-12)
+
 
 @dataclass
 class Case:
@@ -112,10 +118,11 @@ def solve_cases(model_path, header, cases):
             for case in cases]
 
 
-def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=None):
+def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=None, disable_rule=DISABLE_STEP):
     """One transient a case: the same ramp on the transistor cell, its window from the model's figures.
 
-    numbers gives each run's number in its name, by default its place in cases.
+    A disable arc's step follows disable_rule on its ramp alone. numbers
+    gives each run's number in its name, by default its place in cases.
     """
     runs = []
     numbers = range(len(cases)) if numbers is None else numbers
@@ -129,7 +136,10 @@ def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=N
             # a disable arc has no transition and a slow edge gives it a negative delay, which the
             # window must not shorten
             span = window.span(delay, width)
-            step = rule.limit(ramp_time, width)
+            if case_rule(header, case).disable:
+                step = disable_rule.limit(ramp_time, ramp_time)
+            else:
+                step = rule.limit(ramp_time, width)
 
         # drive the pin, hold the side inputs, set the load
         vdd = header.nom_voltage
@@ -162,7 +172,7 @@ def cell_circuit(header, under, output, rule):
     return "\n".join(lines)
 
 
-def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP):
+def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP, disable_step=DISABLE_STEP):
     """Delay and width of each case on the transistor cell, with the session's .meas agreement.
 
     The cases of a session share one output pin and one three-state rule,
@@ -182,11 +192,12 @@ def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP):
         text = unsettled(header, rule, item.plot.vector(target), case.output_edge)
         return f"{target} {text}" if text else ""
 
-    runs = truth_runs(header, cases, answers, "r", step, SHORT)
+    runs = truth_runs(header, cases, answers, "r", step, SHORT, disable_rule=disable_step)
     measured = run_session(f"{cell_name} ramps", circuit, runs, run_dir, name, [under.netlist], tolerate=True)
     again = [number for number, (item, case) in enumerate(zip(measured, cases)) if why(item, case)]
     if again:
-        runs = truth_runs(header, [cases[n] for n in again], [answers[n] for n in again], "r", step, LONG, again)
+        runs = truth_runs(header, [cases[n] for n in again], [answers[n] for n in again], "r", step, LONG, again,
+                          disable_step)
         longer = run_session(f"{cell_name} ramps in the long window", circuit, runs, run_dir, f"{name}-long",
                              [under.netlist], tolerate=True)
         for number, item in zip(again, longer):
