@@ -48,7 +48,8 @@ def main():
             quarter = disable_figures(header, cases, answers, rule.scaled(0.25), arguments.build / "runs" /
                                       "disable_steps" / f"{ceiling:g}-quarter", pool)
             move, key = max((abs(kept[key] - quarter[key]), key) for key in kept)
-            print(f"disable steps: {rule.text().replace('min(ramp, width)', 'the ramp')}: largest move {move * 1e12:.4f} ps against a quarter of it "
+            text = rule.text().replace("min(ramp, width)", "the ramp")
+            print(f"disable steps: {text}: largest move {move * 1e12:.4f} ps against a quarter of it "
                   f"({key[0]} {key[1]} {key[2]} {key[3]}), {time.time() - started:.1f} s")
 
 
