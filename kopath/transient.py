@@ -16,9 +16,10 @@ AGREEMENT = 0.1e-12
 
 # The two lines ngspice prints for a .meas whose crossing is not in the run, which a session that
 # tolerates measurement errors allows, since the figure is then missing and the run measured again
-MEAS_FAILURES = (re.compile(r"^Error: measure\s+[a-z][a-z0-9_]*\s+(?:trig|targ)\((?:TRIG|TARG)\)\s*:\s*out of interval\s*$",
-                            re.IGNORECASE),
-                 re.compile(r"^\s*meas tran [a-z][a-z0-9_]* .* failed!\s*$", re.IGNORECASE))
+MEAS_FAILURES = (
+    re.compile(r"^Error: measure\s+[a-z][a-z0-9_]*\s+(?:trig|targ)\((?:TRIG|TARG)\)\s*:\s*out of interval\s*$",
+               re.IGNORECASE),
+    re.compile(r"^\s*meas tran [a-z][a-z0-9_]* .* failed!\s*$", re.IGNORECASE))
 
 MEAS_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 

@@ -193,9 +193,9 @@ def run_truth(header, cell_name, cases, run_dir, max_step=MAX_STEP):
     circuit = stage_circuit(header, under, cases)
     for stop in (SHORT_STOP, LONG_STOP):
         last = stop == LONG_STOP
-        measured = run_session(f"{cell_name} unseen waveforms", circuit, [Run("stages", stop, max_step, found, vectors)],
-                               run_dir, "stages-long" if last else "stages", netlists_for(under, cases),
-                               tolerate=True)[0]
+        run = Run("stages", stop, max_step, found, vectors)
+        measured = run_session(f"{cell_name} unseen waveforms", circuit, [run], run_dir,
+                               "stages-long" if last else "stages", netlists_for(under, cases), tolerate=True)[0]
         why = unsettled_nodes(header, cases, measured)
         if not why:
             break
