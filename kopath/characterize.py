@@ -987,7 +987,9 @@ class Session:
         return 1 + CIRCUIT_STAMPS * len(self.circuits) + (len(self.circuits) - 1)
 
     def cache_path(self, decks):
-        return self.tables / self.plan.cell / f"sweep-{deck_digest(*decks)}.npz"
+        """The sweep cache, keyed by the decks with the cut model library's folder left out, so that a copy of
+        the project (as sign-off's fault copies are) finds the sweeps of the original."""
+        return self.tables / self.plan.cell / f"sweep-{deck_digest(*map(devicelib.portable, decks))}.npz"
 
     def shapes(self):
         shapes = {SWEEP_SECONDS: (self.stamp_count() - 1,)}

@@ -147,3 +147,9 @@ def library_line(texts, paths=None, folder=FOLDER):
     _write_once(lib_path, "\n".join(header + [f".lib {paths.model_section}", *section,
                                                f".endl {paths.model_section}"]) + "\n")
     return f'.lib "{lib_path}" {paths.model_section}'
+
+
+def portable(text, folder=FOLDER):
+    """A deck's text with the cut library's folder written as build/models, for a cache key that holds in
+    any copy of the project; the library's name carries the digest of its content."""
+    return text.replace(f'"{Path(folder)}/', '"build/models/')

@@ -499,3 +499,30 @@ def test_a_disable_run_takes_its_step_from_the_ramp_and_a_driven_run_from_the_sh
         rule = ramps.StepRule(1 / 40, 0.1e-12, ceiling)
         step = ramps.truth_runs(header, [disable], [(50e-12, 0.0, "")], "t", disable_rule=rule)[0].max_step
         assert step == pytest.approx(expected)
+
+
+def test_truth_windows_by_hand():
+    ps = 1e-12
+    short, long = ramps.Window(1.5, 2.5, 20 * ps), ramps.Window(4, 0.0, 100 * ps)
+
+    # the short window runs to the output's crossing and 2.5 widths on, counted from the ramp's end
+    assert short.span(100 * ps, 40 * ps, lead=30 * ps) == pytest.approx((100 + 100 - 30 + 20) * ps)
+    # an output done before the ramp ends keeps the floor after it; a negative delay counts as none
+    assert short.span(-50 * ps, 10 * ps, lead=500 * ps) == pytest.approx(20 * ps)
+    assert short.span(-50 * ps, 40 * ps, lead=30 * ps) == pytest.approx((100 - 30 + 20) * ps)
+    # a disable arc takes spans of its delay alone
+    assert short.span(100 * ps, 0.0, lead=30 * ps, disable=True) == pytest.approx((150 + 20) * ps)
+    # the long window: four times delay plus width after the ramp, whatever the lead
+    assert long.span(100 * ps, 40 * ps, lead=30 * ps) == pytest.approx((560 + 100) * ps)
+    assert long.span(100 * ps, 0.0, disable=True) == pytest.approx((400 + 100) * ps)
+
+
+def test_the_lead_runs_from_the_inputs_threshold_crossing_to_the_ramps_end():
+    header = kit.read_header(kit.kit_paths().liberty)
+    for edge in ("rise", "fall"):
+        wave = ramps.input_wave(header, 0.1, edge, ramps.START)
+        level = header.thresholds(edge, "fall" if edge == "rise" else "rise")[0]
+        crossing = float(np.interp(level, wave.volts if edge == "rise" else wave.volts[::-1],
+                                   wave.times if edge == "rise" else wave.times[::-1]))
+        assert ramps.ramp_lead(header, wave, edge, "fall") == pytest.approx(wave.times[-1] - crossing, abs=1e-18)
+        assert 0 < ramps.ramp_lead(header, wave, edge, "fall") < wave.times[-1] - ramps.START

@@ -126,3 +126,16 @@ def test_threads_and_processes_writing_the_same_cut_at_once_all_get_it(tmp_path)
         assert ".subckt fet_core" in cut_files(lines[0])[1]
         assert sorted(path.name for path in folder.iterdir()) == sorted(
             [Path(lines[0].split('"')[1]).name, Path(lines[0].split('"')[1]).stem + "-fets.spice"])
+
+
+def test_the_cache_text_of_a_deck_is_the_same_in_any_copy_of_the_project(tmp_path):
+    paths = small_kit(tmp_path)
+    here = devicelib.library_line(["fet_a"], paths, tmp_path / "here" / "build" / "models")
+    there = devicelib.library_line(["fet_a"], paths, tmp_path / "there" / "build" / "models")
+    other = devicelib.library_line(["fet_b"], paths, tmp_path / "there" / "build" / "models")
+    assert here != there
+    assert (devicelib.portable(here, tmp_path / "here" / "build" / "models")
+            == devicelib.portable(there, tmp_path / "there" / "build" / "models"))
+    assert (devicelib.portable(other, tmp_path / "there" / "build" / "models")
+            != devicelib.portable(there, tmp_path / "there" / "build" / "models"))
+    assert str(tmp_path) not in devicelib.portable(here, tmp_path / "here" / "build" / "models")

@@ -9,7 +9,7 @@ from pathlib import Path
 from kopath import kit
 from kopath.checks.common import (Bound, CheckError, arc_label, cell_under_test, make_item, model_file,
                                   read_items, report_cell, side_label, worst_error, write_items)
-from kopath.checks.ramps import LONG, SHORT, START, ramp_cases
+from kopath.checks.ramps import LONG, SHORT, START, ramp_cases, ramp_lead
 from kopath.crossings import CrossingError
 from kopath.csm.model import load_models
 from kopath.csm.playback import range_exit, run_playback, settled_state, visited_ranges, write_playback
@@ -121,7 +121,7 @@ def _alone(header, model, case, rule, sequenced, window=LONG):
     else:
         # a disable arc has no transition and a slow edge gives it a negative delay, which the
         # window must not shorten
-        span = window.span(delay, width)
+        span = window.span(delay, width, ramp_lead(header, wave, case.input_edge, case.output_edge), rule.disable)
         step = width * SEQUENCE_STEP_SHARE if sequenced else min(ramp_time, width) * STEP_SHARE
     edge.stop = wave.times[-1] + span
     return edge, min(max(step, STEP_RANGE[0]), SEQUENCE_STEP_LIMIT if sequenced else STEP_RANGE[1])

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kopath import cells as cellfile
-from kopath import kit
+from kopath import crossings, kit
 from kopath.checks.common import (Bound, CheckError, arc_label, case_rule, cell_under_test, make_item,
                                   model_figures, model_file, report_cell, sensitised_models, side_label,
                                   write_items)
@@ -27,19 +27,31 @@ START = 10e-12
 
 @dataclass(frozen=True)
 class Window:
-    """How long a truth run goes on after its ramp: spans of the model's delay and width, and a floor."""
+    """How long a truth run goes on after its ramp ends, from the model's delay and width, and a floor.
+
+    With output_spans, a driven run goes on until the model's output has
+    crossed its threshold (the input's threshold crossing plus the delay)
+    and then output_spans widths more; lead is the time from the input's
+    threshold crossing to the end of its ramp. Without, it goes on for spans
+    times delay plus width. A disable arc, which has no width, takes spans
+    times its delay.
+    """
 
     spans: float
+    output_spans: float
     floor: float
 
-    def span(self, delay, width):
-        return self.spans * (max(delay, 0.0) + width) + self.floor
+    def span(self, delay, width, lead=0.0, disable=False):
+        delay = max(delay, 0.0)
+        if disable or not self.output_spans:
+            return self.spans * (delay + (0.0 if disable else width)) + self.floor
+        return max(delay + self.output_spans * width - lead, 0.0) + self.floor
 
 
 # Every case first runs in the short window; one whose output has not settled at its end, or whose
 # figures cannot be measured there, runs again in the long one, and must have settled there
-SHORT = Window(1.5, 20e-12)
-LONG = Window(4, 100e-12)
+SHORT = Window(1.5, 2.5, 20e-12)
+LONG = Window(4, 0.0, 100e-12)
 
 
 @dataclass(frozen=True)
@@ -118,6 +130,12 @@ def solve_cases(model_path, header, cases):
             for case in cases]
 
 
+def ramp_lead(header, wave, input_edge, output_edge):
+    """Time from the input's threshold crossing to the end of its ramp."""
+    level = header.thresholds(input_edge, output_edge)[0]
+    return wave.times[-1] - crossings.last_crossing(wave.times, wave.volts, level, input_edge)
+
+
 def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=None, disable_rule=DISABLE_STEP):
     """One transient a case: the same ramp on the transistor cell, its window from the model's figures.
 
@@ -135,7 +153,8 @@ def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=N
         else:
             # a disable arc has no transition and a slow edge gives it a negative delay, which the
             # window must not shorten
-            span = window.span(delay, width)
+            span = window.span(delay, width, ramp_lead(header, wave, case.input_edge, case.output_edge),
+                               case_rule(header, case).disable)
             if case_rule(header, case).disable:
                 step = disable_rule.limit(ramp_time, ramp_time)
             else:

@@ -89,7 +89,7 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
 
-Each transistor run of the ramp check first runs in a short window, which ends 1.5 times the model's delay plus transition, plus 20 ps, after the input ramp. A run whose output has not settled at the window's end, that is, does not lie within 5% of the supply of the rail it moves to, or whose figures cannot be measured there, runs again in a session of its own in the long window (four times delay plus transition, plus 100 ps), where it must have settled or the check stops. A disable arc's output counts as settled once it has moved twice the measured move towards its pull. The stage check runs each model's transient to 1.5 ns, and again to 3 ns if any case's pin or output has not settled by the same rule; the latest crossing of any stage case lay at 0.87 ns and the RC-tail pins settle between 1.2 ns and 1.5 ns. The windows came from the runs of 2026-12-21: ramps before the change spent 76% of their time points after the output's last crossing (o21ai_2's first session), and a shorter first window of once delay plus transition, plus 10 ps, sent 14% of o21ai_2's and 10% of mux2_4's runs to the long window and took 449 s against 345 s for the two cells on two cores. On the five cells no ramp run took the long window, and every figure of the ramp check came out equal to the last digit to those of the long window alone; the stage check's transistor figures moved by at most 5e-7 ps and its model figures by at most 0.004 ps, since the model now plays the pin waveform up to 1.5 ns (`kopath check ramps` and `kopath check stages` of 2026-12-21 on two cores, against the results of the last build of 41b0c6d).
+Each transistor run of the ramp check first runs in a short window, which ends 2.5 times the model's transition, plus 20 ps, after the model's output has crossed its threshold (the input's threshold crossing plus the model's delay), and never before the input ramp ends plus 20 ps; a disable run's short window ends 1.5 times its delay, plus 20 ps, after the ramp. A run whose output has not settled at the window's end, that is, does not lie within 5% of the supply of the rail it moves to, or whose figures cannot be measured there, runs again in a session of its own in the long window (four times delay plus transition, plus 100 ps), where it must have settled or the check stops. A disable arc's output counts as settled once it has moved twice the measured move towards its pull. The stage check runs each model's transient to 1.5 ns, and again to 3 ns if any case's pin or output has not settled by the same rule; the latest crossing of any stage case lay at 0.87 ns and the RC-tail pins settle between 1.2 ns and 1.5 ns. The windows came from the runs of 2026-12-21 on o21ai_2 and mux2_4: ramps in the long window spent 76% of their time points after the output's last crossing (o21ai_2's first session); a first window of 1.5 times delay plus transition, plus 20 ps, after the ramp cut that and sent no run to the long window; one of once delay plus transition, plus 10 ps, sent 14% of o21ai_2's and 10% of mux2_4's runs to the long window and took 449 s against 345 s on two cores; and the window from the output's crossing sent none and took 287 s against 315 s for the 1.5 times window in a run beside it. On the five cells no ramp run took the long window, and every figure of the ramp check came out equal to the last digit to those of the long window alone; the stage check's transistor figures moved by at most 5e-7 ps and its model figures by at most 0.004 ps, since the model now plays the pin waveform up to 1.5 ns (`kopath check ramps` and `kopath check stages` of 2026-12-21 on two cores, against the results of the last build of 41b0c6d).
 
 Every deck with devices reads the kit's tt section through a copy of the section that kopath writes to `build/models/` (`kopath/devicelib.py`): the same lines with their includes made absolute, except that the kit's FET file (`continuous/models_fet.spice`, every FET subcircuit of the kit, 2 MB) is replaced by a file holding only the FET subcircuits that the deck and its included netlists name, and any they instance, copied whole. ngspice took 10.7 s to read the whole section and 0.38 s to read the cut one for o21ai_2, so the cut saves about 10 s a session in characterisation, in both checks and in the unit tests. A device the cut leaves out is an unknown subcircuit to ngspice, which fails the run, and a statement of the FET file outside a subcircuit stops the cut. `tests/test_against_ngspice.py` runs the same inv_2 transient on the whole section and on the cut, and every sample of both edges is equal; the models built on the cut were equal to the last bit to those built on the whole section.
 
@@ -97,7 +97,7 @@ The transistor runs of the ramp check take their largest time step as 1/40 of th
 
 The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. Each table is written only over the grid cells that the Python solver visits on the same stimuli, plus one cell on every side, which holds every value that a multilinear lookup there reads, and the tables are deleted once the run has read them. ngspice reads every table file again at the start of each analysis, so the reading, not the integration, used to set the cost: one mux2_4 model's full tables took 23 s to read against 1.6 s of integration. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point, and every later point of its transient, once a node leaves the full tables or the range written for that run. Each playback starts from `.nodeset` cards at the solver's settled state.
 
-The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the ramp check's short window (1.5 times the solver's delay plus transition, plus 20 ps, after the ramp). If the solver's output has not settled at the end of any window of a sequence, by the ramp check's rule, the whole sequence is laid out again in the long windows (four times delay plus transition, plus 100 ps); an edge run alone keeps the long window. With the short windows the o21ai_2 playback spent 57 s in ngspice against 85 s (one core, 2026-12-21), and no cell's worst playback error moved by more than 0.02 ps (o21ai_2 delay 0.063 ps to 0.083 ps). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
+The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the ramp check's short window, taken from the solver's own delay and transition. If the solver's output has not settled at the end of any window of a sequence, by the ramp check's rule, the whole sequence is laid out again in the long windows (four times delay plus transition, plus 100 ps); an edge run alone keeps the long window. With the short windows the o21ai_2 playback spent 57 s in ngspice against 85 s (one core, 2026-12-21, with the 1.5 times window), and no cell's worst playback error moved by more than 0.02 ps (inv_2 delay 0.083 ps to 0.101 ps with the window from the output's crossing). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
 
 ### Measurement
 
