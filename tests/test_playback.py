@@ -788,7 +788,7 @@ def test_a_sequence_whose_solver_output_has_not_settled_takes_the_long_windows(i
     check.play_load(header, model, sequence, tmp_path / "short")
     assert set(windows) == {ramps.SHORT}
     windows.clear()
-    monkeypatch.setattr(check, "SHORT", ramps.Window(0.0, 1e-12))
+    monkeypatch.setattr(check, "SHORT", ramps.Window(0.0, 0.0, 1e-12))
     played, _, _ = check.play_load(header, model, sequence, tmp_path / "long")
     assert windows == [check.SHORT] * len(sequence) + [ramps.LONG] * len(sequence)
     assert not any(answer[2] for answer in played)
