@@ -983,3 +983,104 @@ for most of it. The run of cdeb053, before the truth step study and KLU, took
 sign-off 275 s. Neither meets the 25 minutes this change aimed at, because the
 ramp and stage checks' transistor runs now set the time and the study gave
 them no larger limit, and both figures stand in the pending list.
+
+Findings of the second cost change
+----------------------------------
+
+The two-core CI runs of the cost change above still took 47 to 50 minutes. The
+second change went after what the runs spent their time on, measured in the
+project's own runs of 2026-12-21: the reading of the kit's model section, the
+stretch of each truth run after its output had settled, and the time step of
+the disable runs. No reviewer was given this change; every row below comes
+from the project's own runs while it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - ngspice took 10.7 s to read the kit's tt section, whose FET file holds
+       every FET subcircuit of the kit (2 MB), against 0.38 s for the same
+       section with only the FETs the deck names. Every ramp session, stage
+       transient, characterisation circuit, fault command and device test
+       paid it
+     - high
+     - Each deck with devices reads a copy of the section with the FET file
+       cut to the subcircuits the deck and its netlists name, and those they
+       instance, copied whole (``kopath/devicelib.py``). A device the cut
+       leaves out fails its run as an unknown subcircuit, and a statement of
+       the FET file outside a subcircuit stops the cut
+     - ``tests/test_devicelib.py``;
+       ``tests/test_against_ngspice.py::test_the_cut_model_library_gives_the_whole_sections_samples``
+       (every sample of both inv_2 edges equal); the five cells' models built
+       on the cut equal to the last bit to those built on the whole section
+   * - The ramp check's truth runs went on for four times delay plus width,
+       plus 100 ps, after the ramp: o21ai_2's first session spent 76% of its
+       time points after the output's last crossing. The stage transients ran
+       to 3 ns, while the latest crossing of any case lay at 0.87 ns
+     - high
+     - A ramp run first takes a short window, 2.5 model transitions, plus
+       20 ps, after the model's output crossing; the stage transient runs to
+       1.5 ns. A run whose output (and for a stage, every pin) is not within
+       5% of the supply of its end rail at the window's end, or whose figures
+       cannot be measured there, runs again in the old window, where it must
+       have settled or the check stops
+     - ``tests/test_checks.py`` (the short and long windows of both checks,
+       by hand and on inv_2 runs); ``tests/test_tristate.py`` (the settle band
+       just inside and just past, both edges, a garbled waveform);
+       ``kopath check ramps`` and ``check stages`` of 2026-12-21, whose
+       ramp figures were equal to the last digit and stage truth figures
+       within 5e-7 ps to the runs with the old windows
+   * - A disable arc writes no transition, so its width of zero set every
+       disable run's step at the 0.1 ps floor: ebufn_2's two disable sessions
+       held 1.2 million time points each and took 315 core-seconds, 27% of
+       the ramp check
+     - high
+     - A disable run takes its step from its ramp alone, 1/40 of it within
+       0.1 ps and 2 ps. Against a run at a quarter of the ceiling the largest
+       delay move was 0.0164 ps at 1 ps, 0.0313 ps at 2 ps, 0.110 ps at 4 ps
+       and 0.181 ps at 5 ps, so 2 ps is the largest ceiling that meets the
+       0.05 ps rule
+     - ``bench/disable_steps.py`` (run of 2026-12-21);
+       ``tests/test_checks.py::test_a_disable_run_takes_its_step_from_the_ramp_and_a_driven_run_from_the_shorter_of_ramp_and_width``
+   * - A ``.meas`` whose crossing lies past a short window prints an error
+       line, which voids the whole session
+     - medium
+     - A session that runs its failures again allows the two lines ngspice
+       prints for a ``.meas`` out of its interval, and no other; the missing
+       figure then sends the run to the long window
+     - ``tests/test_ngspice.py::test_a_failed_meas_is_allowed_only_where_asked``,
+       ``::test_an_allowed_meas_failure_leaves_every_other_error``
+   * - The first CI run with the cut (e291bbb) stopped in
+       characterisation: the cells are planned on threads of one process, and
+       two threads wrote the cut through one temporary name
+     - high
+     - Every writer takes a temporary file of its own before the rename
+     - ``tests/test_devicelib.py::test_threads_and_processes_writing_the_same_cut_at_once_all_get_it``
+       (failed on the old writer in five runs of five)
+   * - The sweep cache was keyed on the deck's text, which now names the cut
+       library by its absolute path, so sign-off's fault copies swept each
+       cell again (about 60 s a fault build; faults check 220 s in the CI run
+       of 16430e2)
+     - medium
+     - The cache key writes the cut library's folder as ``build/models``; the
+       library's name carries the digest of its content
+     - ``tests/test_devicelib.py::test_the_cache_text_of_a_deck_is_the_same_in_any_copy_of_the_project``;
+       the faults check's time in CI
+   * - The playback sequences settled each edge in the long window
+     - low
+     - A sequence takes the short windows when the solver's output has settled
+       at the end of each, and the long ones otherwise; no cell's worst
+       playback error moved by more than 0.02 ps
+     - ``tests/test_playback.py::test_a_sequence_whose_solver_output_has_not_settled_takes_the_long_windows``,
+       ``::test_the_solver_output_at_a_window_end_within_its_band_counts_as_settled``
+   * - The settle guard looks at the output of a ramp run and at the pin and
+       output of a stage case, not at the inner nodes of a stack, which can
+       creep on after the output has settled
+     - low
+     - None: the figures are taken at the output, and a node that moved the
+       output again would also move it out of the band
+     - None beyond the guard itself

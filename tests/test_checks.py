@@ -526,3 +526,15 @@ def test_the_lead_runs_from_the_inputs_threshold_crossing_to_the_ramps_end():
                                    wave.times if edge == "rise" else wave.times[::-1]))
         assert ramps.ramp_lead(header, wave, edge, "fall") == pytest.approx(wave.times[-1] - crossing, abs=1e-18)
         assert 0 < ramps.ramp_lead(header, wave, edge, "fall") < wave.times[-1] - ramps.START
+
+
+def test_session_points_count_each_run_to_its_short_window_at_its_step():
+    header, cases, answers = inv2_ramp_cases()
+    runs = ramps.truth_runs(header, cases, answers, "p", ramps.STEP, ramps.SHORT)
+    assert ramps.session_points(header, cases, answers) == pytest.approx(
+        sum(run.stop / run.max_step for run in runs))
+    # a session of the two runs holds more points than either alone, and a model twice as slow more still
+    single = [ramps.session_points(header, [case], [answer]) for case, answer in zip(cases, answers)]
+    assert ramps.session_points(header, cases, answers) == pytest.approx(sum(single))
+    slower = [(2 * delay, 2 * width, failure) for delay, width, failure in answers]
+    assert ramps.session_points(header, cases, slower) > ramps.session_points(header, cases, answers)

@@ -13,6 +13,7 @@ from kopath.checks.common import (Bound, CheckError, arc_label, case_rule, cell_
 from kopath.csm.model import load_models
 from kopath.csm.solve import warm_up
 from kopath.liberty.write import input_wave, midpoints
+from kopath.netlist import read_subckt
 from kopath.ngspice import core_count
 from kopath.transient import Run, run_session
 from kopath.tristate import measured_figures, measures, output_lines, unsettled
@@ -229,6 +230,11 @@ def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP, disab
                      len(again))
 
 
+def session_points(header, cases, answers):
+    """Time points a session's short windows hold at their step limits, which sets its cost on one cell."""
+    return sum(run.stop / run.max_step for run in truth_runs(header, cases, answers, "p", STEP, SHORT))
+
+
 def session_parts(header, cases, answers):
     """The cases and answers of each session: one a three-state rule and output pin, split to SESSION_RUNS."""
     groups = {}
@@ -265,19 +271,24 @@ def check_ramps(names, build, pending_path, log=print):
             plans.append((name, model_path, cases, [pool.submit(solve_cases, str(model_path), header, chunk)
                                                      for chunk in chunks]))
 
-        # transistor sessions once the model has set each window
-        sessions = []
+        # the cases and answers in the order of the sessions that run them, once the model has set each
+        # window; then the transistor sessions, the costliest first, so that no core waits on a long last one
+        sessions, queue = [], []
         for name, model_path, cases, futures in plans:
             answers = [answer for future in futures for answer in future.result()]
-
-            # the cases and answers in the order of the sessions that run them
+            devices = len(read_subckt(cell_under_test(name).netlist, name).devices)
             parts, ordered, ordered_answers = [], [], []
             for number, (part_cases, part_answers) in enumerate(session_parts(header, cases, answers)):
                 run_dir = build / "runs" / "ramps" / f"{name}-{number}"
-                parts.append(pool.submit(run_truth, header, name, part_cases, part_answers, run_dir, "ramps"))
+                part = [name, part_cases, part_answers, run_dir, None]
+                parts.append(part)
+                queue.append((devices * session_points(header, part_cases, part_answers), part))
                 ordered += part_cases
                 ordered_answers += part_answers
             sessions.append((name, ordered, ordered_answers, parts))
+        for _, part in sorted(queue, key=lambda item: -item[0]):
+            part[4] = pool.submit(run_truth, header, *part[:4], "ramps")
+        sessions = [(name, cases, answers, [part[4] for part in parts]) for name, cases, answers, parts in sessions]
 
         for name, cases, answers, parts in sessions:
             done = [part.result() for part in parts]
