@@ -93,7 +93,7 @@ Each transistor run of the ramp check first runs in a short window, which ends 2
 
 Every deck with devices reads the kit's tt section through a copy of the section that kopath writes to `build/models/` (`kopath/devicelib.py`): the same lines with their includes made absolute, except that the kit's FET file (`continuous/models_fet.spice`, every FET subcircuit of the kit, 2 MB) is replaced by a file holding only the FET subcircuits that the deck and its included netlists name, and any they instance, copied whole. ngspice took 10.7 s to read the whole section and 0.38 s to read the cut one for o21ai_2, so the cut saves about 10 s a session in characterisation, in both checks and in the unit tests. A device the cut leaves out is an unknown subcircuit to ngspice, which fails the run, and a statement of the FET file outside a subcircuit stops the cut. `tests/test_against_ngspice.py` runs the same inv_2 transient on the whole section and on the cut, and every sample of both edges is equal; the models built on the cut were equal to the last bit to those built on the whole section.
 
-The transistor runs of the ramp check take their largest time step as 1/40 of the shorter of the input ramp and the model's output transition, within 0.1 ps to 5 ps, and those of the stage check 0.5 ps, solved with KLU because all cases of a model share one large transient. `bench/truth_steps.py` runs each check's own transients on a ladder of limits in factors of two and writes `reports/truth_steps.md`. A limit passes when no delay or slew moves by more than 0.05 ps against a run at a quarter of it. No limit on either ladder passes yet, because the moves stop shrinking near 0.1 ps where ngspice's tolerances take over, so both checks keep these limits and the unmet rule stands in the pending list.
+The transistor runs of the ramp check take their largest time step as 1/40 of the shorter of the input ramp and the model's output transition, within 0.1 ps to 5 ps. A disable run has no transition, and its written width of zero once held every disable run at the 0.1 ps floor (1.2 million time points in each of ebufn_2's two disable sessions); it takes 1/40 of its ramp within 0.1 ps to 2 ps, the largest ceiling at which `bench/disable_steps.py` found no delay of ebufn_2's 338 disable runs moving by more than 0.05 ps against a run at a quarter of it (0.0164 ps at 1 ps, 0.0313 ps at 2 ps, 0.110 ps at 4 ps, 0.181 ps at 5 ps; run of 2026-12-21). The ramp check submits its sessions costliest first, by the time points of their short windows at their step limits times the cell's devices. The transistor runs of the stage check take 0.5 ps, solved with KLU because all cases of a model share one large transient. `bench/truth_steps.py` runs each check's own transients on a ladder of limits in factors of two and writes `reports/truth_steps.md`. A limit passes when no delay or slew moves by more than 0.05 ps against a run at a quarter of it. No limit on either ladder passes yet, because the moves stop shrinking near 0.1 ps where ngspice's tolerances take over, so both checks keep these limits and the unmet rule stands in the pending list.
 
 The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. Each table is written only over the grid cells that the Python solver visits on the same stimuli, plus one cell on every side, which holds every value that a multilinear lookup there reads, and the tables are deleted once the run has read them. ngspice reads every table file again at the start of each analysis, so the reading, not the integration, used to set the cost: one mux2_4 model's full tables took 23 s to read against 1.6 s of integration. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point, and every later point of its transient, once a node leaves the full tables or the range written for that run. Each playback starts from `.nodeset` cards at the solver's settled state.
 
