@@ -809,3 +809,27 @@ def test_the_solver_output_at_a_window_end_within_its_band_counts_as_settled(edg
     # a solve that failed inside the window fails the edge there, and needs no settling
     failed = SimpleNamespace(ok=False, failure={"time": 2e-12}, times=times, nodes=result.nodes)
     assert check._unsettled(header, SimpleNamespace(pin="Y"), failed, window, OutputRule("driven")) == ""
+
+
+def test_a_cube_table_is_filled_once_a_worker_and_written_the_same_from_the_kept_fill(tmp_path):
+    from kopath.csm import playback as written
+
+    model = cube_model("n", rail=True)
+    first = write_playback(model, tmp_path / "first")
+    device = next(iter(model.branches[0].devices.values()))
+    kept = written._FILLED[id(device.current)]
+    assert kept[0] is device.current and kept[1] is device
+    second = write_playback(model, tmp_path / "second")
+    assert written._FILLED[id(device.current)][2] is kept[2]
+    assert [path.read_text() for path in sorted(first.tables)] == [path.read_text() for path in sorted(second.tables)]
+
+    # another device's table is filled for itself, and a refused table is refused again
+    other = cube_model("n", rail=True)
+    write_playback(other, tmp_path / "other")
+    assert written._FILLED[id(next(iter(other.branches[0].devices.values())).current)][2] is not kept[2]
+    refused = cube_model("n")
+    bad = cube_device("n", [0.0, 0.35, 0.8, 1.09, 2.9])
+    refused.branches[0].devices = {bad.name: bad}
+    for folder in ("a", "b"):
+        with pytest.raises(PlaybackError, match="unswept point"):
+            write_playback(refused, tmp_path / folder)

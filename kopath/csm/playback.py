@@ -309,8 +309,24 @@ def _table_lines(element, kind, inputs, output, path, gain=None):
     return [f"{element} {' '.join(inputs)} {output} {model_name}", _model_card(model_name, kind, path, gain)]
 
 
+# Filled tables by the table they come from, since every session of a worker plays the same devices
+_FILLED = {}
+
+
 def _filled(device, table, title):
-    """A cube table's values with its unswept points filled, refusing a NaN that a run inside the range reads."""
+    """A cube table's values with its unswept points filled, refusing a NaN that a run inside the range reads.
+
+    The filled values are kept for the table, which stays referenced with them.
+    """
+    kept = _FILLED.get(id(table))
+    if kept is not None and kept[0] is table and kept[1] is device:
+        return kept[2]
+    filled = _fill(device, table, title)
+    _FILLED[id(table)] = (table, device, filled)
+    return filled
+
+
+def _fill(device, table, title):
     values = table.values
     unswept = np.isnan(values).reshape(values.shape[:3] + (-1,)).any(axis=-1)
     cells = np.zeros(tuple(size - 1 for size in unswept.shape), dtype=bool)
