@@ -1084,3 +1084,75 @@ from the project's own runs while it was built.
      - None: the figures are taken at the output, and a node that moved the
        output again would also move it out of the band
      - None beyond the guard itself
+
+Worst errors before and after the second cost change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures before come from the two-core clean-clone CI run of da5d1c0, those
+after from the two-core clean-clone CI run of 60142c0, both as
+``reports/stages.md`` gives them. Every cell's worst ramp and stage error is
+the same to the last printed digit, and so is every other transistor figure
+of the ramp check except the disable runs', which moved with their step by at
+most 0.054 ps against the 0.1 ps step, none of them a cell's worst point. The
+playback's worst errors moved by at most 0.018 ps, since its sequences now
+settle each edge in the short windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Cell
+     - Check
+     - Delay before
+     - Delay after
+     - Slew before
+     - Slew after
+   * - inv_2
+     - playback
+     - 0.083 ps
+     - 0.101 ps
+     - 0.118 ps
+     - 0.101 ps
+   * - nand3_1
+     - playback
+     - 0.041 ps
+     - 0.042 ps
+     - 0.118 ps
+     - 0.119 ps
+   * - o21ai_2
+     - playback
+     - 0.063 ps
+     - 0.067 ps
+     - 0.129 ps
+     - 0.121 ps
+   * - mux2_4
+     - playback
+     - 0.069 ps
+     - 0.079 ps
+     - 0.062 ps
+     - 0.063 ps
+   * - ebufn_2
+     - playback
+     - 0.112 ps
+     - 0.112 ps
+     - 0.062 ps
+     - 0.078 ps
+
+The two-core clean-clone CI run of 60142c0 took 21 min 56 s with an empty
+HOME: the virtual environment 28 s, characterisation 110 s (the five sessions
+99 s), the ramp check 354 s, the stage check 258 s, the playback check 153 s,
+the Liberty 246 s, the unit tests 84 s on two workers and sign-off 73 s, its
+faults check 63 s; ``build/`` held 170 MB. The run of d9eb633, before the
+ramp sessions were ordered by cost and before the playback kept its table
+fills, took 25 min 9 s (characterisation 95 s, its sessions 80 s; ramps
+397 s, stages 266 s, playback 215 s, Liberty 270 s, unit tests 117 s,
+sign-off 110 s, faults 95 s), and the run of 16430e2, before the disable step
+rule, the playback's short windows and the portable sweep cache, 34 min 5 s
+(characterisation 145 s, ramps 599 s, stages 301 s, playback 272 s, Liberty
+328 s, unit tests 117 s, sign-off 234 s, faults 220 s), with other runs of
+this work on the machine's other cores. The same step took 80 s to 99 s of
+sessions from one quiet run to the next, so these times carry about a fifth
+of noise from the machine. The run of 60142c0 meets the 25 minutes and the
+120 s of characterisation that the cost change aimed at, so ``todo:ci-time``
+and ``todo:characterise-time`` left the pending list; the run of d9eb633 was
+9 s over the 25 minutes.
