@@ -89,7 +89,7 @@ The unseen waveforms are SPICE subcircuits in `tests/cases/waveforms/`, each wit
 
 `loads.toml` beside them gives the loads: 8 fF lumped, and a pi of 3 fF, 600 Ohm and 12 fF.
 
-Each transistor run of the ramp check first runs in a short window, which ends 2.5 times the model's transition, plus 20 ps, after the model's output has crossed its threshold (the input's threshold crossing plus the model's delay), and never before the input ramp ends plus 20 ps; a disable run's short window ends 1.5 times its delay, plus 20 ps, after the ramp. A run whose output has not settled at the window's end, that is, does not lie within 5% of the supply of the rail it moves to, or whose figures cannot be measured there, runs again in a session of its own in the long window (four times delay plus transition, plus 100 ps), where it must have settled or the check stops. A disable arc's output counts as settled once it has moved twice the measured move towards its pull. The stage check runs each model's transient to 1.5 ns, and again to 3 ns if any case's pin or output has not settled by the same rule; the latest crossing of any stage case lay at 0.87 ns and the RC-tail pins settle between 1.2 ns and 1.5 ns. The windows came from the runs of 2026-12-21 on o21ai_2 and mux2_4: ramps in the long window spent 76% of their time points after the output's last crossing (o21ai_2's first session); a first window of 1.5 times delay plus transition, plus 20 ps, after the ramp cut that and sent no run to the long window; one of once delay plus transition, plus 10 ps, sent 14% of o21ai_2's and 10% of mux2_4's runs to the long window and took 449 s against 345 s on two cores; and the window from the output's crossing sent none and took 287 s against 315 s for the 1.5 times window in a run beside it. On the five cells no ramp run took the long window, and every figure of the ramp check came out equal to the last digit to those of the long window alone; the stage check's transistor figures moved by at most 5e-7 ps and its model figures by at most 0.004 ps, since the model now plays the pin waveform up to 1.5 ns (`kopath check ramps` and `kopath check stages` of 2026-12-21 on two cores, against the results of the last build of 41b0c6d).
+Each transistor run of the ramp check first runs in a short window, which ends 2.5 times the model's transition, plus 20 ps, after the model's output has crossed its threshold (the input's threshold crossing plus the model's delay), and never before the input ramp ends plus 20 ps; a disable run's short window ends 1.5 times its delay, plus 20 ps, after the ramp. A run whose output has not settled at the window's end, that is, does not lie within 5% of the supply of the rail it moves to, or whose figures cannot be measured there, runs again in a session of its own in the long window (four times delay plus transition, plus 100 ps), where it must have settled or the check stops. A disable arc's output counts as settled once it has moved twice the measured move towards its pull. The stage check runs each model's transient to 1.5 ns, and again to 3 ns if any case's pin or output has not settled by the same rule; the latest crossing of any stage case lay at 0.87 ns and the RC-tail pins settle between 1.2 ns and 1.5 ns. The windows came from the runs of 2026-12-21 on o21ai_2 and mux2_4: ramps in the long window spent 76% of their time points after the output's last crossing (o21ai_2's first session); a first window of 1.5 times delay plus transition, plus 20 ps, after the ramp cut that and sent no run to the long window; one of once delay plus transition, plus 10 ps, sent 14% of o21ai_2's and 10% of mux2_4's runs to the long window and took 449 s against 345 s on two cores; and the window from the output's crossing sent none and took 287 s against 315 s for the 1.5 times window in a run beside it. On the five cells no ramp run took the long window then, and every figure of the ramp check came out equal to the last digit to those of the long window alone; since disable runs take their step from the ramp (below), 34 of ebufn_2's 338 disable runs take the long window and no other run does (CI run of 60142c0); the stage check's transistor figures moved by at most 5e-7 ps and its model figures by at most 0.004 ps, since the model now plays the pin waveform up to 1.5 ns (`kopath check ramps` and `kopath check stages` of 2026-12-21 on two cores, against the results of the last build of 41b0c6d).
 
 Every deck with devices reads the kit's tt section through a copy of the section that kopath writes to `build/models/` (`kopath/devicelib.py`): the same lines with their includes made absolute, except that the kit's FET file (`continuous/models_fet.spice`, every FET subcircuit of the kit, 2 MB) is replaced by a file holding only the FET subcircuits that the deck and its included netlists name, and any they instance, copied whole. ngspice took 10.7 s to read the whole section and 0.38 s to read the cut one for o21ai_2, so the cut saves about 10 s a session in characterisation, in both checks and in the unit tests. A device the cut leaves out is an unknown subcircuit to ngspice, which fails the run, and a statement of the FET file outside a subcircuit stops the cut. `tests/test_against_ngspice.py` runs the same inv_2 transient on the whole section and on the cut, and every sample of both edges is equal; the models built on the cut were equal to the last bit to those built on the whole section.
 
