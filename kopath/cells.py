@@ -226,7 +226,7 @@ PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell",
             "backup_power", "backup_ground", "internal_power", "internal_ground")
 
 _TOP_KEYS = {"supplies", "cell"}
-_CELL_KEYS = {"name", "pins", "ff"}
+_CELL_KEYS = {"name", "pins", "ff", "storage"}
 _PIN_KEYS = {"direction", "function", "three_state", "clock"}
 _FF_KEYS = {"state", "clocked_on", "next_state", "clear", "preset"}
 _PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?$")
@@ -256,6 +256,7 @@ class Cell:
     pins: dict
     ff: FlipFlop | None
     supplies: dict
+    storage: dict = None
 
     def inputs(self) -> list[str]:
         return [name for name, pin in self.pins.items() if pin.direction == "input"]
@@ -265,6 +266,15 @@ class Cell:
 
     def states(self) -> tuple[str, ...]:
         return self.ff.state if self.ff is not None else ()
+
+    def stored_levels(self, side, vdd: float) -> dict:
+        """Volts of each storage node under a side state that gives the stored state; none without one."""
+        values = dict(side)
+        if not self.storage or not set(values) & set(self.states()):
+            return {}
+        stored, inverse = self.ff.state
+        values.setdefault(inverse, 1 - values.get(stored, 0))
+        return {node: vdd * expr.evaluate(values) for node, expr in self.storage.items()}
 
 
 class _Context:
@@ -475,7 +485,26 @@ def _load_cell(context: _Context, index: int, table, supplies: dict) -> Cell:
 
     if not any(record.direction == "output" for record in pins.values()):
         raise context.error("cell has no output pin", name)
-    return Cell(name, pins, flip_flop, dict(supplies))
+    storage = _load_storage(context, table.get("storage"), name, inputs, states, set(raw))
+    return Cell(name, pins, flip_flop, dict(supplies), storage)
+
+
+def _load_storage(context: _Context, table, cell: str, inputs: set, states: set, pins: set) -> dict:
+    """Netlist nodes that hold a flip-flop's state, each with its level as a function of inputs and state."""
+    if table is None:
+        return {}
+    if not states:
+        raise context.error("storage is given on a cell without an ff group", cell, key="storage")
+    if not isinstance(table, dict) or not table:
+        raise context.error("storage must be a table of node names and functions", cell, key="storage")
+    storage = {}
+    for node, text in table.items():
+        if node in pins or not _PIN_NAME.match(node):
+            raise context.error(f"storage node '{node}' is a pin or not a node name", cell, key="storage")
+        expr = _parse(context, text, f"storage of {node}", cell, key="storage")
+        _check_names(context, expr, inputs | states, f"storage of {node}", text, cell, key="storage")
+        storage[node] = expr
+    return storage
 
 
 def load_cells(path) -> dict[str, Cell]:

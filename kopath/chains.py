@@ -1,7 +1,7 @@
 # Stage chains from moving nodes
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -30,10 +30,12 @@ class ChainError(Exception):
 
 @dataclass
 class Chain:
-    """The stages of one arc and side state in order from the pin, and each node's level before the edge."""
+    """The stages of one arc and side state in order from the pin, and each node's level before the edge
+    and at the end of the window."""
 
     stages: list
     levels: dict
+    after: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -65,9 +67,10 @@ def probes(arcs):
     return [Probe(number, *key) for number, key in enumerate(keys)]
 
 
-def watched_nodes(stages):
-    """Every stage output once."""
-    return list(dict.fromkeys(node for stage in stages for node in stage.outputs))
+def watched_nodes(stages, storage=()):
+    """Every channel node, stage outputs first, and every storage node once."""
+    return list(dict.fromkeys([node for stage in stages for node in stage.outputs]
+                              + [node for stage in stages for node in stage.internal] + list(storage)))
 
 
 def chain_circuit(cell, netlist, ports, probes_list, vdd):
@@ -84,6 +87,7 @@ def chain_circuit(cell, netlist, ports, probes_list, vdd):
         lines.append(f"v{k} i{k} 0 pwl(0 {start:g} {EDGE_START:.6g} {start:g} "
                      f"{EDGE_START + EDGE_TIME:.6g} {end:g})")
         lines.append(under.instance(probe.instance, pins))
+        lines += under.stored_state(probe.instance, probe.side, vdd)
         lines.append(f"cl{k} {probe.pin.lower()}{k} 0 {LOAD:.6g}")
         lines += output_lines(output_rule(probe.timing_type, probe.output_edge, vdd), f"{probe.pin.lower()}{k}", k)
     return "\n".join(lines)
@@ -128,10 +132,10 @@ def read_levels(cache, found, nodes):
 def measure_levels(cell, subckt, stages, arcs, vdd, netlist, run_dir, cache_dir):
     """Node levels before and after each probe's edge, from the cache when the deck is unchanged."""
     found = probes(arcs)
-    if any(name not in cell.inputs() for probe in found for name, _ in probe.side):
-        raise ChainError(f"{cell.name}: a side state holds a stored state, which the chain transient "
-                         "cannot set yet")
-    nodes = watched_nodes(stages)
+    if any(name not in cell.inputs() for probe in found for name, _ in probe.side) and not cell.storage:
+        raise ChainError(f"{cell.name}: a side state holds a stored state, and the cell names no storage "
+                         "nodes to set it on")
+    nodes = watched_nodes(stages, cell.storage)
     vectors = [node_name(probe, node, subckt.ports) for probe in found for node in nodes]
     run = Run("chains", STOP, STEP, [], vectors)
     try:
@@ -157,7 +161,28 @@ def measure_levels(cell, subckt, stages, arcs, vdd, netlist, run_dir, cache_dir)
     return found, levels, None
 
 
-def chain_of(cell, stages, related_pin, pin, moving, levels):
+def stored_levels(cell, probe, mine, moving, vdd):
+    """The stored level of each storage node that stays, which the node must hold before and after the edge.
+
+    A storage node that moves must start at its stored level; one that stays
+    is held there in the model, so a latch that did not keep its state
+    through the edge (the master under the clock's high phase) stops here.
+    """
+    stored = cell.stored_levels(probe.side, vdd)
+    held = {}
+    for node, volts in stored.items():
+        start, end = mine[node]
+        ends = [start] if node in moving else [start, end]
+        for when, level in zip(("before", "after"), ends):
+            if abs(level - volts) > STATIC_SHARE * vdd:
+                raise ChainError(f"{cell.name} {probe.related_pin}->{probe.pin} {probe.side}: storage node {node} "
+                                 f"sits at {level:.3f} V {when} the edge, not at its stored {volts:g} V")
+        if node not in moving:
+            held[node] = volts
+    return held
+
+
+def chain_of(cell, stages, related_pin, pin, moving, levels, after=None):
     """Stages whose outputs move, in the stages' order from the inputs, joined from the pin to the output."""
     chain = [stage for stage in stages if any(node in moving for node in stage.outputs)]
     reached = {related_pin}
@@ -168,7 +193,7 @@ def chain_of(cell, stages, related_pin, pin, moving, levels):
         reached |= set(stage.outputs)
     if pin not in moving:
         raise ChainError(f"{cell.name} {related_pin}->{pin}: the output does not move")
-    return Chain(chain, levels)
+    return Chain(chain, levels, dict(after or {}))
 
 
 def chains_from_levels(cell, stages, found, levels, vdd):
@@ -178,29 +203,37 @@ def chains_from_levels(cell, stages, found, levels, vdd):
     the same nodes; a node that moves on neither keeps its level before the
     edge, which must agree between the two runs.
     """
-    chains = {}
+    chains, ends = {}, {}
+    inner = {node for stage in stages for node in stage.internal} - set(cell.storage or {})
     for probe in found:
         key = (probe.related_pin, probe.pin, probe.side)
         mine = levels[probe.number]
         moving = [node for node, (start, end) in mine.items() if abs(end - start) > MOVE_SHARE * vdd]
         start_levels = {node: round(start, 4) for node, (start, _) in mine.items()}
+        start_levels.update(stored_levels(cell, probe, mine, moving, vdd))
         if key not in chains:
             chains[key] = (moving, start_levels, probe)
+            ends[key] = {node: round(end, 4) for node, (_, end) in mine.items()}
             continue
         first_moving, first_levels, first = chains[key]
-        if sorted(moving) != sorted(first_moving):
+        outer, first_outer = ([node for node in nodes if node not in inner] for nodes in (moving, first_moving))
+        if sorted(outer) != sorted(first_outer):
             raise ChainError(f"{cell.name} {probe.related_pin}->{probe.pin} {probe.side}: the {first.input_edge} "
-                             f"edge moves {', '.join(first_moving)}, the {probe.input_edge} edge "
-                             f"{', '.join(moving)}")
+                             f"edge moves {', '.join(first_outer)}, the {probe.input_edge} edge "
+                             f"{', '.join(outer)}")
+
+        # an inner node of a stack may float to another level, and no gate reads it
         for node, start in start_levels.items():
-            if node not in moving and abs(start - first_levels[node]) > STATIC_SHARE * vdd:
+            if node in inner or node in moving:
+                continue
+            if abs(start - first_levels[node]) > STATIC_SHARE * vdd:
                 raise ChainError(f"{cell.name} {probe.related_pin}->{probe.pin} {probe.side}: node {node} stays "
                                  f"but sits at {first_levels[node]:.3f} V and {start:.3f} V")
 
         # hold a node that stays at its level before the rising input edge
         rising = first_levels if first.input_edge == "rise" else start_levels
         chains[key] = (moving, rising, first)
-    return {key: chain_of(cell, stages, key[0], key[1], moving, start_levels)
+    return {key: chain_of(cell, stages, key[0], key[1], moving, start_levels, ends[key])
             for key, (moving, start_levels, _) in chains.items()}
 
 

@@ -12,7 +12,7 @@ import numpy as np
 from kopath import cells as cellfile
 from kopath import devicelib, kit
 from kopath.chains import ChainError, find_chains
-from kopath.csm.model import (VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
+from kopath.csm.model import (CAPACITANCE, VOLTAGE_RANGE, ArcModel, BranchModel, CubeDevice, CubeUse, Table, inside_cells,
                               save_models)
 from kopath.lint import lint_deck
 from kopath.netlist import DEVICE_MODELS, find_branches, find_stages, read_subckt
@@ -178,17 +178,26 @@ def check_symmetric(device, netlist):
 
 @dataclass
 class BranchUse:
-    """One branch on one arc and side state: its moving gates and held gates."""
+    """One branch on one arc and side state: its moving gates and held gates.
+
+    A charge-only use gives its moving gates their charge and nothing else:
+    its channel nodes are held too and are no states of the model.
+    """
 
     label: str
     branch: object
     moving: list
     held: dict
     model_index: int
+    charge_only: bool = False
+
+    @property
+    def channel(self):
+        return [] if self.charge_only else list(self.branch.channel)
 
     @property
     def axes(self):
-        return self.moving + list(self.branch.channel)
+        return self.moving + self.channel
 
 
 @dataclass
@@ -291,8 +300,61 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
                     plan.uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}",
                                                branch, moving, held, model_index))
                 moving_nodes += stage.outputs + stage.internal
+            plan.uses += charge_uses(plan, chain, side, model_index, moving_nodes)
+    for pin in capacitance_pins(cell, arcs):
+        plan_capacitance(plan, cell, arcs, chains, pin)
     plan_devices(plan)
     return plan
+
+
+def capacitance_pins(cell, arcs):
+    """Inputs that start no modelled arc (a flop's data and clear), which need a stage for their charge."""
+    related = {arc.related_pin for arc in arcs}
+    return [pin for pin in cell.inputs() if pin not in related]
+
+
+def plan_capacitance(plan, cell, arcs, chains, pin):
+    """Capacitance-only models of one input: the stages it gates, with the clock low and with it high.
+
+    The held gates take the levels of the first clocked arc's chain
+    transient, before its edge for the clock's level there and at the end of
+    the window for the other level; the side inputs take that arc's side
+    values. Each model's charge over a full swing gives the pin's
+    capacitance, the larger of the two being written.
+    """
+    clocked = [arc for arc in arcs if arc.timing_type in ("rising_edge", "falling_edge")]
+    if cell.ff is None or not clocked:
+        raise CharacterizeError(f"{cell.name}: input {pin} starts no arc and the cell has no clocked arc to "
+                                "take its clock levels from")
+    arc = clocked[0]
+    sensitisation = arc.sensitisations[0]
+    chain = chains[(arc.related_pin, arc.pin, tuple(sensitisation.side))]
+    before = 0 if sensitisation.input_edge == "rise" else 1
+    stages = [stage for stage in plan.stages if any(pin in branch.gates for branch in plan.branches
+                                                    if branch.stage is stage)]
+    states = [node for stage in stages for node in stage.outputs + stage.internal]
+    for clock in (0, 1):
+        levels = chain.levels if clock == before else chain.after
+        side_values = {**dict(sensitisation.side), arc.related_pin: clock}
+        side_values.pop(pin, None)
+        side = tuple(sorted((name, value) for name, value in side_values.items() if name in cell.inputs()))
+        model_index = len(plan.arcs)
+        plan.arcs.append((cellfile.Arc(cell.name, pin, stages[0].outputs[0], CAPACITANCE, "", ()), side))
+        for branch in (item for item in plan.branches if item.stage in stages):
+            moving = [gate for gate in branch.gates if gate == pin or gate in states]
+            held = {}
+            for gate in branch.gates:
+                if gate in moving:
+                    continue
+                if gate in side_values:
+                    held[gate] = plan.vdd * side_values[gate]
+                elif gate in levels:
+                    held[gate] = levels[gate]
+                else:
+                    raise CharacterizeError(f"{cell.name}: gate {gate} of {branch.name} has no level for the "
+                                            f"capacitance of {pin}")
+            plan.uses.append(BranchUse(f"{pin}-capacitance-{side_label(side)}-{branch.name}", branch, moving,
+                                       held, model_index))
 
 
 def side_stages(chain, stages, branches, side_values):
@@ -315,6 +377,36 @@ def side_stages(chain, stages, branches, side_values):
         if own <= set(side_values):
             found.append(stage)
     return found
+
+
+def charge_uses(plan, chain, side, model_index, moving_nodes):
+    """The gate charge that the model's nodes see in the stages left out of it, as charge-only uses.
+
+    Every other gate and every channel node of such a branch is held at its
+    level before the edge. On dfrtp_1 CLK->Q the clock nodes a_27 and a_193
+    also drive the master's transmission gate and keeper, and without their
+    charge the clock-to-Q delay came out 8 ps (3.9%) fast at 53 ps into 3.5 fF.
+    """
+    arc, _ = plan.arcs[model_index]
+    side_values = dict(side)
+    modelled = {use.branch.stage.index for use in plan.uses if use.model_index == model_index}
+    uses = []
+    for branch in plan.branches:
+        moving = [gate for gate in branch.gates if gate in moving_nodes]
+        if branch.stage.index in modelled or not moving:
+            continue
+        held = {}
+        for node in [gate for gate in branch.gates if gate not in moving] + list(branch.channel):
+            if node in side_values:
+                held[node] = plan.vdd * side_values[node]
+            elif node in chain.levels:
+                held[node] = chain.levels[node]
+            else:
+                raise CharacterizeError(f"{plan.cell}: node {node} of {branch.name} has no level for its charge "
+                                        f"on {arc.related_pin}->{arc.pin}")
+        uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}-charge", branch,
+                              moving, held, model_index, charge_only=True))
+    return uses
 
 
 def side_label(side):
@@ -718,12 +810,35 @@ def cube_uses(use, plan):
             continue
         gate = _fixed_or_node(device.gate, use.axes, use, plan, device)
         ends = tuple(_fixed_or_node(net, use.axes, use, plan, device) for net in (device.drain, device.source))
-        key = (table.name, repr(gate), tuple(sorted(repr(end) for end in ends)))
+        charge_gate = device.gate if device.gate in use.held else None
+        key = (table.name, repr(gate), tuple(sorted(repr(end) for end in ends)), charge_gate)
         if key in found:
             found[key].count += 1
         else:
-            found[key] = CubeUse(table.name, gate, ends)
+            found[key] = CubeUse(table.name, gate, ends, charge_gate=charge_gate)
     return list(found.values())
+
+
+def keep_state_charges(plan, uses, branches):
+    """Keep a held gate's charge on it only where the gate is a state of the model.
+
+    A gate held at its level before the edge that is itself a state (a
+    latch's feedback node) keeps the gate charge it draws: with a_1283 of
+    dfrtp_1 left without the charge of its keeper devices, CLK->Q came out
+    7.7% and 11.2% fast. A slice table has no row for such a gate, so a
+    slice device there stops the run.
+    """
+    states = {node for branch in branches for node in branch.channel}
+    for use, branch in zip(uses, branches):
+        for cube in branch.cubes:
+            if cube.charge_gate not in states:
+                cube.charge_gate = None
+        for device in use.branch.devices:
+            if (plan.device_of[device.name].kind == "slice" and device.gate in use.held
+                    and device.gate in states):
+                raise CharacterizeError(f"{plan.netlist}:{device.line}: {device.name} is a slice device whose "
+                                        f"held gate {device.gate} is a state, and a slice keeps no charge for it")
+    return branches
 
 
 def branch_tables(use, plan, swept):
@@ -738,6 +853,9 @@ def branch_tables(use, plan, swept):
     devices = [device for device in use.branch.devices if plan.device_of[device.name].kind == "slice"]
     if not devices:
         return None, None
+    if use.charge_only:
+        raise CharacterizeError(f"{use.label}: slice devices on a charge-only branch, whose slice table would "
+                                "drop the gate charge")
     if len(use.branch.channel) != 1:
         raise CharacterizeError(f"{use.label}: slice devices on a branch whose two ends are off the rails")
     current_axes, charge_axes = slice_axes("current"), slice_axes("charge")
@@ -1100,12 +1218,14 @@ def assemble(plan, swept):
     models = []
     for model_index, (arc, side) in enumerate(plan.arcs):
         branches = []
-        for use in (item for item in plan.uses if item.model_index == model_index):
+        uses = [item for item in plan.uses if item.model_index == model_index]
+        for use in uses:
             current, charge = branch_tables(use, plan, swept)
             cubes = cube_uses(use, plan)
             branches.append(BranchModel(use.branch.name, use.branch.stage.name, use.branch.polarity,
-                                        use.moving, list(use.branch.channel), current, charge, dict(use.held),
+                                        use.moving, use.channel, current, charge, dict(use.held),
                                         cubes, {item.device: devices[item.device] for item in cubes}))
+        keep_state_charges(plan, uses, branches)
         models.append(ArcModel(plan.cell, arc.related_pin, arc.pin, arc.timing_type, tuple(side),
                                branches, plan.vdd))
     return models

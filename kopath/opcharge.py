@@ -89,9 +89,14 @@ def read_resistors(device, show_text, showmod_text):
     drain = sheet * _number(instance, "nrd", f"{device} show")
     source = sheet * _number(instance, "nrs", f"{device} show")
     body = {name: _number(instance, name, f"{device} show") for name in BODY_RESISTORS}
-    for name, value in dict(body, drain=drain, source=source).items():
+    for name, value in body.items():
         if not value > 0:
             raise OpChargeError(f"{device}: resistor {name} is {value:g} Ohm, not positive")
+
+    # BSIM4 makes no inner drain or source node where rsh times nrd or nrs is zero
+    for name, value in (("drain", drain), ("source", source)):
+        if not value >= 0:
+            raise OpChargeError(f"{device}: resistor {name} is {value:g} Ohm, not zero or positive")
     return Resistors(drain, source, body)
 
 
@@ -182,8 +187,10 @@ def admittance(op, resistors, frequency):
     both("sb", "sp", -op["gbs"], -capbs)
     both("sb", "sb", op["gbs"], capbs)
 
-    # series drain and source resistors
+    # series drain and source resistors; a zero one is folded into its terminal by terminal_matrix
     for outer, inner, ohms in (("d", "dp", resistors.drain), ("s", "sp", resistors.source)):
+        if ohms == 0:
+            continue
         conductance = 1.0 / ohms
         both(outer, outer, conductance, 0.0)
         both(inner, inner, conductance, 0.0)
@@ -210,9 +217,19 @@ def terminal_matrix(op, resistors, frequency):
     matrix, as an AC analysis at that frequency reads it.
     """
     matrix = admittance(op, resistors, frequency)
-    kept, inner = slice(0, len(TERMINALS)), slice(len(TERMINALS), len(NODES))
-    reduced = (matrix[..., kept, kept]
-               - matrix[..., kept, inner] @ np.linalg.solve(matrix[..., inner, inner], matrix[..., inner, kept]))
+
+    # a zero series resistor joins its inner node to the terminal: sum their rows and columns
+    inner = list(range(len(TERMINALS), len(NODES)))
+    for outer, node, ohms in (("d", "dp", resistors.drain), ("s", "sp", resistors.source)):
+        if ohms == 0:
+            first, second = NODES.index(outer), NODES.index(node)
+            matrix[..., first, :] += matrix[..., second, :]
+            matrix[..., :, first] += matrix[..., :, second]
+            inner.remove(second)
+    kept = list(range(len(TERMINALS)))
+    block = matrix[..., inner, :][..., :, inner]
+    reduced = (matrix[..., kept, :][..., :, kept]
+               - matrix[..., kept, :][..., :, inner] @ np.linalg.solve(block, matrix[..., inner, :][..., :, kept]))
     return reduced.imag / (2 * math.pi * frequency)
 
 

@@ -378,6 +378,10 @@ def test_evaluate_needs_every_variable():
     ("garbled_function", r"garbled_function\.toml:12: cell 'bad_and': pin 'X': .*character 3"),
     ("no_function", r"no_function\.toml:11: cell 'bad_buf': pin 'X': output pin has no function"),
     ("ff_three_states", r"ff_three_states\.toml:9: cell 'bad_dff': ff state must be two"),
+    ("storage_no_ff", r"storage_no_ff\.toml:9: cell 'bad_buf': storage is given on a cell without an ff"),
+    ("storage_unknown_name", r"storage_unknown_name\.toml:10: cell 'bad_dff': storage of a_543 '!DD' names "
+                             r"unknown pin or state 'DD'"),
+    ("storage_on_pin", r"storage_on_pin\.toml:10: cell 'bad_dff': storage node 'Q' is a pin"),
 ])
 def test_broken_cells_file_fails(name, expected):
     path = CASES / f"{name}.toml"
@@ -393,3 +397,17 @@ def test_missing_cells_file_fails(tmp_path):
     with pytest.raises(CellsError, match="not found") as caught:
         load_cells(path)
     assert str(path) in str(caught.value)
+
+
+# Stored state of the flop
+
+@pytest.mark.parametrize("d, state, master, slave", [(0, 1, 1.8, 1.8), (1, 0, 0.0, 0.0), (1, 1, 0.0, 1.8)])
+def test_dfrtp_1_stored_levels(cells, d, state, master, slave):
+    cell = cells[PREFIX + "dfrtp_1"]
+    side = (("D", d), ("IQ", state), ("RESET_B", 1))
+    assert cell.stored_levels(side, 1.8) == {"a_543": master, "a_1108": slave}
+
+
+def test_stored_levels_need_a_state_in_the_side(cells):
+    assert cells[PREFIX + "dfrtp_1"].stored_levels((("D", 1), ("RESET_B", 1)), 1.8) == {}
+    assert cells[PREFIX + "inv_2"].stored_levels((("A", 1),), 1.8) == {}

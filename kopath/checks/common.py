@@ -125,6 +125,12 @@ def side_label(side):
 ARC_KINDS = {"three_state_enable": ":enable", "three_state_disable": ":disable"}
 
 
+def side_pins(arc, side):
+    """The side values of the cell's pins, a flop's stored state left out."""
+    states = {name for sensitisation in arc.sensitisations for name in sensitisation.states}
+    return [(pin, value) for pin, value in side if pin not in states]
+
+
 def arc_label(arc):
     return f"{arc.related_pin}->{arc.pin}" + ARC_KINDS.get(arc.timing_type, "")
 
@@ -194,6 +200,11 @@ class CellUnderTest:
             else:
                 raise CheckError(f"{self.netlist}: port {port} of {self.cell.name} has no node")
         return f"x{name} " + " ".join(nodes) + f" {self.cell.name}"
+
+    def stored_state(self, name, side, vdd):
+        """.ic lines that set the storage nodes of one instance to the state its side state holds."""
+        return [f".ic v(x{name}.{node})={volts:g}".lower()
+                for node, volts in self.cell.stored_levels(side, vdd).items()]
 
 
 def cell_under_test(name, cells_path=None, netlist_dir=None):

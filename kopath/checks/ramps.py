@@ -9,7 +9,7 @@ from kopath import cells as cellfile
 from kopath import crossings, kit
 from kopath.checks.common import (Bound, CheckError, arc_label, case_rule, cell_under_test, make_item,
                                   model_figures, model_file, report_cell, sensitised_models, side_label,
-                                  write_items)
+                                  side_pins, write_items)
 from kopath.csm.model import load_models
 from kopath.csm.solve import warm_up
 from kopath.liberty.write import input_wave, midpoints
@@ -165,7 +165,7 @@ def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=N
         vdd = header.nom_voltage
         setup = [f"alter @v_{case.arc.related_pin.lower()}[pwl] = [ "
                  + " ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts)) + " ]"]
-        for pin, value in case.side:
+        for pin, value in side_pins(case.arc, case.side):
             setup.append(f"alter @v_{pin.lower()}[pwl] = [ 0 {vdd * value:g} 1e-12 {vdd * value:g} ]")
         setup.append(f"alter cload = {case.load * header.capacitive_load_scale:.9g}")
 
@@ -177,8 +177,9 @@ def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=N
     return runs
 
 
-def cell_circuit(header, under, output, rule):
-    """Supply, one pwl source a input pin, the cell, and a load on its output with the arc's rule."""
+def cell_circuit(header, under, output, rule, side=()):
+    """Supply, one pwl source a input pin, the cell with the state its side state stores, and a load on its
+    output with the arc's rule."""
     lines = [f"vvpwr vpwr 0 {header.nom_voltage:g}"]
     pins = {}
     for name in under.cell.inputs():
@@ -187,6 +188,7 @@ def cell_circuit(header, under, output, rule):
         lines.append(f"v_{name.lower()} {node} 0 pwl(0 0 1e-12 0)")
     pins[output] = f"p_{output.lower()}"
     lines.append(under.instance("dut", pins))
+    lines += under.stored_state("dut", side, header.nom_voltage)
     lines.append(f"cload p_{output.lower()} 0 1e-15")
     lines += output_lines(rule, f"p_{output.lower()}", "")
     return "\n".join(lines)
@@ -202,7 +204,10 @@ def run_truth(header, cell_name, cases, answers, run_dir, name, step=STEP, disab
     rule = case_rule(header, cases[0])
     if any(case.arc.pin != cases[0].arc.pin or case_rule(header, case) != rule for case in cases):
         raise CheckError(f"{cell_name}: one ramp session takes one output pin and one three-state rule")
-    circuit = cell_circuit(header, under, cases[0].arc.pin, rule)
+    stored = {repr(under.cell.stored_levels(case.side, header.nom_voltage)) for case in cases}
+    if len(stored) != 1:
+        raise CheckError(f"{cell_name}: one ramp session takes one stored state, since the circuit sets it")
+    circuit = cell_circuit(header, under, cases[0].arc.pin, rule, cases[0].side)
     target = f"p_{cases[0].arc.pin.lower()}"
 
     def why(item, case):
@@ -235,11 +240,13 @@ def session_points(header, cases, answers):
     return sum(run.stop / run.max_step for run in truth_runs(header, cases, answers, "p", STEP, SHORT))
 
 
-def session_parts(header, cases, answers):
-    """The cases and answers of each session: one a three-state rule and output pin, split to SESSION_RUNS."""
+def session_parts(header, cases, answers, cell=None):
+    """The cases and answers of each session: one a three-state rule, output pin and stored state, split to
+    SESSION_RUNS."""
     groups = {}
     for case, answer in zip(cases, answers):
-        groups.setdefault((case.arc.pin, case_rule(header, case)), []).append((case, answer))
+        stored = repr(cell.stored_levels(case.side, header.nom_voltage)) if cell is not None else ""
+        groups.setdefault((case.arc.pin, case_rule(header, case), stored), []).append((case, answer))
     parts = []
     for group in groups.values():
         count = max(1, math.ceil(len(group) / SESSION_RUNS))
@@ -278,7 +285,8 @@ def check_ramps(names, build, pending_path, log=print):
             answers = [answer for future in futures for answer in future.result()]
             devices = len(read_subckt(cell_under_test(name).netlist, name).devices)
             parts, ordered, ordered_answers = [], [], []
-            for number, (part_cases, part_answers) in enumerate(session_parts(header, cases, answers)):
+            parts_found = session_parts(header, cases, answers, cells[name])
+            for number, (part_cases, part_answers) in enumerate(parts_found):
                 run_dir = build / "runs" / "ramps" / f"{name}-{number}"
                 part = [name, part_cases, part_answers, run_dir, None]
                 parts.append(part)

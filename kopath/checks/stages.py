@@ -10,7 +10,7 @@ import numpy as np
 from kopath import kit
 from kopath.checks.common import (ROOT, Bound, CheckError, arc_label, case_rule, cell_under_test,
                                   make_item, model_figures, model_file, report_cell, sensitised_models,
-                                  side_label, write_items)
+                                  side_label, side_pins, write_items)
 from kopath.csm.model import load_models
 from kopath.csm.solve import PiLoad, Waveform, warm_up
 from kopath.ngspice import core_count
@@ -146,8 +146,9 @@ def stage_circuit(header, under, cases):
         lines.append(f"* {case.label} on {arc_label(case.arc)} {side_label(case.side)} {case.input_edge}")
         lines.append(f"xs{k} i{k} vpwr {case.stimulus.subckt} v0={start:g} v1={end:g}")
         pins = {case.arc.related_pin: f"i{k}", case.arc.pin: f"o{k}"}
-        pins.update({pin: "vpwr" if value else "0" for pin, value in case.side})
+        pins.update({pin: "vpwr" if value else "0" for pin, value in side_pins(case.arc, case.side)})
         lines.append(under.instance(f"dut{k}", pins))
+        lines += under.stored_state(f"dut{k}", case.side, vdd)
         lines += case.load.lines(f"o{k}", f"f{k}", k)
         lines += output_lines(case_rule(header, case), f"o{k}", k)
     return "\n".join(lines)

@@ -8,6 +8,9 @@ import numpy as np
 
 VOLTAGE_RANGE = (-0.8, 2.6)
 
+# Timing type of a model that only gives an input that starts no arc its capacitance
+CAPACITANCE = "capacitance"
+
 
 class RangeExit(Exception):
     def __init__(self, axis, value, low, high):
@@ -200,13 +203,17 @@ class CubeUse:
     """Devices of one cube table in a branch: the gate (a node, or held volts) and the two ends.
 
     An end is a channel node of the branch or a rail in volts. count devices
-    of the same table joined the same way add up.
+    of the same table joined the same way add up. A held gate that is a state
+    of the model elsewhere (a latch's feedback node) names it in charge_gate:
+    the solver and the playback read the tables at the held volts but give
+    the gate's charge row and column to that state.
     """
 
     device: str
     gate: object
     ends: tuple
     count: int = 1
+    charge_gate: str = None
 
 
 @dataclass
@@ -247,7 +254,11 @@ class BranchModel:
         return self._merged
 
     def evaluate(self, points, gradient=True):
-        """Channel currents, their gradients and the charge matrix at each point."""
+        """Channel currents, their gradients and the charge matrix over the branch's nodes at each point.
+
+        A held gate's charge row and column, which a cube's charge_gate gives
+        to a state, lie outside these nodes and are left to the solver.
+        """
         points = np.asarray(points, dtype=float)
         channel = len(self.channel)
         count = len(self.nodes)
@@ -353,7 +364,8 @@ def save_models(path, models):
                              "inputs": list(branch.inputs), "channel": list(branch.channel),
                              "held": dict(branch.held),
                              "cubes": [{"device": use.device, "gate": use.gate, "ends": list(use.ends),
-                                        "count": use.count} for use in branch.cubes]})
+                                        "count": use.count, "charge_gate": use.charge_gate}
+                                       for use in branch.cubes]})
         index.append({"cell": model.cell, "related_pin": model.related_pin, "pin": model.pin,
                       "timing_type": model.timing_type, "side": [list(pair) for pair in model.side],
                       "vdd": model.vdd, "branches": branches})
@@ -380,7 +392,8 @@ def load_models(path):
             for branch_number, branch in enumerate(entry["branches"]):
                 prefix = f"a{arc_number}b{branch_number}"
                 merged = f"{prefix}_current" in data
-                cubes = [CubeUse(item["device"], item["gate"], tuple(item["ends"]), item["count"])
+                cubes = [CubeUse(item["device"], item["gate"], tuple(item["ends"]), item["count"],
+                                 item.get("charge_gate"))
                          for item in branch["cubes"]]
                 branches.append(BranchModel(branch["name"], branch["stage"], branch["polarity"],
                                             branch["inputs"], branch["channel"],

@@ -446,13 +446,15 @@ def _cube_lines(model, branch, use, tag, written, spice, number, charges, slopes
         lines.append(f"bcube_{tag}_into_{end} 0 {spice[item]} i={scale!r}*(({first_is_source}) ? "
                      f"v(cube_{tag}_current_{when_source}) : v(cube_{tag}_current_{otherwise}))")
 
-    # charge terms of the state rows, each entry picked by orientation
+    # charge terms of the state rows, each entry picked by orientation; a held gate that is a state
+    # takes its row and column at the held volts
     layouts = [(0, 2, 1), (0, 1, 2)]
     needed = set()
-    for row, row_item in enumerate(terminals):
+    charged = [use.charge_gate or use.gate] + list(use.ends)
+    for row, row_item in enumerate(charged):
         if not isinstance(row_item, str) or row_item not in charges:
             continue
-        for column, column_item in enumerate(terminals):
+        for column, column_item in enumerate(charged):
             if not isinstance(column_item, str):
                 continue
             picks = []

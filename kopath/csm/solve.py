@@ -146,11 +146,13 @@ SLOPE = 1
 
 # Columns of a packed cube device: the slots of its gate and its two channel
 # ends (a state, PIN_SLOT for the input pin, FIXED_SLOT for held or rail
-# volts), its polarity's sign, and its current and charge tables
+# volts), its polarity's sign, its current and charge tables, and the slot
+# that takes the gate's charge row and column (a held gate that is a state)
 CUBE_SLOT = 0
 CUBE_SIGN = 3
 CUBE_TABLE = 4
-CUBE_COLUMNS = 6
+CUBE_CHARGE_GATE = 6
+CUBE_COLUMNS = 7
 PIN_SLOT = -1
 FIXED_SLOT = -2
 
@@ -219,6 +221,9 @@ def _pack_cubes(model, nodes):
             volts[row, number] = 0.0 if isinstance(item, str) else float(item)
         volts[row, 3] = use.count
         rows[row, CUBE_SIGN] = 1 if device.polarity == "n" else -1
+        charge_gate = getattr(use, "charge_gate", None)
+        rows[row, CUBE_CHARGE_GATE] = (_slot(charge_gate, model, nodes) if charge_gate is not None
+                                       else rows[row, CUBE_SLOT])
         for which, table in enumerate((device.current, device.cap)):
             if id(table) not in tables:
                 if table.ndim != 3:
@@ -523,13 +528,15 @@ def _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_c
             if drain_slot >= 0:
                 jacobian[slot, drain_slot] += count * sign * cube_reading[3, entry]
 
-        # charges over (gate, drain, source), the input pin's column apart
+        # charges over (gate, drain, source), the input pin's column apart; a held gate that is a
+        # state takes its row and column at the held volts
         for row in range(3):
-            row_slot = cubes[element, CUBE_SLOT + (0 if row == 0 else (drain if row == 1 else source))]
+            row_slot = cubes[element, CUBE_CHARGE_GATE if row == 0 else CUBE_SLOT + (drain if row == 1 else source)]
             if row_slot < 0:
                 continue
             for column in range(3):
-                column_slot = cubes[element, CUBE_SLOT + (0 if column == 0 else (drain if column == 1 else source))]
+                column_slot = cubes[element, CUBE_CHARGE_GATE if column == 0
+                                    else CUBE_SLOT + (drain if column == 1 else source)]
                 cap = count * cube_reading[4, 3 * row + column]
                 if column_slot >= 0:
                     matrix[row_slot, column_slot] += cap

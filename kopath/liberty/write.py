@@ -8,15 +8,16 @@ import numpy as np
 from kopath import cells as cellfile
 from kopath import kit
 from kopath.crossings import CrossingError
-from kopath.csm.model import load_models
+from kopath.csm.model import CAPACITANCE, load_models
 from kopath.csm.solve import Waveform, settled, solve
-from kopath.tristate import edge_figures, output_rule
+from kopath.tristate import OutputRule, edge_figures, output_rule
 
 INTERPOLATION_PCT = 1.0
 INTERPOLATION_PS = 0.4
 REFINE_ROUNDS = 6
 MAX_INDEX_POINTS = 48
 CHUNK = 64
+CLOCKED_TYPES = ("rising_edge", "falling_edge")
 TABLE_NAMES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
 
 
@@ -127,10 +128,10 @@ def _play_points(header, model, input_edge, output_edge, pairs):
     return measure(header, model, results, waves, input_edge, output_edge)
 
 
-def pin_charge(header, model, input_edge, output_edge, slew, load):
+def pin_charge(header, model, input_edge, output_edge, slew, load, rule=None):
     """Charge drawn at the input pin over one full swing, in farads per volt."""
     wave = input_wave(header, slew, input_edge, 10e-12)
-    rule = output_rule(model.timing_type, output_edge, header.nom_voltage)
+    rule = rule or output_rule(model.timing_type, output_edge, header.nom_voltage)
     result = solve(model, [wave], [load * header.capacitive_load_scale], [wave.times[-1]], rule=rule)[0]
     if not result.ok:
         raise LibertyError(f"{model.key}: pin charge solve failed ({result.failure})")
@@ -182,6 +183,24 @@ def driver_off_capacitance(model, off_volts, steps=OFF_STEPS):
         caps = branch.charges(0.5 * (points[1:] + points[:-1]))
         charge += float(np.sum(caps[:, rows, :] * np.diff(points, axis=0)[:, None, :]))
     return charge / vdd
+
+
+def capacitance_only(header, models, slew, charge=None):
+    """Rise and fall capacitance of each input that starts no arc, the larger over its models.
+
+    Each such pin has a capacitance-only model for the clock low and one for
+    it high, played on one ramp each way into no load.
+    """
+    charge = charge or pin_charge
+    found = {}
+    for model in models:
+        if model.timing_type != CAPACITANCE:
+            continue
+        for edge in ("rise", "fall"):
+            value = charge(header, model, edge, edge, slew, 0.0, rule=OutputRule("driven"))
+            key = (model.related_pin, edge)
+            found[key] = max(found.get(key, value), value)
+    return found
 
 
 _MODELS = {}
@@ -300,6 +319,7 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
             off = header.nom_voltage if sensitisation.input_edge == "rise" else 0.0
             found = driver_off_capacitance(model, off)
             result.output_capacitance[arc.pin] = max(result.output_capacitance.get(arc.pin, 0.0), found)
+    result.capacitance.update(capacitance_only(header, models, middle[0]))
     return result
 
 
@@ -419,6 +439,8 @@ def cell_text(header, cell, result, area):
         lines.append("    }")
     power = next(name for name, kind in supplies.items() if kind == "primary_power")
     ground = next(name for name, kind in supplies.items() if kind == "primary_ground")
+    if cell.ff is not None:
+        lines += ff_text(cell.ff)
 
     for pin_name, pin in cell.pins.items():
         if pin.direction != "input":
@@ -431,6 +453,10 @@ def cell_text(header, cell, result, area):
         lines += [
             f'    pin ("{pin_name}") {{',
             '      direction : "input";',
+        ]
+        if pin.clock:
+            lines.append('      clock : "true";')
+        lines += [
             f"      capacitance : {max(rise, fall) / scale:.7g};",
             f"      rise_capacitance : {rise / scale:.7g};",
             f"      fall_capacitance : {fall / scale:.7g};",
@@ -468,6 +494,18 @@ def cell_text(header, cell, result, area):
     return "\n".join(lines) + "\n"
 
 
+def ff_text(flip_flop):
+    """The ff group: its two state names, clock, next state and any clear or preset."""
+    stored, inverse = flip_flop.state
+    lines = [f'    ff ("{stored}","{inverse}") {{']
+    for key in ("clear", "preset", "clocked_on", "next_state"):
+        expr = getattr(flip_flop, key)
+        if expr is not None:
+            lines.append(f'      {key} : "{_function_text(expr)}";')
+    lines.append("    }")
+    return lines
+
+
 def _function_text(function):
     return getattr(function, "text", None) or str(function)
 
@@ -496,7 +534,9 @@ def _timing_groups(entries):
         for edge, edge_entries in by_edge.items():
             default[edge] = default_tables(edge_entries)
         groups.append((arc, None, default, mine[0].slews, mine[0].loads))
-        if len(sides) > 1:
+
+        # a flop's side states carry its stored state, which a when cannot name, and each edge has one
+        if len(sides) > 1 and arc.timing_type not in CLOCKED_TYPES:
             for side in sides:
                 tables = {entry.output_edge: (entry.delay, entry.transition)
                           for entry in mine if entry.side == side}
