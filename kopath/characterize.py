@@ -212,6 +212,7 @@ class CellPlan:
     uses: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     device_of: dict = field(default_factory=dict)
+    starts: dict = field(default_factory=dict)
 
 
 def plan_devices(plan):
@@ -283,9 +284,13 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
             model_index = len(plan.arcs)
             plan.arcs.append((arc, side))
             moving_nodes = [arc.related_pin]
+            later = {node for stage in chain.stages for node in stage.outputs + stage.internal}
             for stage in side_stages(chain, stages, branches, side_values) + chain.stages:
                 for branch in (item for item in branches if item.stage is stage):
-                    moving = [gate for gate in branch.gates if gate in moving_nodes]
+                    # a gate driven by a later stage of the chain closes a latch's loop and moves with it
+                    moving = [gate for gate in branch.gates if gate in moving_nodes or gate in later]
+                    if any(gate not in moving_nodes for gate in moving):
+                        plan.starts[model_index] = {node: chain.levels[node] for node in sorted(later)}
                     held = {}
                     for gate in branch.gates:
                         if gate in moving:
@@ -810,35 +815,12 @@ def cube_uses(use, plan):
             continue
         gate = _fixed_or_node(device.gate, use.axes, use, plan, device)
         ends = tuple(_fixed_or_node(net, use.axes, use, plan, device) for net in (device.drain, device.source))
-        charge_gate = device.gate if device.gate in use.held else None
-        key = (table.name, repr(gate), tuple(sorted(repr(end) for end in ends)), charge_gate)
+        key = (table.name, repr(gate), tuple(sorted(repr(end) for end in ends)))
         if key in found:
             found[key].count += 1
         else:
-            found[key] = CubeUse(table.name, gate, ends, charge_gate=charge_gate)
+            found[key] = CubeUse(table.name, gate, ends)
     return list(found.values())
-
-
-def keep_state_charges(plan, uses, branches):
-    """Keep a held gate's charge on it only where the gate is a state of the model.
-
-    A gate held at its level before the edge that is itself a state (a
-    latch's feedback node) keeps the gate charge it draws: with a_1283 of
-    dfrtp_1 left without the charge of its keeper devices, CLK->Q came out
-    7.7% and 11.2% fast. A slice table has no row for such a gate, so a
-    slice device there stops the run.
-    """
-    states = {node for branch in branches for node in branch.channel}
-    for use, branch in zip(uses, branches):
-        for cube in branch.cubes:
-            if cube.charge_gate not in states:
-                cube.charge_gate = None
-        for device in use.branch.devices:
-            if (plan.device_of[device.name].kind == "slice" and device.gate in use.held
-                    and device.gate in states):
-                raise CharacterizeError(f"{plan.netlist}:{device.line}: {device.name} is a slice device whose "
-                                        f"held gate {device.gate} is a state, and a slice keeps no charge for it")
-    return branches
 
 
 def branch_tables(use, plan, swept):
@@ -1225,9 +1207,8 @@ def assemble(plan, swept):
             branches.append(BranchModel(use.branch.name, use.branch.stage.name, use.branch.polarity,
                                         use.moving, use.channel, current, charge, dict(use.held),
                                         cubes, {item.device: devices[item.device] for item in cubes}))
-        keep_state_charges(plan, uses, branches)
         models.append(ArcModel(plan.cell, arc.related_pin, arc.pin, arc.timing_type, tuple(side),
-                               branches, plan.vdd))
+                               branches, plan.vdd, dict(plan.starts.get(model_index, {}))))
     return models
 
 

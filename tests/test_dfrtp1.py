@@ -13,14 +13,14 @@ from kopath import devicelib, kit
 from kopath.chains import STATIC_SHARE, ChainError, Probe, chains_from_levels
 from kopath.checks import ramps
 from kopath.checks.common import make_item
-from kopath.csm.model import CAPACITANCE, CubeUse, load_models
-from kopath.csm.solve import solve
+from kopath.csm.model import CAPACITANCE
+from kopath.csm.solve import settled
 from kopath.liberty import write
 from kopath.liberty.write import input_wave
 from kopath.netlist import find_stages, read_subckt
 from kopath.ngspice import run_deck
 from kopath.transient import meas_values
-from kopath.tristate import OutputRule, edge_figures, output_rule
+from kopath.tristate import OutputRule
 from test_against_ngspice import built_models
 from test_cells import read_kit
 
@@ -81,10 +81,11 @@ def test_chain_and_stored_state_of_each_data_level(plan, cell, side):
     master = [use for use in uses if "a_543" in use.branch.gates]
     assert len(master) == 2 and all(use.held == {"a_543": stored["a_543"]} for use in master)
 
-    # the feedback node is held at its level before the edge, the inverse of the stored state
+    # the keeper's gate a_1283 is a state of the model, and the model settles from the chain's levels
     keeper = [use for use in uses if "a_1283" in use.branch.gates and use.branch.stage.outputs != ["Q"]]
-    level = VDD * (1 - dict(side)["IQ"])
-    assert len(keeper) == 2 and all(abs(use.held["a_1283"] - level) < 0.01 for use in keeper)
+    assert len(keeper) == 2 and all(use.moving == ["a_1283"] and not use.held for use in keeper)
+    start = plan.starts[number]
+    assert start["a_1108"] == stored["a_1108"] and abs(start["a_1283"] - (VDD - stored["a_1108"])) < 0.01
 
 
 def made_up_levels(master_before, master_after):
@@ -118,66 +119,28 @@ def test_a_slave_that_starts_off_its_stored_state_stops_the_chain(cell, stages):
         chains_from_levels(cell, stages, [probe], levels, VDD)
 
 
-# Held feedback node: its charge stays on it
-
-def test_the_keeper_devices_give_their_gate_charge_to_a_1283(models):
-    model = model_of(models, RISE_SIDE)
-    charged = [(branch.name, use.device) for branch in model.branches for use in branch.cubes
-               if use.charge_gate == "a_1283"]
-    print(f"test: cube uses whose held gate charges a_1283: {charged}")
-    assert len(charged) == 2
-    assert all(not isinstance(use.gate, str) for branch in model.branches for use in branch.cubes
-               if use.charge_gate)
-
+# The slave's loop, closed in the model
 
 @pytest.mark.parametrize("side", [RISE_SIDE, FALL_SIDE])
-def test_dropping_the_held_gate_charge_makes_clock_to_q_fast(models, header, side):
+def test_the_slave_settles_on_the_side_it_is_stored_on(models, side):
+    """With the clock low the slave is a latch in the model too, so its start levels pick the state."""
     model = model_of(models, side)
-    bare = copy.deepcopy(model)
-    for branch in bare.branches:
-        for use in branch.cubes:
-            use.charge_gate = None
-    bare._packing = None
-    edge = "rise" if side == RISE_SIDE else "fall"
-    wave = input_wave(header, 0.06, "rise", 10e-12)
-    load = 0.005 * header.capacitive_load_scale
-    delays = []
-    for candidate in (model, bare):
-        result = solve(candidate, [wave], [load], [wave.times[-1]])[0]
-        assert result.ok, result.failure
-        delay, _ = edge_figures(header, output_rule("rising_edge", edge, VDD), wave.times, wave.volts,
-                                result.times, result.nodes["Q"], "rise", edge)
-        delays.append(delay)
-    print(f"test: CLK->Q {edge} at 60 ps into 5 fF: {delays[0] * 1e12:.3f} ps with a_1283's keeper charge, "
-          f"{delays[1] * 1e12:.3f} ps without")
-    assert delays[1] < delays[0] - 0.2e-12
+    stored = VDD * dict(side)["IQ"]
+    state = dict(zip(model.nodes, settled(model, 0.0)))
+    flipped = copy.deepcopy(model)
+    flipped.start = {node: (VDD - volts if node in ("a_1108", "a_1283", "Q") else volts)
+                     for node, volts in model.start.items()}
+    flipped._packing = None
+    other = dict(zip(flipped.nodes, settled(flipped, 0.0)))
+    print(f"test: CLK low, stored {stored:g} V: a_1108 settles at {state['a_1108']:.4f} V, "
+          f"{other['a_1108']:.4f} V from the flipped start")
+    assert abs(state["a_1108"] - stored) < 0.01 and abs(state["Q"] - stored) < 0.01
+    assert abs(other["a_1108"] - (VDD - stored)) < 0.01
 
 
-def state_charge_case(kind, gate_is_state):
-    """A one-branch plan whose device has a held gate g, a state of the model or not."""
-    device = SimpleNamespace(name="XM1", gate="g", line=7)
-    plan = SimpleNamespace(netlist="nokit.spice", device_of={"XM1": SimpleNamespace(kind=kind)})
-    use = SimpleNamespace(branch=SimpleNamespace(devices=[device]), held={"g": VDD})
-    cube = CubeUse("dev0", VDD, ("n1", 0.0), charge_gate="g")
-    channels = ["n1", "g"] if gate_is_state else ["n1"]
-    branches = [SimpleNamespace(cubes=[cube] if kind == "cube" else [], channel=["n1"]),
-                SimpleNamespace(cubes=[], channel=channels)]
-    return plan, [use, SimpleNamespace(branch=SimpleNamespace(devices=[]), held={})], branches, cube
-
-
-def test_a_held_gate_keeps_its_charge_only_when_it_is_a_state():
-    plan, uses, branches, cube = state_charge_case("cube", True)
-    ch.keep_state_charges(plan, uses, branches)
-    assert cube.charge_gate == "g"
-    plan, uses, branches, cube = state_charge_case("cube", False)
-    ch.keep_state_charges(plan, uses, branches)
-    assert cube.charge_gate is None
-
-
-def test_a_slice_device_on_a_held_state_gate_is_refused():
-    plan, uses, branches, _ = state_charge_case("slice", True)
-    with pytest.raises(ch.CharacterizeError, match="nokit.spice:7: XM1 is a slice device whose held gate g"):
-        ch.keep_state_charges(plan, uses, branches)
+def test_a_model_without_a_loop_starts_at_half_the_supply(tmp_path_factory):
+    inverter = built_models("sky130_fd_sc_hd__inv_2", tmp_path_factory)[0]
+    assert inverter.start == {}
 
 
 # Capacitance-only pins

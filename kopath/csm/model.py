@@ -203,17 +203,13 @@ class CubeUse:
     """Devices of one cube table in a branch: the gate (a node, or held volts) and the two ends.
 
     An end is a channel node of the branch or a rail in volts. count devices
-    of the same table joined the same way add up. A held gate that is a state
-    of the model elsewhere (a latch's feedback node) names it in charge_gate:
-    the solver and the playback read the tables at the held volts but give
-    the gate's charge row and column to that state.
+    of the same table joined the same way add up.
     """
 
     device: str
     gate: object
     ends: tuple
     count: int = 1
-    charge_gate: str = None
 
 
 @dataclass
@@ -254,11 +250,7 @@ class BranchModel:
         return self._merged
 
     def evaluate(self, points, gradient=True):
-        """Channel currents, their gradients and the charge matrix over the branch's nodes at each point.
-
-        A held gate's charge row and column, which a cube's charge_gate gives
-        to a state, lie outside these nodes and are left to the solver.
-        """
+        """Channel currents, their gradients and the charge matrix at each point."""
         points = np.asarray(points, dtype=float)
         channel = len(self.channel)
         count = len(self.nodes)
@@ -305,7 +297,12 @@ class BranchModel:
 
 @dataclass
 class ArcModel:
-    """A cell arc under one side state: the branches of its stage chain."""
+    """A cell arc under one side state: the branches of its stage chain.
+
+    start gives the volts a settled state is searched from, node by node,
+    where the chain holds a latch whose loop the model closes; the other
+    nodes start at half the supply.
+    """
 
     cell: str
     related_pin: str
@@ -314,6 +311,7 @@ class ArcModel:
     side: tuple
     branches: list
     vdd: float
+    start: dict = field(default_factory=dict)
 
     @property
     def key(self):
@@ -364,11 +362,10 @@ def save_models(path, models):
                              "inputs": list(branch.inputs), "channel": list(branch.channel),
                              "held": dict(branch.held),
                              "cubes": [{"device": use.device, "gate": use.gate, "ends": list(use.ends),
-                                        "count": use.count, "charge_gate": use.charge_gate}
-                                       for use in branch.cubes]})
+                                        "count": use.count} for use in branch.cubes]})
         index.append({"cell": model.cell, "related_pin": model.related_pin, "pin": model.pin,
                       "timing_type": model.timing_type, "side": [list(pair) for pair in model.side],
-                      "vdd": model.vdd, "branches": branches})
+                      "vdd": model.vdd, "start": dict(model.start), "branches": branches})
     for name, device in devices.items():
         _save_table(arrays, f"cube_{name}_current", device.current)
         _save_table(arrays, f"cube_{name}_cap", device.cap)
@@ -392,8 +389,7 @@ def load_models(path):
             for branch_number, branch in enumerate(entry["branches"]):
                 prefix = f"a{arc_number}b{branch_number}"
                 merged = f"{prefix}_current" in data
-                cubes = [CubeUse(item["device"], item["gate"], tuple(item["ends"]), item["count"],
-                                 item.get("charge_gate"))
+                cubes = [CubeUse(item["device"], item["gate"], tuple(item["ends"]), item["count"])
                          for item in branch["cubes"]]
                 branches.append(BranchModel(branch["name"], branch["stage"], branch["polarity"],
                                             branch["inputs"], branch["channel"],
@@ -403,5 +399,5 @@ def load_models(path):
                                             {use.device: devices[use.device] for use in cubes}))
             models.append(ArcModel(entry["cell"], entry["related_pin"], entry["pin"],
                                    entry["timing_type"], tuple(tuple(pair) for pair in entry["side"]),
-                                   branches, entry["vdd"]))
+                                   branches, entry["vdd"], entry.get("start", {})))
     return models

@@ -446,15 +446,13 @@ def _cube_lines(model, branch, use, tag, written, spice, number, charges, slopes
         lines.append(f"bcube_{tag}_into_{end} 0 {spice[item]} i={scale!r}*(({first_is_source}) ? "
                      f"v(cube_{tag}_current_{when_source}) : v(cube_{tag}_current_{otherwise}))")
 
-    # charge terms of the state rows, each entry picked by orientation; a held gate that is a state
-    # takes its row and column at the held volts
+    # charge terms of the state rows, each entry picked by orientation
     layouts = [(0, 2, 1), (0, 1, 2)]
     needed = set()
-    charged = [use.charge_gate or use.gate] + list(use.ends)
-    for row, row_item in enumerate(charged):
+    for row, row_item in enumerate(terminals):
         if not isinstance(row_item, str) or row_item not in charges:
             continue
-        for column, column_item in enumerate(charged):
+        for column, column_item in enumerate(terminals):
             if not isinstance(column_item, str):
                 continue
             picks = []

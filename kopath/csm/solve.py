@@ -146,13 +146,11 @@ SLOPE = 1
 
 # Columns of a packed cube device: the slots of its gate and its two channel
 # ends (a state, PIN_SLOT for the input pin, FIXED_SLOT for held or rail
-# volts), its polarity's sign, its current and charge tables, and the slot
-# that takes the gate's charge row and column (a held gate that is a state)
+# volts), its polarity's sign, and its current and charge tables
 CUBE_SLOT = 0
 CUBE_SIGN = 3
 CUBE_TABLE = 4
-CUBE_CHARGE_GATE = 6
-CUBE_COLUMNS = 7
+CUBE_COLUMNS = 6
 PIN_SLOT = -1
 FIXED_SLOT = -2
 
@@ -221,9 +219,6 @@ def _pack_cubes(model, nodes):
             volts[row, number] = 0.0 if isinstance(item, str) else float(item)
         volts[row, 3] = use.count
         rows[row, CUBE_SIGN] = 1 if device.polarity == "n" else -1
-        charge_gate = getattr(use, "charge_gate", None)
-        rows[row, CUBE_CHARGE_GATE] = (_slot(charge_gate, model, nodes) if charge_gate is not None
-                                       else rows[row, CUBE_SLOT])
         for which, table in enumerate((device.current, device.cap)):
             if id(table) not in tables:
                 if table.ndim != 3:
@@ -528,15 +523,13 @@ def _assemble(packed, voltages, pin, current, matrix, coupling, jacobian, last_c
             if drain_slot >= 0:
                 jacobian[slot, drain_slot] += count * sign * cube_reading[3, entry]
 
-        # charges over (gate, drain, source), the input pin's column apart; a held gate that is a
-        # state takes its row and column at the held volts
+        # charges over (gate, drain, source), the input pin's column apart
         for row in range(3):
-            row_slot = cubes[element, CUBE_CHARGE_GATE if row == 0 else CUBE_SLOT + (drain if row == 1 else source)]
+            row_slot = cubes[element, CUBE_SLOT + (0 if row == 0 else (drain if row == 1 else source))]
             if row_slot < 0:
                 continue
             for column in range(3):
-                column_slot = cubes[element, CUBE_CHARGE_GATE if column == 0
-                                    else CUBE_SLOT + (drain if column == 1 else source)]
+                column_slot = cubes[element, CUBE_SLOT + (0 if column == 0 else (drain if column == 1 else source))]
                 cap = count * cube_reading[4, 3 * row + column]
                 if column_slot >= 0:
                     matrix[row_slot, column_slot] += cap
@@ -612,7 +605,7 @@ def _add_pull(voltages, current, jacobian, output, conductance, rail):
 
 
 @njit(cache=True)
-def _dc_state(packed, pin, settings, hold, pull_conductance, pull_volts):
+def _dc_state(packed, pin, settings, hold, pull_conductance, pull_volts, start):
     """Settled state for a fixed input, by backward Euler with growing steps.
 
     A stack has several unknowns and a node between two off devices is set
@@ -622,6 +615,8 @@ def _dc_state(packed, pin, settings, hold, pull_conductance, pull_volts):
     whose matrix is far from diagonal from throwing the settling off.
     A hold that is not NaN keeps the output pin at those volts while every
     other state settles; a pull conductance joins the output to pull volts.
+    Each state starts at its start volts, or at half the supply where they
+    are NaN, so that a latch settles on the side it is stored on.
     Returns the state and a fault that stops the solve.
     """
     size = packed.size
@@ -630,6 +625,9 @@ def _dc_state(packed, pin, settings, hold, pull_conductance, pull_volts):
     fault = np.zeros(4)
     last_cells, position, reading, cube_last, cube_reading = _work(packed)
     voltages = np.full(size, 0.5 * settings.vdd)
+    for i in range(size):
+        if not np.isnan(start[i]):
+            voltages[i] = start[i]
     if held:
         voltages[output] = hold
     current, matrix, coupling, jacobian, system, right, delta = _newton_arrays(size)
@@ -947,8 +945,9 @@ def _settled(model, packing, settings, pin_volts, hold=None, pull=None):
     key = (float(pin_volts), hold, pull)
     if key not in packing.settled:
         conductance, rail = pull or (0.0, 0.0)
+        start = np.array([float(model.start.get(node, math.nan)) for node in packing.nodes])
         state, fault = _dc_state(packing.packed, float(pin_volts), settings,
-                                 math.nan if hold is None else float(hold), float(conductance), float(rail))
+                                 math.nan if hold is None else float(hold), float(conductance), float(rail), start)
         if fault[0] != NO_FAULT:
             _raise_fault(model, fault)
         packing.settled[key] = state
