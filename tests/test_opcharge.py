@@ -82,6 +82,60 @@ def test_terminal_matrix_matches_the_network_solved_by_hand():
     assert not np.isclose(built[0, 0], parts["gate"] + parts["overlap"], rtol=1e-3, atol=0)
 
 
+def shorted_network(parts, ohms, shorted):
+    """hand_network with the inner drain or source node, or both, joined to its terminal."""
+    renamed = {"dp": "d", "sp": "s"}
+
+    def node(name):
+        return renamed[name] if name in renamed and renamed[name] in shorted else name
+
+    nodes = [name for name in ["g", "d", "s", "dp", "sp", "bp", "db", "sb"] if node(name) == name]
+    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+
+    def element(first, second, admittance):
+        first, second = node(first), node(second)
+        for name in (first, second):
+            if name != "b":
+                matrix[nodes.index(name), nodes.index(name)] += admittance
+        if "b" not in (first, second):
+            matrix[nodes.index(first), nodes.index(second)] -= admittance
+            matrix[nodes.index(second), nodes.index(first)] -= admittance
+
+    element("g", "sp", 1j * OMEGA * parts["gate"])
+    element("g", "dp", 1j * OMEGA * parts["overlap"])
+    element("dp", "sp", parts["gds"])
+    element("sp", "sb", 1j * OMEGA * parts["capbs"])
+    element("dp", "db", parts["gbd"] + 1j * OMEGA * parts["capbd"])
+    for row, sign in (("dp", 1), ("sp", -1)):
+        matrix[nodes.index(node(row)), nodes.index("g")] += sign * parts["gm"]
+        matrix[nodes.index(node(row)), nodes.index(node("sp"))] -= sign * parts["gm"]
+    if "d" not in shorted:
+        element("d", "dp", 1 / ohms.drain)
+    if "s" not in shorted:
+        element("s", "sp", 1 / ohms.source)
+    for name, (first, second) in oc.BODY_RESISTORS.items():
+        element(first, second, 1 / ohms.body[name])
+    kept, inner = slice(0, 3), slice(3, len(nodes))
+    reduced = matrix[kept, kept] - matrix[kept, inner] @ np.linalg.solve(matrix[inner, inner], matrix[inner, kept])
+    return reduced.imag / OMEGA
+
+
+@pytest.mark.parametrize("drain, source", [(0.0, 125.0), (125.0, 0.0), (0.0, 0.0)])
+def test_a_zero_series_resistor_joins_its_inner_node_to_the_terminal(drain, source):
+    """special_nfet_01v8 has rsh times nrd zero, where BSIM4 makes no inner node."""
+    parts = {"gate": 0.6e-15, "overlap": 0.16e-15, "gds": 2e-4, "gm": 1.5e-3, "capbs": 0.4e-15,
+             "capbd": 0.3e-15, "gbd": 1e-5}
+    op = instance(cgg=parts["gate"], cgs=-parts["gate"], cgdo=parts["overlap"], gds=parts["gds"], gm=parts["gm"],
+                  capbs=parts["capbs"], capbd=parts["capbd"], gbd=parts["gbd"], vds=0.4)
+    ohms = resistors(drain, source)
+    shorted = {name for name, value in (("d", drain), ("s", source)) if value == 0}
+    built = oc.terminal_matrix(op, ohms, FREQUENCY)
+    assert built == pytest.approx(shorted_network(parts, ohms, shorted), rel=1e-9, abs=1e-24)
+
+    # the series resistor moves the matrix, so a short taken as 125 Ohm would show
+    assert not np.allclose(built, oc.terminal_matrix(op, resistors(), FREQUENCY), rtol=1e-6, atol=0)
+
+
 def asymmetric_instance(vds):
     """An instance whose drain and source entries all differ, conductances included."""
     return instance(cgg=0.9e-15, cgd=-0.2e-15, cgs=-0.5e-15, cdg=-0.3e-15, cdd=0.35e-15, cds=-0.02e-15,
@@ -213,7 +267,16 @@ def test_resistors_come_from_the_listings():
     print(f"test: series resistors {found.drain:.2f} Ohm")
 
 
+def test_a_zero_sheet_resistance_gives_zero_series_resistors():
+    found = oc.read_resistors("dev0", SHOW, SHOWMOD.replace("rsh               580.577", "rsh               0"))
+    assert found.drain == 0.0 and found.source == 0.0
+
+
 @pytest.mark.parametrize("show, showmod, message", [
+    (SHOW, SHOWMOD.replace("rsh               580.577", "rsh               -1"),
+     "dev0: resistor drain is -0.215385 Ohm, not zero or positive"),
+    (SHOW.replace("rbpb                    50", "rbpb                    0"), SHOWMOD,
+     "dev0: resistor rbpb is 0 Ohm, not positive"),
     (SHOW.replace("BSIM4v5:", "BSIM4:"), SHOWMOD, "dev0: the instance is not BSIM4 4.5"),
     (SHOW, SHOWMOD.replace("4.5", "4.7"), r"dev0: the model is not BSIM4 4\.5 \(version 4\.7\)"),
     (SHOW, SHOWMOD.replace("        rsh               580.577\n", ""), "dev0 showmod: no rsh row"),

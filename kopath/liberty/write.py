@@ -1,5 +1,6 @@
 # NLDM Liberty from the current-source models
 
+import copy
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -319,6 +320,17 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
             off = header.nom_voltage if sensitisation.input_edge == "rise" else 0.0
             found = driver_off_capacitance(model, off)
             result.output_capacitance[arc.pin] = max(result.output_capacitance.get(arc.pin, 0.0), found)
+    # a clock's other edge starts no arc, so its capacitance comes from the same models played on it, the
+    # latch searched from the state that edge starts in, which it keeps
+    for name, arc, sensitisation, model in jobs:
+        edge = "fall" if sensitisation.input_edge == "rise" else "rise"
+        if arc.timing_type in CLOCKED_TYPES and (arc.related_pin, edge) not in result.capacitance:
+            held = copy.copy(model)
+            held._packing = None
+            held.start = dict(zip(model.nodes, settled(model, header.nom_voltage if edge == "fall" else 0.0)))
+            charge = pin_charge(header, held, edge, sensitisation.output_edge, *middle, rule=OutputRule("driven"))
+            key = (arc.related_pin, edge)
+            result.capacitance[key] = max(result.capacitance.get(key, 0.0), charge)
     result.capacitance.update(capacitance_only(header, models, middle[0]))
     return result
 
