@@ -53,8 +53,9 @@ Review of the plan
      - Moving nodes come from a short transient with ``.ic`` on a_543 and
        a_1108, and held storage nodes are forced to their stored value in the
        sweeps
-     - dfrtp_1 chain and stored-state test for D = 0 and D = 1,
-       ``todo:dfrtp1``
+     - ``tests/test_dfrtp1.py::test_chain_and_stored_state_of_each_data_level``,
+       ``::test_a_master_off_its_stored_level_stops_the_chain``,
+       ``::test_a_model_with_the_master_opposite_to_d_fails_the_ramp_check``
    * - mux2_4 a_27 swings past the input axis of the next stage, and a cell
        left out is still mapped by Yosys
      - high
@@ -143,15 +144,18 @@ for each case.
        X0 and X6, and CLK→Q comes out up to 11% fast
      - high
      - A held gate input gets its own row and column of the capacitance matrix
-       at its held value, and that charge is added to the node
-     - dfrtp_1 ramp and stage checks, ``todo:dfrtp1``
+       at its held value, and that charge is added to the node. Built so, it
+       left the Q-fall slew 1.68 ps fast at 0.5 fF, so a_1283 became a state
+       gate of the keeper instead (see Findings of the dfrtp_1 work)
+     - ``kopath check ramps`` and ``check stages`` on dfrtp_1,
+       ``tests/test_dfrtp1.py::test_the_slave_settles_on_the_side_it_is_stored_on``
    * - dfrtp_1 D and RESET_B start no modelled arc and would get no
        capacitance, so the stage driving D runs about 17% fast
      - high
      - Such a pin gets a capacitance-only stage, swept with the clock low and
        high, and the larger charge is written
-     - dfrtp_1 pin-capacitance test against charge over swing,
-       ``todo:dfrtp1``
+     - ``tests/test_dfrtp1.py::test_d_and_reset_b_capacitance_against_the_transistor_cell``,
+       ``::test_the_larger_of_the_clock_low_and_high_charges_is_taken``
    * - Sourcing each stage deck reads the tt models again, about 4 minutes
        more on two cores
      - medium
@@ -192,8 +196,9 @@ accepted.
        the charge of the devices it drives, which made CLK->Q up to 11% fast
      - high
      - A held gate that is a solver state keeps its own row and column of
-       the charge matrix at its held value
-     - dfrtp_1, ``todo:dfrtp1``
+       the charge matrix at its held value. This was replaced by a state gate
+       (see Findings of the dfrtp_1 work)
+     - ``kopath check ramps`` and ``check stages`` on dfrtp_1
    * - Summing the Z rows of the ebufn_2 branches puts the driver-off Z
        capacitance about 52% low (1.64 fF against 3.39 fF), because an inner
        node follows Z through the conducting input pair
@@ -745,8 +750,8 @@ the change was built.
      - high
      - Only combinational arcs are played in sequence. Enable and disable
        arcs keep one transient an edge, and so will dfrtp_1's CLK->Q arcs
-     - ``kopath check playback`` on ebufn_2's TE_B arcs; the dfrtp_1 playback
-       once the cell is built (``todo:dfrtp1``)
+     - ``kopath check playback`` on ebufn_2's TE_B arcs and on dfrtp_1's
+       CLK->Q arcs
    * - The characterisation budget of 3 minutes on two cores lay below the
        plan's own measurements. The five cells' DC sessions alone took 491
        core-seconds, and every charge point solves all 97 gate instances of a
@@ -1156,3 +1161,84 @@ of noise from the machine. The run of 60142c0 meets the 25 minutes and the
 120 s of characterisation that the cost change aimed at, so ``todo:ci-time``
 and ``todo:characterise-time`` left the pending list; the run of d9eb633 was
 9 s over the 25 minutes.
+
+Findings of the dfrtp_1 work
+----------------------------
+
+The cases below were found in the project's own runs of 2026-12-21 while
+dfrtp_1's CLK->Q arcs were built. No reviewer was given this work. The ramp
+figures come from ``kopath check ramps`` on dfrtp_1 alone, four to six cores,
+and the node crossings from a transient of the cell beside the model on a
+10 ps clock ramp into 0.5 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - special_nfet_01v8 has ``rsh`` times ``nrd`` and ``nrs`` zero, so the
+       charge stamp stopped the characterisation ("resistor drain is 0 Ohm,
+       not positive")
+     - high
+     - A zero series resistor joins its inner node to the terminal, as BSIM4
+       makes no inner node there; the AC check of dfrtp_1's cube circuit then
+       gave a worst difference of 3.4e-5% of the largest entry
+     - ``tests/test_opcharge.py::test_a_zero_series_resistor_joins_its_inner_node_to_the_terminal``;
+       the characterisation log's AC check
+   * - a_27 and a_193 drive the master's transmission gate and keeper, and
+       a_761 the keeper's gates, in a stage that CLK->Q leaves out, so the
+       clock nodes lacked that charge and CLK->Q came out 8.07 ps (3.9%)
+       fast at 53 ps into 3.5 fF
+     - high
+     - A stage off the chain that the model's nodes gate is solved with the
+       model around its storage nodes: a_543 stays held at its stored level,
+       and the stage's other channel nodes are states, which start at the
+       chain transient's levels, now recorded for every channel node. The
+       same point came out 1.21 ps slow
+     - ``kopath check ramps`` and ``check stages`` on dfrtp_1
+   * - With a_1283 held at its level before the edge in the slave's keeper,
+       the Q-fall slew came out 1.68 ps fast at 0.5 fF and 26 of the 338 ramp
+       points missed the 1.5 ps floor. The held keeper device left a_1217 at
+       1.44 V, where the cell pulls it to 0 V as a_1283 rises, and a_1283's
+       20-80% rise took 91.6 ps against 95.3 ps. Reading the held devices'
+       charges at a_1283's own volts made it 1.71 ps
+     - high
+     - A gate driven by a later stage of the chain is a state gate, so the
+       slave's loop is closed in the model, and the settled state is searched
+       from the chain transient's levels, so the latch settles on its stored
+       side. The ramp check's worst slew error became 0.253 ps
+     - ``tests/test_dfrtp1.py::test_the_slave_settles_on_the_side_it_is_stored_on``;
+       ``kopath check ramps`` on dfrtp_1
+   * - CLK has no falling arc, so it had no fall capacitance. Played on a
+       falling clock, the solve of the Q-rise model ran to its step limit,
+       because the settled state at its end was searched from the levels
+       before the rising edge and the latch kept the other state; ending at
+       the ramp, the charge came out 1.165 fF against 1.331 fF from the
+       transistor cell, since the solve stops once the output has settled
+     - medium
+     - The clock's other edge is played from the settled state it starts in
+       and 0.5 ns past its ramp; 1.331 fF against 1.331 fF
+     - ``tests/test_dfrtp1.py::test_clock_capacitance_against_the_transistor_cell``
+   * - ``pytest.approx`` keeps its default absolute tolerance of 1e-12 when
+       only ``rel`` is given, so every comparison of farads in the tests
+       (ebufn_2's driver-off capacitance against the AC run among them)
+       passed whatever the values, and those in seconds within 1 ps
+     - high
+     - Every comparison of seconds, farads and amperes gives ``abs=0``; all
+       of them pass so, except one test, which compared a cube's charges
+       1e-7 V off the line V_ch = 0 with those on it at 1e-5 and now takes
+       1e-9 V
+     - the unit tests
+   * - The master's devices built first as charge-only uses, every channel
+       node held at its level before the edge, kept the keeper's inner nodes
+       still where the clock edge charges and discharges them (a_639 at 0 V
+       where the cell charges it through XMNF1 as a_193 rises), so the
+       model's a_193 crossed 1.9 ps late on a 10 ps clock edge and CLK->Q
+       came out up to 5.24 ps (1.9%) slow on a 1.5 ns clock ramp
+     - medium
+     - The stage is solved around its held storage node, as in the row
+       above; the ramp check's worst CLK->Q delay error became 1.38 ps
+     - ``kopath check ramps`` on dfrtp_1

@@ -180,8 +180,8 @@ def check_symmetric(device, netlist):
 class BranchUse:
     """One branch on one arc and side state: its moving gates and held gates.
 
-    A charge-only use gives its moving gates their charge and nothing else:
-    its channel nodes are held too and are no states of the model.
+    A channel node in held_channel (a storage node of a stage off the
+    chain) is held too and is no state of the model.
     """
 
     label: str
@@ -189,11 +189,11 @@ class BranchUse:
     moving: list
     held: dict
     model_index: int
-    charge_only: bool = False
+    held_channel: tuple = ()
 
     @property
     def channel(self):
-        return [] if self.charge_only else list(self.branch.channel)
+        return [node for node in self.branch.channel if node not in self.held_channel]
 
     @property
     def axes(self):
@@ -305,7 +305,7 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
                     plan.uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}",
                                                branch, moving, held, model_index))
                 moving_nodes += stage.outputs + stage.internal
-            plan.uses += charge_uses(plan, chain, side, model_index, moving_nodes)
+            plan.uses += held_stage_uses(plan, chain, side, model_index, moving_nodes, set(cell.storage or {}))
     for pin in capacitance_pins(cell, arcs):
         plan_capacitance(plan, cell, arcs, chains, pin)
     plan_devices(plan)
@@ -384,33 +384,43 @@ def side_stages(chain, stages, branches, side_values):
     return found
 
 
-def charge_uses(plan, chain, side, model_index, moving_nodes):
-    """The gate charge that the model's nodes see in the stages left out of it, as charge-only uses.
+def held_stage_uses(plan, chain, side, model_index, moving_nodes, storage):
+    """The stages off the chain that the model's nodes gate, solved with the model around their storage nodes.
 
-    Every other gate and every channel node of such a branch is held at its
-    level before the edge. On dfrtp_1 CLK->Q the clock nodes a_27 and a_193
-    also drive the master's transmission gate and keeper, and without their
-    charge the clock-to-Q delay came out 8 ps (3.9%) fast at 53 ps into 3.5 fF.
+    A storage node of such a stage is held at its stored level and every
+    other channel node is a state, so the gate charge that the chain's nodes
+    see there moves with the stage as it does in the cell; the gates off the
+    model are held at their levels before the edge. On dfrtp_1 CLK->Q the
+    clock nodes a_27 and a_193 drive the master's transmission gate and
+    keeper around a_543. Without those devices CLK->Q came out 8 ps (3.9%)
+    fast at 53 ps into 3.5 fF, and with their channel nodes held as well the
+    model's a_193 crossed 1.9 ps late on a 10 ps clock edge.
     """
     arc, _ = plan.arcs[model_index]
     side_values = dict(side)
     modelled = {use.branch.stage.index for use in plan.uses if use.model_index == model_index}
     uses = []
-    for branch in plan.branches:
-        moving = [gate for gate in branch.gates if gate in moving_nodes]
-        if branch.stage.index in modelled or not moving:
+    for stage in plan.stages:
+        branches = [branch for branch in plan.branches if branch.stage is stage]
+        if stage.index in modelled or not any(gate in moving_nodes for branch in branches for gate in branch.gates):
             continue
-        held = {}
-        for node in [gate for gate in branch.gates if gate not in moving] + list(branch.channel):
-            if node in side_values:
-                held[node] = plan.vdd * side_values[node]
-            elif node in chain.levels:
-                held[node] = chain.levels[node]
-            else:
-                raise CharacterizeError(f"{plan.cell}: node {node} of {branch.name} has no level for its charge "
-                                        f"on {arc.related_pin}->{arc.pin}")
-        uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}-charge", branch,
-                              moving, held, model_index, charge_only=True))
+        held_channel = tuple(node for node in stage.outputs + stage.internal if node in storage)
+        states = [node for node in stage.outputs + stage.internal if node not in held_channel]
+        plan.starts.setdefault(model_index, {}).update({node: chain.levels[node] for node in states})
+        for branch in branches:
+            moving = [gate for gate in branch.gates if gate in moving_nodes or gate in states]
+            held = {}
+            for node in [gate for gate in branch.gates if gate not in moving] + [node for node in branch.channel
+                                                                                 if node in held_channel]:
+                if node in side_values:
+                    held[node] = plan.vdd * side_values[node]
+                elif node in chain.levels:
+                    held[node] = chain.levels[node]
+                else:
+                    raise CharacterizeError(f"{plan.cell}: node {node} of {branch.name} has no level on "
+                                            f"{arc.related_pin}->{arc.pin}")
+            uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}", branch,
+                                  moving, held, model_index, held_channel))
     return uses
 
 
@@ -835,9 +845,9 @@ def branch_tables(use, plan, swept):
     devices = [device for device in use.branch.devices if plan.device_of[device.name].kind == "slice"]
     if not devices:
         return None, None
-    if use.charge_only:
-        raise CharacterizeError(f"{use.label}: slice devices on a charge-only branch, whose slice table would "
-                                "drop the gate charge")
+    if use.held_channel:
+        raise CharacterizeError(f"{use.label}: slice devices on a branch with a held channel node, whose slice "
+                                "table would drop its charge")
     if len(use.branch.channel) != 1:
         raise CharacterizeError(f"{use.label}: slice devices on a branch whose two ends are off the rails")
     current_axes, charge_axes = slice_axes("current"), slice_axes("charge")

@@ -104,8 +104,8 @@ def test_inv2_delay_and_slew_match_a_direct_transient(model, direct):
     slew = transition(result.times, output, 0.2 * vdd, 0.8 * vdd, output_edge)[0]
     print(f"test: inv_2 input {input_edge}: delay {delay * 1e12:.2f} ps against {truth_delay * 1e12:.2f} ps, "
           f"slew {slew * 1e12:.2f} ps against {truth_slew * 1e12:.2f} ps")
-    assert delay == pytest.approx(truth_delay, rel=0.01)
-    assert slew == pytest.approx(truth_slew, rel=0.01)
+    assert delay == pytest.approx(truth_delay, rel=0.01, abs=0)
+    assert slew == pytest.approx(truth_slew, rel=0.01, abs=0)
 
 
 def test_inv2_pin_charge_matches_the_source_current(model, direct):
@@ -119,7 +119,7 @@ def test_inv2_pin_charge_matches_the_source_current(model, direct):
                         LOAD / header.capacitive_load_scale)
     print(f"test: inv_2 pin charge over swing, input {input_edge}: {charge * 1e15:.3f} fF "
           f"against {truth * 1e15:.3f} fF")
-    assert charge == pytest.approx(truth, rel=0.02)
+    assert charge == pytest.approx(truth, rel=0.02, abs=0)
 
 
 BRANCH_DECK = """* one branch alone at one bias
@@ -177,13 +177,13 @@ def test_branch_from_device_tables_matches_the_branch_alone(cell, related_pin, b
         truth = direct[branch_model.nodes.index(node)]
         print(f"test: {cell} {branch.name} current into {node}: tables {currents[0, number]:.6e} A, "
               f"branch alone {truth:.6e} A")
-        assert currents[0, number] == pytest.approx(truth, rel=1e-4)
+        assert currents[0, number] == pytest.approx(truth, rel=1e-4, abs=0)
     omega = 2 * np.pi * 1e6
     truth = -small_signal[2 + 2 * branch_model.nodes.index(row)] / omega
     table = caps[0, branch_model.nodes.index(row), branch_model.nodes.index(column)]
     print(f"test: {cell} {branch.name} dQ({row})/dV({column}): tables {table * 1e15:.5f} fF, "
           f"branch alone {truth * 1e15:.5f} fF")
-    assert table == pytest.approx(truth, rel=1e-3)
+    assert table == pytest.approx(truth, rel=1e-3, abs=0)
 
 
 DEVICE_DECK = """* one device alone at one bias
@@ -238,10 +238,10 @@ def test_cube_lookup_off_every_grid_line_matches_the_device_alone(polarity, gate
           f"drain current {currents[0]:.5e} A against {direct[0]:.5e} A, "
           f"dQd/dVd {caps[1, 1] * 1e15:.4f} fF against {truth_dd * 1e15:.4f} fF, "
           f"dQg/dVd {caps[0, 1] * 1e15:.4f} fF against {truth_gd * 1e15:.4f} fF")
-    assert currents[0] == pytest.approx(direct[0], rel=0.01)
-    assert currents[1] == pytest.approx(direct[1], rel=0.01)
-    assert caps[1, 1] == pytest.approx(truth_dd, rel=0.05)
-    assert caps[0, 1] == pytest.approx(truth_gd, rel=0.05)
+    assert currents[0] == pytest.approx(direct[0], rel=0.01, abs=0)
+    assert currents[1] == pytest.approx(direct[1], rel=0.01, abs=0)
+    assert caps[1, 1] == pytest.approx(truth_dd, rel=0.05, abs=0)
+    assert caps[0, 1] == pytest.approx(truth_gd, rel=0.05, abs=0)
 
     # drain and source taken the other way round would miss by far more
     assert abs(caps[2, 2] - truth_dd) > 0.2 * abs(truth_dd)

@@ -70,6 +70,15 @@ def test_a_node_that_stays_must_sit_at_one_level_on_both_edges(mux):
         chains_from_levels(cell, stages, a0_probes(), a0_levels(a27_fall_start=VDD - limit - 0.01), VDD)
 
 
+def test_an_inner_node_may_float_to_other_levels_and_move_on_one_edge_only(mux):
+    cell, _, stages = mux
+    levels = a0_levels()
+    levels[0]["a_206"] = [0.4, 0.0]
+    levels[1]["a_206"] = [1.5, 0.1]
+    chain = chains_from_levels(cell, stages, a0_probes(), levels, VDD)[("A0", "X", (("A1", 1), ("S", 0)))]
+    assert names(chain) == [["a_396"], ["X"]] and chain.levels["a_206"] == 0.4
+
+
 def test_edges_that_move_different_nodes_are_refused_in_either_order(mux):
     cell, _, stages = mux
     levels = a0_levels()

@@ -429,7 +429,7 @@ def test_check_reader_turns_source_current_into_charge(nand3_plan, tmp_path):
     device = nand3_plan.device_of["XMNA"]
     matrix = 1e-15 * np.arange(2 * 3 * 9).reshape(2, 3, 3, 3)
     write_check(tmp_path, device, 2, matrix)
-    assert ch.read_check(device, tmp_path, 2) == pytest.approx(matrix, rel=1e-9)
+    assert ch.read_check(device, tmp_path, 2) == pytest.approx(matrix, rel=1e-9, abs=0)
     (tmp_path / f"check_{device.name}_1_2.txt").unlink()
     with pytest.raises(ch.CharacterizeError, match=f"check_{device.name}_1_2.txt"):
         ch.read_check(device, tmp_path, 2)

@@ -109,7 +109,7 @@ def test_ramp_bound_just_inside_and_past(reference, error, holds):
 def test_stage_bound_floor_and_share():
     bound = Bound(5.0, 2e-12)
     assert bound.limit(10e-12) == 2e-12
-    assert bound.limit(-100e-12) == pytest.approx(5e-12)
+    assert bound.limit(-100e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 def test_failed_solve_is_past_any_bound():
@@ -143,8 +143,8 @@ def test_worst_point_in_both_orders():
 def test_worst_error_in_both_orders():
     items = [_item(1e-12, -3e-12), _item(-2e-12, 1e-12)]
     for order in (items, items[::-1]):
-        assert common.worst_error(order, "delay") == pytest.approx(2e-12)
-        assert common.worst_error(order, "slew") == pytest.approx(3e-12)
+        assert common.worst_error(order, "delay") == pytest.approx(2e-12, rel=1e-9, abs=0)
+        assert common.worst_error(order, "slew") == pytest.approx(3e-12, rel=1e-9, abs=0)
 
 
 def test_edge_figures_by_the_header_thresholds():
@@ -490,15 +490,15 @@ def test_a_disable_run_takes_its_step_from_the_ramp_and_a_driven_run_from_the_sh
     # a slow ramp: the disable run takes the disable ceiling, the driven one a fortieth of its width
     width = 40e-12
     runs = ramps.truth_runs(header, [disable, driven], [(50e-12, 0.0, ""), (50e-12, width, "")], "t")
-    assert runs[0].max_step == pytest.approx(ramps.DISABLE_STEP.ceiling)
+    assert runs[0].max_step == pytest.approx(ramps.DISABLE_STEP.ceiling, rel=1e-9, abs=0)
     assert ramps.DISABLE_STEP.ceiling < ramp / 40
-    assert runs[1].max_step == pytest.approx(width / 40)
+    assert runs[1].max_step == pytest.approx(width / 40, rel=1e-9, abs=0)
 
     # a ceiling just under a fortieth of the ramp holds the step, one just over it leaves the fortieth
     for ceiling, expected in ((ramp / 40 * 0.999, ramp / 40 * 0.999), (ramp / 40 * 1.001, ramp / 40)):
         rule = ramps.StepRule(1 / 40, 0.1e-12, ceiling)
         step = ramps.truth_runs(header, [disable], [(50e-12, 0.0, "")], "t", disable_rule=rule)[0].max_step
-        assert step == pytest.approx(expected)
+        assert step == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_truth_windows_by_hand():
@@ -506,15 +506,15 @@ def test_truth_windows_by_hand():
     short, long = ramps.Window(1.5, 2.5, 20 * ps), ramps.Window(4, 0.0, 100 * ps)
 
     # the short window runs to the output's crossing and 2.5 widths on, counted from the ramp's end
-    assert short.span(100 * ps, 40 * ps, lead=30 * ps) == pytest.approx((100 + 100 - 30 + 20) * ps)
+    assert short.span(100 * ps, 40 * ps, lead=30 * ps) == pytest.approx((100 + 100 - 30 + 20) * ps, rel=1e-9, abs=0)
     # an output done before the ramp ends keeps the floor after it; a negative delay counts as none
-    assert short.span(-50 * ps, 10 * ps, lead=500 * ps) == pytest.approx(20 * ps)
-    assert short.span(-50 * ps, 40 * ps, lead=30 * ps) == pytest.approx((100 - 30 + 20) * ps)
+    assert short.span(-50 * ps, 10 * ps, lead=500 * ps) == pytest.approx(20 * ps, rel=1e-9, abs=0)
+    assert short.span(-50 * ps, 40 * ps, lead=30 * ps) == pytest.approx((100 - 30 + 20) * ps, rel=1e-9, abs=0)
     # a disable arc takes spans of its delay alone
-    assert short.span(100 * ps, 0.0, lead=30 * ps, disable=True) == pytest.approx((150 + 20) * ps)
+    assert short.span(100 * ps, 0.0, lead=30 * ps, disable=True) == pytest.approx((150 + 20) * ps, rel=1e-9, abs=0)
     # the long window: four times delay plus width after the ramp, whatever the lead
-    assert long.span(100 * ps, 40 * ps, lead=30 * ps) == pytest.approx((560 + 100) * ps)
-    assert long.span(100 * ps, 0.0, disable=True) == pytest.approx((400 + 100) * ps)
+    assert long.span(100 * ps, 40 * ps, lead=30 * ps) == pytest.approx((560 + 100) * ps, rel=1e-9, abs=0)
+    assert long.span(100 * ps, 0.0, disable=True) == pytest.approx((400 + 100) * ps, rel=1e-9, abs=0)
 
 
 def test_the_lead_runs_from_the_inputs_threshold_crossing_to_the_ramps_end():

@@ -80,12 +80,12 @@ def test_crossing_is_exact_on_a_linear_segment():
     assert len(found) == 1
     moment, edge = found[0]
     assert edge == "rise"
-    assert moment == pytest.approx(2e-11, rel=1e-12)
+    assert moment == pytest.approx(2e-11, rel=1e-12, abs=0)
 
     # a falling segment in the other order
     moment, edge = crossings(times, volts[::-1], 0.55)[0]
     assert edge == "fall"
-    assert moment == pytest.approx(1e-11 + 2e-11 * (1.6 - 0.55) / 1.4, rel=1e-12)
+    assert moment == pytest.approx(1e-11 + 2e-11 * (1.6 - 0.55) / 1.4, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("times, volts", [

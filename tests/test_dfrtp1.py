@@ -69,7 +69,7 @@ def test_chain_and_stored_state_of_each_data_level(plan, cell, side):
     """The clock edge moves the five stages; the master keeps !D under the clock's high phase."""
     stored = cell.stored_levels(side, VDD)
     number = next(index for index, (arc, arc_side) in enumerate(plan.arcs) if arc_side == side)
-    uses = [use for use in plan.uses if use.model_index == number and not use.charge_only]
+    uses = [use for use in plan.uses if use.model_index == number and not use.held_channel]
     chain = []
     for use in uses:
         if use.branch.stage.outputs not in chain:
@@ -86,6 +86,29 @@ def test_chain_and_stored_state_of_each_data_level(plan, cell, side):
     assert len(keeper) == 2 and all(use.moving == ["a_1283"] and not use.held for use in keeper)
     start = plan.starts[number]
     assert start["a_1108"] == stored["a_1108"] and abs(start["a_1283"] - (VDD - stored["a_1108"])) < 0.01
+
+
+@pytest.mark.parametrize("side", [RISE_SIDE, FALL_SIDE])
+def test_the_master_is_solved_around_its_held_storage_node(plan, cell, side):
+    """The clock nodes gate the master's stage, which the model solves with a_543 held at its stored level."""
+    number = next(index for index, (arc, arc_side) in enumerate(plan.arcs) if arc_side == side)
+    master = [use for use in plan.uses if use.model_index == number and use.held_channel]
+    stored = cell.stored_levels(side, VDD)["a_543"]
+    states = sorted({node for use in master for node in use.channel})
+    print(f"test: CLK->Q {ch.side_label(side)}: master states {states}, a_543 held at {stored:g} V")
+    assert len(master) == 10 and all(use.held_channel == ("a_543",) for use in master)
+    assert states == ["a_448", "a_639", "a_651", "a_805"]
+    assert all(use.held.get("a_543", stored) == stored for use in master)
+    clocked = {gate for use in master for gate in use.moving}
+    assert clocked == {"a_27", "a_193", "a_761"}
+    assert all(node in plan.starts[number] for node in states)
+
+
+def test_a_slice_device_beside_a_held_channel_node_is_refused(plan):
+    use = next(use for use in plan.uses if "XMNI" in [device.name for device in use.branch.devices])
+    held = ch.BranchUse(use.label, use.branch, use.moving, dict(use.held, a_761=0.0), use.model_index, ("a_761",))
+    with pytest.raises(ch.CharacterizeError, match="slice devices on a branch with a held channel node"):
+        ch.branch_tables(held, plan, {})
 
 
 def made_up_levels(master_before, master_after):
@@ -222,7 +245,42 @@ def test_d_and_reset_b_capacitance_against_the_transistor_cell(models, header, t
         truth = abs(figures[f"q{k}"]) / VDD
         print(f"test: {model.related_pin} {edge} with CLK={dict(model.side)['CLK']}: model {found * 1e15:.4f} fF, "
               f"transistor cell {truth * 1e15:.4f} fF")
-        assert found == pytest.approx(truth, rel=CHARGE_SHARE)
+        assert found == pytest.approx(truth, rel=CHARGE_SHARE, abs=0)
+
+
+def test_clock_capacitance_against_the_transistor_cell(models, header, tmp_path):
+    """CLK's charge over a rising edge that takes D = 1 and over the falling edge after it, as the Liberty
+    step plays them on the Q-rise model."""
+    start, slew, load = 50e-12, 0.1, 0.005 * header.capacitive_load_scale
+    model = model_of(models, RISE_SIDE)
+    lines, measures, found = [], [], {}
+    for k, edge in enumerate(("rise", "fall")):
+        wave = input_wave(header, slew, edge, start)
+        lines.append(f"v{k} c{k} 0 pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts))
+                     + ")")
+        lines.append(f"x{k} c{k} vpwr vpwr 0 0 vpwr vpwr q{k} {CELL}")
+        lines.append(f"cq{k} q{k} 0 {load:.9g}")
+
+        # before the rising edge the slave holds 0; after it the flop holds D = 1 with the clock high
+        stored = {"a_1108": 0.0, "a_543": 0.0} if edge == "rise" else {"a_1108": VDD, "a_543": 0.0}
+        lines += [f".ic v(x{k}.{node})={volts:g}" for node, volts in stored.items()]
+        measures.append(f"meas tran q{k} integ i(v{k}) from={start:.9g} to={wave.times[-1] + 0.5e-9:.9g}")
+        played = model
+        if edge == "fall":
+            played = copy.copy(model)
+            played._packing = None
+            played.start = dict(zip(model.nodes, settled(model, VDD)))
+        found[k] = write.pin_charge(header, played, edge, "rise", slew, 0.005, rule=OutputRule("driven"),
+                                    after=write.CLOCK_SETTLE if edge == "fall" else 0.0)
+    netlist = ROOT / "cells" / f"{CELL}.spice"
+    deck = CHARGE_DECK.format(library=devicelib.library_line([netlist.read_text()]), netlist=netlist,
+                              temperature=f"{header.nom_temperature:g}", vdd=VDD, circuit="\n".join(lines),
+                              stop=f"{wave.times[-1] + 0.6e-9:.9g}", measures="\n".join(measures))
+    figures = meas_values(run_deck(deck, tmp_path, "clock"))
+    for k, edge in enumerate(("rise", "fall")):
+        truth = abs(figures[f"q{k}"]) / VDD
+        print(f"test: CLK {edge}: model {found[k] * 1e15:.4f} fF, transistor cell {truth * 1e15:.4f} fF")
+        assert found[k] == pytest.approx(truth, rel=CHARGE_SHARE, abs=0)
 
 
 # The ff group

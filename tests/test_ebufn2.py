@@ -152,7 +152,7 @@ def test_driver_off_capacitance_counts_the_node_that_follows_z():
     z_rows_only = matrix[1, 1] + matrix[1, 2]
     print(f"test: driver-off capacitance {found * 1e15:.4f} fF, hand figure {hand * 1e15:.4f} fF, "
           f"Z rows alone {z_rows_only * 1e15:.4f} fF")
-    assert found == pytest.approx(hand, rel=1e-6)
+    assert found == pytest.approx(hand, rel=1e-6, abs=0)
 
 
 ZAC_DECK = """* ebufn_2 Z capacitance with TE_B high, at 1 MHz over the supply
@@ -194,7 +194,7 @@ def test_z_capacitance_against_a_transistor_ac_run(models, header, tmp_path, a_v
     levels = np.arange(count) * step
     truth = float(np.sum(0.5 * (caps[1:] + caps[:-1]) * np.diff(levels))) / VDD
     print(f"test: Z with A={a_value}: model {found * 1e15:.4f} fF, transistor AC average {truth * 1e15:.4f} fF")
-    assert found == pytest.approx(truth, rel=CAPACITANCE_SHARE)
+    assert found == pytest.approx(truth, rel=CAPACITANCE_SHARE, abs=0)
 
 
 # Slowest default over the A states

@@ -90,9 +90,9 @@ def test_kit_header_thresholds_and_units(kit_header):
     assert header.nom_voltage == 1.8
     assert header.nom_temperature == 25.0
     assert header.time_unit == "1ns"
-    assert header.time_scale == pytest.approx(1e-9)
+    assert header.time_scale == pytest.approx(1e-9, rel=1e-9, abs=0)
     assert header.capacitive_load_unit == (1.0, "pf")
-    assert header.capacitive_load_scale == pytest.approx(1e-12)
+    assert header.capacitive_load_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.voltage_map["VPWR"] == 1.8
     assert header.voltage_map["VGND"] == 0.0
     assert header.driver_waveform.name == "ramp"
@@ -129,12 +129,12 @@ def test_kit_inverter_index(kit):
 def test_case_header_units(case_header):
     header = case_header
     assert header.name == "case_tt_025C_1v20"
-    assert header.time_scale == pytest.approx(1e-12)
-    assert header.current_scale == pytest.approx(1e-6)
-    assert header.leakage_power_scale == pytest.approx(1e-12)
+    assert header.time_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header.current_scale == pytest.approx(1e-6, rel=1e-9, abs=0)
+    assert header.leakage_power_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.pulling_resistance_scale == pytest.approx(1.0)
     assert header.capacitive_load_unit == (1.0, "ff")
-    assert header.capacitive_load_scale == pytest.approx(1e-15)
+    assert header.capacitive_load_scale == pytest.approx(1e-15, rel=1e-9, abs=0)
     assert header.operating_conditions.tree_type == "balanced_tree"
     assert header.voltage_map == {"VDD": 1.2, "VSS": 0.0}
     assert header.driver_model == "curved"

@@ -107,7 +107,7 @@ def test_input_wave_has_the_header_slew(edge):
     wave = write.input_wave(HEADER, slew, edge, 10e-12)
     vdd = HEADER.nom_voltage
     width, _, _ = transition(wave.times, wave.volts, 0.2 * vdd, 0.8 * vdd, edge)
-    assert width == pytest.approx(slew * HEADER.time_scale * HEADER.slew_derate_from_library, rel=1e-3)
+    assert width == pytest.approx(slew * HEADER.time_scale * HEADER.slew_derate_from_library, rel=1e-3, abs=0)
     assert wave.volts[0] == (0.0 if edge == "rise" else vdd)
     assert last_crossing(wave.times, wave.volts, 0.5 * vdd, edge) > 10e-12
 

@@ -289,15 +289,15 @@ def test_cube_lookup_off_the_grid_in_every_axis_and_last_interval(polarity):
         drain = source + sign * channel
         currents, _, caps = device.lookup(gate, source, drain)
         expected = hand_trilinear(device.current.values, (gate, source, channel))
-        assert currents == pytest.approx(expected[::-1], rel=1e-12)
+        assert currents == pytest.approx(expected[::-1], rel=1e-12, abs=0)
         matrix = hand_trilinear(device.cap.values, (gate, source, channel))
         swap = [0, 2, 1]
-        assert caps == pytest.approx(matrix[swap][:, swap], rel=1e-12)
+        assert caps == pytest.approx(matrix[swap][:, swap], rel=1e-12, abs=0)
 
         # the ends given the other way round
         currents, _, caps = device.lookup(gate, drain, source)
-        assert currents == pytest.approx(expected, rel=1e-12)
-        assert caps == pytest.approx(matrix, rel=1e-12)
+        assert currents == pytest.approx(expected, rel=1e-12, abs=0)
+        assert caps == pytest.approx(matrix, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -319,22 +319,22 @@ def test_each_side_of_zero_channel_voltage_takes_its_own_values(polarity):
     device = cube_device(polarity)
     sign = 1.0 if polarity == "n" else -1.0
     gate, first = 0.9, 1.0
-    step = 1e-7
+    step = 1e-9
 
     # second end just on the drain side: first is the source, terminals (gate, drain, source)
     _, _, forward = device.lookup(gate, first, first + sign * step)
     at_zero = device.cap.values[1, 2, 0]
     swap = [0, 2, 1]
-    assert forward == pytest.approx(at_zero[swap][:, swap], rel=1e-5)
+    assert forward == pytest.approx(at_zero[swap][:, swap], rel=1e-5, abs=0)
 
     # second end just on the other side: second is the source, the mirror of the same line
     _, _, reverse = device.lookup(gate, first, first - sign * step)
-    assert reverse == pytest.approx(device.cap.values[1, 2, 0], rel=1e-5)
+    assert reverse == pytest.approx(device.cap.values[1, 2, 0], rel=1e-5, abs=0)
     assert not np.allclose(forward, reverse, rtol=1e-3, atol=0)
 
     # on the line itself the first end is the source
     _, _, tie = device.lookup(gate, first, first)
-    assert tie == pytest.approx(at_zero[swap][:, swap], rel=1e-12)
+    assert tie == pytest.approx(at_zero[swap][:, swap], rel=1e-12, abs=0)
 
 
 def test_cube_gradient_matches_a_finite_difference():
@@ -370,13 +370,13 @@ def test_a_cube_branch_adds_its_devices_into_its_nodes():
     currents, grads, caps = branch.evaluate(point)
     device = branch.devices["dev0"]
     values, ends, matrix = device.lookup(1.1, 0.3, 0.8)
-    assert currents[0] == pytest.approx(2 * values[::-1], rel=1e-12)
-    assert grads[0][0] == pytest.approx(2 * ends[0][::-1], rel=1e-12)
+    assert currents[0] == pytest.approx(2 * values[::-1], rel=1e-12, abs=0)
+    assert grads[0][0] == pytest.approx(2 * ends[0][::-1], rel=1e-12, abs=0)
 
     # nodes (A, Y, mid) against terminals (gate, first = mid, second = Y)
     order = [0, 2, 1]
-    assert caps[0] == pytest.approx(2 * matrix[order][:, order], rel=1e-12)
-    assert branch.charges(point)[0] == pytest.approx(caps[0], rel=1e-12)
+    assert caps[0] == pytest.approx(2 * matrix[order][:, order], rel=1e-12, abs=0)
+    assert branch.charges(point)[0] == pytest.approx(caps[0], rel=1e-12, abs=0)
 
 
 def test_cube_models_save_each_table_once_and_load_whole(tmp_path):

@@ -180,7 +180,7 @@ def test_a_grid_of_points_is_solved_at_once():
     built = oc.terminal_matrix(stacked, resistors(), FREQUENCY)
     assert built.shape == (4, 3, 3, 3)
     single = oc.terminal_matrix(asymmetric_instance(-0.3), resistors(), FREQUENCY)
-    assert built[1, 2] == pytest.approx(single, rel=1e-12)
+    assert built[1, 2] == pytest.approx(single, rel=1e-12, abs=0)
 
 
 # Stale operating points

@@ -281,8 +281,8 @@ def test_cube_currents_follow_the_ends_off_grid(tmp_path, polarity):
 
     # drain and source values differ, so a swap of them would show
     assert found["forward"]["Y"] != pytest.approx(found["forward"]["mid"], rel=1e-3)
-    assert found["exchanged"]["Y"] == pytest.approx(found["forward"]["mid"], rel=1e-9)
-    assert found["exchanged"]["mid"] == pytest.approx(found["forward"]["Y"], rel=1e-9)
+    assert found["exchanged"]["Y"] == pytest.approx(found["forward"]["mid"], rel=1e-9, abs=0)
+    assert found["exchanged"]["mid"] == pytest.approx(found["forward"]["Y"], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])

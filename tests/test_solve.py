@@ -62,8 +62,8 @@ def test_rc_ramp_response_matches_the_analytic_lag():
     expected_delay = ramp_response(0.5, tau, rise) - 0.5 * rise
     expected_slew = ramp_response(0.8, tau, rise) - ramp_response(0.2, tau, rise)
     assert expected_slew == pytest.approx(tau * math.log(4))
-    assert delay == pytest.approx(expected_delay, rel=5e-3)
-    assert slew == pytest.approx(expected_slew, rel=5e-3)
+    assert delay == pytest.approx(expected_delay, rel=5e-3, abs=0)
+    assert slew == pytest.approx(expected_slew, rel=5e-3, abs=0)
 
 
 def test_doubled_conductance_halves_the_delay():
@@ -228,7 +228,7 @@ def test_pi_load_matches_the_linear_network_solution():
         delay = last_crossing(result.times, node, 0.5 * VDD, "rise") - middle
         expected = reference(index) - middle
         print(f"test: {name} delay {delay * 1e12:.4f} ps, network solution {expected * 1e12:.4f} ps")
-        assert delay == pytest.approx(expected, rel=1e-3)
+        assert delay == pytest.approx(expected, rel=1e-3, abs=0)
     assert result.far[-1] == pytest.approx(VDD, abs=0.002 * VDD)
 
 

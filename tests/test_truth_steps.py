@@ -117,10 +117,10 @@ def test_worst_set_takes_items_past_the_share(upper, chosen):
 
 def test_step_rule_clips_to_its_floor_and_ceiling():
     rule = ramps.StepRule(1 / 10, 1 * PS, 4 * PS)
-    assert rule.limit(20 * PS, 30 * PS) == pytest.approx(2 * PS)
-    assert rule.limit(300 * PS, 5 * PS) == pytest.approx(1 * PS)
-    assert rule.limit(300 * PS, 100 * PS) == pytest.approx(4 * PS)
-    assert rule.scaled(0.25).limit(20 * PS, 30 * PS) == pytest.approx(0.5 * PS)
+    assert rule.limit(20 * PS, 30 * PS) == pytest.approx(2 * PS, rel=1e-9, abs=0)
+    assert rule.limit(300 * PS, 5 * PS) == pytest.approx(1 * PS, rel=1e-9, abs=0)
+    assert rule.limit(300 * PS, 100 * PS) == pytest.approx(4 * PS, rel=1e-9, abs=0)
+    assert rule.scaled(0.25).limit(20 * PS, 30 * PS) == pytest.approx(0.5 * PS, rel=1e-9, abs=0)
     print(f"test: {rule.text()}, a quarter is {rule.scaled(0.25).text()}")
 
 

@@ -19,6 +19,11 @@ REFINE_ROUNDS = 6
 MAX_INDEX_POINTS = 48
 CHUNK = 64
 CLOCKED_TYPES = ("rising_edge", "falling_edge")
+
+# A clock edge that starts no arc leaves the output where it is, so its charge is counted this long past
+# the ramp. Ending at the ramp, dfrtp_1's CLK fall came out 1.165 fF against 1.331 fF from the transistor
+# cell, and 1.331 fF with this
+CLOCK_SETTLE = 0.5e-9
 TABLE_NAMES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
 
 
@@ -129,11 +134,16 @@ def _play_points(header, model, input_edge, output_edge, pairs):
     return measure(header, model, results, waves, input_edge, output_edge)
 
 
-def pin_charge(header, model, input_edge, output_edge, slew, load, rule=None):
-    """Charge drawn at the input pin over one full swing, in farads per volt."""
+def pin_charge(header, model, input_edge, output_edge, slew, load, rule=None, after=0.0):
+    """Charge drawn at the input pin over one full swing, in farads per volt.
+
+    The solve runs on for after seconds past the ramp, and then until the
+    output has settled, so an edge that does not move the output still
+    counts the charge of the nodes it moves.
+    """
     wave = input_wave(header, slew, input_edge, 10e-12)
     rule = rule or output_rule(model.timing_type, output_edge, header.nom_voltage)
-    result = solve(model, [wave], [load * header.capacitive_load_scale], [wave.times[-1]], rule=rule)[0]
+    result = solve(model, [wave], [load * header.capacitive_load_scale], [wave.times[-1] + after], rule=rule)[0]
     if not result.ok:
         raise LibertyError(f"{model.key}: pin charge solve failed ({result.failure})")
     charge = 0.0
@@ -328,7 +338,8 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
             held = copy.copy(model)
             held._packing = None
             held.start = dict(zip(model.nodes, settled(model, header.nom_voltage if edge == "fall" else 0.0)))
-            charge = pin_charge(header, held, edge, sensitisation.output_edge, *middle, rule=OutputRule("driven"))
+            charge = pin_charge(header, held, edge, sensitisation.output_edge, *middle, rule=OutputRule("driven"),
+                                after=CLOCK_SETTLE)
             key = (arc.related_pin, edge)
             result.capacitance[key] = max(result.capacitance.get(key, 0.0), charge)
     result.capacitance.update(capacitance_only(header, models, middle[0]))

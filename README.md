@@ -51,6 +51,19 @@ ebufn_2's Z floats while TE_B is high, at a level set by leakage (1.344 V with A
 
 Against the pull, the driver holds Z well off its rail (1.027 V with A high and 0.250 V with A low), so the 10% move is counted from the settled level, not from the rail. A disable delay runs from TE_B's last threshold crossing to Z's last crossing of that level, and the crossing counts only after the TE_B edge begins, which is where TE_B has moved 10% of the supply from its own first level. On a slow TE_B edge Z can pass its level before TE_B reaches its threshold, so a disable delay can be negative, as the kit's disable tables are. An output that never moves 10% after the edge begins has no delay and fails the point. In ngspice the level is taken from the run itself (`meas ... find v(z) at=0`), and the crossing code holds the same rule. The state before an edge is settled by a pseudo-transient in which every node has the same fixed capacitance instead of the model's charge matrix, since the settled state does not depend on the charges and a matrix far from diagonal would throw the settling off.
 
+### The flip-flop
+
+dfrtp_1's CLK->Q arcs have the stored state in their side state (`IQ`), which no pin sets, and a fresh operating point can settle either latch of the cell the wrong way. `cells/cells.toml` therefore names the cell's storage nodes with their levels as functions of the inputs and the state: the master's a_543 holds `!D` before a rising clock edge and the slave's a_1108 holds `IQ`. Every transistor run of the cell (the chain transient, the ramp and stage checks and the tests) sets both by `.ic` on its instance, and a ramp session holds the runs of one stored state, since the circuit carries the `.ic` lines. The chain transient also records every channel node, and it stops if a storage node does not sit within 10% of the supply of its stored level before the edge, or if one that does not move has left it by the end of the window, as the master would if it flipped under the clock's high phase.
+
+| arc | side state | chain | held |
+|---|---|---|---|
+| CLK->Q, Q falls | D low, IQ high, RESET_B high | CLK->a_27->a_193->a_1108 (with a_761)->a_1283->Q | a_543 at 1.8 V |
+| CLK->Q, Q rises | D high, IQ low, RESET_B high | the same | a_543 at 0 V |
+
+The master's a_543 does not move on the arc, so it is held at its stored level, which drives a_761 through the master's output inverter in the slave's stage. The slave's keeper (a_1270 and a_1217) is gated by a_1283, the output of a later stage of the chain, and such a gate is a state of the model, not a held gate: the slave's loop is closed in the model as it is in the cell, and the model's settled state is searched from the chain transient's levels before the edge, so the latch settles on its stored side. With a_1283 held at its level before the edge, as first built, the Q-fall slew came out 1.68 ps fast at 0.5 fF, because the keeper's a_1217 stayed at 1.44 V where the cell pulls it to 0 V as a_1283 rises. The clock nodes a_27 and a_193 also drive the master's transmission gate and keeper, and a_761 the keeper's gates, in the master's stage, which the arc does not move. A stage off the chain that the model's nodes gate is solved with the model around its storage nodes: a_543 stays held at its stored level, the stage's other channel nodes (a_448, a_651, a_639 and a_805) are states, and its gates off the model are held at their levels before the edge. Without the master's devices CLK->Q came out 8 ps (3.9%) fast at 53 ps into 3.5 fF; with their gate charge alone, every channel node held, the model's a_193 crossed 1.9 ps late on a 10 ps clock edge, because the keeper's inner nodes, which the clock edge charges and discharges through the devices it turns on, stood still, and CLK->Q came out up to 5.24 ps slow on a 1.5 ns clock ramp. Solved so, the ramp check's worst CLK->Q errors are 1.38 ps in delay and 0.25 ps in slew (`kopath check ramps` on dfrtp_1, 2026-12-21).
+
+D and RESET_B start no modelled arc. Each gets capacitance-only models of the stages it gates, one with the clock low and one with it high, their held gates at the chain transient's levels before and after the first CLK->Q edge; the charge each draws over one ramp each way gives the pin's rise and fall capacitance, and the larger of the two clock levels is written. `tests/test_dfrtp1.py` compares every one of them, and CLK's, with the charge that the transistor cell draws over the same ramp, and they agree within 3.5% (D 1.09 fF, RESET_B 1.88 fF to 2.02 fF, CLK 1.33 fF; the kit, extracted, lists 1.977 fF, 3.596 fF and 1.788 fF). The cell's special_nfet_01v8 devices have no series drain and source resistance (their `rsh` times `nrd` is zero), where BSIM4 makes no inner node, so the charge stamp joins such an inner node to its terminal.
+
 ## The Liberty
 
 Thresholds, slew derate, units, operating conditions, the voltage map and the driver waveform are read from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, and cell areas from the kit's LEF. The tables start on the kit's index for each cell and gain midpoints until the model, played between index points, agrees with the table's bilinear interpolation within 1% or 0.4 ps. Pin capacitance is the charge drawn over a full swing, rise and fall apart.
