@@ -291,17 +291,8 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
                     moving = [gate for gate in branch.gates if gate in moving_nodes or gate in later]
                     if any(gate not in moving_nodes for gate in moving):
                         plan.starts[model_index] = {node: chain.levels[node] for node in sorted(later)}
-                    held = {}
-                    for gate in branch.gates:
-                        if gate in moving:
-                            continue
-                        if gate in side_values:
-                            held[gate] = plan.vdd * side_values[gate]
-                        elif gate in chain.levels:
-                            held[gate] = chain.levels[gate]
-                        else:
-                            raise CharacterizeError(f"{name}: gate {gate} of {branch.name} is neither moving, "
-                                                    "a side input nor a stage output")
+                    held = held_levels([gate for gate in branch.gates if gate not in moving], side_values,
+                                       chain.levels, plan.vdd, f"{name} {branch.name}")
                     plan.uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}",
                                                branch, moving, held, model_index))
                 moving_nodes += stage.outputs + stage.internal
@@ -310,6 +301,19 @@ def plan_cell(name, cells_path=None, netlist_dir=None, header=None, build_dir=No
         plan_capacitance(plan, cell, arcs, chains, pin)
     plan_devices(plan)
     return plan
+
+
+def held_levels(nodes, side_values, levels, vdd, where):
+    """Volts of each held node: a side input at its side value, any other node at its level."""
+    held = {}
+    for node in nodes:
+        if node in side_values:
+            held[node] = vdd * side_values[node]
+        elif node in levels:
+            held[node] = levels[node]
+        else:
+            raise CharacterizeError(f"{where}: node {node} is neither a side input nor a node with a level")
+    return held
 
 
 def capacitance_pins(cell, arcs):
@@ -347,17 +351,8 @@ def plan_capacitance(plan, cell, arcs, chains, pin):
         plan.arcs.append((cellfile.Arc(cell.name, pin, stages[0].outputs[0], CAPACITANCE, "", ()), side))
         for branch in (item for item in plan.branches if item.stage in stages):
             moving = [gate for gate in branch.gates if gate == pin or gate in states]
-            held = {}
-            for gate in branch.gates:
-                if gate in moving:
-                    continue
-                if gate in side_values:
-                    held[gate] = plan.vdd * side_values[gate]
-                elif gate in levels:
-                    held[gate] = levels[gate]
-                else:
-                    raise CharacterizeError(f"{cell.name}: gate {gate} of {branch.name} has no level for the "
-                                            f"capacitance of {pin}")
+            held = held_levels([gate for gate in branch.gates if gate not in moving], side_values, levels,
+                               plan.vdd, f"{cell.name} {branch.name}, capacitance of {pin}")
             plan.uses.append(BranchUse(f"{pin}-capacitance-{side_label(side)}-{branch.name}", branch, moving,
                                        held, model_index))
 
@@ -409,16 +404,10 @@ def held_stage_uses(plan, chain, side, model_index, moving_nodes, storage):
         plan.starts.setdefault(model_index, {}).update({node: chain.levels[node] for node in states})
         for branch in branches:
             moving = [gate for gate in branch.gates if gate in moving_nodes or gate in states]
-            held = {}
-            for node in [gate for gate in branch.gates if gate not in moving] + [node for node in branch.channel
-                                                                                 if node in held_channel]:
-                if node in side_values:
-                    held[node] = plan.vdd * side_values[node]
-                elif node in chain.levels:
-                    held[node] = chain.levels[node]
-                else:
-                    raise CharacterizeError(f"{plan.cell}: node {node} of {branch.name} has no level on "
-                                            f"{arc.related_pin}->{arc.pin}")
+            nodes = [gate for gate in branch.gates if gate not in moving] + [node for node in branch.channel
+                                                                             if node in held_channel]
+            held = held_levels(nodes, side_values, chain.levels, plan.vdd,
+                               f"{plan.cell} {arc.related_pin}->{arc.pin} {branch.name}")
             uses.append(BranchUse(f"{arc.related_pin}-{arc.pin}-{side_label(side)}-{branch.name}", branch,
                                   moving, held, model_index, held_channel))
     return uses

@@ -55,7 +55,7 @@ def models(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def header():
-    return kit.read_header(kit.kit_paths().liberty)
+    return header_of()
 
 
 def model_of(models, side):

@@ -31,15 +31,24 @@ def resistors(drain=125.0, source=125.0, body=None):
 
 # Terminal matrix
 
-def hand_network(parts, ohms):
-    """The same instance drawn as two-terminal elements and one VCCS, solved at 1 MHz by nodal analysis."""
-    nodes = ["g", "d", "s", "dp", "sp", "bp", "db", "sb"]
+def hand_network(parts, ohms, shorted=()):
+    """The same instance drawn as two-terminal elements and one VCCS, solved at 1 MHz by nodal analysis.
+
+    A terminal in shorted ("d", "s") is joined to its inner node, with no series resistor.
+    """
+    inner = {"dp": "d", "sp": "s"}
+
+    def node(name):
+        return inner[name] if inner.get(name) in shorted else name
+
+    nodes = [name for name in ["g", "d", "s", "dp", "sp", "bp", "db", "sb"] if node(name) == name]
     matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
 
     def element(first, second, admittance):
-        for node in (first, second):
-            if node != "b":
-                matrix[nodes.index(node), nodes.index(node)] += admittance
+        first, second = node(first), node(second)
+        for name in (first, second):
+            if name != "b":
+                matrix[nodes.index(name), nodes.index(name)] += admittance
         if "b" not in (first, second):
             matrix[nodes.index(first), nodes.index(second)] -= admittance
             matrix[nodes.index(second), nodes.index(first)] -= admittance
@@ -53,16 +62,17 @@ def hand_network(parts, ohms):
 
     # gm from gate to inner source, into the inner drain
     for row, sign in (("dp", 1), ("sp", -1)):
-        matrix[nodes.index(row), nodes.index("g")] += sign * parts["gm"]
-        matrix[nodes.index(row), nodes.index("sp")] -= sign * parts["gm"]
+        matrix[nodes.index(node(row)), nodes.index("g")] += sign * parts["gm"]
+        matrix[nodes.index(node(row)), nodes.index(node("sp"))] -= sign * parts["gm"]
 
     # series and body resistors
-    element("d", "dp", 1 / ohms.drain)
-    element("s", "sp", 1 / ohms.source)
+    for terminal, ohm in (("d", ohms.drain), ("s", ohms.source)):
+        if terminal not in shorted:
+            element(terminal, terminal + "p", 1 / ohm)
     for name, (first, second) in oc.BODY_RESISTORS.items():
         element(first, second, 1 / ohms.body[name])
-    kept, inner = slice(0, 3), slice(3, len(nodes))
-    reduced = matrix[kept, kept] - matrix[kept, inner] @ np.linalg.solve(matrix[inner, inner], matrix[inner, kept])
+    kept, rest = slice(0, 3), slice(3, len(nodes))
+    reduced = matrix[kept, kept] - matrix[kept, rest] @ np.linalg.solve(matrix[rest, rest], matrix[rest, kept])
     return reduced.imag / OMEGA
 
 
@@ -82,44 +92,6 @@ def test_terminal_matrix_matches_the_network_solved_by_hand():
     assert not np.isclose(built[0, 0], parts["gate"] + parts["overlap"], rtol=1e-3, atol=0)
 
 
-def shorted_network(parts, ohms, shorted):
-    """hand_network with the inner drain or source node, or both, joined to its terminal."""
-    renamed = {"dp": "d", "sp": "s"}
-
-    def node(name):
-        return renamed[name] if name in renamed and renamed[name] in shorted else name
-
-    nodes = [name for name in ["g", "d", "s", "dp", "sp", "bp", "db", "sb"] if node(name) == name]
-    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
-
-    def element(first, second, admittance):
-        first, second = node(first), node(second)
-        for name in (first, second):
-            if name != "b":
-                matrix[nodes.index(name), nodes.index(name)] += admittance
-        if "b" not in (first, second):
-            matrix[nodes.index(first), nodes.index(second)] -= admittance
-            matrix[nodes.index(second), nodes.index(first)] -= admittance
-
-    element("g", "sp", 1j * OMEGA * parts["gate"])
-    element("g", "dp", 1j * OMEGA * parts["overlap"])
-    element("dp", "sp", parts["gds"])
-    element("sp", "sb", 1j * OMEGA * parts["capbs"])
-    element("dp", "db", parts["gbd"] + 1j * OMEGA * parts["capbd"])
-    for row, sign in (("dp", 1), ("sp", -1)):
-        matrix[nodes.index(node(row)), nodes.index("g")] += sign * parts["gm"]
-        matrix[nodes.index(node(row)), nodes.index(node("sp"))] -= sign * parts["gm"]
-    if "d" not in shorted:
-        element("d", "dp", 1 / ohms.drain)
-    if "s" not in shorted:
-        element("s", "sp", 1 / ohms.source)
-    for name, (first, second) in oc.BODY_RESISTORS.items():
-        element(first, second, 1 / ohms.body[name])
-    kept, inner = slice(0, 3), slice(3, len(nodes))
-    reduced = matrix[kept, kept] - matrix[kept, inner] @ np.linalg.solve(matrix[inner, inner], matrix[inner, kept])
-    return reduced.imag / OMEGA
-
-
 @pytest.mark.parametrize("drain, source", [(0.0, 125.0), (125.0, 0.0), (0.0, 0.0)])
 def test_a_zero_series_resistor_joins_its_inner_node_to_the_terminal(drain, source):
     """special_nfet_01v8 has rsh times nrd zero, where BSIM4 makes no inner node."""
@@ -130,7 +102,7 @@ def test_a_zero_series_resistor_joins_its_inner_node_to_the_terminal(drain, sour
     ohms = resistors(drain, source)
     shorted = {name for name, value in (("d", drain), ("s", source)) if value == 0}
     built = oc.terminal_matrix(op, ohms, FREQUENCY)
-    assert built == pytest.approx(shorted_network(parts, ohms, shorted), rel=1e-9, abs=1e-24)
+    assert built == pytest.approx(hand_network(parts, ohms, shorted), rel=1e-9, abs=1e-24)
 
     # the series resistor moves the matrix, so a short taken as 125 Ohm would show
     assert not np.allclose(built, oc.terminal_matrix(op, resistors(), FREQUENCY), rtol=1e-6, atol=0)
