@@ -1242,3 +1242,14 @@ and the node crossings from a transient of the cell beside the model on a
      - The stage is solved around its held storage node, as in the row
        above; the ramp check's worst CLK->Q delay error became 1.38 ps
      - ``kopath check ramps`` on dfrtp_1
+   * - dfrtp_1's CLK->Q edges run alone in the playback, one transient an
+       edge, and such an edge kept the long window. Its six sessions took
+       247 s on one core, the slowest 99.7 s for two edges into 0.175 pF,
+       and the playback step of the two-core CI run grew from 153 s to 162 s
+       to 381 s
+     - medium
+     - An edge run alone takes the short window and the settle rule of a
+       sequence, and the long window only when the solver's output has not
+       settled in it. The six sessions took 158 s on one core, and no figure
+       moved by more than 1e-10 ps, dfrtp_1's or ebufn_2's
+     - ``kopath check playback`` on dfrtp_1 and ebufn_2

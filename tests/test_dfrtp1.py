@@ -314,6 +314,32 @@ def header_of():
     return kit.read_header(kit.kit_paths().liberty)
 
 
+# Ramp sessions of one stored state
+
+def ramp_case(cell, side, output_edge):
+    arc = cellfile.derive_arcs(cell)[0]
+    return ramps.Case(0, arc, side, "rise", output_edge, 0.0531329, 0.00352281, "grid")
+
+
+def test_ramp_sessions_take_one_stored_state_each(cell, header):
+    cases = [ramp_case(cell, RISE_SIDE, "rise"), ramp_case(cell, FALL_SIDE, "fall"), ramp_case(cell, RISE_SIDE, "rise")]
+    answers = [(200e-12, 40e-12, "")] * 3
+    parts = ramps.session_parts(header, cases, answers, cell)
+    sides = sorted(sorted({case.side for case in part_cases}) for part_cases, _ in parts)
+    assert sides == [[FALL_SIDE], [RISE_SIDE]]
+    with pytest.raises(ramps.CheckError, match="one ramp session takes one stored state"):
+        ramps.run_truth(header, CELL, cases[:2], answers[:2], Path("/nonexistent"), "mixed")
+
+
+def test_the_truth_circuit_sets_the_stored_state_and_ties_the_pins(cell, header):
+    under = ramps.cell_under_test(CELL)
+    circuit = ramps.cell_circuit(header, under, "Q", OutputRule("driven"), FALL_SIDE)
+    assert ".ic v(xdut.a_543)=1.8" in circuit and ".ic v(xdut.a_1108)=1.8" in circuit
+    runs = ramps.truth_runs(header, [ramp_case(cell, FALL_SIDE, "fall")], [(200e-12, 40e-12, "")], "r")
+    setup = " ".join(runs[0].setup)
+    assert "@v_d[pwl] = [ 0 0 " in setup and "@v_reset_b[pwl] = [ 0 1.8 " in setup and "v_iq" not in setup
+
+
 # A wrong stored state must fail the ramp check
 
 def test_a_model_with_the_master_opposite_to_d_fails_the_ramp_check(plan, models, header, tmp_path):
@@ -342,3 +368,27 @@ def test_a_model_with_the_master_opposite_to_d_fails_the_ramp_check(plan, models
         print(f"test: {name} master: {item.text()}")
     assert items["right"].ok
     assert not items["wrong"].ok
+
+
+# Playback, one transient an edge
+
+def test_a_clock_edge_played_alone_takes_the_short_window_and_the_long_one_when_unsettled(models, header, tmp_path,
+                                                                                         monkeypatch):
+    from kopath.checks import playback as check
+
+    cell = cellfile.load_cells(ROOT / "cells" / "cells.toml")[CELL]
+    slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, CELL)
+    cases = [case for case in check.playback_cases(cell, models, slews, loads) if case.place == "mid"]
+    case = next(case for case in cases if case.output_edge == "fall")
+    model = models[case.model_index]
+    windows = []
+    alone = check._alone
+    monkeypatch.setattr(check, "_alone", lambda *given: windows.append(given[-1]) or alone(*given))
+
+    played, _, _ = check.play_load(header, model, [case], tmp_path / "short")
+    assert windows == [ramps.SHORT] and not played[0][2]
+    windows.clear()
+    monkeypatch.setattr(check, "SHORT", ramps.Window(0.0, 0.0, 1e-12))
+    played, _, _ = check.play_load(header, model, [case], tmp_path / "long")
+    print(f"test: {case.label}: played {played[0][0][0] * 1e12:.3f} ps, solved {played[0][1][0] * 1e12:.3f} ps")
+    assert windows == [check.SHORT, ramps.LONG] and not played[0][2]

@@ -182,10 +182,10 @@ def play_load(header, model, cases, run_dir):
     if not sequenced and len({case.input_edge for case in cases}) != 1:
         raise CheckError(f"{model.key}: edges that run alone share one session only with one input edge")
 
-    # each ramp alone sets its window and step; a sequence takes the short windows unless the solver's
+    # each ramp alone sets its window and step; the transients take the short windows unless the solver's
     # output has not settled at the end of one of them, and then the long ones
     ordered = _sequence(cases) if sequenced else list(cases)
-    for window in (SHORT, LONG) if sequenced else (LONG,):
+    for window in (SHORT, LONG):
         alone = [_alone(header, model, case, rule, sequenced, window) for case in ordered]
         if sequenced:
             transients = [(_chained([edge for edge, _ in alone]), min(step for _, step in alone))]

@@ -112,7 +112,7 @@ The transistor runs of the ramp check take their largest time step as 1/40 of th
 
 The playback writes each model as a subcircuit: XSPICE `table2D` sources for the currents of a branch's slice devices, `table3D` sources for each cube device over its gate, source end and V_ch (which behavioural sources work out from its terminals, with the drain's or the source's value picked by the ends' voltages), and a behavioural source a state for the charge matrix terms C_ij dV_j/dt. Each table is written only over the grid cells that the Python solver visits on the same stimuli, plus one cell on every side, which holds every value that a multilinear lookup there reads, and the tables are deleted once the run has read them. ngspice reads every table file again at the start of each analysis, so the reading, not the integration, used to set the cost: one mux2_4 model's full tables took 23 s to read against 1.6 s of integration. The code models interpolate multilinearly, as the solver does, and hold their edge value outside the grid without a message, so the check writes every state node and fails a point, and every later point of its transient, once a node leaves the full tables or the range written for that run. Each playback starts from `.nodeset` cards at the solver's settled state.
 
-The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the ramp check's short window, taken from the solver's own delay and transition. If the solver's output has not settled at the end of any window of a sequence, by the ramp check's rule, the whole sequence is laid out again in the long windows (four times delay plus transition, plus 100 ps); an edge run alone keeps the long window. With the short windows the o21ai_2 playback spent 57 s in ngspice against 85 s (one core, 2026-12-21, with the 1.5 times window), and no cell's worst playback error moved by more than 0.02 ps (inv_2 delay 0.083 ps to 0.101 ps with the window from the output's crossing). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
+The playback points are the four corners of the kit's index and its middle point, for both input edges, so a model has three loads, and each load runs in one session. On a combinational arc, every ramp of a load runs in one transient in sequence, each rise followed by its fall, and each edge is settled before the next by the ramp check's short window, taken from the solver's own delay and transition. If the solver's output has not settled at the end of any window of a sequence, by the ramp check's rule, the whole sequence is laid out again in the long windows (four times delay plus transition, plus 100 ps). An edge run alone takes the same short window and the same rule. It kept the long window before dfrtp_1 was built, and dfrtp_1's playback then took 247 s on one core against 158 s with the short window, its figures the same within 1e-10 ps and ebufn_2's to the last digit (2026-12-21). With the short windows the o21ai_2 playback spent 57 s in ngspice against 85 s (one core, 2026-12-21, with the 1.5 times window), and no cell's worst playback error moved by more than 0.02 ps (inv_2 delay 0.083 ps to 0.101 ps with the window from the output's crossing). Each edge is measured inside its own window: ngspice's `cutout` copies the window into a plot of its own for `.meas`, and the crossing code takes the same samples, so no edge takes a crossing of an earlier or a later one. The Python solver plays the same sequence as one waveform, so both carry the same history between edges, and the largest time step of a sequence is 1 ps or a fiftieth of its fastest output transition. A later edge of a sequence starts from the state the edge before it left on the inner nodes of a stack, so its figures can differ from a single ramp's by a few picoseconds in both the solver and the playback, and only first edges are set against the ramp check's transistor runs. An enable arc, whose output is held at the opposite rail only before its first edge, a disable arc, whose move is counted from the level settled before the run, and dfrtp_1's CLK->Q arcs, whose stored state is set only at the start, keep one transient an edge.
 
 ### Measurement
 
