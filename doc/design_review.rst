@@ -1253,3 +1253,19 @@ and the node crossings from a transient of the cell beside the model on a
        settled in it. The six sessions took 158 s on one core, and no figure
        moved by more than 1e-10 ps, dfrtp_1's or ebufn_2's
      - ``kopath check playback`` on dfrtp_1 and ebufn_2
+
+The two-core clean-clone CI run of 03e89be took 30 min 18 s with an empty
+HOME: the virtual environment 32 s, characterisation 187 s (the six sessions
+172 s, dfrtp_1's 124 s of it), the ramp check 473 s, the stage check 312 s,
+the playback check 381 s, the Liberty 247 s, the unit tests 82 s on two
+workers and sign-off 93 s, its faults check 81 s. The run of 7ac7843, whose
+edges run alone take the short window, took 26 min 9 s: the virtual
+environment 56 s, characterisation 159 s (the sessions 146 s, dfrtp_1's
+122 s, its cube circuit 1,640,076 current and 185,076 charge device-points
+and its slice circuit 66,445 and 18,430), the ramp check 370 s, the stage
+check 246 s, the playback check 231 s, the Liberty 272 s, the unit tests
+126 s and sign-off 100 s, its faults check 82 s; ``build/`` held 237 MB.
+Sign-off passed whole, with the kit median at 8.705% and dfrtp_1 furthest
+from the kit at 25.7%. Every worst ramp, stage and playback error of the
+five earlier cells in ``reports/stages.md`` is the same to the last printed
+digit as in the run of 60142c0.

@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA, Yosys and the sky130
     make run
     make test
 
-`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib` and prints what was written, what was left out and what stays open. `make test` runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 21 min 56 s on 60142c0, characterisation 110 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
+`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib` and prints what was written, what was left out and what stays open. `make test` runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 26 min 9 s on 7ac7843 with the six cells, characterisation 159 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
 
 Sign-off is the installed command `signoff`, which the project needs and does not ship. `make test` runs `signoff run signoff/kopath.toml`, which reads the Liberty with OpenSTA and Yosys, simulates the cells again in ngspice on and between grid points, and compares the tables with the kit's. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
 
@@ -72,7 +72,7 @@ An arc with more than one side state gets one `timing` group for each, with its 
 
 ebufn_2's Z carries `three_state : "TE_B"` and its capacitance with the driver off. TE_B has a `three_state_enable` arc (negative unate) and a `three_state_disable` arc (positive unate), each with a default group and a `when` group for A high and for A low. Each A state fills one table of each arc: with A high the enable drives Z up (`cell_rise`) and the disable lets it go from high (`cell_fall`, the 1Z table), and with A low the other way round. The disable transitions are written as a scalar zero. The driver-off capacitance is taken from the TE_B->Z model of each A state with TE_B high: Z is held at 37 levels from 0 V to the supply while every other state settles, and the charge drawn by every state of Z's stage along that path, over the supply, is the capacitance, the larger of the two A states being written. The whole stage counts because an inner node of the output stack follows Z through a conducting device and draws its charge through the pin. `tests/test_ebufn2.py` compares it with the 1 MHz capacitance of the transistor cell averaged over the supply. Sign-off's arcs check does not simulate `three_state_disable` entries (its note says "entry types that are not simulated: three_state_disable"), so the disable tables rest on the project's own ramp, stage and playback checks, and `tests/test_ebufn2.py` also compares one disable delay with the same disable in a deck of its own, whose level comes from an operating point with the pull attached.
 
-dfrtp_1 carries the kit's `ff` group (`ff ("IQ","IQ_N")` with `clear : "!RESET_B"`, `clocked_on : "CLK"` and `next_state : "D"`), CLK with `clock : "true"`, and Q with `function : "IQ"` and one non-unate `rising_edge` timing group from CLK, which holds `cell_rise` and `rise_transition` from D high and `cell_fall` and `fall_transition` from D low. The group has no `when`, because each Q edge has one side state and that side state holds the stored state. CLK's rise capacitance comes from the CLK->Q models. Its fall capacitance comes from the same models played on a falling clock, from the state that edge starts in and 0.5 ns past its ramp, because that edge moves the clock stages but not Q, and a solve stops once its output has settled. The library leaves out the constraints (setup, hold, recovery, removal and minimum pulse width) and the RESET_B->Q clear arc, which lie outside the clock-to-Q scope of the specification. Sign-off's liberty check notes them and does not fail on them ("arcs that the library leaves out: sky130_fd_sc_hd__dfrtp_1 (RESET_B fall to Q fall, setup of D and 1 more)"). Without a setup arc, OpenSTA leaves a path that ends at a D pin unconstrained. Sign-off's reference check put the median error against the kit's tables at 8.70% with dfrtp_1 in the library, and dfrtp_1 furthest from the kit at 25.7%, since the kit's tables come from the extracted layout and these from the plain netlist (local run of 42bce6a).
+dfrtp_1 carries the kit's `ff` group (`ff ("IQ","IQ_N")` with `clear : "!RESET_B"`, `clocked_on : "CLK"` and `next_state : "D"`), CLK with `clock : "true"`, and Q with `function : "IQ"` and one non-unate `rising_edge` timing group from CLK, which holds `cell_rise` and `rise_transition` from D high and `cell_fall` and `fall_transition` from D low. The group has no `when`, because each Q edge has one side state and that side state holds the stored state. CLK's rise capacitance comes from the CLK->Q models. Its fall capacitance comes from the same models played on a falling clock, from the state that edge starts in and 0.5 ns past its ramp, because that edge moves the clock stages but not Q, and a solve stops once its output has settled. The library leaves out the constraints (setup, hold, recovery, removal and minimum pulse width) and the RESET_B->Q clear arc, which lie outside the clock-to-Q scope of the specification. Sign-off's liberty check notes them and does not fail on them ("arcs that the library leaves out: sky130_fd_sc_hd__dfrtp_1 (RESET_B fall to Q fall, setup of D and 1 more)"). Without a setup arc, OpenSTA leaves a path that ends at a D pin unconstrained. Sign-off's reference check put the median error against the kit's tables at 8.70% with dfrtp_1 in the library, and dfrtp_1 furthest from the kit at 25.7%, since the kit's tables come from the extracted layout and these from the plain netlist (CI run of 7ac7843).
 
 A cell is written whole or not at all. If any arc or side state of a cell fails (a range exit, a failed crossing, or an index that cannot meet the interpolation share), the whole cell is left out, so that no default arc loses its slowest state and no pin loses its arcs. The miss is written to `build/lib/left_out.txt` and must stand in `signoff/pending` with its measured error.
 
