@@ -675,6 +675,10 @@ def _three_state_arcs(cell: Cell, pin: str) -> list[Arc]:
     return arcs
 
 
+# Timing types of a flop's clock-to-output arcs
+CLOCKED_TYPES = ("rising_edge", "falling_edge")
+
+
 def _clock_pin(flip_flop: FlipFlop) -> tuple[str, str]:
     clock = flip_flop.clocked_on
     if isinstance(clock, Not):

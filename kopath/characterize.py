@@ -331,7 +331,7 @@ def plan_capacitance(plan, cell, arcs, chains, pin):
     values. Each model's charge over a full swing gives the pin's
     capacitance, the larger of the two being written.
     """
-    clocked = [arc for arc in arcs if arc.timing_type in ("rising_edge", "falling_edge")]
+    clocked = [arc for arc in arcs if arc.timing_type in cellfile.CLOCKED_TYPES]
     if cell.ff is None or not clocked:
         raise CharacterizeError(f"{cell.name}: input {pin} starts no arc and the cell has no clocked arc to "
                                 "take its clock levels from")

@@ -265,13 +265,10 @@ def test_clock_capacitance_against_the_transistor_cell(models, header, tmp_path)
         stored = {"a_1108": 0.0, "a_543": 0.0} if edge == "rise" else {"a_1108": VDD, "a_543": 0.0}
         lines += [f".ic v(x{k}.{node})={volts:g}" for node, volts in stored.items()]
         measures.append(f"meas tran q{k} integ i(v{k}) from={start:.9g} to={wave.times[-1] + 0.5e-9:.9g}")
-        played = model
-        if edge == "fall":
-            played = copy.copy(model)
-            played._packing = None
-            played.start = dict(zip(model.nodes, settled(model, VDD)))
-        found[k] = write.pin_charge(header, played, edge, "rise", slew, 0.005, rule=OutputRule("driven"),
-                                    after=write.CLOCK_SETTLE if edge == "fall" else 0.0)
+        if edge == "rise":
+            found[k] = write.pin_charge(header, model, edge, "rise", slew, 0.005)
+        else:
+            found[k] = write.clock_charge(header, model, edge, "rise", slew, 0.005)
     netlist = ROOT / "cells" / f"{CELL}.spice"
     deck = CHARGE_DECK.format(library=devicelib.library_line([netlist.read_text()]), netlist=netlist,
                               temperature=f"{header.nom_temperature:g}", vdd=VDD, circuit="\n".join(lines),

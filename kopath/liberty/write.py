@@ -18,7 +18,6 @@ INTERPOLATION_PS = 0.4
 REFINE_ROUNDS = 6
 MAX_INDEX_POINTS = 48
 CHUNK = 64
-CLOCKED_TYPES = ("rising_edge", "falling_edge")
 
 # A clock edge that starts no arc leaves the output where it is, so its charge is counted this long past
 # the ramp. Ending at the ramp, dfrtp_1's CLK fall came out 1.165 fF against 1.331 fF from the transistor
@@ -196,6 +195,19 @@ def driver_off_capacitance(model, off_volts, steps=OFF_STEPS):
     return charge / vdd
 
 
+def clock_charge(header, model, edge, output_edge, slew, load):
+    """A clock pin's charge over the edge that starts no arc, played on a clock-to-output model.
+
+    The latch is searched from the state that edge starts in, which it
+    keeps, and the solve runs CLOCK_SETTLE past the ramp, since Q does not
+    move and the solve would stop at once.
+    """
+    held = copy.copy(model)
+    held._packing = None
+    held.start = dict(zip(model.nodes, settled(model, header.nom_voltage if edge == "fall" else 0.0)))
+    return pin_charge(header, held, edge, output_edge, slew, load, rule=OutputRule("driven"), after=CLOCK_SETTLE)
+
+
 def capacitance_only(header, models, slew, charge=None):
     """Rise and fall capacitance of each input that starts no arc, the larger over its models.
 
@@ -334,12 +346,8 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
     # latch searched from the state that edge starts in, which it keeps
     for name, arc, sensitisation, model in jobs:
         edge = "fall" if sensitisation.input_edge == "rise" else "rise"
-        if arc.timing_type in CLOCKED_TYPES and (arc.related_pin, edge) not in result.capacitance:
-            held = copy.copy(model)
-            held._packing = None
-            held.start = dict(zip(model.nodes, settled(model, header.nom_voltage if edge == "fall" else 0.0)))
-            charge = pin_charge(header, held, edge, sensitisation.output_edge, *middle, rule=OutputRule("driven"),
-                                after=CLOCK_SETTLE)
+        if arc.timing_type in cellfile.CLOCKED_TYPES and (arc.related_pin, edge) not in result.capacitance:
+            charge = clock_charge(header, model, edge, sensitisation.output_edge, *middle)
             key = (arc.related_pin, edge)
             result.capacitance[key] = max(result.capacitance.get(key, 0.0), charge)
     result.capacitance.update(capacitance_only(header, models, middle[0]))
@@ -559,7 +567,7 @@ def _timing_groups(entries):
         groups.append((arc, None, default, mine[0].slews, mine[0].loads))
 
         # a flop's side states carry its stored state, which a when cannot name, and each edge has one
-        if len(sides) > 1 and arc.timing_type not in CLOCKED_TYPES:
+        if len(sides) > 1 and arc.timing_type not in cellfile.CLOCKED_TYPES:
             for side in sides:
                 tables = {entry.output_edge: (entry.delay, entry.transition)
                           for entry in mine if entry.side == side}
