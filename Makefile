@@ -13,13 +13,13 @@ CORES := $(shell nproc)
 INPUTS := $(wildcard cells/*.spice) cells/cells.toml $(wildcard decks/*.sp) \
           $(shell find kopath -name '*.py') pyproject.toml
 
-.PHONY: run test models checks report venv clean
+.PHONY: run test models checks designs report venv clean
 
-run: models
+run: models designs
 	$(BIN)/kopath summary
 
 # Test files go one a worker, so that a module's fixtures are built once
-test: models
+test: models designs
 	$(STEP) $(BIN)/python -m pytest -q -n $(CORES) --dist loadfile
 	$(STEP) signoff run signoff/kopath.toml
 
@@ -40,6 +40,10 @@ $(CHECKS): $(MODELS) $(wildcard tests/cases/waveforms/*)
 
 $(LIBRARY): $(CHECKS)
 	$(STEP) $(BIN)/kopath liberty
+
+# Every design is mapped, placed and timed on every run, since it takes seconds
+designs: $(LIBRARY)
+	$(STEP) $(BIN)/kopath sta
 
 report: $(CHECKS)
 	$(BIN)/kopath report

@@ -28,7 +28,10 @@ Review of the plan
      - OpenSTA gets a stub file with only each cell's ``.subckt`` and
        ``.ends`` lines, the deck's include is pointed at the real cells, and
        every Liberty cell has ``pg_pin`` groups for VPWR, VGND, VPB and VNB
-     - Path study, ``todo:paths``
+     - ``kopath sta`` writes the stub and points the include at ``cells/``
+       (``tests/test_designs.py::test_design_flow_writes_records_decks_and_sdf``).
+       Running the deck in ngspice belongs to the path decks,
+       ``todo:path-decks``
    * - The path deck is not the path OpenSTA timed (no port load, an ideal
        ramp, no ``.meas``, 27 °C), so the path was 27% off
      - high
@@ -36,7 +39,9 @@ Review of the plan
        added. Paths start at the first cell input pin in both tools with
        OpenSTA's slew there, and each stage load must match ``report_checks``
        within 1%
-     - Path study, ``todo:paths``
+     - Path decks, ``todo:path-decks``. The load of one stage from
+       ``report_checks`` against the SPEF and the pin capacitance by hand is
+       ``tests/test_designs.py::test_stage_load_against_spef_and_pin_capacitance``
    * - ebufn_2 three-state arcs never cross 50% into a lumped load, so the
        cell drops out
      - high
@@ -66,8 +71,9 @@ Review of the plan
        into the smallest load and finds a_27 at 2.054 V and -0.206 V in the
        model (2.054 V and -0.205 V on the transistors) with no range exit.
        The range is now -0.8 V to 2.6 V (kopath architecture, Device
-       tables). The mapping
-       test with a cell left out belongs to the path study, ``todo:paths``
+       tables). The mapping tests with a cell left out are
+       ``tests/test_designs.py::test_mapping_leaves_a_missing_cell_out`` and
+       ``::test_design_that_needs_a_missing_cell_fails``
    * - The mux2_4 Miller fault drives a_27 out of the table and crashes the
        solve, which is no catch
      - high
@@ -101,14 +107,17 @@ Review of the plan
      - medium
      - ``report_dcalc -digits 5``, edges from the text ``report_checks`` of
        the same path, and each report converted by its own unit
-     - Parser test on captured reports in the path study, ``todo:paths``
+     - ``tests/test_designs.py`` on the reports of regbus in
+       ``tests/fixtures/sta/``: ``::test_dcalc_in_the_library_unit``,
+       ``::test_text_paths_in_seconds_with_an_edge_per_pin``,
+       ``::test_json_paths_in_seconds`` and the garbled and cut-short cases
    * - Mismatch MC costs two to four times the estimate a sample, and the
        path truth moves with the step limit
      - medium
      - CI runs the worst path of each design and ``make run`` runs every path.
        The cost per sample is measured and written, and the step limit is set
        so that halving it moves no result by more than 0.1 ps
-     - Step-halving test in the path study, ``todo:paths``
+     - Step-halving test of the mismatch MC, ``todo:mismatch-mc``
    * - The 30% sigma agreement fails a clean path about 1% of the time and
        misses an error shared by both seed sets
      - medium
@@ -261,7 +270,7 @@ list.
      - The side state comes from the arc OpenSTA timed. The deck's side inputs
        are tied to it, the CSM uses the same sensitisation, and the record
        stores it
-     - not built yet: paths, ``todo:paths``; the rule is written into the
+     - not built yet: path decks, ``todo:path-decks``; the rule is written into the
        pending row
    * - The ebufn_2 disable delay passes its 10% point before TE_B moves,
        because Z settles 14% to 22% from the rail against a 2 to 3 kOhm driver
@@ -1269,3 +1278,68 @@ Sign-off passed whole, with the kit median at 8.705% and dfrtp_1 furthest
 from the kit at 25.7%. Every worst ramp, stage and playback error of the
 five earlier cells in ``reports/stages.md`` is the same to the last printed
 digit as in the run of 60142c0.
+
+Findings of the design work
+---------------------------
+
+The cases below were found in the project's own runs of 2026-12-21 while the
+designs, the placement and the sta driver were built, with Yosys 0.69,
+OpenROAD 26Q2 and OpenSTA 3.1.0 on the written Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``write_path_spice`` is killed by signal 11 on each of regbus's three
+       worst paths (dfrtp_1 CLK->Q, inv_2, ebufn_2 TE_B->Z enable) and leaves
+       an empty deck, while it writes adder4's and muxtree's decks
+     - high
+     - Each path's deck is written by its own sta process, so a crash costs
+       only that deck, and the path's result says that no deck was written
+     - ``kopath sta regbus`` in CI; kopath's own deck for such a path is
+       part of the path decks, ``todo:path-decks``
+   * - The JSON of ``report_checks`` gives an input port the time of its
+       external delay (200 ps on adder4's b[0]), while the text gives the
+       port 14.26 ps later, after the driving cell
+     - medium
+     - The record check compares the JSON's port arrival with the text's
+       input external delay, and every other pin with the text's own time,
+       within the JSON's four significant digits
+     - ``tests/test_designs.py::test_records_of_regbus`` and
+       ``::test_text_and_json_must_agree_on_arrival``
+   * - ``all_registers -data_pins`` returns no pin of dfrtp_1, which has no
+       setup arc, so the paths into D and RESET_B were not reported at all
+     - medium
+     - The driver reports an unconstrained path to every input pin of a
+       register that is not its clock, and each record says that the path
+       ends at a register input with no check arc in the Liberty
+     - ``tests/test_designs.py::test_records_of_regbus`` (ten unconstrained
+       paths of regbus, into D and RESET_B)
+   * - A path object of ``find_timing_paths`` is freed by the next search, and
+       the first driver crashed (signal 11) reading its pins after the
+       unconstrained reports
+     - medium
+     - The driver keeps every path's pin names as soon as the search returns
+     - ``kopath sta`` in CI
+   * - The kit's own cell LEF makes OpenROAD warn (``ODB-0220``,
+       ``NOWIREEXTENSIONATPIN`` is obsolete), and a core margin off the site
+       grid makes it warn of a snapped floorplan (``IFP-0028``)
+     - low
+     - Placement reads the sky130hd platform's technology and merged cell
+       LEF, and the core margin is a whole number of sites and rows. Any
+       warning fails the placement step
+     - ``kopath sta`` in CI; ``tests/test_designs.py::test_tool_messages_find_warnings``
+   * - With a cell's inputs tied, o21ai_2 gives a NOR (B1 high) and a NAND (A2
+       low), and ``abc -g`` always adds NOT, so a mapping by tied inputs
+       alone would map gates the plan does not name
+     - low
+     - A cell gives a gate type only with every input used, except the
+       two-input NAND, AND, NOR and OR, which a wider cell gives with its
+       other inputs at the gate's non-controlling level (high for NAND and
+       AND, low for NOR and OR). nand3_1 is the NAND with C high
+     - ``tests/test_designs.py::test_gate_types_of_the_written_cells`` and
+       ``::test_oai_gives_no_nand_or_nor_with_an_input_tied``

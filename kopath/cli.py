@@ -23,6 +23,7 @@ def expected_errors():
     from kopath.checks.common import CheckError
     from kopath.crossings import CrossingError
     from kopath.csm.playback import PlaybackError
+    from kopath.designs.flow import EXPECTED as DESIGN_ERRORS
     from kopath.liberty.write import LibertyError
     from kopath.lint import LintError
     from kopath.netlist import NetlistError
@@ -32,7 +33,8 @@ def expected_errors():
     from kopath.transient import MeasureError
 
     return (CommandError, CharacterizeError, CheckError, CrossingError, PlaybackError, LibertyError, LintError,
-            NetlistError, NgspiceError, PendingError, RawError, MeasureError, cellfile.CellsError, kit.KitError)
+            NetlistError, NgspiceError, PendingError, RawError, MeasureError, cellfile.CellsError, kit.KitError,
+            *DESIGN_ERRORS)
 
 
 def built_cells(cells_path):
@@ -163,6 +165,53 @@ def command_summary(arguments):
     return 0
 
 
+def _picoseconds(seconds):
+    return "-" if seconds is None else f"{seconds * 1e12:.2f}"
+
+
+def command_sta(arguments):
+    from kopath.designs.flow import run_design
+
+    designs_dir = ROOT / "designs"
+    names = arguments.designs or sorted(path.name for path in designs_dir.iterdir() if path.is_dir())
+    for name in names:
+        if not (designs_dir / name).is_dir():
+            raise CommandError(f"unknown design {name} (no folder {designs_dir / name})")
+    build = Path(arguments.build)
+    library = build / "lib" / f"{LIBRARY}.lib"
+    if not library.is_file():
+        raise CommandError(f"no library at {library}; run kopath liberty first")
+
+    for name in names:
+        result = run_design(name, designs_dir, library, build, Path(arguments.cells_dir), ROOT / "signoff" / "pending")
+        if not result.timed:
+            print(f"sta: {name} not timed: {result.reason}")
+            continue
+        cells = ", ".join(f"{count} {cell.removeprefix('sky130_fd_sc_hd__')}" for cell, count in
+                          sorted(result.cells.items()))
+        unconstrained = sum(1 for record in result.records if not record.constrained)
+        print(f"sta: {name} mapped onto {sum(result.cells.values())} cells ({cells}), placed, timed with OpenSTA "
+              f"silent; SDF and SPEF read back with no warning; {len(result.records)} paths, {unconstrained} "
+              f"unconstrained")
+
+        # The worst paths with their stages, in picoseconds and femtofarads
+        for rank, record in enumerate(result.worst, 1):
+            print(f"sta: {name} worst {rank}: {record.startpoint} -> {record.endpoint} ({record.end_edge}) "
+                  f"slack {_picoseconds(record.slack)} ps, arrival {_picoseconds(record.arrival)} ps")
+            for stage in record.stages:
+                print(f"sta:   {stage.instance} {stage.cell.removeprefix('sky130_fd_sc_hd__')} "
+                      f"{stage.from_pin}->{stage.to_pin} {stage.from_edge}/{stage.to_edge} {stage.arc_type}: "
+                      f"delay {_picoseconds(stage.delay)} ps, slew {_picoseconds(stage.slew)} ps, "
+                      f"load {stage.load * 1e15:.2f} fF")
+        for deck in result.decks:
+            print(f"sta: {name} deck of {deck.path}: {deck.deck or 'none'} ({deck.note})")
+        for record in result.records:
+            if not record.constrained:
+                print(f"sta: {name} unconstrained {record.startpoint} -> {record.endpoint}, arrival "
+                      f"{_picoseconds(record.arrival)} ps: {record.reason}")
+    return 0
+
+
 def one_line(error):
     lines = [line.strip() for line in str(error).splitlines() if line.strip()]
     return "; ".join(lines) or type(error).__name__
@@ -194,6 +243,9 @@ def main(argv=None):
     check.set_defaults(run=command_check)
     report = commands.add_parser("report", help="reports/stages.md from the last checks")
     report.set_defaults(run=command_report)
+    sta = commands.add_parser("sta", help="synthesis, placement and OpenSTA reports of designs")
+    sta.add_argument("designs", nargs="*")
+    sta.set_defaults(run=command_sta)
     summary = commands.add_parser("summary", help="what the last build wrote and what stays open")
     summary.set_defaults(run=command_summary)
     arguments = parser.parse_args(argv)

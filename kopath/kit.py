@@ -158,9 +158,10 @@ class _Group:
 
 
 class _Parser:
-    def __init__(self, tokens: Iterator[_Token], path: Path):
+    def __init__(self, tokens: Iterator[_Token], path: Path, whole: bool = False):
         self.tokens = tokens
         self.path = path
+        self.whole = whole
         self.ahead: _Token | None = None
         self.last_line = 0
 
@@ -245,7 +246,7 @@ class _Parser:
 
             # Stop at the first cell
             follow = self.peek()
-            if token.text == "cell" and follow is not None and follow.kind == "(":
+            if token.text == "cell" and follow is not None and follow.kind == "(" and not self.whole:
                 if depth == 1:
                     return True
                 raise self.fail(
@@ -284,6 +285,15 @@ def _read_library_head(path: Path) -> _Group:
         raise HeaderError(f"{path}: Liberty file does not exist")
     with path.open(errors="replace") as stream:
         return _Parser(_tokens(enumerate(stream, 1), path), path).library()
+
+
+def read_library(path) -> _Group:
+    """The whole library group, cells included."""
+    path = Path(path)
+    if not path.is_file():
+        raise HeaderError(f"{path}: Liberty file does not exist")
+    with path.open(errors="replace") as stream:
+        return _Parser(_tokens(enumerate(stream, 1), path), path, whole=True).library()
 
 
 # Header values

@@ -23,7 +23,7 @@ GATES = {
 }
 
 # Own forms that never name a gate
-OWN_FORMS = ("todo", "miss")
+OWN_FORMS = ("todo", "miss", "untimed")
 
 KEY_CHARACTERS = "[A-Za-z0-9_:*./+-]"
 

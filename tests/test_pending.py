@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kopath.pending import PendingError, Row, gate_rows, main, read_pending
+from kopath.pending import PendingError, Row, gate_name, gate_rows, main, read_pending
 
 CASES = Path(__file__).parent / "cases" / "pending"
 
@@ -85,6 +85,13 @@ def test_row_that_is_no_gate_passes(key):
 def test_each_gate_form_fails(key):
     row = rows_by_key("gates.pending")[key]
     assert gate_rows([row]) == [row]
+
+
+def test_untimed_design_is_no_gate():
+    # A design named as a gate's check still reads as the project's own row
+    assert gate_name("untimed:regbus") is None
+    assert gate_name("untimed:paths") is None
+    assert gate_name("kopath:paths") == "paths"
 
 
 def test_gate_rows_keep_list_order():

@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA, Yosys and the sky130
     make run
     make test
 
-`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib` and prints what was written, what was left out and what stays open. `make test` runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 26 min 9 s on 7ac7843 with the six cells, characterisation 159 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
+`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib`, maps, places and times the designs and prints what was written, what was left out and what stays open. `make test` times the designs, runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 26 min 9 s on 7ac7843 with the six cells, characterisation 159 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
 
 Sign-off is the installed command `signoff`, which the project needs and does not ship. `make test` runs `signoff run signoff/kopath.toml`, which reads the Liberty with OpenSTA and Yosys, simulates the cells again in ngspice on and between grid points, and compares the tables with the kit's. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
 
@@ -130,6 +130,24 @@ A check that finds a point past its bound prints the point and exits 1, unless `
 
 Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` entry in `signoff/kopath.toml`, which sign-off applies to a copy of the project. `inv2_nmos_length.patch` doubles the length of both inv_2 NMOS fingers in the netlist. It has no build step, because rebuilding the model would move the model and the truth together: the models built from the clean netlist are checked by `kopath check stages` against fresh runs of the patched netlist, and a falling-output stage item must fail. `o21ai2_swap_rise_fall.patch` swaps the rise and fall current tables of the o21ai_2 A1->Y model where the model is made: the A1 pull-up devices take the A1 pull-down device's current table, mirrored about half the supply so that they still pull their node up, and the other way round. Its build step rebuilds the o21ai_2 models from the patched code, `kopath check stages` compares them with unpatched transistor runs, and a falling-output A1->Y item must fail. The patch leaves the sweep decks as they are, so the build reads the clean sweeps from `build/tables/`, and the entry names them under `needs` so that sign-off copies them into the fault's copy however large `build/` grows. `mux2_4_miller.patch` multiplies every gate-to-drain and gate-to-source entry of the mux2_4 devices' charge matrices by 1000, both ways, where the models are made, so every gate couples to its stage's channel nodes, the output among them, a thousand times too strongly. Its build step rebuilds the mux2_4 models from the clean sweeps, and the S->X stage item must fail, which it does on a range exit. `ebufn2_enable_sense.patch` inverts the timing sense of the ebufn_2 enable where the models are made: on the `three_state_enable` models, every table of a branch that TE_B drives is flipped along the TE_B axis, so the model takes TE_B rising as the enabling edge. Its build step rebuilds ebufn_2 from the clean sweeps, and the enable item with Z rising must fail. Each fault's command runs `kopath check stages CELL --waveform upstream_inv2`, the stage check on that one unseen waveform, because sign-off runs every command twice (clean and patched) and the build has already run the whole check; a run limited to some waveforms writes no results.
 
+## Designs and timing
+
+Each design in `designs/NAME/` is a Verilog module `NAME` in `NAME.v` with its constraints in `NAME.sdc`. The SDC creates a 2 ns clock (a virtual one on the combinational designs), sets 0.2 ns input and output delays, drives every data input from inv_2's Y with `set_driving_cell` and puts `set_load` on every output. `kopath sta` maps, places and times them all.
+
+| design | function | cells mapped |
+|---|---|---|
+| adder4 | four-bit adder with carry in and out, and an equality flag | 23 inv_2, 30 nand3_1, 1 o21ai_2 |
+| muxtree | eight-to-one selector, four bits wide, as a tree of two-input muxes | 28 mux2_4 |
+| regbus | four-bit accumulator with an asynchronous reset that drives a bus through three-state buffers | 5 dfrtp_1, 4 ebufn_2, 19 inv_2, 1 mux2_4, 18 nand3_1, 6 o21ai_2 |
+
+Synthesis maps onto the cells of the written Liberty and nothing else. ABC's Liberty mapper refuses a library without a two-input NAND, so the gate types come from the Liberty's own functions: a cell gives a gate type of `abc -g` when its function equals the gate with every input used, and a wider NAND, AND, NOR or OR also gives the two-input gate with its other inputs at the non-controlling level. On the written Liberty that is NOT (inv_2), NAND (nand3_1 with C tied high), OAI3 (o21ai_2) and MUX (mux2_4). A cell with a three-state output whose function is one input gives Yosys's `$_TBUF_` (ebufn_2, its TE_B from an inverter of the enable), and `dfflibmap` maps the flip-flops onto dfrtp_1. Yosys runs `proc`, `tribuf`, `synth -flatten -noabc`, `dfflibmap`, the three-state map, `abc -g` and a techmap of each gate onto its cell, and the netlist is accepted only if every instance is a cell of the Liberty. A cell that has been left out of the Liberty is therefore never mapped. A design that cannot be mapped without such a cell stops `kopath sta`, unless `signoff/pending` lists it as `untimed:NAME`, in which case it is reported as not timed.
+
+OpenROAD places each netlist at 30% utilisation on the sky130hd platform's technology and merged cell LEF (the kit's own cell LEF makes OpenROAD warn of an obsolete statement), sources the platform's `setRC.tcl` and writes SPEF with `estimate_parasitics -placement`. `sta/kopath.tcl`, the OpenSTA driver, then reads the Liberty, netlist, SDC and SPEF and writes the twelve worst paths, two at most to an endpoint, as JSON and as text with `-fields {slew cap input_pin}` and five digits, an unconstrained path to every non-clock input of a register, `report_dcalc -digits 5` of every stage on those paths and an SDF file. A second sta process reads the SDF and the SPEF back. Every OpenROAD and OpenSTA run fails its step if its log holds a warning or an error, so OpenSTA reads every file the project writes silently. Yosys's log is kept but not scanned, since it always holds ABC's note that the network is combinational, and on regbus the note that Yosys has limited support for three-state logic.
+
+The text report gives each pin's edge and load in the units that `report_units` prints, the JSON gives times in seconds, and `report_dcalc` prints the library's unit. Each is converted by its own unit, and the path records are accepted only if they agree: every pin's arrival in the JSON matches the text within the JSON's four significant digits, and every stage's delay in the text is a delay that `report_dcalc` printed for that arc and pair of edges. The JSON gives an input port the time of its external delay, before the driving cell, and is compared with that row of the text. A record holds the start and end points, the slack, the arrival and, for every stage, the cell, its pins, both edges, the arc type, the delay, the output slew, the load and the wire delay into the stage. `build/designs/NAME/paths.json` keeps them, and the log lists the three worst paths of each design with their stages. Paths are ordered by slack, ties by endpoint and then startpoint. A path into a dfrtp_1 D or RESET_B pin is unconstrained, because the cell has no setup or recovery arc, and its record says so.
+
+Each of the three worst paths gets a `write_path_spice` deck, written by its own sta process. OpenSTA 3.1.0 reads each X line of a cell netlist as a call to another subcircuit, so it gets a stub file with only each cell's `.subckt` and `.ends` lines, and the deck's include is then pointed at the cells in `cells/`. On each of regbus's three worst paths, which end in an ebufn_2 TE_B->Z enable, OpenSTA is killed by signal 11 and writes an empty deck, and the log says so. A deck run that ends normally must print no warning either. These decks are not yet run in ngspice: the mended path decks and the path truth stand in `signoff/pending` as `todo:path-decks` and `todo:path-truth`.
+
 ## Commands
 
 | command | does |
@@ -140,6 +158,7 @@ Each fault of the specification is a patch in `tests/faults/` and a `[[fault]]` 
 | `kopath check playback [CELL…]` | the solver against the ngspice playback of each model |
 | `kopath liberty [CELL…]` | the Liberty from the models, without the cells that miss a check |
 | `kopath report` | `reports/stages.md` from the last check results |
+| `kopath sta [DESIGN…]` | synthesis, placement and OpenSTA reports of the designs, records in `build/designs/NAME/` |
 | `kopath summary` | what the last build wrote, left out and left open |
 | `python -m kopath.pending signoff/pending` | prints the pending list and fails if a row names an accuracy gate |
 
@@ -149,4 +168,4 @@ A command that meets an expected error (an unknown cell, a missing or garbled in
 
 ## The pending list
 
-`signoff/pending` holds one row for every figure not yet met and every cell, arc or part of the method not built yet, each with a plain reason. Keys of the form `kopath:CHECK:ITEM` are sign-off's own. The project's own keys are `todo:PART` for a part not built yet and `miss:CELL/ARC` for a model left out with its measured error. An accuracy gate (the kit median, a delay or slew of the arcs check, the ramp, stage and path checks) may never stand on the list, and CI fails if one does.
+`signoff/pending` holds one row for every figure not yet met and every cell, arc or part of the method not built yet, each with a plain reason. Keys of the form `kopath:CHECK:ITEM` are sign-off's own. The project's own keys are `todo:PART` for a part not built yet, `miss:CELL/ARC` for a model left out with its measured error and `untimed:DESIGN` for a design that cannot be mapped onto the written cells. An accuracy gate (the kit median, a delay or slew of the arcs check, the ramp, stage and path checks) may never stand on the list, and CI fails if one does.
