@@ -382,6 +382,15 @@ def test_sta_fails_on_a_warning_while_reading(tmp_path):
     assert flow._sta("report", values, tmp_path / "report.log", "regbus: sta") == 0
 
 
+def test_placement_without_flow_home_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(FlowError, match="FLOW_HOME"):
+        flow.platform_files()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(FlowError, match="sky130_fd_sc_hd.tlef, which does not exist"):
+        flow.platform_files()
+
+
 @pytest.fixture(scope="module")
 def adder4(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")

@@ -22,11 +22,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 DRIVER = ROOT / "sta" / "kopath.tcl"
 PLACEMENT = ROOT / "flow" / "place.tcl"
 
-# The sky130hd platform's views of the kit's cells and its layer RC
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
-TECH_LEF = PLATFORM / "lef" / "sky130_fd_sc_hd.tlef"
-CELL_LEF = PLATFORM / "lef" / "sky130_fd_sc_hd_merged.lef"
-SET_RC = PLATFORM / "setRC.tcl"
 UTILIZATION = 30
 
 # Paths asked of OpenSTA, and the worst of them that get a deck
@@ -92,16 +87,28 @@ def _environment(values: dict) -> dict:
     return environment
 
 
+def platform_files() -> tuple[Path, Path, Path]:
+    """The sky130hd platform's technology LEF, merged cell LEF and layer RC script."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("placement needs FLOW_HOME, the OpenROAD-flow-scripts folder, which is not set")
+    platform = Path(flow_home) / "platforms" / "sky130hd"
+    files = (platform / "lef" / "sky130_fd_sc_hd.tlef", platform / "lef" / "sky130_fd_sc_hd_merged.lef",
+             platform / "setRC.tcl")
+    for needed in files:
+        if not needed.is_file():
+            raise FlowError(f"placement needs {needed}, which does not exist")
+    return files
+
+
 def place(name: str, netlist: Path, sdc: Path, liberty: Path, folder: Path) -> Path:
     """Place the mapped netlist with OpenROAD and write SPEF from placement."""
-    for needed in (TECH_LEF, CELL_LEF, SET_RC):
-        if not needed.is_file():
-            raise FlowError(f"{name}: placement needs {needed}, which does not exist")
+    tech_lef, cell_lef, set_rc = platform_files()
     spef = folder / f"{name}.spef"
     environment = _environment({
-        "TECH_LEF": TECH_LEF, "CELL_LEF": CELL_LEF, "LIBERTY": liberty.resolve(), "NETLIST": netlist.resolve(),
+        "TECH_LEF": tech_lef, "CELL_LEF": cell_lef, "LIBERTY": liberty.resolve(), "NETLIST": netlist.resolve(),
         "TOP": name, "SDC": sdc.resolve(), "SPEF": spef.resolve(), "DEF": (folder / f"{name}.def").resolve(),
-        "SET_RC": SET_RC, "UTILIZATION": UTILIZATION})
+        "SET_RC": set_rc, "UTILIZATION": UTILIZATION})
     code = _run(["openroad", "-no_init", "-no_splash", "-exit", str(PLACEMENT)], folder / "place.log",
                 environment, f"{name}: placement")
     if code != 0 or not spef.is_file():

@@ -4,7 +4,7 @@ kopath builds current-source models (CSMs) of a small set of sky130 cells from i
 
 ## Setting up
 
-On a fresh machine of the project's kind (ngspice, OpenSTA, Yosys and the sky130A PDK under `$PDK_ROOT` are installed there), you need exactly two commands:
+On a fresh machine of the project's kind (ngspice, OpenSTA, OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT` are installed there), you need exactly two commands:
 
     make run
     make test
