@@ -1343,3 +1343,12 @@ OpenROAD 26Q2 and OpenSTA 3.1.0 on the written Liberty.
        AND, low for NOR and OR). nand3_1 is the NAND with C high
      - ``tests/test_designs.py::test_gate_types_of_the_written_cells`` and
        ``::test_oai_gives_no_nand_or_nor_with_an_input_tied``
+
+The two-core clean-clone CI run of a79c177, the first with the designs, took
+18 min 57 s with an empty HOME: the virtual environment 19 s, characterisation
+108 s, the ramp check 275 s, the stage check 208 s, the playback check 167 s,
+the Liberty 184 s, ``kopath sta`` on the three designs 4.0 s, the unit tests
+91 s on two workers and sign-off 74 s, its faults check 62 s; ``build/`` held
+238 MB. Sign-off passed whole. The same code's earlier runs on this machine
+took 18 min 37 s to 26 min 9 s, so the designs add nothing that the
+run-to-run noise does not cover.

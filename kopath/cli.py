@@ -204,7 +204,7 @@ def command_sta(arguments):
                       f"delay {_picoseconds(stage.delay)} ps, slew {_picoseconds(stage.slew)} ps, "
                       f"load {stage.load * 1e15:.2f} fF")
         for deck in result.decks:
-            print(f"sta: {name} deck of {deck.path}: {deck.deck or 'none'} ({deck.note})")
+            print(f"sta: {name} deck of {deck.label}: {deck.deck or 'none'} ({deck.note})")
         for record in result.records:
             if not record.constrained:
                 print(f"sta: {name} unconstrained {record.startpoint} -> {record.endpoint}, arrival "

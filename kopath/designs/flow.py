@@ -39,7 +39,7 @@ class FlowError(Exception):
 
 @dataclass
 class DeckResult:
-    path: str
+    label: str
     deck: str | None
     writer: str
     note: str
