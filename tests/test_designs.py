@@ -121,11 +121,14 @@ def test_mapping_leaves_a_missing_cell_out(tmp_path):
 
 def test_mapping_with_every_cell(tmp_path):
     library = read_liberty(LIBERTY)
+    used = set()
     for name in ("adder4", "muxtree", "regbus"):
         counts = synthesize(DESIGNS / name / f"{name}.v", name, library, tmp_path / name)
         print(f"  {name}: {counts}")
         assert set(counts) <= set(library.cells)
         assert sum(counts.values()) < 300
+        used |= set(counts)
+    assert used == set(library.cells)
     assert MUX2 in counts and EBUFN in counts and DFRTP in counts
 
 
@@ -380,6 +383,25 @@ def test_sta_fails_on_a_warning_while_reading(tmp_path):
     # The same run on the written Liberty is silent
     values["LIBERTY"] = LIBERTY
     assert flow._sta("report", values, tmp_path / "report.log", "regbus: sta") == 0
+
+
+def test_garbled_sdf_fails_the_read_back(adder4, tmp_path):
+    build, _ = adder4
+    folder = build / "designs" / "adder4"
+    sdf = tmp_path / "adder4.sdf"
+    text = (folder / "sta" / "adder4.sdf").read_text()
+    sdf.write_text(text[:len(text) // 2])
+    values = {"LIBERTY": LIBERTY, "NETLIST": folder / "synth" / "adder4.v", "TOP": "adder4",
+              "SDC": DESIGNS / "adder4" / "adder4.sdc", "SPEF": folder / "place" / "adder4.spef", "OUT": tmp_path,
+              "SDF": sdf}
+    with pytest.raises(FlowError) as caught:
+        flow._sta("readback", values, tmp_path / "readback.log", "adder4: SDF and SPEF read back")
+    print(f"  {caught.value}")
+    assert "readback.log" in str(caught.value)
+
+    # The whole file reads back silently
+    values["SDF"] = folder / "sta" / "adder4.sdf"
+    assert flow._sta("readback", values, tmp_path / "readback.log", "adder4: SDF and SPEF read back") == 0
 
 
 def test_placement_without_flow_home_fails(monkeypatch, tmp_path):
