@@ -1351,4 +1351,8 @@ the Liberty 184 s, ``kopath sta`` on the three designs 4.0 s, the unit tests
 91 s on two workers and sign-off 74 s, its faults check 62 s; ``build/`` held
 238 MB. Sign-off passed whole. The same code's earlier runs on this machine
 took 18 min 37 s to 26 min 9 s, so the designs add nothing that the
-run-to-run noise does not cover.
+run-to-run noise does not cover. The run of 5db71d8, whose later changes are
+the FLOW_HOME check and two tests, took 20 min 37 s: characterisation 111 s,
+the ramp check 292 s, the stage check 217 s, the playback check 190 s, the
+Liberty 215 s, ``kopath sta`` 5.3 s, the unit tests 96 s (696 passed and the
+listed truth-step miss) and sign-off 84 s, with SIGNOFF PASS.
