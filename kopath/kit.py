@@ -600,6 +600,13 @@ def _read_waveform(reader: _Reader, driver_model: str) -> DriverWaveform:
     )
 
 
+def library_units(path, library: _Group | None = None) -> tuple[float, float]:
+    """The time and capacitive load units of a Liberty file in seconds and farads."""
+    path = Path(path)
+    reader = _Reader(path, library if library is not None else _read_library_head(path))
+    return reader.unit("time_unit", "s")[1], _read_capacitance(reader)[1]
+
+
 def read_header(path) -> Header:
     path = Path(path)
     reader = _Reader(path, _read_library_head(path))

@@ -87,6 +87,11 @@ def test_liberty_pins_in_farads_and_garbled_values(tmp_path):
         read_liberty(path)
     with pytest.raises(KitError, match="does not exist"):
         read_liberty(tmp_path / "none.lib")
+    path.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ms";', 1))
+    assert read_liberty(path).time_unit == 1e-3
+    path.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1 nsec";', 1))
+    with pytest.raises(KitError, match="cannot parse unit"):
+        read_liberty(path)
 
 
 def test_gate_types_of_the_written_cells():

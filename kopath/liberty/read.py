@@ -5,9 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kopath.kit import KitError, read_library
-
-_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+from kopath.kit import KitError, library_units, read_library
 
 
 class LibertyReadError(KitError):
@@ -78,19 +76,6 @@ def _farads(group, name: str, path: Path, unit: float) -> float | None:
     return None if value is None else value * unit
 
 
-def _unit(text: str, base: str, path: Path, line: int) -> float:
-    stripped = text.strip().lower()
-    digits = stripped.rstrip("abcdefghijklmnopqrstuvwxyz")
-    suffix = stripped[len(digits):]
-    if not suffix.endswith(base) or suffix[:-len(base)] not in _PREFIX:
-        raise LibertyReadError(f"{path}:{line}: unit {text!r} is not a {base} unit")
-    try:
-        scale = float(digits) if digits else 1.0
-    except ValueError:
-        raise LibertyReadError(f"{path}:{line}: unit {text!r} is not a number") from None
-    return scale * _PREFIX[suffix[:-len(base)]]
-
-
 def _read_pin(group, path: Path, capacitance_unit: float) -> LibertyPin:
     if len(group.args) != 1:
         raise LibertyReadError(f"{path}:{group.line}: pin group needs one name")
@@ -111,17 +96,7 @@ def read_liberty(path) -> Library:
     path = Path(path)
     library = read_library(path)
 
-    # Units
-    time_text = _single(library, "time_unit", path)
-    time_unit = _unit(time_text, "s", path, library.attributes["time_unit"][-1][1])
-    load = library.complex.get("capacitive_load_unit")
-    if not load or len(load[-1][0]) != 2:
-        raise LibertyReadError(f"{path}:{library.line}: library has no capacitive_load_unit (value, unit)")
-    (value, unit), line = load[-1]
-    try:
-        capacitance_unit = float(value) * _unit(unit, "f", path, line)
-    except ValueError:
-        raise LibertyReadError(f"{path}:{line}: capacitive_load_unit value is not a number: {value!r}") from None
+    time_unit, capacitance_unit = library_units(path, library)
 
     # Cells
     cells = {}
