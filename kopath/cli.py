@@ -31,10 +31,14 @@ def expected_errors():
     from kopath.pending import PendingError
     from kopath.rawfile import RawError
     from kopath.transient import MeasureError
+    from kopath.paths.deck import DeckError
+    from kopath.paths.sensitise import SensitiseError
+    from kopath.paths.study import StudyError
+    from kopath.designs.verilog import VerilogError
 
     return (CommandError, CharacterizeError, CheckError, CrossingError, PlaybackError, LibertyError, LintError,
             NetlistError, NgspiceError, PendingError, RawError, MeasureError, cellfile.CellsError, kit.KitError,
-            *DESIGN_ERRORS)
+            DeckError, SensitiseError, StudyError, VerilogError, *DESIGN_ERRORS)
 
 
 def built_cells(cells_path):
@@ -124,7 +128,35 @@ def command_liberty(arguments):
     return 0
 
 
+def _designs(names):
+    designs_dir = ROOT / "designs"
+    names = names or sorted(path.name for path in designs_dir.iterdir() if path.is_dir())
+    for name in names:
+        if not (designs_dir / name).is_dir():
+            raise CommandError(f"unknown design {name} (no folder {designs_dir / name})")
+    return designs_dir, names
+
+
+def _listed(path):
+    from kopath.paths.study import key_text, read_path_list
+
+    return None if path is None else [key_text(key) for key in read_path_list(path)]
+
+
+def command_check_paths(arguments):
+    from kopath.checks.paths import check_paths
+
+    _, names = _designs(arguments.cells)
+    passed = check_paths(names, Path(arguments.build), _listed(arguments.list))
+    print(f"paths: {'PASS' if passed else 'FAIL'} on {', '.join(names)}")
+    return 0 if passed else 1
+
+
 def command_check(arguments):
+    if arguments.kind == "paths":
+        return command_check_paths(arguments)
+    if arguments.list:
+        raise CommandError("--list applies to check paths only")
     checks = {"ramps": "kopath.checks.ramps:check_ramps", "stages": "kopath.checks.stages:check_stages",
               "playback": "kopath.checks.playback:check_playback"}
     module, function = checks[arguments.kind].split(":")
@@ -169,14 +201,40 @@ def _picoseconds(seconds):
     return "-" if seconds is None else f"{seconds * 1e12:.2f}"
 
 
+def command_paths(arguments):
+    import json
+
+    from kopath.checks.paths import check_paths
+    from kopath.paths.correlation import write_report
+    from kopath.paths.study import read_path_list, run_paths
+
+    designs_dir, names = _designs(arguments.designs)
+    build = Path(arguments.build)
+    library = build / "lib" / f"{LIBRARY}.lib"
+    if not library.is_file():
+        raise CommandError(f"no library at {library}; run kopath liberty first")
+    if arguments.list is None and not arguments.all:
+        raise CommandError("name the paths with --list FILE, or run every path with --all")
+    keys = None if arguments.all else read_path_list(arguments.list)
+    run_paths(names, designs_dir, library, build, Path(arguments.cells_dir), ROOT / "signoff" / "pending", keys)
+
+    # The report covers every design run here
+    paths, runs = [], {}
+    for name in names:
+        data = json.loads((build / "paths" / name / "records.json").read_text())
+        paths += data["paths"]
+        runs[name] = data["run"]
+    write_report(paths, runs, ROOT / "reports" / "correlation.md", build / "paths")
+    print(f"paths: reports/correlation.md and the histograms in {build / 'paths'} written")
+    passed = check_paths(names, build, _listed(arguments.list))
+    print(f"paths: {'PASS' if passed else 'FAIL'} on {', '.join(names)}")
+    return 0 if passed else 1
+
+
 def command_sta(arguments):
     from kopath.designs.flow import run_design
 
-    designs_dir = ROOT / "designs"
-    names = arguments.designs or sorted(path.name for path in designs_dir.iterdir() if path.is_dir())
-    for name in names:
-        if not (designs_dir / name).is_dir():
-            raise CommandError(f"unknown design {name} (no folder {designs_dir / name})")
+    designs_dir, names = _designs(arguments.designs)
     build = Path(arguments.build)
     library = build / "lib" / f"{LIBRARY}.lib"
     if not library.is_file():
@@ -236,8 +294,9 @@ def main(argv=None):
     liberty.add_argument("cells", nargs="*")
     liberty.set_defaults(run=command_liberty)
     check = commands.add_parser("check", help="models against transistor runs and their playback")
-    check.add_argument("kind", choices=["ramps", "stages", "playback"])
-    check.add_argument("cells", nargs="*")
+    check.add_argument("kind", choices=["ramps", "stages", "playback", "paths"])
+    check.add_argument("cells", nargs="*", help="cells, or designs for check paths")
+    check.add_argument("--list", help="check paths: a fixed list of paths, each of which must have a record")
     check.add_argument("--waveform", action="append", default=[],
                        help="check stages on this unseen waveform only (repeatable); writes no results")
     check.set_defaults(run=command_check)
@@ -246,6 +305,11 @@ def main(argv=None):
     sta = commands.add_parser("sta", help="synthesis, placement and OpenSTA reports of designs")
     sta.add_argument("designs", nargs="*")
     sta.set_defaults(run=command_sta)
+    paths = commands.add_parser("paths", help="the designs' flow, ngspice truth of their paths, records and gate")
+    paths.add_argument("designs", nargs="*")
+    paths.add_argument("--list", help="a fixed list of paths to run")
+    paths.add_argument("--all", action="store_true", help="run every path OpenSTA reported")
+    paths.set_defaults(run=command_paths)
     summary = commands.add_parser("summary", help="what the last build wrote and what stays open")
     summary.set_defaults(run=command_summary)
     arguments = parser.parse_args(argv)

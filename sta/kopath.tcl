@@ -44,6 +44,7 @@ puts "kopath: design read"
 
 if {$mode eq "report"} {
   set count [need PATH_COUNT]
+  set digits [need DIGITS]
   set per_endpoint [need ENDPOINT_PATH_COUNT]
   sta::redirect_file_begin $out/units.txt
   report_units
@@ -53,7 +54,7 @@ if {$mode eq "report"} {
   set select [list -path_delay max -group_path_count $count -endpoint_path_count $per_endpoint \
     -unique_paths_to_endpoint]
   report_checks {*}$select -format json > $out/checks.json
-  report_checks {*}$select -fields {slew cap input_pin} -digits 5 > $out/checks.txt
+  report_checks {*}$select -fields {slew cap input_pin} -digits $digits > $out/checks.txt
 
   # Register inputs with no check arc end unconstrained paths
   set unchecked {}
@@ -65,7 +66,7 @@ if {$mode eq "report"} {
   set paths [path_pins [find_timing_paths {*}$select]]
   file delete $out/unconstrained.json $out/unconstrained.txt
   foreach pin $unchecked {
-    report_checks -unconstrained -path_delay max -to $pin -fields {slew cap input_pin} -digits 5 \
+    report_checks -unconstrained -path_delay max -to $pin -fields {slew cap input_pin} -digits $digits \
       >> $out/unconstrained.txt
     report_checks -unconstrained -path_delay max -to $pin -format json > $out/unconstrained_one.json
     set stream [open $out/unconstrained_one.json]
@@ -99,7 +100,7 @@ if {$mode eq "report"} {
       }
       lappend done "$from_name $to_name"
       mark $out/dcalc.txt "kopath stage $from_name $to_name"
-      report_dcalc -from $from -to $to -digits 5 >> $out/dcalc.txt
+      report_dcalc -from $from -to $to -digits $digits >> $out/dcalc.txt
     }
   }
 

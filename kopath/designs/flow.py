@@ -29,6 +29,13 @@ PATH_COUNT = 12
 ENDPOINT_PATH_COUNT = 2
 DECK_COUNT = 3
 
+# Digits after the point of the text reports, enough that a path's printed delays add up to its arrival
+DIGITS = 8
+
+# A stage's delay in report_checks against report_dcalc's, in the library's time unit; the two
+# reports settle the effective capacitance apart and differ in the eighth digit
+DCALC_AGREEMENT = 1e-6
+
 # Lines of a tool's log that fail the step
 _MESSAGE = re.compile(r"^\s*(?:Warning|Error)\b|\[(?:WARNING|ERROR)\b|^\s*ERROR\b")
 
@@ -43,6 +50,7 @@ class DeckResult:
     deck: str | None
     writer: str
     note: str
+    record: int = -1
 
 
 @dataclass
@@ -54,6 +62,9 @@ class DesignResult:
     records: list = field(default_factory=list)
     worst: list = field(default_factory=list)
     decks: list[DeckResult] = field(default_factory=list)
+    netlist: Path | None = None
+    spef: Path | None = None
+    sdc: Path | None = None
 
 
 def tool_messages(log: Path) -> list[tuple[int, str]]:
@@ -158,15 +169,18 @@ def path_arguments(record) -> str:
     return " ".join(words)
 
 
-def write_decks(result: DesignResult, values: dict, folder: Path, cells_dir: Path, used: list[str]) -> None:
+def write_decks(result: DesignResult, values: dict, folder: Path, cells_dir: Path, used: list[str],
+                chosen: list | None = None) -> None:
     """One sta process a path writes its deck, so a crash costs only that path's deck."""
+    chosen = result.worst if chosen is None else chosen
     folder.mkdir(parents=True, exist_ok=True)
     stub = folder / "cells_stub.spice"
     stub_subcircuits(used, cells_dir, stub)
     cell_files = [(cells_dir / f"{cell}.spice").resolve() for cell in used]
     model_file = folder / "models.spice"
     model_file.write_text(devicelib.library_line([path.read_text() for path in cell_files]) + "\n")
-    for index, record in enumerate(result.worst, 1):
+    for index, record in enumerate(chosen, 1):
+        position = next(number for number, known in enumerate(result.records) if known is record)
         base = folder / f"path{index}"
         for stale in folder.glob(f"path{index}_*"):
             stale.unlink()
@@ -182,7 +196,7 @@ def write_decks(result: DesignResult, values: dict, folder: Path, cells_dir: Pat
         if code != 0 or not deck.is_file() or deck.stat().st_size == 0:
             ended = f"killed by signal {-code}" if code < 0 else f"exit {code}"
             result.decks.append(DeckResult(label, None, "none", f"write_path_spice failed (sta {ended}, log "
-                                           f"{folder / f'path{index}.log'}); the path deck step is to write it"))
+                                           f"{folder / f'path{index}.log'}); kopath writes it", position))
             continue
 
         # Point the deck's include at the real cells
@@ -192,11 +206,12 @@ def write_decks(result: DesignResult, values: dict, folder: Path, cells_dir: Pat
             raise FlowError(f"{deck}: no include of the stub subcircuits ({stub_include})")
         includes = "\n".join(f'.include "{path}"' for path in cell_files)
         deck.write_text(text.replace(stub_include, includes))
-        result.decks.append(DeckResult(label, str(deck), "write_path_spice", "include pointed at cells/"))
+        result.decks.append(DeckResult(label, str(deck), "write_path_spice", "include pointed at cells/", position))
 
 
 def run_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, cells_dir: Path,
-               pending_path: Path) -> DesignResult:
+               pending_path: Path, choose=None) -> DesignResult:
+    """Synthesis, placement, the reports and the decks of the worst paths, or of the paths choose picks."""
     source = designs_dir / name
     verilog, sdc = source / f"{name}.v", source / f"{name}.sdc"
     for needed in (verilog, sdc):
@@ -236,7 +251,7 @@ def run_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, ce
     sdf = sta_dir / f"{name}.sdf"
     values = {"LIBERTY": liberty_path.resolve(), "NETLIST": netlist.resolve(), "TOP": name, "SDC": sdc.resolve(),
               "SPEF": spef.resolve(), "OUT": sta_dir.resolve(), "SDF": sdf.resolve(), "PATH_COUNT": PATH_COUNT,
-              "ENDPOINT_PATH_COUNT": ENDPOINT_PATH_COUNT}
+              "ENDPOINT_PATH_COUNT": ENDPOINT_PATH_COUNT, "DIGITS": DIGITS}
     code = _sta("report", values, sta_dir / "report.log", f"{name}: sta")
     _check_done(sta_dir / "report.log", "report", f"{name}: sta", code)
 
@@ -246,7 +261,7 @@ def run_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, ce
 
     # Path records
     units = read_units(sta_dir / "units.txt")
-    resolution = 1.01e-5 * units["time"]
+    resolution = DCALC_AGREEMENT * units["time"]
     dcalc = read_dcalc(sta_dir / "dcalc.txt", library.time_unit, library.capacitance_unit)
     records = []
     for stem in ("checks", "unconstrained"):
@@ -262,7 +277,11 @@ def run_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, ce
 
     # Decks of the worst paths
     used = sorted(cell for cell in cells if cell in library.cells)
-    write_decks(result, values, folder / "decks", cells_dir, used)
+    chosen = None if choose is None else choose(result)
+    write_decks(result, values, folder / "decks", cells_dir, used, chosen)
+    result.netlist = netlist
+    result.spef = spef
+    result.sdc = sdc
 
     with open(folder / "paths.json", "w") as handle:
         json.dump({"design": name, "cells": cells, "records": [record.to_json() for record in records],

@@ -302,6 +302,11 @@ def read_dcalc(path, time_unit: float, load_unit: float) -> dict[tuple[str, str]
             if text:
                 raise _fail(path, number, f"line before the first stage: {text!r}")
             continue
+        # The load line of a table stands in its left border
+        if text.startswith("|") and "total_output_net_capacitance = " in text:
+            if arc is not None and arc.load is None:
+                arc.load = _number(text.split("=")[1], path, number) * load_unit
+            continue
         if not text or set(text) == {"."} or text.startswith(("Library:", "P = ", "PVT scale", "|", "v ")):
             continue
         if text.startswith("Cell: "):
@@ -325,9 +330,6 @@ def read_dcalc(path, time_unit: float, load_unit: float) -> dict[tuple[str, str]
         elif text.startswith("------- input_net_transition = "):
             if arc is not None and arc.input_slew is None:
                 arc.input_slew = _number(text.split("=")[1], path, number) * time_unit
-        elif text.startswith("total_output_net_capacitance = "):
-            if arc is not None and arc.load is None:
-                arc.load = _number(text.split("=")[1], path, number) * load_unit
         elif re.match(r"^-?\d", text):
             continue
         elif text.startswith(("Table value = ", "Table value constant = ")):
@@ -382,6 +384,12 @@ class Stage:
     wire_delay: float
     dcalc_delays: list[float] = field(default_factory=list)
 
+    # The sense, input slew and load of the arc report_dcalc printed the stage's delay for
+    arc_sense: str = ""
+    timed_slew: float | None = None
+    timed_load: float | None = None
+    timed_delay: float | None = None
+
 
 @dataclass
 class PathRecord:
@@ -397,6 +405,10 @@ class PathRecord:
     required: float | None
     stages: list[Stage]
     pins: list[tuple[str, str]]
+
+    # The text's arrival time and delay at each pin, in seconds
+    times: list[float] = field(default_factory=list)
+    delays: list[float] = field(default_factory=list)
 
     def to_json(self) -> dict:
         return asdict(self)
@@ -459,12 +471,15 @@ def build_records(design: str, text_paths: list[TextPath], json_checks: list[dic
                             f"{after.edge}) has delay {after.delay:.5e} s, delay calculation gives {printed}")
             stages.append(Stage(instance, after.cell, before.pin.rpartition("/")[2], after.pin.rpartition("/")[2],
                                 before.edge, after.edge, matched[0].arc_type, after.delay, after.slew,
-                                after.load, before.slew, before.delay, [arc.delay for arc in arcs]))
+                                after.load, before.slew, before.delay, [arc.delay for arc in arcs],
+                                matched[0].sense, matched[0].input_slew, matched[0].load, matched[0].delay))
         end = text_path.points[-1]
         records.append(PathRecord(design, start, text_path.endpoint, end.edge, text_path.group,
                                   text_path.constrained, None if text_path.constrained else UNCONSTRAINED,
                                   text_path.slack, text_path.arrival, text_path.required, stages,
-                                  [(point.pin, point.edge) for point in text_path.points]))
+                                  [(point.pin, point.edge) for point in text_path.points],
+                                  [point.time for point in text_path.points],
+                                  [point.delay for point in text_path.points]))
     return records
 
 

@@ -113,3 +113,97 @@ def read_liberty(path) -> Library:
         cells[cell.name] = cell
     name = library.args[0] if library.args else path.stem
     return Library(path, name, time_unit, capacitance_unit, cells)
+
+
+# Timing groups
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class LibertyTable:
+    """An NLDM table in seconds and farads; a scalar table has empty indices."""
+
+    slews: tuple
+    loads: tuple
+    values: tuple
+    line: int
+
+    def lookup(self, slew: float, load: float) -> float:
+        if not self.slews:
+            return self.values[0][0]
+        from kopath.liberty.write import bilinear
+
+        return float(bilinear(self.slews, self.loads, _array(self.values), slew, load))
+
+
+def _array(values):
+    import numpy as np
+
+    return np.array(values, dtype=float)
+
+
+@dataclass(frozen=True)
+class TimingGroup:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str | None
+    tables: dict
+    line: int
+
+
+def _numbers(text: str, path: Path, line: int) -> list[float]:
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyReadError(f"{path}:{line}: table holds a word that is not a number: {text!r}") from None
+
+
+def _read_table(group, path: Path, time_unit: float, capacitance_unit: float) -> LibertyTable:
+    values = group.complex.get("values")
+    if not values:
+        raise LibertyReadError(f"{path}:{group.line}: {group.name} has no values")
+    args, line = values[-1]
+    rows = [_numbers(text, path, line) for text in args]
+    template = group.args[0] if group.args else ""
+    if template == "scalar":
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyReadError(f"{path}:{line}: scalar {group.name} holds more than one value")
+        return LibertyTable((), (), ((rows[0][0] * time_unit,),), group.line)
+    axes = []
+    for name in ("index_1", "index_2"):
+        entries = group.complex.get(name)
+        if not entries or len(entries[-1][0]) != 1:
+            raise LibertyReadError(f"{path}:{group.line}: {group.name} has no single {name}")
+        axes.append(_numbers(entries[-1][0][0], path, entries[-1][1]))
+    slews, loads = axes
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyReadError(f"{path}:{line}: {group.name} values are not {len(slews)} x {len(loads)}")
+    for axis, name in ((slews, "index_1"), (loads, "index_2")):
+        if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise LibertyReadError(f"{path}:{group.line}: {group.name} {name} is not rising with two points")
+    return LibertyTable(tuple(value * time_unit for value in slews), tuple(value * capacitance_unit for value in loads),
+                        tuple(tuple(value * time_unit for value in row) for row in rows), group.line)
+
+
+def read_timing(path) -> dict[str, list[TimingGroup]]:
+    """Every timing group of every output pin, by cell, in file order."""
+    path = Path(path)
+    library = read_library(path)
+    time_unit, capacitance_unit = library_units(path, library)
+    timing = {}
+    for cell_group in library.subgroups("cell"):
+        cell = cell_group.args[0] if cell_group.args else ""
+        groups = timing.setdefault(cell, [])
+        for pin_group in cell_group.subgroups("pin"):
+            for group in pin_group.subgroups("timing"):
+                tables = {table.name: _read_table(table, path, time_unit, capacitance_unit)
+                          for table in group.groups if table.name in TABLE_NAMES}
+                groups.append(TimingGroup(cell, pin_group.args[0], _single(group, "related_pin", path),
+                                          _single(group, "timing_type", path, required=False) or "combinational",
+                                          _single(group, "timing_sense", path, required=False) or "",
+                                          _single(group, "when", path, required=False), tables, group.line))
+    return timing
