@@ -96,13 +96,9 @@ def _cell_ports(cells_dir: Path, names) -> dict[str, list[str]]:
     return {name: read_subckt(cells_dir / f"{name}.spice", name).ports for name in names}
 
 
-def _truth_job(job):
-    return run_truth(**job)
-
-
-def study_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, cells_dir: Path,
-                 pending_path: Path, wanted, pool=None, max_step: float = MAX_STEP, log=print):
-    """Decks and truth runs of a design's chosen paths; wanted picks the records, or takes every one."""
+def prepare_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, cells_dir: Path,
+                   pending_path: Path, wanted, max_step: float = MAX_STEP, log=print):
+    """The flow of a design and a truth job for each chosen path; wanted picks the records, or the worst."""
     result = run_design(name, designs_dir, liberty_path, build, cells_dir, pending_path, choose=wanted)
     if not result.timed:
         log(f"paths: {name} not timed: {result.reason}")
@@ -134,13 +130,23 @@ def study_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, 
                          cells=cells, header=header, port_loads=loads_on_ports, cell_files=cell_files,
                          run_dir=build / "runs" / f"paths-{name}-{label}", deck_path=folder / f"{label}.sp",
                          max_step=max_step))
-    if pool is None:
-        truths = [_truth_job(job) for job in jobs]
-    else:
-        truths = list(pool.map(_truth_job, jobs))
-    for truth, job in zip(truths, jobs):
-        truth.key = key_text(path_key(name, job["record"]))
+    return result, jobs
+
+
+def study_design(name: str, designs_dir: Path, liberty_path: Path, build: Path, cells_dir: Path,
+                 pending_path: Path, wanted, pool=None, max_step: float = MAX_STEP, log=print):
+    """Decks and truth runs of a design's chosen paths."""
+    result, jobs = prepare_design(name, designs_dir, liberty_path, build, cells_dir, pending_path, wanted,
+                                  max_step, log)
+    truths = [truth_job(job) for job in jobs] if pool is None else list(pool.map(truth_job, jobs))
     return result, truths
+
+
+def truth_job(job):
+    """One truth run, with the path's key in its record."""
+    truth = run_truth(**job)
+    truth.key = key_text(path_key(job["design"], job["record"]))
+    return truth
 
 
 def choose_listed(keys: list[tuple], name: str):

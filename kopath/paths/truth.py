@@ -10,8 +10,8 @@ from kopath.paths.deck import LOAD_SHARE, DeckError, mend, stage_load
 from kopath.paths.sensitise import timed_sensitisation
 from kopath.transient import Run, run_session, session_deck
 
-# Largest time step of a path truth run, from the path step study
-MAX_STEP = 1e-12
+# Largest time step of a path truth run: the limit the path step study keeps (bench/path_steps.py)
+MAX_STEP = 2e-12
 
 # The ramp at the first cell pin starts after this much settled time
 RAMP_START = 50e-12
