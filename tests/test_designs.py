@@ -379,7 +379,8 @@ def test_sta_fails_on_a_warning_while_reading(tmp_path):
     liberty.write_text(text)
     values = {"LIBERTY": liberty, "NETLIST": FIXTURES / "regbus.v", "TOP": "regbus",
               "SDC": DESIGNS / "regbus" / "regbus.sdc", "SPEF": FIXTURES / "regbus.spef", "OUT": tmp_path,
-              "SDF": tmp_path / "regbus.sdf", "PATH_COUNT": 2, "ENDPOINT_PATH_COUNT": 1}
+              "SDF": tmp_path / "regbus.sdf", "PATH_COUNT": 2, "ENDPOINT_PATH_COUNT": 1,
+              "DIGITS": flow.DIGITS}
     with pytest.raises(FlowError) as caught:
         flow._sta("report", values, tmp_path / "report.log", "regbus: sta")
     print(f"  {caught.value}")

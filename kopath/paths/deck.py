@@ -51,6 +51,9 @@ class DeckStage:
     loads: list[CellUse] = field(default_factory=list)
     net: list[NetElement] = field(default_factory=list)
 
+    # Loads kopath added to a write_path_spice deck
+    added: list[str] = field(default_factory=list)
+
     def net_nodes(self) -> set[str]:
         nodes = {self.output_node, self.next_node}
         for element in self.net:
@@ -280,6 +283,34 @@ def own_deck(record, netlist, spef, cells: dict, cell_ports: dict[str, list[str]
         raise DeckError(f"{record.startpoint} -> {record.endpoint}: path has no stages")
     title = f"Path from {record.pins[0][0]} to {end_pin}"
     return PathDeck(title, stages, end_pin, "kopath")
+
+
+def complete_receivers(deck: PathDeck, netlist, cells: dict, cell_ports: dict[str, list[str]], vdd: float) -> int:
+    """Give every receiver pin of a stage's net a cell, since write_path_spice writes a load instance once a
+    deck and leaves that instance's pin on a later net bare."""
+    added = 0
+    for deck_stage in deck.stages:
+        nodes = deck_stage.net_nodes()
+        attached = {node for use in deck_stage.loads for node in use.nodes.values()}
+        attached.update(deck_stage.gate.nodes.values())
+        if deck_stage is not deck.stages[-1]:
+            attached.add(deck_stage.next_node)
+        bare = {}
+        for node in sorted(nodes - attached):
+            name = re.sub(r"^s\d+:", "", node)
+            instance_name, _, pin = name.rpartition("/")
+            instance = netlist.instances.get(instance_name)
+            if instance is None or pin not in cells[instance.cell].inputs():
+                continue
+            bare.setdefault(instance_name, {})[pin] = node
+        for instance_name, connected in bare.items():
+            instance = netlist.instances[instance_name]
+            if instance.cell not in cell_ports:
+                raise DeckError(f"{deck.title}: receiver {instance_name} is a {instance.cell}, which is no written cell")
+            deck_stage.loads.append(_use(instance, cells[instance.cell], cell_ports, connected, deck_stage.number, vdd))
+            deck_stage.added.append(instance_name)
+            added += 1
+    return added
 
 
 # The deck ngspice runs

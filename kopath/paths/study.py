@@ -17,7 +17,7 @@ from kopath.designs.verilog import read_netlist
 from kopath.liberty.read import read_liberty, read_timing
 from kopath.netlist import read_subckt
 from kopath.ngspice import core_count
-from kopath.paths.deck import DeckError, own_deck, read_path_spice
+from kopath.paths.deck import DeckError, complete_receivers, own_deck, read_path_spice
 from kopath.paths.truth import MAX_STEP, check_loads, first_cell_pin, run_truth, stage_timing
 
 # Paths of each design that the fixed list must hold at least
@@ -122,6 +122,9 @@ def prepare_design(name: str, designs_dir: Path, liberty_path: Path, build: Path
         timed = stage_timing(record, timing, cells, liberty)
         if deck_result.deck is not None:
             deck = read_path_spice(Path(deck_result.deck).read_text(), deck_result.deck, cell_ports)
+            added = complete_receivers(deck, netlist, cells, cell_ports, header.nom_voltage)
+            if added:
+                log(f"paths: {name} {label}: {added} receivers that write_path_spice left bare given their cells")
         else:
             deck = own_deck(record, netlist, spef, cells, cell_ports, header.nom_voltage)
             log(f"paths: {name} {label}: {deck_result.note}")
@@ -169,11 +172,11 @@ def choose_listed(keys: list[tuple], name: str):
 
 
 def choose_all(result):
-    """Every distinct path OpenSTA reported, constrained ones first."""
+    """Every distinct path OpenSTA reported that passes a cell, constrained ones first."""
     seen, chosen = set(), []
     for record in sorted(result.records, key=lambda record: not record.constrained):
         key = path_key(result.name, record)
-        if key not in seen:
+        if key not in seen and record.stages:
             seen.add(key)
             chosen.append(record)
     return chosen

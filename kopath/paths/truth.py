@@ -134,7 +134,8 @@ def run_truth(design: str, label: str, record, deck, timed: list, loads: list, c
                       "levels": {port: volts for port, volts in load_use.levels.items()
                                  if port in cells[load_use.cell].inputs()},
                       "net_pins": sorted(port for port, node in load_use.nodes.items()
-                                         if node in deck_stage.net_nodes())}
+                                         if node in deck_stage.net_nodes()),
+                      "writer": "kopath" if load_use.name in deck_stage.added else deck.writer}
                      for load_use in deck_stage.loads]
         truth.stages.append(StageTruth(
             stage.instance, stage.cell, f"{stage.from_pin}->{stage.to_pin}", stage.arc_type, stage.from_edge,
