@@ -13,13 +13,13 @@ CORES := $(shell nproc)
 INPUTS := $(wildcard cells/*.spice) cells/cells.toml $(wildcard decks/*.sp) \
           $(shell find kopath -name '*.py') pyproject.toml
 
-.PHONY: run test models checks designs report venv clean
+.PHONY: run test models checks designs paths paths-all report venv clean
 
-run: models designs
+run: models paths-all
 	$(BIN)/kopath summary
 
 # Test files go one a worker, so that a module's fixtures are built once
-test: models designs
+test: models paths
 	$(STEP) $(BIN)/python -m pytest -q -n $(CORES) --dist loadfile
 	$(STEP) signoff run signoff/kopath.toml
 
@@ -44,6 +44,13 @@ $(LIBRARY): $(CHECKS)
 # Every design is mapped, placed and timed on every run, since it takes seconds
 designs: $(LIBRARY)
 	$(STEP) $(BIN)/kopath sta
+
+# The path truth runs the design flow itself: CI's fixed list, or every path OpenSTA reported
+paths: $(LIBRARY)
+	$(STEP) $(BIN)/kopath paths --list designs/ci_paths.txt
+
+paths-all: $(LIBRARY)
+	$(STEP) $(BIN)/kopath paths --all
 
 report: $(CHECKS)
 	$(BIN)/kopath report

@@ -80,8 +80,10 @@ def main(argv=None):
             f"{'' if holds else ', past the rule'}")
         if holds and kept is None:
             kept = limit
+    listed = Path(arguments.list).resolve()
+    shown = listed.relative_to(ROOT) if listed.is_relative_to(ROOT) else listed
     lines = ["# Path truth step limit", "",
-             f"Every path of `{Path(arguments.list).relative_to(ROOT) if Path(arguments.list).is_relative_to(ROOT) else arguments.list}` "
+             f"Every path of `{shown}` "
              f"was run in ngspice at each limit below, {len(jobs)} runs in {seconds:.0f} s on {stamp['cores']} "
              f"cores (commit {stamp['commit']}, {stamp['date']}). A limit holds when no stage delay, slew or "
              f"wire delay and no path delay moves by more than {MOVE * 1e12:g} ps against the run at a quarter "

@@ -29,9 +29,10 @@ Review of the plan
        ``.ends`` lines, the deck's include is pointed at the real cells, and
        every Liberty cell has ``pg_pin`` groups for VPWR, VGND, VPB and VNB
      - ``kopath sta`` writes the stub and points the include at ``cells/``
-       (``tests/test_designs.py::test_design_flow_writes_records_decks_and_sdf``).
-       Running the deck in ngspice belongs to the path decks,
-       ``todo:path-decks``
+       (``tests/test_designs.py::test_design_flow_writes_records_decks_and_sdf``);
+       ``kopath paths`` runs the decks of the listed paths in ngspice in CI
+       (``tests/test_paths.py::test_arrival_is_the_sum_of_printed_stage_and_wire_delays``
+       runs the worst adder4 path's deck)
    * - The path deck is not the path OpenSTA timed (no port load, an ideal
        ramp, no ``.meas``, 27 °C), so the path was 27% off
      - high
@@ -39,9 +40,12 @@ Review of the plan
        added. Paths start at the first cell input pin in both tools with
        OpenSTA's slew there, and each stage load must match ``report_checks``
        within 1%
-     - Path decks, ``todo:path-decks``. The load of one stage from
-       ``report_checks`` against the SPEF and the pin capacitance by hand is
+     - ``tests/test_paths.py::test_mended_deck_holds_port_load_temperature_safe_names_and_measures``
+       and ``::test_load_check_just_inside_and_just_past_one_percent``; the
+       load check on every stage of every listed path in ``kopath paths``.
+       One stage's load against the SPEF and the pin capacitance by hand is
        ``tests/test_designs.py::test_stage_load_against_spef_and_pin_capacitance``
+       and ``tests/test_paths.py::test_stage_load_against_spef_and_pin_capacitance_by_hand``
    * - ebufn_2 three-state arcs never cross 50% into a lumped load, so the
        cell drops out
      - high
@@ -270,8 +274,10 @@ list.
      - The side state comes from the arc OpenSTA timed. The deck's side inputs
        are tied to it, the CSM uses the same sensitisation, and the record
        stores it
-     - not built yet: path decks, ``todo:path-decks``; the rule is written into the
-       pending row
+     - The deck's side: ``tests/test_paths.py::test_mux_select_stage_gets_the_edge_the_path_has``,
+       ``::test_o21ai_stage_takes_its_timed_when_group_not_the_first`` and
+       ``::test_two_groups_that_print_alike_are_ambiguous``; the record
+       stores it. The CSM's use of it is not built yet, ``todo:correlation``
    * - The ebufn_2 disable delay passes its 10% point before TE_B moves,
        because Z settles 14% to 22% from the rail against a 2 to 3 kOhm driver
      - high
@@ -1300,8 +1306,8 @@ OpenROAD 26Q2 and OpenSTA 3.1.0 on the written Liberty.
      - high
      - Each path's deck is written by its own sta process, so a crash costs
        only that deck, and the path's result says that no deck was written
-     - ``kopath sta regbus`` in CI; kopath's own deck for such a path is
-       part of the path decks, ``todo:path-decks``
+     - ``kopath sta regbus`` in CI; kopath writes such a path's deck itself
+       (``tests/test_paths.py::test_enable_path_deck_is_written_after_opensta_crashes``)
    * - The JSON of ``report_checks`` gives an input port the time of its
        external delay (200 ps on adder4's b[0]), while the text gives the
        port 14.26 ps later, after the driving cell
@@ -1362,3 +1368,122 @@ check 428 s, the stage check 268 s, the playback check 201 s, the Liberty
 254 s, ``kopath sta`` 6.3 s, the unit tests 145 s and sign-off 113 s, with
 SIGNOFF PASS. Every step took 1.2 to 1.9 times as long as in the run of
 5db71d8, so the run-to-run spread on this machine is wider than a fifth.
+
+Review of the path study
+------------------------
+
+A trial on this machine mapped a 63-cell design onto four of the written
+cells and ran its worst paths (11 and 8 stages) in ngspice. OpenSTA was 2.8%
+slow on both paths and single stages up to 17 ps (22%) off, and the deck that
+``write_path_spice`` emitted neither ran as written nor held the circuit
+OpenSTA timed. One reviewer, given only the requirements and the plan,
+reviewed the plan's Path decks section with single-threaded ngspice and
+OpenSTA runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - A path from dfrtp_1 CLK->Q never switches in ngspice, because
+       ``write_path_spice`` ties D and RESET_B to 0 V and holds the flop in
+       reset, and the deck's clock is a 66.7 ps ramp where OpenSTA has an
+       ideal clock
+     - high
+     - The deck step sets RESET_B high, D at the level the timed Q edge
+       stores and ``.ic`` on the storage nodes from the arc's stored state,
+       and measures the first clock edge; the SDC sets
+       ``set_clock_transition``
+     - ``tests/test_paths.py::test_flop_deck_switches_q_on_the_first_clock_edge``
+       (dfrtp_1 -> inv_2, both Q edges, within 10% of OpenSTA); the listed
+       regbus paths in ``kopath paths``
+   * - ``write_path_spice`` crashes on every path through ebufn_2 TE_B->Z,
+       and one crash in a single sta session loses every deck of the design
+     - high
+     - One sta process a path deck; kopath writes an enable path's deck
+       itself with Z started at the opposite rail, and the record says so
+     - ``tests/test_paths.py::test_enable_path_deck_is_written_after_opensta_crashes``;
+       regbus's three worst paths in ``kopath paths``
+   * - The path step limit and the MC cost were under-counted: at 2 ps
+       against 0.5 ps two stage slews of the trial's 11-stage path moved
+       0.055 and 0.057 ps, and a truth run reading the whole tt section spends
+       about 8 s on models
+     - high
+     - Path truth at the rule's limit with the model cut; MC takes its own
+       step study on its own figures, and the budget is counted again
+     - the path step study (``bench/path_steps.py``,
+       ``reports/path_steps.md`` of 2026-12-21): on the listed paths 2 ps
+       moved no figure by more than 0.0423 ps against 0.5 ps and 4 ps moved
+       a slew by 0.166 ps against 1 ps, so the truth runs at 2 ps; the MC
+       cost a sample is not built yet, ``todo:mismatch-mc``
+   * - Off-path receivers hold their outputs in the deck, and no arc model
+       holds those states; the Liberty value instead (o21ai_2 B1 4.11 fF
+       sensitised, 2.84 fF with A1 and A2 low) made one stage 4.15 ps (5.1%)
+       slow
+     - medium
+     - Capacitance-only receiver tables for each input pin and held side
+       state, looked up by the levels the deck writes
+     - not built yet, ``todo:correlation``; the records list every
+       receiver's levels
+   * - The cascade's pi far node is not the receiver pin: with a second
+       receiver behind 500 Ohm on a 31 fF net the far node was 6.7 ps late
+     - medium
+     - The CSM's net load is the SPEF's RC network with each receiver at its
+       pin; the pi stays a lumped load only
+     - not built yet, ``todo:correlation``
+
+Findings of the path truth work
+-------------------------------
+
+The cases below were found in the project's own runs of 2026-12-21 while the
+path decks and the truth runs were built, with OpenSTA 3.1.0 and ngspice-45
+on the written Liberty and the three designs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``write_path_spice`` writes each load cell once a deck, so a cell that
+       loads two nets of the path has its pin on the later net bare: on
+       adder4's b[0] -> equal, o21ai_2 _065_ loads net _012_ with B1 and
+       net _014_ with A2, and stage _062_ had 11.07 fF in the deck against
+       15.11 fF in ``report_checks`` (-26.7%)
+     - high
+     - Every receiver pin of a stage's net without a cell gets its own copy
+       of the cell from the netlist, with the other inputs at the netlist's
+       constants or low, and the record names the loads kopath added
+     - ``tests/test_paths.py::test_receiver_that_write_path_spice_left_bare_gets_its_cell``;
+       adder4's b[0] -> equal in the path list
+   * - A path that ends at a cell pin (regbus _85_/Q -> _85_/D) has no cell
+       at its endpoint in ``write_path_spice``'s deck, 0.735 fF against
+       1.825 fF
+     - high
+     - The endpoint's cell is added as a load, as at any bare receiver pin
+     - regbus _85_/Q -> _85_/D in the path list
+   * - OpenSTA counts a three-state driver's own pin capacitance (ebufn_2 Z,
+       3.19 fF) in its net's load, so a deck load of wire and receivers alone
+       came out 15.57 fF against 18.77 fF
+     - medium
+     - The load check adds the driver pin's Liberty capacitance where the
+       Liberty gives one; the transistor cell holds that capacitance itself,
+       so the deck gets no capacitor for it
+     - ``tests/test_paths.py::test_enable_path_deck_is_written_after_opensta_crashes``
+   * - With five digits a path's printed stage and wire delays missed its
+       arrival by up to 0.03 ps (22 rounded terms on the 11-stage adder4
+       path), and ``report_dcalc``'s load line, which stands in the table's
+       left border, was never read, so no arc had its load
+     - medium
+     - The reports print eight digits (0.0001 ps on every path of the three
+       designs), a stage's delay in the text must match ``report_dcalc``
+       within 1e-6 ns because the two settle the effective capacitance apart,
+       and the parser reads the load line
+     - ``tests/test_paths.py::test_arrival_is_the_sum_of_printed_stage_and_wire_delays``
+       and ``::test_garbled_load_line_of_report_dcalc_fails_with_file_and_line``
+

@@ -12,7 +12,8 @@ from kopath.checks.common import CheckError
 from kopath.checks.paths import PATH_SHARE, check_paths, gate_paths, read_records
 from kopath.designs import flow
 from kopath.designs.flow import DCALC_AGREEMENT
-from kopath.designs.reports import ReportError, Stage, build_records, read_dcalc, read_json_paths, read_text_paths, read_units
+from kopath.designs.reports import (ReportError, Stage, build_records, read_dcalc, read_json_paths, read_text_paths,
+                                    read_units)
 from kopath.designs.spef import read_spef
 from kopath.designs.verilog import VerilogError, read_netlist
 from kopath.liberty.read import LibertyTable, read_liberty, read_timing
@@ -21,9 +22,10 @@ from kopath.ngspice import NgspiceError, run_deck
 from kopath.paths import correlation
 from kopath.paths.deck import DeckError, StageLoad, complete_receivers, mend, own_deck, read_path_spice
 from kopath.paths.sensitise import SensitiseError, timed_sensitisation
-from kopath.paths.study import (StudyError, key_text, path_key, port_loads, read_path_list, write_records)
+from kopath.paths.study import StudyError, key_text, path_key, port_loads, read_path_list, write_records
 from kopath.paths.truth import RAMP_START, check_loads, run_truth, stage_timing
 from kopath.rawfile import RawError
+from kopath.transient import Run, session_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "kopath__tt_025C_1v80.lib"
@@ -94,8 +96,6 @@ def test_mended_deck_holds_port_load_temperature_safe_names_and_measures(library
     slews = [measure for measure in mended.measures if measure.name.endswith("_slew")]
     assert len(delays) == len(slews) == len(record.stages) == 11
     assert mended.joins == 0 and mended.loops == 11
-    from kopath.transient import Run, session_deck
-
     text = session_deck("test", mended.circuit, [Run("test", 1e-9, 2e-12, mended.measures, [])], "t.raw", [])
     assert f".temp {HEADER.nom_temperature:g}" in text
     assert text.count("meas tran stage") == 22
@@ -297,12 +297,15 @@ def test_ngspice_path_is_the_sum_of_measured_stage_and_wire_delays(adder4_truth)
     assert truth.spice_path == pytest.approx(measured, abs=0.01e-12)
 
 
-def test_first_stage_delay_against_the_liberty_within_a_tenth(adder4_truth):
+def test_first_stages_against_opensta_by_a_second_computation(adder4_truth):
     # the Liberty comes from separate ngspice runs of the cell; a factor of 2 or a swapped edge would show
     _, truth = adder4_truth
     for stage in truth.stages[:3]:
         assert stage.spice_delay == pytest.approx(stage.sta_delay, rel=0.15)
         assert stage.spice_slew == pytest.approx(stage.sta_slew, rel=0.25)
+
+        # OpenSTA's wire delay comes from its own reduction of the same SPEF net
+        assert stage.spice_wire == pytest.approx(stage.sta_wire, rel=0.3)
 
 
 def test_records_hold_the_stage_figures_and_the_run(adder4_truth, tmp_path):
@@ -526,7 +529,7 @@ def test_liberty_table_lookup_off_grid_in_both_axes_and_in_the_last_interval():
 def test_receiver_that_write_path_spice_left_bare_gets_its_cell(library):
     liberty, timing = library
     record = next(record for record in records_of("adder4") if record.endpoint == "equal"
-                  and record.startpoint == "b[0]")
+                  and record.startpoint == "b[0]" and record.pins[0][1] == "rise")
     deck_file = FIXTURES / "adder4" / "equal_1.sp"
     deck = read_path_spice(deck_file.read_text(), str(deck_file), cell_ports())
     netlist, loads = design_loads("adder4")

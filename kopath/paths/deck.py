@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from kopath.checks.common import GROUND_KINDS, POWER_KINDS
 from kopath.designs.verilog import CONSTANTS
@@ -306,7 +305,8 @@ def complete_receivers(deck: PathDeck, netlist, cells: dict, cell_ports: dict[st
         for instance_name, connected in bare.items():
             instance = netlist.instances[instance_name]
             if instance.cell not in cell_ports:
-                raise DeckError(f"{deck.title}: receiver {instance_name} is a {instance.cell}, which is no written cell")
+                raise DeckError(f"{deck.title}: receiver {instance_name} is a {instance.cell}, which is no written "
+                                "cell")
             deck_stage.loads.append(_use(instance, cells[instance.cell], cell_ports, connected, deck_stage.number, vdd))
             deck_stage.added.append(instance_name)
             added += 1

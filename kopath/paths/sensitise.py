@@ -101,11 +101,13 @@ def timed_sensitisation(stage, groups, cell, time_unit: float, load_unit: float)
         table = group.tables[table_name]
         value = table.lookup(stage.timed_slew, stage.timed_load)
         delays[_group_name(group)] = value
-        if abs(value - stage.timed_delay) <= _tolerance(table, stage.timed_slew, stage.timed_load, time_unit, load_unit):
+        allowed = _tolerance(table, stage.timed_slew, stage.timed_load, time_unit, load_unit)
+        if abs(value - stage.timed_delay) <= allowed:
             matched.append(group)
     if not matched:
         given = ", ".join(f"{name} {value * 1e12:.4f} ps" for name, value in delays.items())
-        raise SensitiseError(f"{_label(stage)}: no timing group gives the printed delay {stage.timed_delay * 1e12:.4f} ps "
+        raise SensitiseError(f"{_label(stage)}: no timing group gives the printed delay "
+                             f"{stage.timed_delay * 1e12:.4f} ps "
                              f"at {stage.timed_slew * 1e12:.3f} ps and {stage.timed_load * 1e15:.3f} fF ({given})")
 
     # The side state of each matching group

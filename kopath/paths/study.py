@@ -17,8 +17,8 @@ from kopath.designs.verilog import read_netlist
 from kopath.liberty.read import read_liberty, read_timing
 from kopath.netlist import read_subckt
 from kopath.ngspice import core_count
-from kopath.paths.deck import DeckError, complete_receivers, own_deck, read_path_spice
-from kopath.paths.truth import MAX_STEP, check_loads, first_cell_pin, run_truth, stage_timing
+from kopath.paths.deck import complete_receivers, own_deck, read_path_spice
+from kopath.paths.truth import MAX_STEP, check_loads, run_truth, stage_timing
 
 # Paths of each design that the fixed list must hold at least
 WORST_COUNT = 3

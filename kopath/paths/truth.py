@@ -92,8 +92,13 @@ def first_cell_pin(record) -> int:
 
 def check_loads(deck, record, liberty, port_loads: dict, share: float = LOAD_SHARE):
     """Each stage's load in the deck against report_checks' capacitance; a stage past the share stops the path."""
+    if len(deck.stages) != len(record.stages):
+        raise DeckError(f"{deck.title}: {len(deck.stages)} deck stages, {len(record.stages)} in the path")
     loads = []
     for index, (deck_stage, stage) in enumerate(zip(deck.stages, record.stages)):
+        if deck_stage.gate.name != stage.instance:
+            raise DeckError(f"{deck.title}: deck stage {deck_stage.number} is {deck_stage.gate.name}, the path has "
+                            f"{stage.instance}")
         following = deck.stages[index + 1] if index + 1 < len(deck.stages) else None
         load = stage_load(deck_stage, following, stage.to_edge, liberty, port_loads, stage.load)
         if abs(load.deck - load.printed) > share * load.printed:

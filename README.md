@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA, OpenROAD, Yosys, Ope
     make run
     make test
 
-`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib`, maps, places and times the designs and prints what was written, what was left out and what stays open. `make test` times the designs, runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 18 min 57 s on a79c177 with the six cells and the three designs, characterisation 108 s and the designs 4 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
+`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib`, maps, places and times the designs, runs every path in ngspice and prints what was written, what was left out and what stays open. `make test` times the designs, runs the listed paths in ngspice with the path gate, runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 18 min 57 s on a79c177 with the six cells and the three designs, characterisation 108 s and the designs 4 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
 
 Sign-off is the installed command `signoff`, which the project needs and does not ship. `make test` runs `signoff run signoff/kopath.toml`, which reads the Liberty with OpenSTA and Yosys, simulates the cells again in ngspice on and between grid points, and compares the tables with the kit's. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
 
@@ -142,11 +142,37 @@ Each design in `designs/NAME/` is a Verilog module `NAME` in `NAME.v` with its c
 
 Synthesis maps onto the cells of the written Liberty and nothing else. ABC's Liberty mapper refuses a library without a two-input NAND, so the gate types come from the Liberty's own functions: a cell gives a gate type of `abc -g` when its function equals the gate with every input used, and a wider NAND, AND, NOR or OR also gives the two-input gate with its other inputs at the non-controlling level. On the written Liberty that is NOT (inv_2), NAND (nand3_1 with C tied high), OAI3 (o21ai_2) and MUX (mux2_4). A cell with a three-state output whose function is one input gives Yosys's `$_TBUF_` (ebufn_2, its TE_B from an inverter of the enable), and `dfflibmap` maps the flip-flops onto dfrtp_1. Yosys runs `proc`, `tribuf`, `synth -flatten -noabc`, `dfflibmap`, the three-state map, `abc -g` and a techmap of each gate onto its cell, and the netlist is accepted only if every instance is a cell of the Liberty. A cell that has been left out of the Liberty is therefore never mapped. A design that cannot be mapped without such a cell stops `kopath sta`, unless `signoff/pending` lists it as `untimed:NAME`, in which case it is reported as not timed.
 
-OpenROAD places each netlist at 30% utilisation on the sky130hd platform's technology and merged cell LEF (the kit's own cell LEF makes OpenROAD warn of an obsolete statement), sources the platform's `setRC.tcl` and writes SPEF with `estimate_parasitics -placement`. `sta/kopath.tcl`, the OpenSTA driver, then reads the Liberty, netlist, SDC and SPEF and writes the twelve worst paths, two at most to an endpoint, as JSON and as text with `-fields {slew cap input_pin}` and five digits, an unconstrained path to every non-clock input of a register, `report_dcalc -digits 5` of every stage on those paths and an SDF file. A second sta process reads the SDF and the SPEF back. Every OpenROAD and OpenSTA run fails its step if its log holds a warning or an error, so OpenSTA reads every file the project writes silently. Yosys's log is kept but not scanned, since it always holds ABC's note that the network is combinational, and on regbus the note that Yosys has limited support for three-state logic.
+OpenROAD places each netlist at 30% utilisation on the sky130hd platform's technology and merged cell LEF (the kit's own cell LEF makes OpenROAD warn of an obsolete statement), sources the platform's `setRC.tcl` and writes SPEF with `estimate_parasitics -placement`. `sta/kopath.tcl`, the OpenSTA driver, then reads the Liberty, netlist, SDC and SPEF and writes the twelve worst paths, two at most to an endpoint, as JSON and as text with `-fields {slew cap input_pin}`, an unconstrained path to every non-clock input of a register, `report_dcalc` of every stage on those paths and an SDF file. A second sta process reads the SDF and the SPEF back. Every OpenROAD and OpenSTA run fails its step if its log holds a warning or an error, so OpenSTA reads every file the project writes silently. Yosys's log is kept but not scanned, since it always holds ABC's note that the network is combinational, and on regbus the note that Yosys has limited support for three-state logic.
 
 The text report gives each pin's edge and load in the units that `report_units` prints, the JSON gives times in seconds, and `report_dcalc` prints the library's unit. Each is converted by its own unit, and the path records are accepted only if they agree: every pin's arrival in the JSON matches the text within the JSON's four significant digits, and every stage's delay in the text is a delay that `report_dcalc` printed for that arc and pair of edges. The JSON gives an input port the time of its external delay, before the driving cell, and is compared with that row of the text. A record holds the start and end points, the slack, the arrival and, for every stage, the cell, its pins, both edges, the arc type, the delay, the output slew, the load and the wire delay into the stage. `build/designs/NAME/paths.json` keeps them, and the log lists the three worst paths of each design with their stages. Paths are ordered by slack, ties by endpoint and then startpoint. A path into a dfrtp_1 D or RESET_B pin is unconstrained, because the cell has no setup or recovery arc, and its record says so.
 
-Each of the three worst paths gets a `write_path_spice` deck, written by its own sta process. OpenSTA 3.1.0 reads each X line of a cell netlist as a call to another subcircuit, so it gets a stub file with only each cell's `.subckt` and `.ends` lines, and the deck's include is then pointed at the cells in `cells/`. On each of regbus's three worst paths, which end in an ebufn_2 TE_B->Z enable, OpenSTA is killed by signal 11 and writes an empty deck, and the log says so. A deck run that ends normally must print no warning either. These decks are not yet run in ngspice: the mended path decks and the path truth stand in `signoff/pending` as `todo:path-decks` and `todo:path-truth`.
+Each chosen path gets a `write_path_spice` deck, written by its own sta process. OpenSTA 3.1.0 reads each X line of a cell netlist as a call to another subcircuit, so it gets a stub file with only each cell's `.subckt` and `.ends` lines, and the deck's include is then pointed at the cells in `cells/`. On every path through an ebufn_2 TE_B->Z enable (regbus's four worst), OpenSTA is killed by signal 11 and writes an empty deck, and kopath writes that path's deck itself. A deck run that ends normally must print no warning either.
+
+The reports print eight digits after the point, so that a path's printed stage and wire delays add up to its arrival (within 0.0001 ps on every path of the three designs, where five digits left 0.03 ps on the 11-stage adder4 path). The text and `report_dcalc` settle a stage's effective capacitance apart and may differ in the eighth digit, so a stage's delay in the text must match `report_dcalc` within 1e-6 ns.
+
+## Path truth
+
+`kopath paths` runs each chosen path in ngspice on the transistor netlists and compares it, stage by stage and as a whole, with what OpenSTA timed. `make test` runs the paths of `designs/ci_paths.txt`, `make run` every path OpenSTA reported. Each line of that list names a design, the startpoint, the endpoint, the end edge and the stage instances, and the list must hold the three worst paths of each design, or `kopath paths` stops.
+
+The deck that ngspice runs is `write_path_spice`'s deck mended to the circuit OpenSTA timed, or kopath's own deck from the same netlist, SPEF and path where OpenSTA crashed. The record says which.
+
+| `write_path_spice` writes | the path deck holds |
+|---|---|
+| the input port's net, driven by an ideal ramp | a ramp at the first cell input pin with OpenSTA's slew there, converted with the header's 20% and 80% thresholds and `slew_derate_from_library` |
+| no capacitor for `set_load`, no `.temp`, no `.meas` | a capacitor on every loaded output port, `.temp` from the header's `nom_temperature`, `.meas` for every stage's delay and output slew, every wire and the path |
+| each net's self-loop resistor of 1 mOhm from the SPEF | the loop dropped, and a resistor of 1 mOhm or less between two nodes written as a 0 V source |
+| node names with `[`, `]`, `/` and `:` | names made safe for ngspice |
+| a side state that sensitises the arc (on mux2_4 S it gives X rising where the path has X falling) | the side state OpenSTA timed: the `when` group whose table, at the slew and load that `report_dcalc` printed, gives the delay it printed, or, where only the default group fits, the side state that is slowest there |
+| a load cell written once a deck, so that its pin on a later net is bare (o21ai_2 A2 on adder4's b[0] -> equal) | a cell for every receiver pin, with its other inputs at the netlist's constants or low |
+| dfrtp_1 with D and RESET_B tied low, which holds it in reset | RESET_B high, D at the level the timed Q edge stores, `.ic` on the storage nodes from the stored state |
+
+The output edge of every timed side state must be the path's, and two side states that both give the printed delay stop the path as ambiguous. The off-path receivers keep the levels that `write_path_spice` wrote, and the record lists them. On an enable stage the three-state net starts at the rail opposite its edge (`.ic`), as the solver's enable rule holds it. Each stage's load in the deck (the SPEF's capacitors, the receivers' Liberty pin capacitance for the net's edge, the driver's own pin capacitance where the Liberty gives one, as for ebufn_2's Z, and the port's `set_load`) must match the capacitance `report_checks` printed within 1%, or the path stops with the stage named.
+
+Each path runs single-threaded in its own folder under `build/runs/`, with a largest time step of 2 ps. That limit comes from the path step study (`bench/path_steps.py`, `reports/path_steps.md`): 2 ps moved no stage delay, slew or wire delay and no path delay of the listed paths by more than 0.0423 ps against 0.5 ps, and 4 ps moved a slew by 0.166 ps against 1 ps. Every figure is measured by `.meas` and by the crossing code, which must agree within 0.1 ps.
+
+`build/paths/DESIGN/records.json` and `records.csv` hold, for each path, the start and end points, the slack, OpenSTA's path delay and ngspice's from the first cell pin, and for each stage the instance, cell, arc, edges, the timed side state and the timing group it came from, the receivers with their levels, the load printed and the deck's, OpenSTA's delay, slew and wire delay and ngspice's, and the deck's writer, with the run's commit, cores and time span. `reports/correlation.md` gives the error histograms by stage class (cell, arc and output edge) and by design as text tables, with the worst stage and path of each class, and `build/paths/` holds their PNG copies.
+
+The path gate (`kopath check paths`, also run by `kopath paths`) requires OpenSTA's path delay within 10% of ngspice's on every recorded path, and with `--list` a record of every listed path. It is an accuracy gate, so a miss fails CI and can never stand in `signoff/pending`. OpenSTA gives a pin the slew of its worst incoming arc, and single stages can be 15% or more off while the path is within 1%, so the stages are reported and the path is judged.
 
 ## Commands
 
@@ -159,6 +185,8 @@ Each of the three worst paths gets a `write_path_spice` deck, written by its own
 | `kopath liberty [CELL…]` | the Liberty from the models, without the cells that miss a check |
 | `kopath report` | `reports/stages.md` from the last check results |
 | `kopath sta [DESIGN…]` | synthesis, placement and OpenSTA reports of the designs, records in `build/designs/NAME/` |
+| `kopath paths [DESIGN…] --list FILE` or `--all` | the same flow, then ngspice on the listed or every path, records in `build/paths/NAME/`, `reports/correlation.md` and the path gate |
+| `kopath check paths [DESIGN…] [--list FILE]` | the path gate on the last records |
 | `kopath summary` | what the last build wrote, left out and left open |
 | `python -m kopath.pending signoff/pending` | prints the pending list and fails if a row names an accuracy gate |
 
