@@ -4,9 +4,9 @@ OpenSTA's delays from the written Liberty are compared here with ngspice on the 
 
 | design | run | commit | cores | paths |
 |---|---|---|---|---|
-| adder4 | 2026-12-21 14:42 UTC to 2026-12-21 14:42 UTC | 4c31d40 with uncommitted changes | 8 | 4 |
-| muxtree | 2026-12-21 14:42 UTC to 2026-12-21 14:43 UTC | 4c31d40 with uncommitted changes | 8 | 3 |
-| regbus | 2026-12-21 14:43 UTC to 2026-12-21 14:43 UTC | 4c31d40 with uncommitted changes | 8 | 5 |
+| adder4 | 2026-12-21 14:47 UTC to 2026-12-21 14:47 UTC | 76a9fea | 8 | 4 |
+| muxtree | 2026-12-21 14:47 UTC to 2026-12-21 14:47 UTC | 76a9fea | 8 | 3 |
+| regbus | 2026-12-21 14:47 UTC to 2026-12-21 14:47 UTC | 76a9fea | 8 | 5 |
 
 ## Paths
 
