@@ -30,6 +30,9 @@ from kopath.transient import Run, session_deck
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "kopath__tt_025C_1v80.lib"
 FIXTURES = ROOT / "tests" / "fixtures" / "paths"
+
+# regbus's netlist and SPEF are those of the report fixtures of the design work
+REGBUS = ROOT / "tests" / "fixtures" / "sta" / "regbus"
 CELLS = ROOT / "cells"
 HEADER = kit.read_header(kit.kit_paths().liberty)
 CELL_TABLE = cellfile.load_cells(CELLS / "cells.toml")
@@ -68,7 +71,7 @@ def worst_record(design):
 
 
 def design_loads(design):
-    netlist = read_netlist(FIXTURES / design / f"{design}.v", design)
+    netlist = read_netlist((REGBUS if design == "regbus" else FIXTURES / design) / f"{design}.v", design)
     return netlist, port_loads(FIXTURES / design / f"{design}.sdc", netlist.outputs, 1e-12)
 
 
@@ -234,8 +237,8 @@ def test_stage_load_against_spef_and_pin_capacitance_by_hand(library):
 
 def test_missing_spef_net_fails_with_the_file(library):
     record = worst_record("regbus")
-    netlist = read_netlist(FIXTURES / "regbus" / "regbus.v", "regbus")
-    spef = read_spef(FIXTURES / "regbus" / "regbus.spef")
+    netlist = read_netlist(REGBUS / "regbus.v", "regbus")
+    spef = read_spef(REGBUS / "regbus.spef")
     del spef.nets["_37_"]
     with pytest.raises(DeckError, match=r"regbus\.spef: no net _37_"):
         own_deck(record, netlist, spef, CELL_TABLE, cell_ports(), HEADER.nom_voltage)
@@ -251,7 +254,7 @@ def test_garbled_load_line_of_report_dcalc_fails_with_file_and_line(tmp_path):
 
 def test_garbled_netlist_fails_with_file(tmp_path):
     path = tmp_path / "regbus.v"
-    path.write_text((FIXTURES / "regbus" / "regbus.v").read_text().replace(".A(enabled)", ".A()", 1))
+    path.write_text((REGBUS / "regbus.v").read_text().replace(".A(enabled)", ".A()", 1))
     with pytest.raises(VerilogError, match=r"regbus\.v:\d+: pin A of _41_ is unconnected"):
         read_netlist(path, "regbus")
 
@@ -322,8 +325,8 @@ def test_records_hold_the_stage_figures_and_the_run(adder4_truth, tmp_path):
 def enable_job(library, tmp_path):
     liberty, timing = library
     record = worst_record("regbus")
-    netlist = read_netlist(FIXTURES / "regbus" / "regbus.v", "regbus")
-    spef = read_spef(FIXTURES / "regbus" / "regbus.spef")
+    netlist = read_netlist(REGBUS / "regbus.v", "regbus")
+    spef = read_spef(REGBUS / "regbus.spef")
     deck = own_deck(record, netlist, spef, CELL_TABLE, cell_ports(), HEADER.nom_voltage)
     timed = stage_timing(record, timing, CELL_TABLE, liberty)
     loads = port_loads(FIXTURES / "regbus" / "regbus.sdc", netlist.outputs, 1e-12)
@@ -336,8 +339,8 @@ def test_enable_path_deck_is_written_after_opensta_crashes(library, tmp_path):
 
     # OpenSTA 3.1.0 is killed on this path's write_path_spice
     result = flow.DesignResult("regbus", True, worst=[record], records=[record])
-    values = {"LIBERTY": LIBERTY, "NETLIST": FIXTURES / "regbus" / "regbus.v", "TOP": "regbus",
-              "SDC": FIXTURES / "regbus" / "regbus.sdc", "SPEF": FIXTURES / "regbus" / "regbus.spef",
+    values = {"LIBERTY": LIBERTY, "NETLIST": REGBUS / "regbus.v", "TOP": "regbus",
+              "SDC": FIXTURES / "regbus" / "regbus.sdc", "SPEF": REGBUS / "regbus.spef",
               "OUT": tmp_path}
     flow.write_decks(result, values, tmp_path / "decks", CELLS, [DFRTP, "sky130_fd_sc_hd__ebufn_2",
                                                                   "sky130_fd_sc_hd__inv_2"])
@@ -376,8 +379,8 @@ def flop_record(record, dcalc, q_edge):
 def test_flop_deck_switches_q_on_the_first_clock_edge(library, tmp_path, q_edge):
     liberty, timing = library
     record = flop_record(worst_record("regbus"), read_dcalc(FIXTURES / "regbus" / "dcalc.txt", 1e-9, 1e-12), q_edge)
-    netlist = read_netlist(FIXTURES / "regbus" / "regbus.v", "regbus")
-    spef = read_spef(FIXTURES / "regbus" / "regbus.spef")
+    netlist = read_netlist(REGBUS / "regbus.v", "regbus")
+    spef = read_spef(REGBUS / "regbus.spef")
     deck = own_deck(record, netlist, spef, CELL_TABLE, cell_ports(), HEADER.nom_voltage)
     timed = stage_timing(record, timing, CELL_TABLE, liberty)
     loads = [StageLoad(stage.load, stage.load, 0.0, []) for stage in record.stages]
