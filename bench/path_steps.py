@@ -30,11 +30,31 @@ def figures(truth):
     return found
 
 
+class StudyError(Exception):
+    pass
+
+
 def worst_move(upper, lower):
-    if set(upper) != set(lower):
-        raise SystemExit("path steps: the two limits do not hold the same figures")
-    name = max(upper, key=lambda key: (abs(upper[key] - lower[key]), key))
+    """The largest move of any figure between two limits, and the figure's name."""
+    if set(upper) != set(lower) or not upper:
+        raise StudyError("the two limits do not hold the same figures")
+    name = max(sorted(upper), key=lambda key: abs(upper[key] - lower[key]))
     return abs(upper[name] - lower[name]), name
+
+
+def study(runs):
+    """Each limit against a quarter of it, from the top, and the largest limit that holds."""
+    rows, kept = [], None
+    for limit in sorted(runs, reverse=True):
+        quarter = limit / 4
+        if quarter not in runs:
+            continue
+        move, name = worst_move(runs[limit], runs[quarter])
+        holds = move <= MOVE
+        rows.append((limit, quarter, move, name, holds))
+        if holds and kept is None:
+            kept = limit
+    return rows, kept
 
 
 def main(argv=None):
@@ -68,18 +88,10 @@ def main(argv=None):
     seconds = time.time() - started
 
     # The largest limit that holds against a quarter of it
-    rows, kept = [], None
-    for limit in LIMITS:
-        quarter = limit / 4
-        if quarter not in runs:
-            continue
-        move, name = worst_move(runs[limit], runs[quarter])
-        holds = move <= MOVE
-        rows.append((limit, quarter, move, name, holds))
+    rows, kept = study(runs)
+    for limit, quarter, move, name, holds in rows:
         log(f"{limit * 1e12:g} ps against {quarter * 1e12:g} ps: largest move {move * 1e12:.4f} ps ({name})"
             f"{'' if holds else ', past the rule'}")
-        if holds and kept is None:
-            kept = limit
     listed = Path(arguments.list).resolve()
     shown = listed.relative_to(ROOT) if listed.is_relative_to(ROOT) else listed
     lines = ["# Path truth step limit", "",

@@ -201,18 +201,21 @@ def _picoseconds(seconds):
     return "-" if seconds is None else f"{seconds * 1e12:.2f}"
 
 
-def command_paths(arguments):
-    import json
-
-    from kopath.checks.paths import check_paths
-    from kopath.paths.correlation import write_report
-    from kopath.paths.study import read_path_list, run_paths
-
-    designs_dir, names = _designs(arguments.designs)
-    build = Path(arguments.build)
+def _built_library(build):
     library = build / "lib" / f"{LIBRARY}.lib"
     if not library.is_file():
         raise CommandError(f"no library at {library}; run kopath liberty first")
+    return library
+
+
+def command_paths(arguments):
+    from kopath.checks.paths import check_paths, read_records
+    from kopath.paths.correlation import write_report
+    from kopath.paths.study import key_text, read_path_list, run_paths
+
+    designs_dir, names = _designs(arguments.designs)
+    build = Path(arguments.build)
+    library = _built_library(build)
     if arguments.list is None and not arguments.all:
         raise CommandError("name the paths with --list FILE, or run every path with --all")
     keys = None if arguments.all else read_path_list(arguments.list)
@@ -221,12 +224,12 @@ def command_paths(arguments):
     # The report covers every design run here
     paths, runs = [], {}
     for name in names:
-        data = json.loads((build / "paths" / name / "records.json").read_text())
+        data = read_records(build / "paths" / name / "records.json")
         paths += data["paths"]
         runs[name] = data["run"]
     write_report(paths, runs, ROOT / "reports" / "correlation.md", build / "paths")
     print(f"paths: reports/correlation.md and the histograms in {build / 'paths'} written")
-    passed = check_paths(names, build, _listed(arguments.list))
+    passed = check_paths(names, build, None if keys is None else [key_text(key) for key in keys])
     print(f"paths: {'PASS' if passed else 'FAIL'} on {', '.join(names)}")
     return 0 if passed else 1
 
@@ -236,9 +239,7 @@ def command_sta(arguments):
 
     designs_dir, names = _designs(arguments.designs)
     build = Path(arguments.build)
-    library = build / "lib" / f"{LIBRARY}.lib"
-    if not library.is_file():
-        raise CommandError(f"no library at {library}; run kopath liberty first")
+    library = _built_library(build)
 
     for name in names:
         result = run_design(name, designs_dir, library, build, Path(arguments.cells_dir), ROOT / "signoff" / "pending")
