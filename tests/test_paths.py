@@ -543,3 +543,29 @@ def test_receiver_that_write_path_spice_left_bare_gets_its_cell(library):
     assert complete_receivers(deck, netlist, CELL_TABLE, cell_ports(), HEADER.nom_voltage) == 1
     assert deck.stages[1].added == ["_065_"]
     check_loads(deck, record, liberty, loads)
+
+
+def receiver_view(deck_stage):
+    """Each load of a stage with its input levels and the pins it has on the net."""
+    nodes = deck_stage.net_nodes()
+    return sorted((use.name, sorted((port, volts) for port, volts in use.levels.items()
+                                    if port in CELL_TABLE[use.cell].inputs()),
+                   sorted(port for port, node in use.nodes.items() if node in nodes)) for use in deck_stage.loads)
+
+
+@pytest.mark.parametrize("design", ["adder4", "muxtree"])
+def test_own_deck_holds_the_loads_levels_and_net_of_write_path_spice(design):
+    record = worst_record(design)
+    netlist, _ = design_loads(design)
+    spef = read_spef(FIXTURES / design / f"{design}.spef")
+    own = own_deck(record, netlist, spef, CELL_TABLE, cell_ports(), HEADER.nom_voltage)
+    written = read_path_spice((FIXTURES / design / "path1_1.sp").read_text(), "deck", cell_ports())
+    complete_receivers(written, netlist, CELL_TABLE, cell_ports(), HEADER.nom_voltage)
+    for mine, theirs in zip(own.stages, written.stages, strict=True):
+        assert receiver_view(mine) == receiver_view(theirs)
+
+        # write_path_spice prints four digits of each element
+        for kind in ("R", "C"):
+            values = [sorted(element.value for element in stage.net if element.kind == kind)
+                      for stage in (mine, theirs)]
+            assert values[0] == pytest.approx(values[1], rel=1e-3)
