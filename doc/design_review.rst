@@ -1487,3 +1487,18 @@ on the written Liberty and the three designs.
      - ``tests/test_paths.py::test_arrival_is_the_sum_of_printed_stage_and_wire_delays``
        and ``::test_garbled_load_line_of_report_dcalc_fails_with_file_and_line``
 
+The two-core clean-clone CI run of b6faa6f, the first with the path truth,
+took 31 min 38 s with an empty HOME: the virtual environment 49 s (matplotlib
+is new), characterisation 185 s, the ramp check 476 s, the stage check 310 s,
+the playback check 272 s, the Liberty 329 s, ``kopath paths`` on the twelve
+listed paths 24.2 s, the unit tests 133 s (737 passed and the listed
+truth-step miss) and sign-off 106 s, its faults check 91 s; ``build/`` held
+238 MB. Sign-off passed whole, and the path gate passed with regbus
+_88_/Q -> bus[3] furthest at +6.38%. The model steps took 1.4 to 1.7 times as
+long as in the run of 5db71d8, which is the same code for them, while short
+test runs used other cores of the machine; the path truth adds 24 s and its
+tests about 10 s of one worker. On a machine 1.7 times slower this run would
+take about 54 minutes, inside CI's 60, and if the path study or the mismatch
+runs push the two-core run past 35 minutes here, the Liberty's 26 x 32 indices
+are the next cost to cut.
+

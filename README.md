@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA, OpenROAD, Yosys, Ope
     make run
     make test
 
-`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib`, maps, places and times the designs, runs every path in ngspice and prints what was written, what was left out and what stays open. `make test` times the designs, runs the listed paths in ngspice with the path gate, runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 18 min 57 s on a79c177 with the six cells and the three designs, characterisation 108 s and the designs 4 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
+`make run` creates `.venv`, characterises every cell that has a netlist in `cells/`, checks the models against transistor runs, writes `build/lib/kopath__tt_025C_1v80.lib`, maps, places and times the designs, runs every path in ngspice and prints what was written, what was left out and what stays open. `make test` times the designs, runs the listed paths in ngspice with the path gate, runs the unit tests on every core with pytest-xdist, one test file a worker so that a module's fixtures are built once, and then the project's sign-off. Every step of the build and of CI prints its wall time when it ends (`step: COMMAND ended in N s, exit S`). On a clean clone with an empty HOME, pinned to two cores of the project's 2.0 GHz Xeon, `.ci/run` took 18 min 57 s on a79c177 with the six cells and the three designs, characterisation 108 s and the designs 4 s of it, and 31 min 38 s on b6faa6f with the path truth, `kopath paths` on the twelve listed paths 24 s of it; the design review gives every step's time. Both rebuild the models and the Liberty only when a netlist, a deck template, `cells/cells.toml`, `pyproject.toml` or a package source is newer than them, so `make test` after `make run` reuses what `make run` built, and a clean clone builds everything.
 
 Sign-off is the installed command `signoff`, which the project needs and does not ship. `make test` runs `signoff run signoff/kopath.toml`, which reads the Liberty with OpenSTA and Yosys, simulates the cells again in ngspice on and between grid points, and compares the tables with the kit's. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
 
