@@ -318,6 +318,7 @@ def test_records_hold_the_stage_figures_and_the_run(adder4_truth, tmp_path):
     data = json.loads((tmp_path / "records.json").read_text())
     assert data["paths"][0]["stages"][2]["side"] == "!A1&B1"
     assert data["paths"][0]["writer"] == "write_path_spice"
+    assert data["paths"][0]["nodes"]["sum_3_"] == "sum[3]" and data["paths"][0]["nodes"]["n_060__b"] == "_060_/B"
     rows = (tmp_path / "records.csv").read_text().splitlines()
     assert len(rows) == 12 and rows[1].startswith("adder4,path1,b[0],sum[3],1,_060_,")
 

@@ -397,12 +397,9 @@ class Mended:
     circuit: str
     names: dict
     measures: list
-    first_node: str
     ramp: tuple
     joins: int
     loops: int
-    port_loads: dict
-    initial: list
 
 
 def _volts(value: float) -> str:
@@ -511,5 +508,5 @@ def mend(deck: PathDeck, record, timed: list, cells: dict, header, port_loads: d
     measures.append(Delay("path_delay", names[first.input_node], in_level, edge, names[deck.end_node], end_level,
                           last_edge))
     circuit = "\n".join(lines + initial) + "\n"
-    return Mended(circuit, names, measures, first.input_node, ramp, joins, loops, port_loads, initial)
+    return Mended(circuit, names, measures, ramp, joins, loops)
 

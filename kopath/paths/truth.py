@@ -66,6 +66,9 @@ class PathTruth:
     stages: list[StageTruth] = field(default_factory=list)
     key: str = ""
 
+    # The deck's name of each measured node, mapped back to the pin or port
+    nodes: dict = field(default_factory=dict)
+
     @property
     def error(self) -> float:
         return (self.sta_path - self.spice_path) / self.spice_path
@@ -132,6 +135,7 @@ def run_truth(design: str, label: str, record, deck, timed: list, loads: list, c
     truth = PathTruth(design, label, record.startpoint, record.endpoint, record.end_edge, record.pins[first][0],
                       record.slack, record.arrival, sta_path, values["path_delay"], deck.writer, str(deck_path),
                       max_step, mended.joins, mended.loops)
+    truth.nodes = {name: node for node, name in mended.names.items() if name in vectors}
     for index, (stage, state, load, deck_stage) in enumerate(zip(record.stages, timed, loads, deck.stages)):
         number = index + 1
         end_wire = record.delays[-1] if number == len(record.stages) else record.stages[index + 1].wire_delay

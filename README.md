@@ -161,7 +161,7 @@ The deck that ngspice runs is `write_path_spice`'s deck mended to the circuit Op
 | the input port's net, driven by an ideal ramp | a ramp at the first cell input pin with OpenSTA's slew there, converted with the header's 20% and 80% thresholds and `slew_derate_from_library` |
 | no capacitor for `set_load`, no `.temp`, no `.meas` | a capacitor on every loaded output port, `.temp` from the header's `nom_temperature`, `.meas` for every stage's delay and output slew, every wire and the path |
 | each net's self-loop resistor of 1 mOhm from the SPEF | the loop dropped, and a resistor of 1 mOhm or less between two nodes written as a 0 V source |
-| node names with `[`, `]`, `/` and `:` | names made safe for ngspice |
+| node names with `[`, `]`, `/` and `:` | names made safe for ngspice, and each measured node mapped back to its pin in the record |
 | a side state that sensitises the arc (on mux2_4 S it gives X rising where the path has X falling) | the side state OpenSTA timed: the `when` group whose table, at the slew and load that `report_dcalc` printed, gives the delay it printed, or, where only the default group fits, the side state that is slowest there |
 | a load cell written once a deck, so that its pin on a later net is bare (o21ai_2 A2 on adder4's b[0] -> equal) | a cell for every receiver pin, with its other inputs at the netlist's constants or low |
 | dfrtp_1 with D and RESET_B tied low, which holds it in reset | RESET_B high, D at the level the timed Q edge stores, `.ic` on the storage nodes from the stored state |
