@@ -8,7 +8,7 @@ from pathlib import Path
 from kopath import devicelib
 from kopath.paths.deck import LOAD_SHARE, DeckError, mend, stage_load
 from kopath.paths.sensitise import timed_sensitisation
-from kopath.transient import Run, run_session, session_deck
+from kopath.transient import Run, run_session
 
 # Largest time step of a path truth run: the limit the path step study keeps (bench/path_steps.py)
 MAX_STEP = 2e-12
@@ -40,10 +40,6 @@ class StageTruth:
     spice_delay: float
     spice_slew: float
     spice_wire: float
-
-    @property
-    def stage_class(self) -> tuple[str, str, str]:
-        return self.cell, self.arc, self.to_edge
 
 
 @dataclass
@@ -127,9 +123,15 @@ def run_truth(design: str, label: str, record, deck, timed: list, loads: list, c
     run = Run(label, stop, max_step, mended.measures, vectors)
     title = f"{design} {record.startpoint} -> {record.endpoint} ({deck.writer} deck)"
     options = {} if runner is None else {"runner": runner}
-    deck_path.parent.mkdir(parents=True, exist_ok=True)
-    deck_path.write_text(devicelib.portable(session_deck(title, mended.circuit, [run], "path.raw", cell_files)))
-    measured = run_session(title, mended.circuit, [run], run_dir, "path", cell_files, **options)[0]
+
+    # Keep the deck the run wrote beside the records, a failed run's too
+    try:
+        measured = run_session(title, mended.circuit, [run], run_dir, "path", cell_files, **options)[0]
+    finally:
+        written = Path(run_dir) / "path.sp"
+        if written.is_file():
+            deck_path.parent.mkdir(parents=True, exist_ok=True)
+            deck_path.write_text(devicelib.portable(written.read_text()))
     values = measured.values
 
     truth = PathTruth(design, label, record.startpoint, record.endpoint, record.end_edge, record.pins[first][0],
