@@ -11,6 +11,7 @@ from kopath.characterize import plan_cell
 from kopath.csm.model import ArcModel, BranchModel, Table
 from kopath.csm.solve import solve
 from kopath.liberty import write
+from kopath.liberty.read import read_liberty, read_timing
 from kopath.liberty.write import driver_off_capacitance, input_wave
 from kopath.ngspice import run_deck
 from kopath.transient import meas_values
@@ -18,10 +19,14 @@ from kopath.tristate import DISABLE_SHARE, PULL_OHMS, edge_figures, output_rule
 from test_against_ngspice import built_models
 
 ROOT = Path(__file__).resolve().parent.parent
+LIBERTY = ROOT / "lib" / "kopath__tt_025C_1v80.lib"
 CELL = "sky130_fd_sc_hd__ebufn_2"
 START = 10e-12
 GRID = np.linspace(-0.8, 2.6, 35)
 VDD = 1.8
+
+# Liberty tables against the transistor cell, by the specification's bound on unseen points
+TABLE_AGREEMENT = (0.05, 2e-12)
 
 # Agreement of the model's Z capacitance with the transistor AC run, and of one disable delay
 # with its own deck, each tight enough to catch a factor of 2 or the wrong rail
@@ -116,6 +121,101 @@ def test_disable_delay_against_its_own_deck(models, header, tmp_path):
     assert abs(result.nodes["Z"][0] - settled) < 0.01
     assert width == 0.0
     assert abs(delay - truth) <= max(DISABLE_AGREEMENT[0] * abs(truth), DISABLE_AGREEMENT[1])
+
+
+# Liberty tables as OpenSTA reads them
+
+TABLE_DECK = """* ebufn_2 {label} at the first index point, Z loaded by the index less its own capacitance
+{library}
+.include "{netlist}"
+.temp {temperature}
+vvpwr vpwr 0 {vdd}
+va a 0 {a}
+vte te 0 {te}
+xdut a te 0 0 vpwr vpwr z {cell}
+cz z 0 {load}
+{start}
+.control
+tran 0.1p 1n 0 0.1p
+meas tran delay trig v({source}) val={input_level} {input_edge}=1 targ v(z) val={output_level} {output_edge}=1
+meas tran first when v(z)={first} {output_edge}=1
+meas tran second when v(z)={second} {output_edge}=1
+quit
+.endc
+.end
+"""
+
+
+def pwl(wave):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts)) + ")"
+
+
+@pytest.mark.parametrize("timing_type, input_edge, output_edge, a_level", [
+    ("combinational", "rise", "rise", None),
+    ("combinational", "fall", "fall", None),
+    ("three_state_enable", "fall", "rise", 1),
+    ("three_state_enable", "fall", "fall", 0),
+])
+def test_table_at_the_first_index_point_against_the_transistor_cell(header, tmp_path, timing_type, input_edge,
+                                                                     output_edge, a_level):
+    """The written table's first slew and load against one ngspice run, Z carrying the index less Z's
+    written capacitance, since OpenSTA adds that capacitance to the net."""
+    related = "A" if timing_type == "combinational" else "TE_B"
+    group = next(group for group in read_timing(LIBERTY)[CELL]
+                 if group.related_pin == related and group.timing_type == timing_type and group.when is None)
+    delay_table = group.tables["cell_rise" if output_edge == "rise" else "cell_fall"]
+    width_table = group.tables["rise_transition" if output_edge == "rise" else "fall_transition"]
+    slew, index = delay_table.slews[0], delay_table.loads[0]
+    own = read_liberty(LIBERTY).cells[CELL].pins["Z"].capacitance
+    load = index - own
+    assert load > 0.0
+
+    # drive the related pin with the header's waveform, the other at its side level
+    wave = input_wave(header, slew / header.time_scale, input_edge, START)
+    levels = {"A": pwl(wave) if related == "A" else f"{VDD * a_level:g}",
+              "TE_B": pwl(wave) if related == "TE_B" else "0"}
+    input_level, output_level, lower, upper = header.thresholds(input_edge, output_edge)
+    first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
+    start = f".ic v(z)={0.0 if output_edge == 'rise' else VDD:g}" if timing_type == "three_state_enable" else ""
+    deck = TABLE_DECK.format(library=devicelib.library_line([(ROOT / "cells" / f"{CELL}.spice").read_text()]),
+                             netlist=ROOT / "cells" / f"{CELL}.spice", label=f"{related}->Z {output_edge}",
+                             temperature=f"{header.nom_temperature:g}", vdd=VDD, a=levels["A"], te=levels["TE_B"],
+                             cell=CELL, load=f"{load:.9g}", start=start, source="a" if related == "A" else "te",
+                             input_level=f"{input_level:.9g}", input_edge=input_edge,
+                             output_level=f"{output_level:.9g}", output_edge=output_edge,
+                             first=f"{first:.9g}", second=f"{second:.9g}")
+    figures = meas_values(run_deck(deck, tmp_path, "table"))
+    truth_delay = figures["delay"]
+    truth_width = (figures["second"] - figures["first"]) / header.slew_derate_from_library
+    table_delay, table_width = delay_table.values[0][0], width_table.values[0][0]
+    print(f"test: {related}->Z {timing_type} Z {output_edge} at {slew * 1e12:.4g} ps and index "
+          f"{index * 1e15:.4f} fF, {load * 1e15:.4f} fF on Z: table {table_delay * 1e12:.3f} ps and "
+          f"{table_width * 1e12:.3f} ps, transistor cell {truth_delay * 1e12:.3f} ps and {truth_width * 1e12:.3f} ps")
+
+    # delay and transition within the bound
+    for table, truth in ((table_delay, truth_delay), (table_width, truth_width)):
+        assert abs(table - truth) <= max(TABLE_AGREEMENT[0] * abs(truth), TABLE_AGREEMENT[1])
+
+
+def test_disable_table_at_the_first_index_point_against_its_own_deck(header, tmp_path):
+    """The written 1Z table's first slew and load against the disable deck, Z carrying the index less Z's
+    written capacitance; sign-off does not simulate disable entries."""
+    group = next(group for group in read_timing(LIBERTY)[CELL]
+                 if group.timing_type == "three_state_disable" and group.when == "A")
+    table = group.tables["cell_fall"]
+    slew, index = table.slews[0], table.loads[0]
+    load = index - read_liberty(LIBERTY).cells[CELL].pins["Z"].capacitance
+    wave = input_wave(header, slew / header.time_scale, "rise", START)
+    deck = DISABLE_DECK.format(library=devicelib.library_line([(ROOT / "cells" / f"{CELL}.spice").read_text()]),
+                               netlist=ROOT / "cells" / f"{CELL}.spice", temperature=f"{header.nom_temperature:g}",
+                               vdd=VDD, pwl=" ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts)),
+                               cell=CELL, load=f"{load:.9g}", pull=f"{PULL_OHMS:g}",
+                               move=f"{DISABLE_SHARE * VDD:g}", stop="1n",
+                               threshold=f"{header.thresholds('rise', 'fall')[0]:.9g}")
+    truth = meas_values(run_deck(deck, tmp_path, "disable"))["disable"]
+    print(f"test: 1Z disable at {slew * 1e12:.4g} ps and index {index * 1e15:.4f} fF, {load * 1e15:.4f} fF on Z: "
+          f"table {table.values[0][0] * 1e12:.3f} ps, own deck {truth * 1e12:.3f} ps")
+    assert abs(table.values[0][0] - truth) <= max(TABLE_AGREEMENT[0] * abs(truth), TABLE_AGREEMENT[1])
 
 
 # Driver-off capacitance
