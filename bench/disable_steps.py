@@ -35,7 +35,9 @@ def main():
     model_path = model_file(arguments.build, CELL)
     cell = cellfile.load_cells(ROOT / "cells" / "cells.toml")[CELL]
     slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, CELL)
-    cases = [case for case in ramps.ramp_cases(cell, ramps.load_models(model_path), slews, loads)
+    models = ramps.load_models(model_path)
+    cases = [case for case in ramps.ramp_cases(cell, models, slews, loads,
+                                               ramps.own_capacitances(header, cell, models))
              if case_rule(header, case).disable]
     answers = ramps.solve_cases(str(model_path), header, cases)
     print(f"disable steps: {len(cases)} disable runs of {CELL}, {core_count()} workers")

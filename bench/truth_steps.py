@@ -201,9 +201,11 @@ def ramp_plans(header, names, build, pool):
         model_path = model_file(build, name)
         under = cell_under_test(name)
         slews, loads = kit.kit_cell_index(paths.liberty, name)
-        cases = ramps.ramp_cases(under.cell, load_models(model_path), slews, loads)
+        models = load_models(model_path)
+        owns = ramps.own_capacitances(header, under.cell, models)
+        cases = ramps.ramp_cases(under.cell, models, slews, loads, owns)
         keys = unique([item_key(name, case) for case in cases], "ramps", name)
-        digest = deck_digest(under.netlist.read_text(), file_digest(model_path), *keys)
+        digest = deck_digest(under.netlist.read_text(), file_digest(model_path), *keys, repr(sorted(owns.items())))
 
         # solve the model once for its windows, kept beside the rungs
         saved = Path(build) / "truth_steps" / "ramps" / f"answers-{name}-{digest[:16]}.json"

@@ -684,8 +684,8 @@ stage figure by up to 0.05 ps.
 Findings of the ebufn_2 work
 ----------------------------
 
-The cases below were found in the project's own runs while ebufn_2 was built,
-and each was fixed before the cell landed.
+The cases below were found in the project's own runs of ebufn_2, and each was
+fixed as the fix column says.
 
 .. list-table::
    :header-rows: 1
@@ -734,6 +734,12 @@ and each was fixed before the cell landed.
      - low
      - Distinct devices are taken in netlist order
      - ``kopath characterize`` read every cached sweep after the change
+   * - Z tables put the whole index on Z, though OpenSTA adds Z's 3.19 fF:
+       A rising at 10 ps, 84.3 ps against the cell's 54.0 ps
+     - high
+     - Played into the index less Z's written capacitance
+     - ``tests/test_ebufn2.py::test_table_at_the_first_index_point_against_the_transistor_cell``;
+       the ramp check
 
 Review of the cost change
 -------------------------
@@ -1060,10 +1066,10 @@ from the project's own runs while it was built.
        the ramp check
      - high
      - A disable run takes its step from its ramp alone, 1/40 of it within
-       0.1 ps and 2 ps. Against a run at a quarter of the ceiling the largest
-       delay move was 0.0164 ps at 1 ps, 0.0313 ps at 2 ps, 0.110 ps at 4 ps
-       and 0.181 ps at 5 ps, so 2 ps is the largest ceiling that meets the
-       0.05 ps rule
+       0.1 ps and 1.5 ps. Against a run at a quarter of the ceiling the
+       largest delay move was 0.0167 ps at 1 ps, 0.0330 ps at 1.5 ps,
+       0.0503 ps at 2 ps, 0.226 ps at 4 ps and 0.329 ps at 5 ps, so 1.5 ps is
+       the largest ceiling that meets the 0.05 ps rule
      - ``bench/disable_steps.py`` (run of 2026-12-21);
        ``tests/test_checks.py::test_a_disable_run_takes_its_step_from_the_ramp_and_a_driven_run_from_the_shorter_of_ramp_and_width``
    * - A ``.meas`` whose crossing lies past a short window prints an error

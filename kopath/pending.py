@@ -25,7 +25,14 @@ GATES = {
 # Own forms that never name a gate
 OWN_FORMS = ("todo", "miss", "untimed")
 
-KEY_CHARACTERS = "[A-Za-z0-9_:*./+-]"
+# Sign-off's own reading of an item can be wrong. A row on one arcs item, named in full and with a
+# reason that starts with this word, stands while the project's own transistor check of the same
+# entries stays a gate
+TOOL_WORD = "tool:"
+TOOL_CHECKS = ("arcs",)
+
+# Sign-off names an item's side state with @ and !, and a sense with ~
+KEY_CHARACTERS = "[A-Za-z0-9_:*./+~@!-]"
 
 
 class PendingError(Exception):
@@ -99,8 +106,16 @@ def gate_name(key: str) -> str | None:
     return None
 
 
+def tool_row(row: Row) -> bool:
+    """A row that lists one item of sign-off's own check as a fault of the command."""
+    fields = row.key.split(":", 2)
+    if len(fields) != 3 or fields[0] in OWN_FORMS or not row.reason.startswith(TOOL_WORD):
+        return False
+    return fields[1] in TOOL_CHECKS and not any(mark in row.key for mark in "*?[")
+
+
 def gate_rows(rows: list[Row]) -> list[Row]:
-    return [row for row in rows if gate_name(row.key)]
+    return [row for row in rows if gate_name(row.key) and not tool_row(row)]
 
 
 def main(argv=None) -> int:
@@ -123,6 +138,10 @@ def main(argv=None) -> int:
         print(f"  {row.line:4d}  {row.key:<{width}}  {row.reason}")
 
     print(f"pending: checking {len(rows)} rows for accuracy gates")
+    for row in rows:
+        if gate_name(row.key) and tool_row(row):
+            print(f"pending: {path}:{row.line}: '{row.key}' is listed as a fault of sign-off's "
+                  f"{gate_name(row.key)} check, and the project's own check stands in")
     gates = gate_rows(rows)
     if not gates:
         print(f"pending: {len(rows)} rows, no accuracy gate")

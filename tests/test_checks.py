@@ -538,3 +538,52 @@ def test_session_points_count_each_run_to_its_short_window_at_its_step():
     assert ramps.session_points(header, cases, answers) == pytest.approx(sum(single))
     slower = [(2 * delay, 2 * width, failure) for delay, width, failure in answers]
     assert ramps.session_points(header, cases, slower) > ramps.session_points(header, cases, answers)
+
+
+# A three-state output's load: the index less its own capacitance, in the model and in the transistor run
+
+EBUFN2 = "sky130_fd_sc_hd__ebufn_2"
+
+
+def test_ramp_cases_load_a_three_state_output_with_the_index_less_its_written_capacitance():
+    from kopath import cells as cellfile
+    from kopath.checks import playback
+    from kopath.liberty.read import read_liberty
+
+    header = kit.read_header(kit.kit_paths().liberty)
+    model_path = common.ROOT / "build" / "csm" / f"{EBUFN2}.npz"
+    models = ramps.load_models(model_path)
+    cell = cellfile.load_cells(common.ROOT / "cells" / "cells.toml")[EBUFN2]
+    slews, loads = kit.kit_cell_index(kit.kit_paths().liberty, EBUFN2)
+    owns = ramps.own_capacitances(header, cell, models)
+
+    # the check's capacitance is the one the Liberty built from the same models writes
+    built = read_liberty(common.ROOT / "build" / "lib" / "kopath__tt_025C_1v80.lib").cells[EBUFN2].pins["Z"]
+    scale = header.capacitive_load_scale
+    print(f"test: Z {owns['Z'] * scale * 1e15:.6f} fF in the check, {built.capacitance * 1e15:.6f} fF written")
+    assert owns["Z"] * scale == pytest.approx(built.capacitance, rel=1e-9, abs=0)
+
+    # every case of every arc into Z, and the transistor run's capacitor
+    cases = ramps.ramp_cases(cell, models, slews, loads, owns)
+    assert {case.arc.pin for case in cases} == {"Z"} and {case.own for case in cases} == {owns["Z"]}
+    first = next(case for case in cases if case.arc.timing_type == "combinational" and case.load == loads[0]
+                 and case.slew == slews[0] and case.input_edge == "rise")
+    assert first.external == pytest.approx(loads[0] - owns["Z"], rel=1e-12, abs=0)
+    run = ramps.truth_runs(header, [first], [(50e-12, 20e-12, "")], "t")[0]
+    assert f"alter cload = {(loads[0] - owns['Z']) * scale:.9g}" in run.setup
+
+    # the model takes the same capacitor
+    wave = ramps.input_wave(header, first.slew, "rise", ramps.START)
+    by_hand = common.model_figures(header, models[first.model_index], wave, (loads[0] - owns["Z"]) * scale,
+                                   "rise", "rise")
+    assert ramps.solve_cases(str(model_path), header, [first])[0] == by_hand
+    assert {case.own for case in playback.playback_cases(cell, models, slews, loads, owns)} == {owns["Z"]}
+
+    # an index point just under the own capacitance stops the check
+    with pytest.raises(CheckError, match="below the pin's own capacitance"):
+        ramps.ramp_cases(cell, models, slews, loads, {"Z": loads[0] * 1.000001})
+
+
+def test_ramp_cases_of_a_driven_output_take_the_index_itself():
+    header, cases, _ = inv2_ramp_cases()
+    assert all(case.own == 0.0 and case.external == case.load for case in cases)

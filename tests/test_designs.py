@@ -320,15 +320,15 @@ def test_text_and_json_must_agree_on_arrival(tmp_path):
 
 def test_stage_load_against_spef_and_pin_capacitance():
     # _84_/Y drives net _37_ into _90_/TE_B, whose edge falls: by hand from regbus.spef and the Liberty,
-    # 0.000347508 pF of wire and TE_B's fall_capacitance of 0.003324565 pF make 3.672073 fF
+    # 0.000347508 pF of wire and TE_B's fall_capacitance of 0.003324626 pF make 3.672134 fF
     worst = worst_paths(regbus_records(), 1)[0]
     inverter = worst.stages[1]
     assert inverter.instance == "_84_"
-    assert inverter.load == pytest.approx(3.672073e-15, rel=2e-3, abs=0)
+    assert inverter.load == pytest.approx(3.672134e-15, rel=2e-3, abs=0)
     spef = read_spef(FIXTURES / "regbus.spef")
     assert spef.nets["_37_"].total == pytest.approx(0.000347508e-12, rel=1e-9, abs=0)
     pin = read_liberty(LIBERTY).cells[EBUFN].pins["TE_B"]
-    assert pin.fall_capacitance == pytest.approx(0.003324565e-12, rel=1e-9, abs=0)
+    assert pin.fall_capacitance == pytest.approx(0.003324626e-12, rel=1e-9, abs=0)
     load = stage_load(spef, "_37_", [("_90_/TE_B", pin.fall_capacitance)])
     assert load == pytest.approx(inverter.load, rel=2e-3, abs=0)
     assert load != pytest.approx(stage_load(spef, "_37_", [("_90_/TE_B", pin.rise_capacitance)]), rel=2e-3, abs=0)

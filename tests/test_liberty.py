@@ -214,3 +214,76 @@ def test_a_three_state_output_is_written_as_the_kit_writes_it(tmp_path):
 def test_a_three_state_output_without_its_capacitance_is_refused(tmp_path):
     with pytest.raises(write.LibertyError, match="driver-off capacitance"):
         written_cell(tmp_path, "sky130_fd_sc_hd__ebufn_2", lambda number, side: 0.0)
+
+
+# Tables of a three-state output, played into the index less the output's own capacitance
+
+def test_external_load_just_inside_and_just_past_the_own_capacitance():
+    own = 0.003193175
+    assert write.external_load(0.0032537, own) == pytest.approx(0.0032537 - own, rel=1e-12, abs=0)
+    assert write.external_load(own, own) == 0.0
+    with pytest.raises(write.LibertyError, match="below the pin's own capacitance"):
+        write.external_load(own * (1 - 1e-9), own, "Z")
+
+
+def test_own_capacitance_is_the_larger_over_side_states_as_written(monkeypatch):
+    cell = cellfile.load_cells("cells/cells.toml")["sky130_fd_sc_hd__ebufn_2"]
+    models = [model for model in fake_models(cell) if model.timing_type == "three_state_disable"]
+    scale = HEADER.capacitive_load_scale
+    for high, low in ((3.1931746e-15, 2.5e-15), (2.5e-15, 3.1931746e-15)):
+        found = {1: high, 0: low}
+        monkeypatch.setattr(write, "driver_off_capacitance", lambda model, off: found[dict(model.side)["A"]])
+        owns = write.three_state_capacitance(HEADER, cell, models)
+        print(f"test: A high {high * 1e15:.7g} fF, A low {low * 1e15:.7g} fF: Z {owns['Z']:.9g} pF")
+        assert owns == {"Z": float(f"{3.1931746e-15 / scale:.7g}")}
+
+    # a missing disable model is an error, not a smaller capacitance
+    with pytest.raises(write.LibertyError, match="no model of TE_B->Z disable"):
+        write.three_state_capacitance(HEADER, cell, models[:1])
+
+
+def fake_models(cell):
+    """One stand-in model a sensitised arc, enough for build_cell to find them by key."""
+    from types import SimpleNamespace
+
+    return [SimpleNamespace(related_pin=arc.related_pin, pin=arc.pin, timing_type=arc.timing_type,
+                            side=list(sensitisation.side), key=f"{arc.related_pin}->{arc.pin}")
+            for arc in cellfile.derive_arcs(cell) for sensitisation in arc.sensitisations]
+
+
+@pytest.mark.parametrize("name, own", [("sky130_fd_sc_hd__ebufn_2", 0.0008), ("sky130_fd_sc_hd__inv_2", None)])
+def test_build_cell_plays_a_three_state_output_into_the_index_less_its_own_capacitance(monkeypatch, name, own):
+    cell = cellfile.load_cells("cells/cells.toml")[name]
+    played, charged = [], []
+
+    # tables linear in slew and load, so the first index holds
+    def play(header, model, input_edge, output_edge, pairs, own_load=0.0):
+        played.append((model.pin, own_load))
+        values = np.array([slew + 10 * write.external_load(load, own_load) for slew, load in pairs])
+        return values, values, []
+
+    def charge(header, model, input_edge, output_edge, slew, load, rule=None, after=0.0):
+        charged.append(load)
+        return 1e-15
+
+    monkeypatch.setattr(write, "_play_points", play)
+    monkeypatch.setattr(write, "pin_charge", charge)
+    monkeypatch.setattr(write, "three_state_capacitance", lambda header, cell, models: {"Z": own} if own else {})
+    result = write.build_cell(HEADER, cell, fake_models(cell), list(SLEWS), list(LOADS), log=lambda text: None)
+    assert not result.misses
+    print(f"test: {name}: {len(played)} table solves, own loads {sorted(set(load for _, load in played))}")
+
+    # every table and the pin charge take the index less the own capacitance, the written one the same
+    assert {load for _, load in played} == {own or 0.0}
+    middle = LOADS[len(LOADS) // 2]
+    assert charged and all(load == pytest.approx(middle - (own or 0.0), rel=1e-12, abs=0) for load in charged)
+    assert result.tables[0].loads.tolist() == LOADS.tolist()
+    assert result.tables[0].delay[0, 0] == pytest.approx(SLEWS[0] + 10 * (LOADS[0] - (own or 0.0)), rel=1e-12)
+    assert result.output_capacitance == ({"Z": own * HEADER.capacitive_load_scale} if own else {})
+
+
+def test_build_cell_stops_on_an_index_point_below_the_own_capacitance(monkeypatch):
+    cell = cellfile.load_cells("cells/cells.toml")["sky130_fd_sc_hd__ebufn_2"]
+    monkeypatch.setattr(write, "three_state_capacitance", lambda header, cell, models: {"Z": LOADS[0] * 1.001})
+    with pytest.raises(write.LibertyError, match="below the pin's own capacitance"):
+        write.build_cell(HEADER, cell, fake_models(cell), list(SLEWS), list(LOADS), log=lambda text: None)

@@ -19,6 +19,11 @@ GATE_KEYS = [
     "kopath:stages",
     "kopath:arcs:sky130_fd_sc_hd__inv_2/tt/A/Y/rise_transition",
     "kopath:*",
+    "kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/*",
+    "kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/A-Z/fall",
+    "kopath:ramps:sky130_fd_sc_hd__ebufn_2",
+    "kopath:reference:sky130_fd_sc_hd__ebufn_2/tt",
+    "check:paths:design2",
 ]
 
 CLEAN_KEYS = [
@@ -31,6 +36,9 @@ CLEAN_KEYS = [
     "kopath:arcs:sky130_fd_sc_hd__inv_2/tt/A/energy",
     "kopath:liberty:sky130_fd_sc_hd__nand3_1/tt/area+pg",
     "kopath:liberty:sky130_fd_sc_hd__*/tt/present",
+    "kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fall",
+    "kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z@!A/fall",
+    "kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/TE_B-Z~neg/fall/between",
 ]
 
 
@@ -52,7 +60,7 @@ def test_clean_list_reads_every_row():
 @pytest.mark.parametrize("name, line, words", [
     ("absent.pending", None, "does not exist"),
     ("no_reason.pending", 2, "'todo:lint' has no reason"),
-    ("garbled_key.pending", 2, "outside [A-Za-z0-9_:*./+-]: ','"),
+    ("garbled_key.pending", 2, "outside [A-Za-z0-9_:*./+~@!-]: ','"),
     ("empty_field.pending", 1, "empty field"),
     ("duplicate_key.pending", 3, "repeats the row on line 1"),
 ])
@@ -85,6 +93,32 @@ def test_row_that_is_no_gate_passes(key):
 def test_each_gate_form_fails(key):
     row = rows_by_key("gates.pending")[key]
     assert gate_rows([row]) == [row]
+
+
+def test_tool_row_stands_only_on_one_named_arcs_item(capsys):
+    key = "kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fall"
+    tool = Row(key, "tool: sign-off reads the index as the load", 1)
+    assert gate_name(key) == "arcs"
+    assert gate_rows([tool]) == []
+
+    # just past each limit: no colon, a leading word, a wildcard item, a whole check, another check
+    for row in (Row(key, "tool sign-off reads the index as the load", 2),
+                Row(key, "a tool: reason that does not start with it", 3),
+                Row("kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/?all", "tool: one mark", 4),
+                Row("kopath:arcs", "tool: the whole check", 5),
+                Row("kopath:stages:sky130_fd_sc_hd__ebufn_2", "tool: the project's own check", 6)):
+        print(f"test: {row.key} '{row.reason}'")
+        assert gate_rows([row]) == [row]
+    assert gate_rows([tool, Row(key + "/between", "test row", 7)]) == [Row(key + "/between", "test row", 7)]
+
+
+def test_main_names_a_tool_row(capsys):
+    path = CASES / "clean.pending"
+    assert main([str(path)]) == 0
+    out = capsys.readouterr().out
+    line = rows_by_key("clean.pending")["kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fall"].line
+    assert (f"{path}:{line}: 'kopath:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z/fall' is listed as a fault "
+            "of sign-off's arcs check") in out
 
 
 def test_untimed_design_is_no_gate():

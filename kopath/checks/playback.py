@@ -9,7 +9,7 @@ from pathlib import Path
 from kopath import kit
 from kopath.checks.common import (Bound, CheckError, arc_label, cell_under_test, make_item, model_file,
                                   read_items, report_cell, side_label, worst_error, write_items)
-from kopath.checks.ramps import LONG, SHORT, START, ramp_cases, ramp_lead
+from kopath.checks.ramps import LONG, SHORT, START, own_capacitances, ramp_cases, ramp_lead
 from kopath.crossings import CrossingError
 from kopath.csm.model import load_models
 from kopath.csm.playback import range_exit, run_playback, settled_state, visited_ranges, write_playback
@@ -50,9 +50,9 @@ def playback_points(slews, loads):
     return corners + [(middle_slew, middle_load, "mid")]
 
 
-def playback_cases(cell, models, slews, loads):
+def playback_cases(cell, models, slews, loads, owns=None):
     points = {(slew, load) for slew, load, _ in playback_points(slews, loads)}
-    return [case for case in ramp_cases(cell, models, slews, loads) if (case.slew, case.load) in points]
+    return [case for case in ramp_cases(cell, models, slews, loads, owns) if (case.slew, case.load) in points]
 
 
 @dataclass
@@ -112,7 +112,7 @@ def _alone(header, model, case, rule, sequenced, window=LONG):
     breakpoints, at which ngspice cuts its step anyway.
     """
     wave = input_wave(header, case.slew, case.input_edge, START)
-    result = solve(model, [wave], [case.load * header.capacitive_load_scale], [wave.times[-1]], rule=rule)[0]
+    result = solve(model, [wave], [case.external * header.capacitive_load_scale], [wave.times[-1]], rule=rule)[0]
     edge = Edge(case, wave, 0.0, math.inf)
     delay, width, failure = _solver_figures(header, model, result, edge, rule)
     ramp_time = wave.times[-1] - START
@@ -173,7 +173,7 @@ def play_load(header, model, cases, run_dir):
     """
     run_dir = Path(run_dir)
     rules = {output_rule(model.timing_type, case.output_edge, header.nom_voltage) for case in cases}
-    loads = {case.load for case in cases}
+    loads = {case.external for case in cases}
     if len(rules) != 1 or len(loads) != 1:
         raise CheckError(f"{model.key}: one playback session takes one load and one three-state rule")
     rule = rules.pop()
@@ -285,7 +285,9 @@ def check_playback(names, build, pending_path, log=print):
             model_path = model_file(build, name)
             cell = cell_under_test(name).cell
             slews, loads = kit.kit_cell_index(paths.liberty, name)
-            cases = playback_cases(cell, load_models(model_path), slews, loads)
+            models = load_models(model_path)
+            owns = own_capacitances(header, cell, models, lambda text: log(f"playback: {text}"))
+            cases = playback_cases(cell, models, slews, loads, owns)
             groups = {}
             for case in cases:
                 groups.setdefault((case.model_index, case.load), []).append(case)

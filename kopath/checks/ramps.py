@@ -12,7 +12,7 @@ from kopath.checks.common import (Bound, CheckError, arc_label, case_rule, cell_
                                   side_pins, write_items)
 from kopath.csm.model import load_models
 from kopath.csm.solve import warm_up
-from kopath.liberty.write import input_wave, midpoints
+from kopath.liberty.write import LibertyError, external_load, input_wave, midpoints, three_state_capacitance
 from kopath.netlist import read_subckt
 from kopath.ngspice import core_count
 from kopath.transient import Run, run_session
@@ -79,9 +79,10 @@ STEP = StepRule(1 / 40, 0.1e-12, 5e-12)
 
 # A disable arc writes no output transition, so its runs take their step from the ramp alone, 1/40 of it
 # within 0.1 ps and a ceiling. On the 338 disable runs of ebufn_2 (bench/disable_steps.py, 2026-12-21) the
-# largest delay move against a run at a quarter of the ceiling was 0.0164 ps at 1 ps, 0.0313 ps at 2 ps,
-# 0.110 ps at 4 ps and 0.181 ps at 5 ps, so 2 ps is the largest ceiling that meets the 0.05 ps rule
-DISABLE_STEP = StepRule(1 / 40, 0.1e-12, 2e-12)
+# largest delay move against a run at a quarter of the ceiling was 0.0167 ps at 1 ps, 0.0330 ps at 1.5 ps,
+# 0.0503 ps at 2 ps, 0.226 ps at 4 ps and 0.329 ps at 5 ps, so 1.5 ps is the largest ceiling that meets the
+# 0.05 ps rule
+DISABLE_STEP = StepRule(1 / 40, 0.1e-12, 1.5e-12)
 
 
 @dataclass
@@ -94,10 +95,16 @@ class Case:
     slew: float
     load: float
     place: str
+    own: float = 0.0
 
     @property
     def label(self):
         return f"{self.slew:.5g} ns {self.load:.5g} pF {self.place}"
+
+    @property
+    def external(self):
+        """The capacitor on the output in library units: the index point less the pin's own capacitance."""
+        return external_load(self.load, self.own, self.arc.pin)
 
 
 def index_points(axis):
@@ -106,16 +113,38 @@ def index_points(axis):
     return sorted(points)
 
 
-def ramp_cases(cell, models, slews, loads):
-    """Every arc, side state and edge at each index point and midpoint."""
+def ramp_cases(cell, models, slews, loads, owns=None):
+    """Every arc, side state and edge at each index point and midpoint.
+
+    owns gives an output's own capacitance in library units, which its
+    cases leave out of the capacitor they put on it.
+    """
+    owns = owns or {}
     cases = []
     for arc, sensitisation, model_index in sensitised_models(cell, models):
+        own = owns.get(arc.pin, 0.0)
         for slew, slew_place in index_points(slews):
             for load, load_place in index_points(loads):
+                try:
+                    external_load(load, own, arc.pin)
+                except LibertyError as error:
+                    raise CheckError(f"{cell.name}: {error}") from None
                 place = "grid" if slew_place == load_place == "grid" else "mid"
                 cases.append(Case(model_index, arc, tuple(sensitisation.side), sensitisation.input_edge,
-                                  sensitisation.output_edge, slew, load, place))
+                                  sensitisation.output_edge, slew, load, place, own))
     return cases
+
+
+def own_capacitances(header, cell, models, log=print):
+    """Each three-state output's own capacitance as the Liberty writes it, in library units."""
+    try:
+        owns = three_state_capacitance(header, cell, models)
+    except LibertyError as error:
+        raise CheckError(str(error)) from None
+    for pin, value in owns.items():
+        log(f"{cell.name}: {pin} loads are the index less its driver-off capacitance, "
+            f"{value * header.capacitive_load_scale * 1e15:.7g} fF")
+    return owns
 
 
 _MODELS = {}
@@ -127,7 +156,7 @@ def solve_cases(model_path, header, cases):
         _MODELS[model_path] = load_models(model_path)
     models = _MODELS[model_path]
     return [model_figures(header, models[case.model_index], input_wave(header, case.slew, case.input_edge, START),
-                          case.load * header.capacitive_load_scale, case.input_edge, case.output_edge)
+                          case.external * header.capacitive_load_scale, case.input_edge, case.output_edge)
             for case in cases]
 
 
@@ -167,7 +196,7 @@ def truth_runs(header, cases, answers, prefix, rule=STEP, window=LONG, numbers=N
                  + " ".join(f"{t:.9g} {v:.9g}" for t, v in zip(wave.times, wave.volts)) + " ]"]
         for pin, value in side_pins(case.arc, case.side):
             setup.append(f"alter @v_{pin.lower()}[pwl] = [ 0 {vdd * value:g} 1e-12 {vdd * value:g} ]")
-        setup.append(f"alter cload = {case.load * header.capacitive_load_scale:.9g}")
+        setup.append(f"alter cload = {case.external * header.capacitive_load_scale:.9g}")
 
         source, target = f"p_{case.arc.related_pin.lower()}", f"p_{case.arc.pin.lower()}"
         name = f"{prefix}{number:04d}"
@@ -271,7 +300,8 @@ def check_ramps(names, build, pending_path, log=print):
             model_path = model_file(build, name)
             models = load_models(model_path)
             slews, loads = kit.kit_cell_index(paths.liberty, name)
-            cases = ramp_cases(cells[name], models, slews, loads)
+            cases = ramp_cases(cells[name], models, slews, loads,
+                               own_capacitances(header, cells[name], models, lambda text: log(f"ramps: {text}")))
             log(f"ramps: {name}: {len(cases)} points on {len(slews)} slews x {len(loads)} loads "
                 "with midpoints")
             chunks = [cases[start:start + 64] for start in range(0, len(cases), 64)]

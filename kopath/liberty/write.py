@@ -121,12 +121,12 @@ def midpoints(axis):
     return [0.5 * (axis[i] + axis[i + 1]) for i in range(len(axis) - 1)]
 
 
-def _play_points(header, model, input_edge, output_edge, pairs):
+def _play_points(header, model, input_edge, output_edge, pairs, own=0.0):
     waves, caps, stops = [], [], []
     for slew, load in pairs:
         wave = input_wave(header, slew, input_edge, 10e-12)
         waves.append(wave)
-        caps.append(load * header.capacitive_load_scale)
+        caps.append(external_load(load, own, model.pin) * header.capacitive_load_scale)
         stops.append(wave.times[-1])
     rule = output_rule(model.timing_type, output_edge, header.nom_voltage)
     results = solve(model, waves, caps, stops, rule=rule)
@@ -195,6 +195,48 @@ def driver_off_capacitance(model, off_volts, steps=OFF_STEPS):
     return charge / vdd
 
 
+def written_capacitance(value):
+    """A capacitance in library units as the Liberty prints it."""
+    return float(f"{value:.7g}")
+
+
+def three_state_capacitance(header, cell, models):
+    """Each three-state output's driver-off capacitance as written, in library units.
+
+    The larger over the disable models of its side states is taken.
+    """
+    by_key = {(model.related_pin, model.pin, model.timing_type, tuple(model.side)): model for model in models}
+    found = {}
+    for arc in cellfile.derive_arcs(cell):
+        if arc.timing_type != "three_state_disable":
+            continue
+        for sensitisation in arc.sensitisations:
+            model = by_key.get((arc.related_pin, arc.pin, arc.timing_type, tuple(sensitisation.side)))
+            if model is None:
+                raise LibertyError(f"{cell.name}: no model of {arc.related_pin}->{arc.pin} disable "
+                                   f"{sensitisation.when() or 'any'}")
+            off = header.nom_voltage if sensitisation.input_edge == "rise" else 0.0
+            value = driver_off_capacitance(model, off) / header.capacitive_load_scale
+            found[arc.pin] = max(found.get(arc.pin, 0.0), value)
+    missing = [name for name, pin in cell.pins.items() if pin.three_state is not None and name not in found]
+    if missing:
+        raise LibertyError(f"{cell.name}: three-state output {missing[0]} has no disable arc to measure it")
+    return {pin: written_capacitance(value) for pin, value in found.items()}
+
+
+def external_load(load, own, pin=""):
+    """The capacitor on an output for one index point, in library units.
+
+    The index is the net's total capacitance, and OpenSTA counts a driver
+    pin's own capacitance in it, so an output that has one is played with
+    the index less that capacitance.
+    """
+    external = load - own
+    if external < 0.0:
+        raise LibertyError(f"{pin}: index point {load:.7g} lies below the pin's own capacitance {own:.7g}")
+    return external
+
+
 def clock_charge(header, model, edge, output_edge, slew, load):
     """A clock pin's charge over the edge that starts no arc, played on a clock-to-output model.
 
@@ -229,27 +271,28 @@ def capacitance_only(header, models, slew, charge=None):
 _MODELS = {}
 
 
-def _solve_chunk(model_path, model_index, header, input_edge, output_edge, pairs):
+def _solve_chunk(model_path, model_index, header, input_edge, output_edge, pairs, own):
     """A worker's share of one table; each process reads a cell's models once."""
     if model_path not in _MODELS:
         _MODELS[model_path] = load_models(model_path)
     model = _MODELS[model_path][model_index]
-    return _play_points(header, model, input_edge, output_edge, pairs)
+    return _play_points(header, model, input_edge, output_edge, pairs, own)
 
 
-def _solve_missing(header, jobs, missing, pool, model_path, models):
+def _solve_missing(header, jobs, missing, pool, model_path, models, owns):
     """Solve each job's missing points, in chunks over the pool when there is one."""
     answers = []
     if pool is None:
         for (name, arc, sensitisation, model), pairs in zip(jobs, missing):
-            answers.append(_play_points(header, model, sensitisation.input_edge,
-                                        sensitisation.output_edge, pairs) if pairs else None)
+            answers.append(_play_points(header, model, sensitisation.input_edge, sensitisation.output_edge,
+                                        pairs, owns.get(arc.pin, 0.0)) if pairs else None)
         return answers
     futures = []
     for (name, arc, sensitisation, model), pairs in zip(jobs, missing):
         chunks = [pairs[start:start + CHUNK] for start in range(0, len(pairs), CHUNK)]
         futures.append([pool.submit(_solve_chunk, str(model_path), models.index(model), header,
-                                    sensitisation.input_edge, sensitisation.output_edge, chunk)
+                                    sensitisation.input_edge, sensitisation.output_edge, chunk,
+                                    owns.get(arc.pin, 0.0))
                         for chunk in chunks])
     for parts in futures:
         if not parts:
@@ -279,6 +322,13 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
     if result.misses:
         return result
 
+    # a three-state output's own capacitance, which its tables' loads leave out
+    owns = three_state_capacitance(header, cell, models)
+    result.output_capacitance = {pin: value * header.capacitive_load_scale for pin, value in owns.items()}
+    for pin, value in owns.items():
+        log(f"{cell.name}: {pin} has {value * header.capacitive_load_scale * 1e15:.7g} fF with its driver "
+            "off, so its tables are played into the index less that")
+
     # every model point is solved once; a split interval's midpoint becomes a grid point
     solved = [dict() for _ in jobs]
     slews, loads = list(slews), list(loads)
@@ -293,7 +343,7 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
         bad_slew, bad_load = set(), set()
         tables = []
         missing = [[pair for pair in dict.fromkeys(wanted) if pair not in cache] for cache in solved]
-        answers = _solve_missing(header, jobs, missing, pool, model_path, models)
+        answers = _solve_missing(header, jobs, missing, pool, model_path, models, owns)
         for (name, arc, sensitisation, model), cache, pairs, answer in zip(jobs, solved, missing, answers):
             if pairs:
                 delay, width, failures = answer
@@ -333,15 +383,10 @@ def build_cell(header, cell, models, slews, loads, log=print, pool=None, model_p
     # pin capacitance from charge over a full swing, the larger over side states
     middle = (slews[len(slews) // 2], loads[len(loads) // 2])
     for name, arc, sensitisation, model in jobs:
-        charge = pin_charge(header, model, sensitisation.input_edge, sensitisation.output_edge, *middle)
+        charge = pin_charge(header, model, sensitisation.input_edge, sensitisation.output_edge, middle[0],
+                            external_load(middle[1], owns.get(arc.pin, 0.0), arc.pin))
         key = (arc.related_pin, sensitisation.input_edge)
         result.capacitance[key] = max(result.capacitance.get(key, 0.0), charge)
-
-        # a three-state output's, with the driver off, the larger over side states
-        if arc.timing_type == "three_state_disable":
-            off = header.nom_voltage if sensitisation.input_edge == "rise" else 0.0
-            found = driver_off_capacitance(model, off)
-            result.output_capacitance[arc.pin] = max(result.output_capacitance.get(arc.pin, 0.0), found)
     # a clock's other edge starts no arc, so its capacitance comes from the same models played on it, the
     # latch searched from the state that edge starts in, which it keeps
     for name, arc, sensitisation, model in jobs:
