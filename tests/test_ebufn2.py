@@ -1,4 +1,4 @@
-# ebufn_2: enable starts, the disable rule and the driver-off Z capacitance
+# ebufn_2: enable starts, the disable rule, the written Z tables and the driver-off Z capacitance
 
 from pathlib import Path
 
@@ -25,7 +25,7 @@ START = 10e-12
 GRID = np.linspace(-0.8, 2.6, 35)
 VDD = 1.8
 
-# Liberty tables against the transistor cell, by the specification's bound on unseen points
+# Liberty tables against the transistor cell, within the specification's 5% or 2 ps
 TABLE_AGREEMENT = (0.05, 2e-12)
 
 # Agreement of the model's Z capacitance with the transistor AC run, and of one disable delay
